@@ -1,0 +1,38 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+
+.PHONY: check test signoff tt slow fast vco ramp plots standin-loop crossings
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration in signoff/, whole; the pending list is printed after the verdicts
+signoff:
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+tt slow fast:
+	signoff sim signoff/volute.toml loop --corner $@
+
+vco:
+	for corner in tt slow fast; do signoff sim signoff/volute.toml vco --corner $$corner; done
+
+ramp:
+	signoff sim signoff/volute.toml ramp --corner fast
+
+# Loop closed on bench-only stand-ins of every block (no transistors)
+standin-loop:
+	signoff sim benches/standin.toml loop --corner tt
+
+plots:
+	$(PYTHON) doc/plots/make_plots.py
+
+crossings:
+	for bench in vco; do \
+	  signoff sim signoff/volute.toml $$bench --corner slow --at temp=-40; \
+	  signoff sim signoff/volute.toml $$bench --corner fast --at temp=125 --at vdd=1.14 --at vcc=2.375; \
+	done

@@ -1,0 +1,1 @@
+"""Measurement library and loop model of volute-pll."""
