@@ -2,10 +2,7 @@
 """Transistor loop run: preset band and vctrl, then lock of vp_top from a reference step."""
 
 import argparse
-import os
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from volute import loop as loopmodel  # noqa: E402
 from volute import measure, netlist  # noqa: E402
+from volute.bench import (BenchError, bias_nodeset, bits, corner, limit_lines, read_limits,  # noqa: E402
+                          run_ngspice)
 
 F_REF = 100e6
 N = 32
@@ -24,32 +23,17 @@ STEP = 0.2e-9
 SETTLE = 1.0e-6
 WINDOW = 0.3e-6
 LOCK_BAND = 5e-12
-MAX_STEP = 5e-12
+MAX_STEP = 6e-12      # 50 steps a cycle at 3.3 GHz
+SLICE = 20e-9
+HOLD_RELEASE = 2e-9
+CHECK_CYCLES = 10
 FILTER = dict(r=10e3, c1=28e-12, c2=0.9e-12)
 
 BLOCKS = ["vp_bias", "vp_pfd", "vp_cp", "vp_lpf", "vp_vmon", "vp_vi", "vp_ring",
           "vp_div4", "vp_c2c", "vp_tspc", "vp_obuf", "vp_duty"]
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 # ENVIRONMENT
-
-def corner():
-    try:
-        return {
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "header": Path(os.environ["SIGNOFF_HEADER"]),
-            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "vcc": float(os.environ["SIGNOFF_VCC"]),
-            "name": os.environ.get("SIGNOFF_CORNER", "tt"),
-        }
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set; run through signoff") from None
-
 
 def cells_text(env, standins):
     text = env["netlist"].read_text()
@@ -61,18 +45,31 @@ def cells_text(env, standins):
 
 # DECK
 
-def bits(name, value, width, vdd):
-    return [f"v{name}{k} {name}{k} 0 dc {vdd if (value >> k) & 1 else 0}" for k in range(width)]
+def top_text():
+    return (ROOT / "analog" / "vp_top.sp").read_text()
 
 
-def top_deck(env, cells, controls, reference, body):
-    vdd, vcc = env["vdd"], env["vcc"]
+def top_nodes():
+    return ("vcc vdd 0 ref pd hold " + " ".join(f"band{k}" for k in range(5)) + " "
+            + " ".join(f"ctr{k}" for k in range(6)) + " " + " ".join(f"icp{k}" for k in range(4))
+            + " div0 div1 " + " ".join(f"trimi{k}" for k in range(6)) + " "
+            + " ".join(f"trimq{k}" for k in range(6)) + " qen byp fb low high dutyi dutyq ip in qp qn").split()
+
+
+def top_deck(env, model, name, controls, reference, body):
+    """A deck around x1, an instance of name (vp_top or a part of it) whose text is model."""
+    vdd = env["vdd"]
     div0, div1 = DIVIDE_BITS[N]
+    model_file = env["dir"] / f"{name}.sp"
+    model_file.write_text(model)
     lines = [
         "volute_pll loop",
         f".include {env['header']}",
         f".include {env['dir'] / 'cells.sp'}",
-        f".include {ROOT / 'analog' / 'vp_top.sp'}",
+        f".include {model_file}",
+        "",
+        "* The bandgap's operating point needs a shunt path to converge",
+        ".option rshunt=1e9 klu",
         "",
         "* SUPPLIES AND CONTROLS",
         "vvcc vcc 0 dc {vcc}",
@@ -87,16 +84,15 @@ def top_deck(env, cells, controls, reference, body):
         f"vqen qen 0 dc {vdd}",
         "vbyp byp 0 dc 0",
         "vpd pd 0 dc 0",
-        "vhold hold 0 dc 0",
+        # A hold pulse resets the phase detector before the loop closes, as the sequencer
+        # does. It starts after the operating point, which converges more easily without it.
+        f"vhold hold 0 pwl(0 0 0.1n 0 0.2n {vdd} {HOLD_RELEASE} {vdd} {HOLD_RELEASE + 0.1e-9} 0)",
         "",
         "* REFERENCE THROUGH 50 OHM",
         f"vrefsource refsource 0 {reference}",
         "rref refsource ref 50",
         "",
-        "x1 vcc vdd 0 ref pd hold " + " ".join(f"band{k}" for k in range(5)) + " "
-        + " ".join(f"ctr{k}" for k in range(6)) + " " + " ".join(f"icp{k}" for k in range(4))
-        + " div0 div1 " + " ".join(f"trimi{k}" for k in range(6)) + " "
-        + " ".join(f"trimq{k}" for k in range(6)) + " qen byp fb low high dutyi dutyq ip in qp qn volute_pll",
+        "x1 " + " ".join(top_nodes()) + f" {name}",
         "",
         "* OUTPUT LOADS",
         "cip ip 0 100f",
@@ -104,47 +100,50 @@ def top_deck(env, cells, controls, reference, body):
         "cqp qp 0 100f",
         "cqn qn 0 100f",
         "",
-        f".ic v(x1.c0p)={vcc} v(x1.c0n)={vcc - 0.25}",
+        # The ring's DC point is balanced, so a short pull on one collector starts it
+        "ikick x1.c0p 0 pulse(0 0.5m 0 20p 20p 200p 1)" if controls["kick"] and "xring" in model else "",
+        *controls["nodeset"],
         *body,
         ".end",
     ]
-    text = "\n".join(lines) + "\n"
-    (env["dir"] / "cells.sp").write_text(cells)
-    return text
+    return "\n".join(lines) + "\n"
 
 
-def run_ngspice(env, name, deck):
-    path = env["dir"] / f"{name}.sp"
-    path.write_text(deck)
-    log = env["dir"] / f"{name}.log"
-    started = time.monotonic()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=env["dir"], stdout=handle, stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - started
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}); see {log}")
-    for marker in ("Error:", "ERROR", "doAnalyses: TRAN", "Timestep too small"):
-        if marker in text:
-            raise BenchError(f"ngspice reported '{marker}' on {name}; see {log}")
-    print(f"{name}: {seconds:.0f} s", file=sys.stderr)
-    return text, seconds
+def reference_pwl(first_edge, stop, vdd, edge=100e-12):
+    """Reference rising edges at first_edge and every period after it, 100 ps edges."""
+    points = ["0 0"]
+    for k in range(int((stop - first_edge) * F_REF) + 1):
+        rise = first_edge + k / F_REF
+        fall = rise + 0.5 / F_REF
+        points += [f"{rise - edge / 2:.6e} 0", f"{rise + edge / 2:.6e} {vdd}",
+                   f"{fall - edge / 2:.6e} {vdd}", f"{fall + edge / 2:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
 
 
 # PRESET: BAND SEARCH AND VCTRL
 
-PRESET_POINTS = (0.50, 0.575, 0.65)
+PRESET_KEEP = ["xbias", "xvi", "xring", "xdiv4", "xdummy", "xc2c", "xtspc", "xobuf"]
+KVCO_POINTS = (0.50, 0.65)
+POINT_SPAN = 8e-9
 
 
-def preset(env, cells):
-    """Successive-approximation band search at mid-window, then vctrl for the target."""
+def preset(env, base):
+    """Successive-approximation band search at mid-window, then vctrl for the target.
+
+    Runs the oscillator, its loads and the divider chain of vp_top with vctrl forced.
+    """
     vdd = env["vdd"]
     measure_line = ("let tap = v(x1.e1p) - v(x1.e1n)\n"
-                    "  meas tran tper trig tap val=0 rise=8 targ tap val=0 rise=24")
+                    "meas tran tper trig tap val=0 rise=5 targ tap val=0 rise=15")
     band_sources = "\n".join(
-        f"  let bit{k} = floor(trial/{2**k}) - 2*floor(trial/{2**(k + 1)})\n"
-        f"  let level = bit{k}*{vdd}\n"
-        f"  alter vband{k} dc = $&level" for k in range(5))
+        f"let bit{k} = floor(trial/{2**k}) - 2*floor(trial/{2**(k + 1)})\n"
+        f"let level = bit{k}*{vdd}\n"
+        f"alter vband{k} dc = $&level" for k in range(5))
+
+    def point(tag, vctrl, span=POINT_SPAN, measure=measure_line):
+        return [band_sources, f"alter vforce dc = {vctrl}", f"tran 2p {span} 0 {MAX_STEP}", measure,
+                "let freq = 10/tper", f"echo {tag} $&trial {vctrl} $&freq"]
+
     # Vectors belong to the plot of the last run, so state across runs is kept in variables
     body = [
         "vforce x1.vctrl 0 dc 0.575",
@@ -153,119 +152,87 @@ def preset(env, cells):
         "set code = 0",
         "set bit = 16",
         "repeat 5",
-        "  let trial = $code + $bit",
-        band_sources,
-        "  tran 2p 10n 0 5p",
-        "  " + measure_line,
-        "  let freq = 16/tper",
-        "  echo search $&trial $&freq",
-        f"  if freq > {TARGET}",
-        "    set code = $&trial",
-        "  end",
-        "  let half = floor($bit/2)",
-        "  set bit = $&half",
+        "let trial = $code + $bit",
+        *point("point", 0.575),
+        f"if freq > {TARGET}",
+        "set code = $&trial",
         "end",
-        "foreach offset 0 1",
-        "  let trial = $code + $offset",
-        "  if trial < 32",
-        band_sources.replace("\n", "\n  "),
-        *[line for point in PRESET_POINTS for line in (
-            f"    alter vforce dc = {point}",
-            "    tran 2p 10n 0 5p",
-            "    " + measure_line.replace("\n", "\n  "),
-            "    let freq = 16/tper",
-            f"    echo point $&trial {point} $&freq",
-        )],
-        "  end",
+        "let half = floor($bit/2)",
+        "set bit = $&half",
         "end",
+        "let trial = $code",
+        *[line for vctrl in KVCO_POINTS for line in point("point", vctrl)],
+        "let trial = $code + 1",
+        *point("point", 0.575),
+        # The next faster band with vctrl at the rail, where the divider must still count
+        "let trial = $code - 1",
+        *point("rail", vdd, 26e-9, measure_line.replace("rise=5", "rise=20").replace("rise=15", "rise=30")
+               + f"\nmeas tran tfb trig v(fb) val={vdd / 2} rise=1 targ v(fb) val={vdd / 2} rise=2"
+               + "\nlet ratio = tfb/(tper/10)\necho ratio $&ratio"),
         ".endc",
     ]
-    controls = {"band": 0, "icp": 5}
-    text, _ = run_ngspice(env, "preset", top_deck(env, cells, controls, "dc 0", body))
+    controls = {**base, "band": 0, "icp": 5}
+    model = netlist.keep_instances(top_text(), "volute_pll", PRESET_KEEP, "volute_osc")
+    text = run_ngspice(env, "preset", top_deck(env, model, "volute_osc", controls, "dc 0", body))
 
-    search, points = [], {}
+    points, rail = {}, {}
     for line in text.splitlines():
         words = line.split()
-        if words[:1] == ["search"]:
-            search.append((int(float(words[1])), float(words[2])))
-        elif words[:1] == ["point"]:
+        if words[:1] == ["point"]:
             points[(int(float(words[1])), float(words[2]))] = float(words[3])
-    if len(search) != 5 or not points:
+        elif words[:1] == ["rail"]:
+            rail.update(rail_band=int(float(words[1])), rail_f_ghz=float(words[3]) / 1e9)
+        elif words[:1] == ["ratio"]:
+            rail["rail_count_error"] = abs(float(words[1]) - N)
+    code = max((band for (band, vctrl), f in points.items() if vctrl == 0.575 and f > TARGET), default=None)
+    if code is None or len(rail) != 3 or any((code, v) not in points for v in KVCO_POINTS):
         raise BenchError("the band search printed too few points; see preset.log")
 
-    # Pick the band whose vctrl for the target lies nearest mid-window
+    # Kvco/f from the found band; pick the band whose vctrl for the target lies nearest mid-window
+    volts = np.array(KVCO_POINTS)
+    kvco_over_f = float(np.diff(np.log([points[(code, v)] for v in KVCO_POINTS]))[0] / np.diff(volts)[0])
     choices = []
-    for band in sorted({band for band, _ in points}):
-        volts = np.array(PRESET_POINTS)
-        freqs = np.array([points[(band, v)] for v in PRESET_POINTS])
-        slope, intercept = np.polyfit(volts, np.log(freqs), 1)
-        vctrl = (np.log(TARGET) - intercept) / slope
-        choices.append((abs(vctrl - 0.575), band, vctrl, slope, freqs))
-    _, band, vctrl, kvco_over_f, freqs = min(choices)
-    return {"band": band, "vctrl": float(vctrl), "kvco_over_f": float(kvco_over_f),
-            "search": search, "f_mid": float(freqs[1])}
+    for band in (code, code + 1):
+        if (band, 0.575) in points:
+            vctrl = 0.575 + np.log(TARGET / points[(band, 0.575)]) / kvco_over_f
+            choices.append((abs(vctrl - 0.575), band, float(vctrl)))
+    _, band, vctrl = min(choices)
+    return {"band": band, "vctrl": vctrl, "kvco_over_f": kvco_over_f,
+            "f_mid": points[(band, 0.575)], **rail}
 
 
-# SLICE AND LOOP RUN
+# SLICE: FIRST FEEDBACK EDGE AND DEVICE LIMITS
 
-def slice_run(env, cells, controls, vctrl, span, complete=True):
-    """Open reference: times the first feedback edges and reads terminal voltages."""
-    top = cells_netlist(env, cells)
-    devices = netlist.flatten(top, "volute_pll", "x1", top_nodes())
-    expressions = netlist.limit_expressions(devices)
-    if complete and not (expressions["npn"] and expressions["lv"]):
-        raise BenchError("no npn13G2 or sg13_lv device found below volute_pll")
+def slice_run(env, controls, vctrl, complete=True):
+    """The whole transistor deck with the reference held low, for SLICE seconds."""
+    model = top_text()
+    cells = (env["dir"] / "cells.sp").read_text()
+    devices = netlist.flatten(cells + model, "volute_pll", "x1", top_nodes())
     body = [
         f".ic v(x1.vctrl)={vctrl}",
         ".control",
         "set num_threads=1",
-        f"tran 2p {span} 0 {MAX_STEP}",
+        f"tran 2p {SLICE} 0 {MAX_STEP}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {env['dir'] / 'slice.txt'} v(fb) v(x1.vctrl)",
-        "let vce = 0",
-        *[f"let vce = max(vce, vecmax({e}))" for _, e in expressions["npn"]],
-        "let lv = 0",
-        *[f"let lv = max(lv, vecmax({e}))" for _, e in expressions["lv"]],
-        "echo limits $&vce $&lv",
+        f"wrdata {env['dir'] / 'slice.txt'} v(fb) v(x1.vctrl) i(vvcc) i(vvdd)",
+        *limit_lines(devices, require=("npn", "lv") if complete else ()),
         ".endc",
     ]
-    text, seconds = run_ngspice(env, "slice", top_deck(env, cells, controls, "dc 0", body))
-    limits = [line.split() for line in text.splitlines() if line.startswith("limits ")]
-    if len(limits) != 1:
-        raise BenchError("the slice printed no terminal voltages; see slice.log")
+    text = run_ngspice(env, "slice", top_deck(env, model, "volute_pll", controls, "dc 0", body))
+    vce_max, lv_max = read_limits(text)
     data = measure.read_wrdata(env["dir"] / "slice.txt")
     edges = measure.crossings(data["time"], data["v(fb)"], env["vdd"] / 2, "rise")
+    edges = edges[edges > HOLD_RELEASE + 1e-9]
     if edges.size == 0:
-        raise BenchError("no feedback edge in the slice")
-    return {"first_edge": float(edges[0]), "edges": edges, "vce_max": float(limits[0][1]),
-            "lv_max": float(limits[0][2]), "seconds": seconds}
+        raise BenchError("no feedback edge in the slice after the loop closes")
+    return {"first_edge": float(edges[0]), "vce_max": vce_max, "lv_max": lv_max}
 
 
-def cells_netlist(env, cells):
-    return cells + (ROOT / "analog" / "vp_top.sp").read_text()
+# WHOLE TRANSISTOR RUN
 
-
-def top_nodes():
-    ports = ("vcc vdd 0 ref pd hold " + " ".join(f"band{k}" for k in range(5)) + " "
-             + " ".join(f"ctr{k}" for k in range(6)) + " " + " ".join(f"icp{k}" for k in range(4))
-             + " div0 div1 " + " ".join(f"trimi{k}" for k in range(6)) + " "
-             + " ".join(f"trimq{k}" for k in range(6)) + " qen byp fb low high dutyi dutyq ip in qp qn")
-    return ports.split()
-
-
-def reference_pwl(first_edge, stop, vdd, edge=100e-12):
-    points = ["0 0"]
-    start = first_edge + STEP
-    for k in range(int((stop - start) * F_REF) + 1):
-        rise = start + k / F_REF
-        fall = rise + 0.5 / F_REF
-        points += [f"{rise - edge / 2:.6e} 0", f"{rise + edge / 2:.6e} {vdd}",
-                   f"{fall - edge / 2:.6e} {vdd}", f"{fall + edge / 2:.6e} 0"]
-    return "pwl(" + " ".join(points) + ")"
-
-
-def loop_run(env, cells, controls, vctrl, first_edge):
+def full_run(env, controls, vctrl, first_edge):
+    """The whole transistor deck from the preset with the reference step, to lock and beyond."""
     stop = first_edge + SETTLE + WINDOW
     body = [
         f".ic v(x1.vctrl)={vctrl}",
@@ -278,14 +245,23 @@ def loop_run(env, cells, controls, vctrl, first_edge):
         f"wrdata {env['dir'] / 'loop.txt'} v(ref) v(fb) v(ip) v(in) v(x1.vctrl) i(vvcc) i(vvdd)",
         ".endc",
     ]
-    reference = reference_pwl(first_edge, stop, env["vdd"])
-    text, seconds = run_ngspice(env, "loop", top_deck(env, cells, controls, reference, body))
-    return measure.read_wrdata(env["dir"] / "loop.txt"), seconds
+    reference = reference_pwl(first_edge + STEP, stop, env["vdd"])
+    run_ngspice(env, "loop", top_deck(env, top_text(), "volute_pll", controls, reference, body))
+    data = measure.read_wrdata(env["dir"] / "loop.txt")
+    results = settling(env, data)
+    output = measure.crossings(data["time"], data["v(ip)"] - data["v(in)"], 0.0, "rise")
+    output = output[output >= data["time"][-1] - WINDOW]
+    if output.size < 100:
+        raise BenchError(f"only {output.size} output edges in the window")
+    f_out = (output.size - 1) / (output[-1] - output[0])
+    results["locked"] = int(results["locked"] and abs(f_out / TARGET - 1) < 1e-4)
+    results["spur_dbc"] = measure.spur_dbc(output, F_REF)
+    results["power_mw"] = power(env, data, data["time"][-1] - WINDOW) * 1e3
+    return results
 
 
-# FIGURES
-
-def figures(env, data):
+def settling(env, data):
+    """Lock, lock time and static phase error from the reference and feedback edges."""
     t = data["time"]
     ref = measure.crossings(t, data["v(ref)"], env["vdd"] / 2, "rise")
     fb = measure.crossings(t, data["v(fb)"], env["vdd"] / 2, "rise")
@@ -293,41 +269,129 @@ def figures(env, data):
         raise BenchError(f"only {ref.size} reference and {fb.size} feedback edges")
     offsets = measure.edge_offsets(ref, fb)
     window_start = t[-1] - WINDOW
-    in_window = ref >= window_start
-    final = float(np.mean(offsets[in_window]))
+    final = float(np.mean(offsets[ref >= window_start]))
 
+    # Lock is held from the first reference edge after which every offset stays in band
     outside = np.nonzero(np.abs(offsets - final) > LOCK_BAND)[0]
-    settled_from = ref[outside[-1] + 1] if outside.size and outside[-1] + 1 < ref.size else ref[0]
-    if outside.size and outside[-1] + 1 >= ref.size:
-        settled_from = np.inf
-
-    output = measure.crossings(t, data["v(ip)"] - data["v(in)"], 0.0, "rise")
-    output = output[output >= window_start]
-    if output.size < 100:
-        raise BenchError(f"only {output.size} output edges in the window")
-    f_out = (output.size - 1) / (output[-1] - output[0])
-    locked = settled_from <= window_start and abs(f_out / TARGET - 1) < 1e-4
-
-    power = measure.average_power(t, [(np.full_like(t, env["vcc"]), -data["i(vvcc)"]),
-                                      (np.full_like(t, env["vdd"]), -data["i(vvdd)"])],
-                                  start=window_start)
+    if outside.size == 0:
+        settled = ref[0]
+    elif outside[-1] + 1 < ref.size:
+        settled = ref[outside[-1] + 1]
+    else:
+        settled = np.inf
     return {
-        "locked": int(locked),
-        "lock_time_ns": (settled_from - ref[0]) * 1e9 if np.isfinite(settled_from) else 1e4,
+        "locked": int(settled <= window_start),
+        "lock_time_ns": (settled - ref[0]) * 1e9 if np.isfinite(settled) else (t[-1] - ref[0]) * 1e9,
         "phase_error_ps": abs(final) * 1e12,
         "phase_error_signed_ps": final * 1e12,
-        "spur_dbc": measure.spur_dbc(output, F_REF),
-        "power_mw": power * 1e3,
-        "f_out_ghz": f_out / 1e9,
         "sim_span_ns": t[-1] * 1e9,
         "sim_points": t.size,
+    }
+
+
+def power(env, data, start):
+    t = data["time"]
+    supplies = [(np.full_like(t, env["vcc"]), -data["i(vvcc)"]), (np.full_like(t, env["vdd"]), -data["i(vvdd)"])]
+    return measure.average_power(t, supplies, start=start)
+
+
+# TWO-RUN METHOD
+
+SETTLE_KEEP = ["xbias", "xpfd", "xcp", "xlpf", "xvmon"]
+FEEDBACK_START = 5e-9
+
+
+def settle_run(env, controls, found):
+    """Transistor pump and phase detector, with the oscillator and dividers as a fitted model.
+
+    The model runs at the feedback rate, f(vctrl)/N, with f(vctrl) = f_mid exp(k (vctrl - 0.575))
+    fitted to the preset's points at this corner, so the run needs no 3.2 GHz steps.
+    """
+    f_fb = found["f_mid"] / N
+    stop = FEEDBACK_START + SETTLE + WINDOW
+    phase = 1.5 * np.pi - 2 * np.pi * f_fb * FEEDBACK_START   # first rising feedback edge at FEEDBACK_START
+    body = [
+        "* OSCILLATOR AND DIVIDERS, FITTED MODEL",
+        f"bomega omega 0 v = {f_fb / 1e8:.9g}*exp({found['kvco_over_f']:.6g}*(v(x1.vctrl) - 0.575))",
+        "cx x 0 1p",
+        "cy y 0 1p",
+        "rx x 0 1g",
+        "ry y 0 1g",
+        f"bx 0 x i = {2 * np.pi:.9f}*1e-4*v(omega)*(-v(y) + 0.2*v(x)*(1 - v(x)*v(x) - v(y)*v(y)))",
+        f"by 0 y i = {2 * np.pi:.9f}*1e-4*v(omega)*(v(x) + 0.2*v(y)*(1 - v(x)*v(x) - v(y)*v(y)))",
+        f"bfeedback fbdrive 0 v = {env['vdd'] / 2}*(1 + tanh(70*v(x)))",
+        "rfeedback fbdrive fb 200",
+        f".ic v(x)={np.cos(phase):.9f} v(y)={np.sin(phase):.9f} v(x1.vctrl)={found['vctrl']}",
+        ".control",
+        "set num_threads=1",
+        f"tran 5p {stop} 0 20p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {env['dir'] / 'settle.txt'} v(ref) v(fb) v(x1.vctrl)",
+        ".endc",
+    ]
+    model = netlist.keep_instances(top_text(), "volute_pll", SETTLE_KEEP, "volute_pump")
+    reference = reference_pwl(FEEDBACK_START + STEP, stop, env["vdd"])
+    run_ngspice(env, "settle", top_deck(env, model, "volute_pump", {**controls, "kick": False}, reference, body))
+    data = measure.read_wrdata(env["dir"] / "settle.txt")
+    results = settling(env, data)
+
+    # Reference spur from the vctrl ripple through the fitted oscillator gain
+    t = data["time"]
+    window = t >= t[-1] - WINDOW
+    ripple = measure.tone_amplitude(t[window], data["v(x1.vctrl)"][window], F_REF)
+    beta = found["kvco_over_f"] * TARGET * ripple / F_REF
+    results["spur_dbc"] = 20 * np.log10(max(beta, 1e-15) / 2)
+    results["ripple_mv"] = ripple * 1e3
+    return results
+
+
+def check_run(env, controls, vctrl, first_edge):
+    """Ten reference cycles on the whole transistor deck, started in lock with the reference step.
+
+    The loop must count N output cycles a reference period and correct in the right sense:
+    the reference lags, so vctrl must fall and the offset shrink.
+    """
+    stop = first_edge + STEP + CHECK_CYCLES / F_REF
+    body = [
+        f".ic v(x1.vctrl)={vctrl}",
+        ".save v(ref) v(fb) v(ip) v(in) v(x1.vctrl) i(vvcc) i(vvdd)",
+        ".control",
+        "set num_threads=1",
+        f"tran 2p {stop} 0 {MAX_STEP}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {env['dir'] / 'check.txt'} v(ref) v(fb) v(ip) v(in) v(x1.vctrl) i(vvcc) i(vvdd)",
+        ".endc",
+    ]
+    reference = reference_pwl(first_edge + STEP, stop, env["vdd"])
+    run_ngspice(env, "check", top_deck(env, top_text(), "volute_pll", controls, reference, body))
+    data = measure.read_wrdata(env["dir"] / "check.txt")
+    t = data["time"]
+    ref = measure.crossings(t, data["v(ref)"], env["vdd"] / 2, "rise")
+    fb = measure.crossings(t, data["v(fb)"], env["vdd"] / 2, "rise")
+    output = measure.crossings(t, data["v(ip)"] - data["v(in)"], 0.0, "rise")
+    if fb.size < CHECK_CYCLES:
+        raise BenchError(f"only {fb.size} feedback edges in the check run")
+    counts = [np.count_nonzero((output >= a) & (output < b)) for a, b in zip(fb[:-1], fb[1:])]
+    offsets = measure.edge_offsets(ref, fb)
+    vctrl_start = float(np.interp(ref[0], t, data["v(x1.vctrl)"]))
+    vctrl_end = float(np.interp(ref[-1], t, data["v(x1.vctrl)"]))
+    corrects = vctrl_end < vctrl_start and abs(offsets[-1]) < abs(offsets[0])
+    return {
+        "check_count_ok": int(all(count == N for count in counts)),
+        "check_correction_ok": int(corrects),
+        "check_offset_first_ps": offsets[0] * 1e12,
+        "check_offset_last_ps": offsets[-1] * 1e12,
+        "power_mw": power(env, data, fb[len(fb) // 2]) * 1e3,
+        "check_span_ns": t[-1] * 1e9,
     }
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--standin", default="", help="blocks to replace by bench stand-ins, comma-separated, or all")
-    parser.add_argument("--slice-only", action="store_true", help="stop after the timed slice")
+    parser.add_argument("--full", action="store_true", help="one whole transistor run in place of the two-run method")
     arguments = parser.parse_args()
     standins = BLOCKS if arguments.standin == "all" else [name for name in arguments.standin.split(",") if name]
     unknown = set(standins) - set(BLOCKS)
@@ -335,21 +399,28 @@ def main():
         raise BenchError(f"no such block: {', '.join(sorted(unknown))}")
 
     env = corner()
-    cells = cells_text(env, standins)
-    found = preset(env, cells)
+    (env["dir"] / "cells.sp").write_text(cells_text(env, standins))
+    base = {"kick": "vp_ring" not in standins,
+            "nodeset": [] if "vp_bias" in standins else bias_nodeset(env, (env["dir"] / "cells.sp").read_text(), "x1")}
+
+    found = preset(env, base)
     code = loopmodel.choose_pump_code(found["kvco_over_f"], F_REF, **FILTER)
-    controls = {"band": found["band"], "icp": code}
-    print(f"preset: {found}", file=sys.stderr)
-
-    sliced = slice_run(env, cells, controls, found["vctrl"], 25e-9, complete=not standins)
+    controls = {**base, "band": found["band"], "icp": code}
     results = {"band": found["band"], "vctrl_preset": found["vctrl"], "kvco_over_f": found["kvco_over_f"],
-               "pump_code": code, "vce_max": sliced["vce_max"], "lv_max": sliced["lv_max"]}
-    print(f"slice: 25 ns in {sliced['seconds']:.0f} s, first feedback edge at {sliced['first_edge'] * 1e9:.2f} ns",
-          file=sys.stderr)
+               "pump_code": code, "rail_band": found["rail_band"], "rail_f_ghz": found["rail_f_ghz"],
+               "rail_count_error": found["rail_count_error"]}
 
-    if not arguments.slice_only:
-        data, _ = loop_run(env, cells, controls, found["vctrl"], sliced["first_edge"])
-        results.update(figures(env, data))
+    sliced = slice_run(env, controls, found["vctrl"], complete=not standins)
+    results.update(vce_max=sliced["vce_max"], lv_max=sliced["lv_max"])
+
+    if arguments.full:
+        results.update(full_run(env, controls, found["vctrl"], sliced["first_edge"]))
+    else:
+        settled = settle_run(env, controls, found)
+        checked = check_run(env, controls, found["vctrl"], sliced["first_edge"])
+        results.update(settled)
+        results.update(checked)
+        results["locked"] = int(settled["locked"] and checked["check_count_ok"] and checked["check_correction_ok"])
 
     for name, value in results.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

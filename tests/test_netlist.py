@@ -41,3 +41,29 @@ def test_strip_subcircuits():
     stripped = netlist.strip_subcircuits(TEXT, ["leaf"])
     assert "leaf a b" not in stripped
     assert ".subckt upper" in stripped
+
+
+def test_internal_nets():
+    assert netlist.internal_nets(TEXT, "upper") == ["mid"]
+    assert netlist.internal_nets(TEXT, "leaf") == ["t"]
+
+
+def test_keep_instances_keeps_wires_of_reached_nets():
+    text = TEXT + """
+.subckt top p q vss
+xa p m1 vss leaf
+xb m1 m2 vss leaf
+xw_m1 m1 vss cparasitic c=5f
+xw_m2 m2 vss cparasitic c=5f
+.ends top
+"""
+    part = netlist.keep_instances(text, "top", ["xa"], "top_part")
+    assert part.splitlines()[0] == ".subckt top_part p q vss"
+    assert "xa p m1 vss leaf" in part
+    assert "xb" not in part
+    assert "xw_m1" in part and "xw_m2" not in part
+
+
+def test_keep_instances_rejects_unknown_instance():
+    with pytest.raises(NetlistError, match="no instance"):
+        netlist.keep_instances(TEXT, "upper", ["x7"], "part")

@@ -100,6 +100,55 @@ def flatten(text, model, path, nodes, ground=("0",)):
     return devices
 
 
+def internal_nets(text, model):
+    """Nets inside one subcircuit that are not its ports, in sorted order."""
+    subcircuits = parse_subcircuits(text)
+    if model.lower() not in subcircuits:
+        raise NetlistError(f"subcircuit {model} is not in the netlist")
+    ports, instances = subcircuits[model.lower()]
+    nets = set()
+    for words in instances:
+        nets.update(_instance_parts(words)[1])
+    return sorted(nets - set(ports) - {"0"})
+
+
+def keep_instances(text, model, keep, rename):
+    """One subcircuit of text with only the instances named in keep, under a new name.
+
+    Wire estimates (cparasitic) stay only on nets that a kept instance or a port reaches.
+    """
+    keep = {name.lower() for name in keep}
+    lines = _logical_lines(text)
+    start = next((index for index, line in enumerate(lines)
+                  if line.lower().split()[:2] == [".subckt", model.lower()]), None)
+    if start is None:
+        raise NetlistError(f"subcircuit {model} is not in the netlist")
+    stop = next(index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends"))
+
+    header = lines[start].split()
+    ports = {word.lower() for word in header[2:] if "=" not in word}
+    body = [line.split() for line in lines[start + 1:stop]]
+    found = {words[0].lower() for words in body}
+    missing = keep - found
+    if missing:
+        raise NetlistError(f"{model} has no instance {', '.join(sorted(missing))}")
+
+    kept, reached = [], set(ports)
+    for words in body:
+        if words[0].lower() in keep:
+            kept.append(words)
+            reached.update(_instance_parts(words)[1])
+    for words in body:
+        instance, nodes, child = _instance_parts(words)
+        if child == "cparasitic" and nodes[0] in reached and instance not in keep:
+            kept.append(words)
+
+    out = [" ".join([".subckt", rename] + header[2:])]
+    out += [" ".join(words) for words in kept]
+    out.append(f".ends {rename}")
+    return "\n".join(out) + "\n"
+
+
 def voltage(net):
     return "0" if net == "0" else f"v({net})"
 

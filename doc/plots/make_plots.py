@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""Writes the PNG plots in doc/plots from the last signoff sim runs of the vco and loop benches."""
+
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from volute import measure  # noqa: E402
+
+RUNS = ROOT / "build" / "signoff"
+HERE = Path(__file__).resolve().parent
+
+
+def find(pattern):
+    matches = sorted(RUNS.glob(pattern), key=lambda path: path.stat().st_mtime)
+    if not matches:
+        raise SystemExit(f"no run output matches build/signoff/{pattern}; run the bench first")
+    return matches[-1]
+
+
+def tuning_curves():
+    path = find("volute*vco/spec/vco/tt/tuning.csv")
+    bands = {}
+    with open(path) as handle:
+        for row in csv.DictReader(handle):
+            bands.setdefault(int(row["band"]), []).append((float(row["vctrl"]), float(row["f_ghz"])))
+
+    figure, axes = plt.subplots(figsize=(6, 4.5), dpi=100)
+    for band, points in sorted(bands.items()):
+        points.sort()
+        axes.plot([v for v, _ in points], [f for _, f in points], color="tab:blue", linewidth=0.8)
+    axes.axhspan(2.3, 3.3, color="tab:green", alpha=0.12, label="2.3 to 3.3 GHz")
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title("Ring tuning, 32 bands, tt, schematic (vco bench)")
+    axes.legend(loc="upper left")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(HERE / "tuning_tt.png")
+
+
+def lock_transient():
+    path = find("volute*loop/spec/loop/tt/loop.txt")
+    data = measure.read_wrdata(path)
+    t = data["time"]
+    vdd_half = 0.5 * np.max(data["v(ref)"])
+    ref = measure.crossings(t, data["v(ref)"], vdd_half, "rise")
+    fb = measure.crossings(t, data["v(fb)"], vdd_half, "rise")
+    offsets = measure.edge_offsets(ref, fb)
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    top.plot(t * 1e6, data["v(x1.vctrl)"], color="tab:blue", linewidth=0.6)
+    top.set_ylabel("vctrl (V)")
+    top.grid(alpha=0.3)
+    bottom.plot(ref * 1e6, offsets * 1e12, ".-", color="tab:red", markersize=2, linewidth=0.6)
+    bottom.set_ylabel("feedback - reference (ps)")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(alpha=0.3)
+    top.set_title("Lock from a 0.2 ns reference step, N = 32, tt, schematic (loop bench)")
+    figure.tight_layout()
+    figure.savefig(HERE / "lock_tt.png")
+
+
+if __name__ == "__main__":
+    tuning_curves()
+    lock_transient()
