@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 
-.PHONY: check test signoff tt slow fast vco ramp plots standin-loop crossings
+.PHONY: check test signoff tt slow fast tt-full vco ramp plots standin-loop crossings
 
 check: test signoff
 
@@ -17,6 +17,10 @@ signoff:
 
 tt slow fast:
 	signoff sim signoff/volute.toml loop --corner $@
+
+# The whole transistor loop in one run, hours long
+tt-full:
+	signoff sim benches/full.toml loop --corner tt
 
 vco:
 	for corner in tt slow fast; do signoff sim signoff/volute.toml vco --corner $$corner; done

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from volute import loop as loopmodel  # noqa: E402
 from volute import measure, netlist  # noqa: E402
-from volute.bench import (BenchError, bias_nodeset, bits, corner, limit_lines, read_limits,  # noqa: E402
+from volute.bench import (BenchError, bias_start, bits, corner, limit_lines, read_limits,  # noqa: E402
                           run_ngspice)
 
 F_REF = 100e6
@@ -68,8 +68,10 @@ def top_deck(env, model, name, controls, reference, body):
         f".include {env['dir'] / 'cells.sp'}",
         f".include {model_file}",
         "",
-        "* The bandgap's operating point needs a shunt path to converge",
-        ".option rshunt=1e9 klu",
+        "* The bandgap's operating point needs a shunt path to converge. Trapezoidal steps, gear",
+        "* at the default tolerance and gear with KLU at the default gmin each stopped the deck",
+        "* with 'timestep too small' at an npn13G2 of vp_bias.",
+        ".option rshunt=1e9 klu method=gear reltol=1e-4 gmin=1e-10",
         "",
         "* SUPPLIES AND CONTROLS",
         "vvcc vcc 0 dc {vcc}",
@@ -100,9 +102,10 @@ def top_deck(env, model, name, controls, reference, body):
         "cqp qp 0 100f",
         "cqn qn 0 100f",
         "",
-        # The ring's DC point is balanced, so a short pull on one collector starts it
-        "ikick x1.c0p 0 pulse(0 0.5m 0 20p 20p 200p 1)" if controls["kick"] and "xring" in model else "",
-        *controls["nodeset"],
+        # The ring's DC point is balanced, so 20 uA on one collector unbalances it and is
+        # released at the start. A 0.5 mA pulse stopped the fast corner with 'timestep too small'.
+        "ikick x1.c0p 0 pwl(0 20u 100p 0)" if controls["kick"] and "xring" in model else "",
+        *[f"{controls['start']} v({node})={value:.6g}" for node, value in controls["bias"].items()],
         *body,
         ".end",
     ]
@@ -120,11 +123,31 @@ def reference_pwl(first_edge, stop, vdd, edge=100e-12):
     return "pwl(" + " ".join(points) + ")"
 
 
+def run_deck(env, name, model, model_name, controls, reference, body):
+    """Runs a deck with the bias started by .nodeset lines, and again by .ic lines if that fails.
+
+    At tt the operating point converges from .nodeset lines. At slow and fast it may not,
+    and with .ic lines it is solved around the bias held at its ramp state instead.
+    """
+    errors = []
+    for start in (".nodeset", ".ic") if controls["bias"] else (".nodeset",):
+        deck = top_deck(env, model, model_name, {**controls, "start": start}, reference, body)
+        try:
+            text = run_ngspice(env, name if start == ".nodeset" else f"{name}_ic", deck)
+        except BenchError as error:
+            errors.append(str(error))
+            continue
+        print(f"{name}: bias started by {start}", file=sys.stderr)
+        return text
+    raise BenchError("; ".join(errors))
+
+
 # PRESET: BAND SEARCH AND VCTRL
 
 PRESET_KEEP = ["xbias", "xvi", "xring", "xdiv4", "xdummy", "xc2c", "xtspc", "xobuf"]
 KVCO_POINTS = (0.50, 0.65)
-POINT_SPAN = 8e-9
+POINT_SPAN = 16e-9
+POINT_WAIT = 10e-9    # the bias settles from its start state within 8 ns at slow
 
 
 def preset(env, base):
@@ -134,14 +157,16 @@ def preset(env, base):
     """
     vdd = env["vdd"]
     measure_line = ("let tap = v(x1.e1p) - v(x1.e1n)\n"
-                    "meas tran tper trig tap val=0 rise=5 targ tap val=0 rise=15")
+                    f"meas tran tper trig tap val=0 rise=1 td={POINT_WAIT} targ tap val=0 rise=11 td={POINT_WAIT}")
     band_sources = "\n".join(
         f"let bit{k} = floor(trial/{2**k}) - 2*floor(trial/{2**(k + 1)})\n"
         f"let level = bit{k}*{vdd}\n"
         f"alter vband{k} dc = $&level" for k in range(5))
 
     def point(tag, vctrl, span=POINT_SPAN, measure=measure_line):
-        return [band_sources, f"alter vforce dc = {vctrl}", f"tran 2p {span} 0 {MAX_STEP}", measure,
+        # A failed meas keeps the value of the last run, so each point starts from -1
+        return [band_sources, f"alter vforce dc = {vctrl}", f"tran 2p {span} 0 {MAX_STEP}",
+                "let tper = -1", "let tfb = -1", measure,
                 "let freq = 10/tper", f"echo {tag} $&trial {vctrl} $&freq"]
 
     # Vectors belong to the plot of the last run, so state across runs is kept in variables
@@ -166,14 +191,17 @@ def preset(env, base):
         *point("point", 0.575),
         # The next faster band with vctrl at the rail, where the divider must still count
         "let trial = $code - 1",
-        *point("rail", vdd, 26e-9, measure_line.replace("rise=5", "rise=20").replace("rise=15", "rise=30")
-               + f"\nmeas tran tfb trig v(fb) val={vdd / 2} rise=1 targ v(fb) val={vdd / 2} rise=2"
+        "if trial < 0",
+        "let trial = 0",
+        "end",
+        *point("rail", vdd, POINT_WAIT + 20e-9, measure_line
+               + f"\nmeas tran tfb trig v(fb) val={vdd / 2} rise=1 td={POINT_WAIT} targ v(fb) val={vdd / 2} rise=2 td={POINT_WAIT}"
                + "\nlet ratio = tfb/(tper/10)\necho ratio $&ratio"),
         ".endc",
     ]
     controls = {**base, "band": 0, "icp": 5}
     model = netlist.keep_instances(top_text(), "volute_pll", PRESET_KEEP, "volute_osc")
-    text = run_ngspice(env, "preset", top_deck(env, model, "volute_osc", controls, "dc 0", body))
+    text = run_deck(env, "preset", model, "volute_osc", controls, "dc 0", body)
 
     points, rail = {}, {}
     for line in text.splitlines():
@@ -184,6 +212,8 @@ def preset(env, base):
             rail.update(rail_band=int(float(words[1])), rail_f_ghz=float(words[3]) / 1e9)
         elif words[:1] == ["ratio"]:
             rail["rail_count_error"] = abs(float(words[1]) - N)
+    if any(f <= 0 for f in points.values()) or rail.get("rail_f_ghz", 1) <= 0:
+        raise BenchError("a preset point measured no oscillation; see preset.log")
     code = max((band for (band, vctrl), f in points.items() if vctrl == 0.575 and f > TARGET), default=None)
     if code is None or len(rail) != 3 or any((code, v) not in points for v in KVCO_POINTS):
         raise BenchError("the band search printed too few points; see preset.log")
@@ -219,7 +249,7 @@ def slice_run(env, controls, vctrl, complete=True):
         *limit_lines(devices, require=("npn", "lv") if complete else ()),
         ".endc",
     ]
-    text = run_ngspice(env, "slice", top_deck(env, model, "volute_pll", controls, "dc 0", body))
+    text = run_deck(env, "slice", model, "volute_pll", controls, "dc 0", body)
     vce_max, lv_max = read_limits(text)
     data = measure.read_wrdata(env["dir"] / "slice.txt")
     edges = measure.crossings(data["time"], data["v(fb)"], env["vdd"] / 2, "rise")
@@ -246,7 +276,7 @@ def full_run(env, controls, vctrl, first_edge):
         ".endc",
     ]
     reference = reference_pwl(first_edge + STEP, stop, env["vdd"])
-    run_ngspice(env, "loop", top_deck(env, top_text(), "volute_pll", controls, reference, body))
+    run_deck(env, "loop", top_text(), "volute_pll", controls, reference, body)
     data = measure.read_wrdata(env["dir"] / "loop.txt")
     results = settling(env, data)
     output = measure.crossings(data["time"], data["v(ip)"] - data["v(in)"], 0.0, "rise")
@@ -332,7 +362,7 @@ def settle_run(env, controls, found):
     ]
     model = netlist.keep_instances(top_text(), "volute_pll", SETTLE_KEEP, "volute_pump")
     reference = reference_pwl(FEEDBACK_START + STEP, stop, env["vdd"])
-    run_ngspice(env, "settle", top_deck(env, model, "volute_pump", {**controls, "kick": False}, reference, body))
+    run_deck(env, "settle", model, "volute_pump", {**controls, "kick": False}, reference, body)
     data = measure.read_wrdata(env["dir"] / "settle.txt")
     results = settling(env, data)
 
@@ -365,7 +395,7 @@ def check_run(env, controls, vctrl, first_edge):
         ".endc",
     ]
     reference = reference_pwl(first_edge + STEP, stop, env["vdd"])
-    run_ngspice(env, "check", top_deck(env, top_text(), "volute_pll", controls, reference, body))
+    run_deck(env, "check", top_text(), "volute_pll", controls, reference, body)
     data = measure.read_wrdata(env["dir"] / "check.txt")
     t = data["time"]
     ref = measure.crossings(t, data["v(ref)"], env["vdd"] / 2, "rise")
@@ -401,7 +431,7 @@ def main():
     env = corner()
     (env["dir"] / "cells.sp").write_text(cells_text(env, standins))
     base = {"kick": "vp_ring" not in standins,
-            "nodeset": [] if "vp_bias" in standins else bias_nodeset(env, (env["dir"] / "cells.sp").read_text(), "x1")}
+            "bias": {} if "vp_bias" in standins else bias_start(env, (env["dir"] / "cells.sp").read_text(), "x1")}
 
     found = preset(env, base)
     code = loopmodel.choose_pump_code(found["kvco_over_f"], F_REF, **FILTER)

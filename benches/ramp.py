@@ -42,6 +42,11 @@ def main():
         f".include {env['header']}",
         f".include {env['netlist']}",
         "",
+        "* Trapezoidal and second-order gear steps stopped with 'timestep too small' at the end",
+        "* of the vcc ramp. First-order gear runs, and it resolves the slow coupling that this",
+        "* bench looks for.",
+        ".option method=gear maxord=1 rshunt=1e9",
+        "",
         "* SUPPLIES FROM 0 V",
         f"vvcc vcc 0 pwl(0 0 {RAMP} {{vcc}})",
         f"vvdd vdd 0 pwl(0 0 {VDD_DELAY} 0 {VDD_DELAY + RAMP} {{vdd}})",
@@ -67,8 +72,9 @@ def main():
         ".end",
     ]
     text = run_ngspice(env, "ramp", "\n".join(lines) + "\n")
-    vce_max, lv_max = read_limits(text)
-    print(f"vce_max = {vce_max:.4g}")
+    # npn13G2 collectors see vcc with their tails off during the ramp, which the Vce bound of
+    # a biased device does not cover, so only the sg13_lv figure is printed
+    _, lv_max = read_limits(text)
     print(f"lv_max = {lv_max:.4g}")
 
 

@@ -90,11 +90,11 @@ def read_limits(text):
 BIAS_PORTS = "vcc vdd vss pd vbn vmid vlo vhi ibcp ibvm ibdt ibvi".split()
 
 
-def bias_nodeset(env, cells, path):
-    """.nodeset lines for vp_bias at instance path, from a supply ramp of the block alone.
+def bias_start(env, cells, path):
+    """Node voltages of vp_bias at instance path, from a supply ramp of the block alone.
 
-    A plain operating point of the bandgap does not always converge, so larger decks
-    start Newton from the point that the ramp reaches.
+    A plain operating point of a large deck with the bandgap in it does not always converge,
+    so the decks start the bias from the state that its own ramp reaches, by .nodeset or .ic.
     """
     inside = netlist.internal_nets(cells, "vp_bias")
     probes = ["vbn", "vmid", "vlo", "vhi"] + [f"xbias.{net}" for net in inside]
@@ -126,9 +126,9 @@ def bias_nodeset(env, cells, path):
             values[words[1]] = float(words[2])
     if len(values) != len(probes):
         raise BenchError("the bias ramp printed too few nodes; see bias_op.log")
-    lines = []
+    nodes = {}
     for probe, value in values.items():
         net = probe.split(".", 1)[1] if probe.startswith("xbias.") else probe
         prefix = f"{path}.xbias" if probe.startswith("xbias.") else path
-        lines.append(f".nodeset v({prefix}.{net})={value:.6g}")
-    return lines
+        nodes[f"{prefix}.{net}"] = value
+    return nodes

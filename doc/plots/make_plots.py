@@ -49,7 +49,9 @@ def tuning_curves():
 
 
 def lock_transient():
-    path = find("volute*loop/spec/loop/tt/loop.txt")
+    """The settle run of the two-run method: transistor PFD, pump, filter and monitor,
+    with the oscillator and dividers as the model fitted at the same corner."""
+    path = find("volute*loop/spec/loop/tt/settle.txt")
     data = measure.read_wrdata(path)
     t = data["time"]
     vdd_half = 0.5 * np.max(data["v(ref)"])
@@ -65,7 +67,8 @@ def lock_transient():
     bottom.set_ylabel("feedback - reference (ps)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
-    top.set_title("Lock from a 0.2 ns reference step, N = 32, tt, schematic (loop bench)")
+    top.set_title("Lock from a 0.2 ns reference step, N = 32, tt\n"
+                  "settle run: transistor PFD, pump and filter, fitted oscillator (schematic)", fontsize=9)
     figure.tight_layout()
     figure.savefig(HERE / "lock_tt.png")
 

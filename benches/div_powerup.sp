@@ -1,0 +1,290 @@
+power-up of the divider chain with vcc and vdd ramping from 0 V
+.param tcc=0 tdd=80n tbias=160n tramp=20n
+* The operating point search starts with gmin stepping, and 1 GOhm from every node to ground
+* gives the floating TSPC nodes a DC value. Without both it ended in NaN for some settings.
+.options noopiter rshunt=1e9
+.nodeset v(xbias.diode)=0.85 v(vbn)=0.85
+
+* SUPPLIES
+vcc vcc 0 pwl(0 0 {tcc} 0 {tcc+tramp} {vcc})
+vdd vdd 0 pwl(0 0 {tdd} 0 {tdd+tramp} {vdd})
+vground ground 0 0
+
+* BIAS STAND-IN
+* As in the chain testbench, with the feed ramped to switch the tails on late.
+.subckt bias_standin vcc vss vbn
+vfeed feed vss pwl(0 0 {tbias} 0 {tbias+tramp} 10)
+xr feed diode vss rppd w=0.5u l=35u
+xdiode diode diode emitter vss npn13G2 Nx=1 selft=0
+xdegeneration emitter vss vss rppd w=5u l=1.7u
+ebuffer vbn vss diode vss 1
+.ends bias_standin
+xbias vcc 0 vbn bias_standin
+
+* RING TAP STAND-IN
+* The ring is not running. Its collectors sit 125 mV below vcc, split by 40 mV so that the
+* divider rests in one state.
+vcp vcc bp 0.105
+vcn vcc bn 0.145
+xqtp vcc bp ckp 0 npn13G2 Nx=1 selft=0
+xqtn vcc bn ckn 0 npn13G2 Nx=1 selft=0
+xrtp ckp 0 0 rppd w=1u l=14u
+xrtn ckn 0 0 rppd w=1u l=14u
+cwckp ckp 0 10f
+cwckn ckn 0 10f
+
+* CHAIN
+xdiv vcc 0 vbn ckp ckn dp dn vp_div4
+cwdp dp 0 10f
+cwdn dn 0 10f
+xc2c vcc vdd 0 vbn dp dn clk vp_c2c
+cwclk clk 0 15f
+vdiv0 div0 0 0
+vdiv1 div1 0 0
+xtspc vdd 0 clk div0 div1 fb vp_tspc
+cwfb fb 0 10f
+xmla l1 fb 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmlb l1 fb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmlc l2 l1 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmld l2 l1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+.control
+set num_threads=1
+
+* DEVICE TERMINALS
+set npnnodes = ( )
+set npnnodes = ( $npnnodes xdiv.m1n xdiv.m1d )
+set npnnodes = ( $npnnodes xdiv.m1p xdiv.m1d )
+set npnnodes = ( $npnnodes xdiv.m1n xdiv.m1h )
+set npnnodes = ( $npnnodes xdiv.m1p xdiv.m1h )
+set npnnodes = ( $npnnodes xdiv.m1d xdiv.m1t )
+set npnnodes = ( $npnnodes xdiv.m1h xdiv.m1t )
+set npnnodes = ( $npnnodes xdiv.m1t xdiv.m1e )
+set npnnodes = ( $npnnodes xdiv.s1n xdiv.s1d )
+set npnnodes = ( $npnnodes xdiv.s1p xdiv.s1d )
+set npnnodes = ( $npnnodes xdiv.s1n xdiv.s1h )
+set npnnodes = ( $npnnodes xdiv.s1p xdiv.s1h )
+set npnnodes = ( $npnnodes xdiv.s1d xdiv.s1t )
+set npnnodes = ( $npnnodes xdiv.s1h xdiv.s1t )
+set npnnodes = ( $npnnodes xdiv.s1t xdiv.s1e )
+set npnnodes = ( $npnnodes vcc xdiv.fp )
+set npnnodes = ( $npnnodes vcc xdiv.fn )
+set npnnodes = ( $npnnodes xdiv.fpd xdiv.fpe )
+set npnnodes = ( $npnnodes xdiv.fnd xdiv.fne )
+set npnnodes = ( $npnnodes xdiv.m2n xdiv.m2d )
+set npnnodes = ( $npnnodes xdiv.m2p xdiv.m2d )
+set npnnodes = ( $npnnodes xdiv.m2n xdiv.m2h )
+set npnnodes = ( $npnnodes xdiv.m2p xdiv.m2h )
+set npnnodes = ( $npnnodes xdiv.m2d xdiv.m2t )
+set npnnodes = ( $npnnodes xdiv.m2h xdiv.m2t )
+set npnnodes = ( $npnnodes xdiv.m2t xdiv.m2e )
+set npnnodes = ( $npnnodes dn xdiv.s2d )
+set npnnodes = ( $npnnodes dp xdiv.s2d )
+set npnnodes = ( $npnnodes dn xdiv.s2h )
+set npnnodes = ( $npnnodes dp xdiv.s2h )
+set npnnodes = ( $npnnodes xdiv.s2d xdiv.s2t )
+set npnnodes = ( $npnnodes xdiv.s2h xdiv.s2t )
+set npnnodes = ( $npnnodes xdiv.s2t xdiv.s2e )
+set npnnodes = ( $npnnodes vcc xc2c.fp )
+set npnnodes = ( $npnnodes vcc xc2c.fn )
+set c2cnodes = ( )
+set c2cnodes = ( $c2cnodes xc2c.a xc2c.sp xc2c.ns ground )
+set c2cnodes = ( $c2cnodes xc2c.o xc2c.sn xc2c.ns ground )
+set c2cnodes = ( $c2cnodes xc2c.a xc2c.sp xc2c.ps vdd )
+set c2cnodes = ( $c2cnodes xc2c.o xc2c.sn xc2c.ps vdd )
+set c2cnodes = ( $c2cnodes xc2c.ns xc2c.a ground ground )
+set c2cnodes = ( $c2cnodes xc2c.ps xc2c.a vdd vdd )
+set c2cnodes = ( $c2cnodes xc2c.o1 xc2c.o ground ground )
+set c2cnodes = ( $c2cnodes xc2c.o1 xc2c.o vdd vdd )
+set c2cnodes = ( $c2cnodes clk xc2c.o1 ground ground )
+set c2cnodes = ( $c2cnodes clk xc2c.o1 vdd vdd )
+set tspcnodes = ( )
+set tspcnodes = ( $tspcnodes xtspc.sel div0 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.sel div1 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.dsa div0 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.sel div1 xtspc.dsa vdd )
+set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.q3 xtspc.dfa ground )
+set tspcnodes = ( $tspcnodes xtspc.d1 div1 xtspc.dfa ground )
+set tspcnodes = ( $tspcnodes xtspc.dfa xtspc.q4 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.dfa xtspc.sel ground ground )
+set tspcnodes = ( $tspcnodes xtspc.dfe xtspc.q3 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.d1 div1 xtspc.dfe vdd )
+set tspcnodes = ( $tspcnodes xtspc.dfg xtspc.q4 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.sel xtspc.dfg vdd )
+set tspcnodes = ( $tspcnodes xtspc.d1a xtspc.d1 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.x1 clk xtspc.d1a vdd )
+set tspcnodes = ( $tspcnodes xtspc.x1 xtspc.d1 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.y1 clk vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.y1 xtspc.x1 xtspc.d1e ground )
+set tspcnodes = ( $tspcnodes xtspc.d1e clk ground ground )
+set tspcnodes = ( $tspcnodes xtspc.q1b xtspc.y1 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.q1b xtspc.y1 xtspc.d1h ground )
+set tspcnodes = ( $tspcnodes xtspc.d1h clk ground ground )
+set tspcnodes = ( $tspcnodes xtspc.d1a xtspc.x1 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.y1 xtspc.q1b vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.d1e xtspc.y1 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.q1 xtspc.q1b ground ground )
+set tspcnodes = ( $tspcnodes xtspc.q1 xtspc.q1b vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.d2a xtspc.q1b vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.x2 clk xtspc.d2a vdd )
+set tspcnodes = ( $tspcnodes xtspc.x2 xtspc.q1b ground ground )
+set tspcnodes = ( $tspcnodes xtspc.y2 clk vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.y2 xtspc.x2 xtspc.d2e ground )
+set tspcnodes = ( $tspcnodes xtspc.d2e clk ground ground )
+set tspcnodes = ( $tspcnodes xtspc.q2 xtspc.y2 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.q2 xtspc.y2 xtspc.d2h ground )
+set tspcnodes = ( $tspcnodes xtspc.d2h clk ground ground )
+set tspcnodes = ( $tspcnodes xtspc.d2a xtspc.x2 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.y2 xtspc.q2 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.d2e xtspc.y2 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.d3 xtspc.q2 xtspc.dga ground )
+set tspcnodes = ( $tspcnodes xtspc.dga xtspc.q1 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.dga xtspc.q3 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.d3 xtspc.q2 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.dge xtspc.q1 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.d3 xtspc.q3 xtspc.dge vdd )
+set tspcnodes = ( $tspcnodes xtspc.d3a xtspc.d3 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.x3 clk xtspc.d3a vdd )
+set tspcnodes = ( $tspcnodes xtspc.x3 xtspc.d3 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.y3 clk vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.y3 xtspc.x3 xtspc.d3e ground )
+set tspcnodes = ( $tspcnodes xtspc.d3e clk ground ground )
+set tspcnodes = ( $tspcnodes xtspc.q3 xtspc.y3 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.q3 xtspc.y3 xtspc.d3h ground )
+set tspcnodes = ( $tspcnodes xtspc.d3h clk ground ground )
+set tspcnodes = ( $tspcnodes xtspc.d3a xtspc.x3 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.y3 xtspc.q3 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.d3e xtspc.y3 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.q3b xtspc.q3 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.q3b xtspc.q3 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.d4a xtspc.q3b vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.x4 clk xtspc.d4a vdd )
+set tspcnodes = ( $tspcnodes xtspc.x4 xtspc.q3b ground ground )
+set tspcnodes = ( $tspcnodes xtspc.y4 clk vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.y4 xtspc.x4 xtspc.d4e ground )
+set tspcnodes = ( $tspcnodes xtspc.d4e clk ground ground )
+set tspcnodes = ( $tspcnodes xtspc.q4 xtspc.y4 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.q4 xtspc.y4 xtspc.d4h ground )
+set tspcnodes = ( $tspcnodes xtspc.d4h clk ground ground )
+set tspcnodes = ( $tspcnodes xtspc.d4a xtspc.x4 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.y4 xtspc.q4 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.d4e xtspc.y4 ground ground )
+set tspcnodes = ( $tspcnodes fb xtspc.q1b ground ground )
+set tspcnodes = ( $tspcnodes fb xtspc.q1b vdd vdd )
+set lv_c2c_all = 0
+set lv_tspc_all = 0
+set vce_all = 0
+
+* ORDERS
+* vcc first, vdd first, and both supplies with the bias at once.
+foreach order 1 2 3
+  if $order = 1
+    alterparam tcc = 0
+    alterparam tdd = 80n
+    alterparam tbias = 160n
+  end
+  if $order = 2
+    alterparam tcc = 80n
+    alterparam tdd = 0
+    alterparam tbias = 160n
+  end
+  if $order = 3
+    alterparam tcc = 0
+    alterparam tdd = 0
+    alterparam tbias = 0
+  end
+  reset
+  tran 10p 250n 0 10p
+
+  let lv = 0
+  let k = 0
+  foreach node $c2cnodes
+    let k = k+1
+  end
+  let count = k
+  let k = 1
+  while k le count
+    let k1 = k+1
+    let k2 = k+2
+    let k3 = k+3
+    let w = vecmax(abs(v($c2cnodes[$&k])-v($c2cnodes[$&k1])))
+    let lv = lv+(w-lv)*(w gt lv)
+    let w = vecmax(abs(v($c2cnodes[$&k])-v($c2cnodes[$&k2])))
+    let lv = lv+(w-lv)*(w gt lv)
+    let w = vecmax(abs(v($c2cnodes[$&k])-v($c2cnodes[$&k3])))
+    let lv = lv+(w-lv)*(w gt lv)
+    let w = vecmax(abs(v($c2cnodes[$&k1])-v($c2cnodes[$&k2])))
+    let lv = lv+(w-lv)*(w gt lv)
+    let w = vecmax(abs(v($c2cnodes[$&k1])-v($c2cnodes[$&k3])))
+    let lv = lv+(w-lv)*(w gt lv)
+    let w = vecmax(abs(v($c2cnodes[$&k2])-v($c2cnodes[$&k3])))
+    let lv = lv+(w-lv)*(w gt lv)
+    let k = k+4
+  end
+  let previous = $lv_c2c_all
+  if lv > previous
+    set lv_c2c_all = "$&lv"
+  end
+  let lv = 0
+  let k = 0
+  foreach node $tspcnodes
+    let k = k+1
+  end
+  let count = k
+  let k = 1
+  while k le count
+    let k1 = k+1
+    let k2 = k+2
+    let k3 = k+3
+    let w = vecmax(abs(v($tspcnodes[$&k])-v($tspcnodes[$&k1])))
+    let lv = lv+(w-lv)*(w gt lv)
+    let w = vecmax(abs(v($tspcnodes[$&k])-v($tspcnodes[$&k2])))
+    let lv = lv+(w-lv)*(w gt lv)
+    let w = vecmax(abs(v($tspcnodes[$&k])-v($tspcnodes[$&k3])))
+    let lv = lv+(w-lv)*(w gt lv)
+    let w = vecmax(abs(v($tspcnodes[$&k1])-v($tspcnodes[$&k2])))
+    let lv = lv+(w-lv)*(w gt lv)
+    let w = vecmax(abs(v($tspcnodes[$&k1])-v($tspcnodes[$&k3])))
+    let lv = lv+(w-lv)*(w gt lv)
+    let w = vecmax(abs(v($tspcnodes[$&k2])-v($tspcnodes[$&k3])))
+    let lv = lv+(w-lv)*(w gt lv)
+    let k = k+4
+  end
+  let previous = $lv_tspc_all
+  if lv > previous
+    set lv_tspc_all = "$&lv"
+  end
+
+  * Vce is judged once both supplies and the bias have settled.
+  let settled = time gt 230n
+  let vce = 0
+  let k = 0
+  foreach node $npnnodes
+    let k = k+1
+  end
+  let count = k
+  let k = 1
+  while k le count
+    let k1 = k+1
+    let w = vecmax(settled*(v($npnnodes[$&k])-v($npnnodes[$&k1])))
+    let vce = vce+(w-vce)*(w gt vce)
+    let k = k+2
+  end
+  let previous = $vce_all
+  if vce > previous
+    set vce_all = "$&vce"
+  end
+  destroy all
+end
+
+echo "vce_max = $vce_all"
+echo "lv_c2c_max = $lv_c2c_all"
+echo "lv_tspc_max = $lv_tspc_all"
+let lv_max = $lv_c2c_all
+let lv_tspc = $lv_tspc_all
+if lv_tspc > lv_max
+  let lv_max = lv_tspc
+end
+echo "lv_max = $&lv_max"
+.endc
+.end

@@ -1,0 +1,9 @@
+# Band bank: switch voltage and step sizes
+
+Each bit of the bank is a pair of cap_cmim, one on each collector of a stage, joined by one sg13_lv_nmos. Both plates of the switch are bled to vss through 30 kOhm rppd, and so is each band input inside the block. One switch across the pair sees the differential swing only, so it needs half the width of a switch to ground for the same resistance.
+
+## Gate to plate voltage when a bit turns on
+In the first vco runs the band bits were ideal steps. When a bit turned on, its channel charge and the collector swing took the plates about 60 mV below vss while the gate was already at vdd, and the vco bench printed lv_max = 1.26 V at tt. At fast, with vdd at 1.26 V, that case passes 1.3 V. The logic drives the bits through real gates, so the bench now feeds each band input through 1 kOhm with 10 fF of wire, and lv_max at fast equals vdd (1.26 V), set by a closed switch whose plates sit at vss. The margin to 1.3 V is small, so a band driver much stronger than 1 kOhm should be checked again in the loop bench.
+
+## Step sizes
+The bleed resistor adds about 3 fF to each plate, a large share for the 10 fF unit and a small one for the 160 fF top bit, so the upper bits weigh more than binary. The step between the two fastest bands is 3.4%, but the steps at a carry are larger, the largest being from band 7 to band 8 (5.4% at mid-window, tt). The bank spans 2.5 at mid-window against 2.24 for an exact binary bank with a 4% top step. Every band still overlaps its neighbours by more than 160 MHz at every corner, and band search should expect a carry step to leave vctrl up to 0.11 V from mid-window.

@@ -1,0 +1,18 @@
+# vco bench: problems met and how the bench avoids them
+
+The vco bench (benches/vco.py) runs one ngspice session per corner. Each transient starts the ring with a current kick, and is stopped with `stop when time > t` at every point, where the script alters band or vctrl and resumes. The time step of each transient is a fiftieth of the fastest period measured so far for its bands, and never more than 5 ps. The points below each cost a run before the bench took its present form.
+
+## Operating point under .ic at fast
+With `.ic` on the stage 0 collectors, the transient operating point at the fast corner (−40 °C) went through gmin and source stepping, once ended in NaN node voltages from the self-heating network, and then ran a transient that never reached its first stop. The plain operating point converges, so the bench now starts each transient with a 0.5 mA current pulse into c0p instead of `.ic`. A pulse with 10 ps edges stopped vp_obuf on "timestep too small" at slow, so its edges are 50 ps.
+
+## A stop set in the past
+When a new transient followed a stopped one, `stop when time > t` was compared with the old transient's time, ignored, and the new transient ran to its end time with every vector saved (17 GB at fast before it was killed). The bench now issues `reset` between transients and bounds every transient at 200 ns.
+
+## vp_div4 at large time steps
+With vp_obuf and two vp_div4 as loads at tt, a transient with 8 ps steps stopped on "timestep too small" in a vp_div4 tail (`xqs2t`), after the self-heating network received a NaN. It passed at 6 ps and 4 ps. Options (rshunt, abstol, xmu) moved the failure or hid it at 8 ps but not at 10 ps, so the bench limits the step to 5 ps. This limit, not the fiftieth of a period, sets the step in the slower bands, and it makes the bench about a third slower at the slow corner.
+
+## Thermal settling of Kvco
+Self-heating gives the split a thermal part with time constants from about 2 ns to beyond 20 ns. At band 0 and tt, a step of vctrl from 0.525 V to 0.625 V moved the period by 5.00 ps within 1 ns and by another 0.62 ps over the next 26 ns, so a Kvco read 8 ns after the step was 2.5% low and one read after 1 ns about 10% low. A point started from its own operating point at the new vctrl already carries the DC power split of that vctrl and read within 1% of the value after 27 ns. The bench therefore measures each Kvco point in its own transient.
+
+## Run time
+With the real loads the bench evaluates about 140 npn13G2 and 210 MOS devices at each time step, about 20 ms a step while other simulations share the machine. The bench measures one cycle at each band step, after 0.2 cycles of settling, and two cycles at each Kvco point; a band step changed successive periods by less than 0.05%.
