@@ -45,7 +45,7 @@ def main():
         "* Trapezoidal and second-order gear steps stopped with 'timestep too small' at the end",
         "* of the vcc ramp. First-order gear runs, and it resolves the slow coupling that this",
         "* bench looks for.",
-        ".option method=gear maxord=1 rshunt=1e9",
+        ".option method=gear maxord=1 rshunt=1e9 reltol=1e-4 gmin=1e-10",
         "",
         "* SUPPLIES FROM 0 V",
         f"vvcc vcc 0 pwl(0 0 {RAMP} {{vcc}})",

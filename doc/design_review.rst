@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Sixteen binary bands span 2.18 with the window, short of the 2.28 needed across slow and fast, so N = 32 at slow ran off band 0.
      - serious
      - 5-bit bank with a top step of at most 4%, five-step search, cal_fail only when an end band at the window's end misses the target.
-     - vco bench at tt, slow and fast (range_low, range_high, band_overlap), and ``make crossings`` at the slow-cold and fast-hot-low-supply crossings. The logic case at slow belongs to the control logic, not built yet.
+     - vco bench at tt, slow and fast (range_low, range_high, band_overlap), and ``make crossings`` at the slow-cold and fast-hot-low-supply crossings. Slow and cold was met. At fast, hot and low supply the ring did not start at vctrl = 0.625 V in the bench's window, which stands in signoff/pending. The logic case at slow belongs to the control logic, not built yet.
    * - R3
      - Calibrated cold with vctrl off mid-window, a 6% drift to 125 C needs vctrl near 1.1 V, the pump saturates and nothing relocks.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A 1 ns reference step makes the transistor loop run 30 to 33 minutes a corner.
      - serious
      - 0.2 ns step, lean preset, a 20 ns slice timed first, the specification's two-run method where the projection passes 25 minutes.
-     - loop bench prints sim_span_ns and sim_points. The slice timings and projections are in doc/notes/loop-runtime.md.
+     - loop bench prints sim_span_ns and sim_points. The tt slice timing, the projection (3.4 h a corner) and the two-run times are in doc/notes/loop-runtime.md. Slices at slow and fast were not timed because those decks do not run yet.
    * - R10
      - At 3.2 GHz, I at 51% and Q at 49% duty shift the rising-edge spacing by 3.6 degrees.
      - moderate

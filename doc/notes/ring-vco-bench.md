@@ -16,3 +16,6 @@ Self-heating gives the split a thermal part with time constants from about 2 ns 
 
 ## Run time
 With the real loads the bench evaluates about 140 npn13G2 and 210 MOS devices at each time step, about 20 ms a step while other simulations share the machine. The bench measures one cycle at each band step, after 0.2 cycles of settling, and two cycles at each Kvco point; a band step changed successive periods by less than 0.05%.
+
+## Crossings
+The bench ran once at two crossings outside the three corners (`make crossings`, schematic). At slow and −40 °C every figure held: fmin_ghz 1.29, fmax_ghz 3.97, overlap_min_mhz 152, Kvco/f 0.220 to 0.233 at mid-window, vce_max 1.41 and lv_max 1.14. At fast, 125 °C, vcc 2.375 V and vdd 1.14 V the band sweep ran, but the three Kvco points at vctrl = 0.625 V, each started from its own operating point, gave no full cycle within the bench's window, while the points at 0.525 V did. Whether the ring's start-up gain is short there, or only its growth from the kick is slow, is not yet known, so the case stands in signoff/pending.
