@@ -11,8 +11,8 @@ from volute import netlist  # noqa: E402
 from volute.bench import BenchError, corner, limit_lines, read_limits, run_ngspice  # noqa: E402
 
 RAMP = 100e-9        # a fast ramp couples the most onto floating nodes
-VDD_DELAY = 1e-6     # vdd follows vcc, so every 1.2 V gate is low while vcc rises
-STOP = 3e-6
+VDD_DELAY = 0.5e-6   # vdd follows vcc, so every 1.2 V gate is low while vcc rises
+STOP = 0.75e-6       # 150 ns past the vdd ramp
 
 BAND_AT_RESET = 0    # every band switch off, every switch plate left to its bleed resistor
 CENTRING_AT_RESET = 32
@@ -44,7 +44,7 @@ def main():
         "",
         "* Trapezoidal and second-order gear steps stopped with 'timestep too small' at the end",
         "* of the vcc ramp. First-order gear runs, and it resolves the slow coupling that this",
-        "* bench looks for.",
+        "* bench looks for. Without the loop decks' tolerance and gmin, tt stopped at vp_bias xqref.",
         ".option method=gear maxord=1 rshunt=1e9 reltol=1e-4 gmin=1e-10",
         "",
         "* SUPPLIES FROM 0 V",
