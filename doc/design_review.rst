@@ -36,12 +36,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A pair fed at EF levels with loads at vcc sees 1.72 to 1.82 V on its off side, above the npn13G2's 1.6 V.
      - serious
      - Such pairs take collector levels or a shared rppd common-mode drop. Every npn13G2 stays at or below 1.5 V.
-     - loop and vco benches print vce_max for every npn13G2 below them, bounded by goals in signoff/volute.toml.
+     - loop and vco benches print vce_max for every npn13G2 below them, bounded by the rows loop_vce_max and vco_vce_max of signoff/volute.toml.
    * - R6
      - During power-up a band switch whose bit is off floats, and the MIM couples the collector ramp onto it (about 2.4 V on an sg13_lv device).
      - moderate
      - Every switch terminal is bled to vss through rppd.
-     - ramp bench at fast with the band code at reset, printing lv_max, bounded by a goal.
+     - ramp bench with the band code at reset, printing lv_max, bounded by the row ramp_lv_max at every corner.
    * - R7
      - With the reference stopped, lock and ready stay high while the output drifts 7% low, and a dead ring hangs the band search.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - At slow, a ring left 3% fast at mid-window is pushed to about 3.7 GHz by the acquisition transient, the divider misses counts and the loop latches at the top rail.
      - serious
      - The divide-by-4, converter and counter must count correctly up to the ring's frequency with vctrl at the rail.
-     - loop bench preset runs the next faster band with vctrl at the supply and prints rail_count_error, bounded by a goal at every corner.
+     - loop bench preset runs the next faster band with vctrl at the supply and prints rail_count_error, bounded by the row rail_count at every corner.
    * - S3
      - With the ring 0.7% off and the pump idle, count windows of 64 cycles never differ by two, so lock is reported on a ring slipping a cycle every 1.4 us.
      - moderate
