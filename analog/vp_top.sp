@@ -1,12 +1,12 @@
-.subckt volute_pll vcc vdd vss ref pd hold band0 band1 band2 band3 band4 ctr0 ctr1 ctr2 ctr3
+.subckt volute_pll vcc vdd vss ref pd hold freeze band0 band1 band2 band3 band4 ctr0 ctr1 ctr2 ctr3
 + ctr4 ctr5 icp0 icp1 icp2 icp3 div0 div1 trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 trimq0 trimq1
-+ trimq2 trimq3 trimq4 trimq5 qen byp fb low high dutyi dutyq ip in qp qn
++ trimq2 trimq3 trimq4 trimq5 qen byp fb low high wide dutyi dutyq ip in qp qn
 
 * BIAS
 xbias vcc vdd vss pd vbn vmid vlo vhi ibcp ibvm ibdt ibvi vp_bias
 
 * PHASE DETECTOR, PUMP, FILTER
-xpfd vdd vss ref fb hold up upb dn dnb vp_pfd
+xpfd vdd vss ref fb hold freeze up upb dn dnb wide refout vp_pfd
 xcp vdd vss up upb dn dnb hold icp0 icp1 icp2 icp3 vmid ibcp vctrl vp_cp
 xlpf vctrl vss vp_lpf
 xvmon vdd vss vctrl vlo vhi ibvm low high vp_vmon
@@ -25,12 +25,13 @@ xtspc vdd vss clk div0 div1 fb vp_tspc
 xdummy vcc vss vbn e3p e3n dummyp dummyn vp_div4
 
 * OUTPUTS
-xobuf vcc vdd vss vbn c0p c0n c2p c2n ref trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 trimq0
+xobuf vcc vdd vss vbn c0p c0n c2p c2n refout trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 trimq0
 + trimq1 trimq2 trimq3 trimq4 trimq5 qen byp ip in qp qn vp_obuf
 xduty vcc vdd vss vbn ibdt ip in qp qn dutyi dutyq vp_duty
 
 * WIRE ESTIMATES
-xw_ref ref vss cparasitic c=30f ; pin to PFD and both selectors
+xw_ref ref vss cparasitic c=10f ; pin to the PFD receiver, as fb
+xw_refout refout vss cparasitic c=25f ; PFD tap to both selectors
 xw_fb fb vss cparasitic c=10f
 xw_up up vss cparasitic c=5f
 xw_upb upb vss cparasitic c=5f

@@ -33,7 +33,7 @@ vmd15 vc cd15 0
 
 .control
 set num_threads=1
-dc vc 0.3 0.85 0.275
+dc vc 0.3 0.85 0.005
 
 * CURRENTS IN UA AND MISMATCH IN PERCENT
 let mismatch_max = 0
@@ -43,14 +43,20 @@ let mismatch_c0_v030 = 200*(iup_c0_v030-idn_c0_v030)/(iup_c0_v030+idn_c0_v030)
 let m = abs(mismatch_c0_v030)
 let mismatch_max = (mismatch_max+m+abs(mismatch_max-m))/2
 print iup_c0_v030 idn_c0_v030 mismatch_c0_v030
-let iup_c0_v058 = -i(vmu0)[1]*1e6
-let idn_c0_v058 = i(vmd0)[1]*1e6
+let iup_c0_v048 = -i(vmu0)[36]*1e6
+let idn_c0_v048 = i(vmd0)[36]*1e6
+let mismatch_c0_v048 = 200*(iup_c0_v048-idn_c0_v048)/(iup_c0_v048+idn_c0_v048)
+let m = abs(mismatch_c0_v048)
+let mismatch_max = (mismatch_max+m+abs(mismatch_max-m))/2
+print iup_c0_v048 idn_c0_v048 mismatch_c0_v048
+let iup_c0_v058 = -i(vmu0)[55]*1e6
+let idn_c0_v058 = i(vmd0)[55]*1e6
 let mismatch_c0_v058 = 200*(iup_c0_v058-idn_c0_v058)/(iup_c0_v058+idn_c0_v058)
 let m = abs(mismatch_c0_v058)
 let mismatch_max = (mismatch_max+m+abs(mismatch_max-m))/2
 print iup_c0_v058 idn_c0_v058 mismatch_c0_v058
-let iup_c0_v085 = -i(vmu0)[2]*1e6
-let idn_c0_v085 = i(vmd0)[2]*1e6
+let iup_c0_v085 = -i(vmu0)[110]*1e6
+let idn_c0_v085 = i(vmd0)[110]*1e6
 let mismatch_c0_v085 = 200*(iup_c0_v085-idn_c0_v085)/(iup_c0_v085+idn_c0_v085)
 let m = abs(mismatch_c0_v085)
 let mismatch_max = (mismatch_max+m+abs(mismatch_max-m))/2
@@ -61,14 +67,20 @@ let mismatch_c5_v030 = 200*(iup_c5_v030-idn_c5_v030)/(iup_c5_v030+idn_c5_v030)
 let m = abs(mismatch_c5_v030)
 let mismatch_max = (mismatch_max+m+abs(mismatch_max-m))/2
 print iup_c5_v030 idn_c5_v030 mismatch_c5_v030
-let iup_c5_v058 = -i(vmu5)[1]*1e6
-let idn_c5_v058 = i(vmd5)[1]*1e6
+let iup_c5_v048 = -i(vmu5)[36]*1e6
+let idn_c5_v048 = i(vmd5)[36]*1e6
+let mismatch_c5_v048 = 200*(iup_c5_v048-idn_c5_v048)/(iup_c5_v048+idn_c5_v048)
+let m = abs(mismatch_c5_v048)
+let mismatch_max = (mismatch_max+m+abs(mismatch_max-m))/2
+print iup_c5_v048 idn_c5_v048 mismatch_c5_v048
+let iup_c5_v058 = -i(vmu5)[55]*1e6
+let idn_c5_v058 = i(vmd5)[55]*1e6
 let mismatch_c5_v058 = 200*(iup_c5_v058-idn_c5_v058)/(iup_c5_v058+idn_c5_v058)
 let m = abs(mismatch_c5_v058)
 let mismatch_max = (mismatch_max+m+abs(mismatch_max-m))/2
 print iup_c5_v058 idn_c5_v058 mismatch_c5_v058
-let iup_c5_v085 = -i(vmu5)[2]*1e6
-let idn_c5_v085 = i(vmd5)[2]*1e6
+let iup_c5_v085 = -i(vmu5)[110]*1e6
+let idn_c5_v085 = i(vmd5)[110]*1e6
 let mismatch_c5_v085 = 200*(iup_c5_v085-idn_c5_v085)/(iup_c5_v085+idn_c5_v085)
 let m = abs(mismatch_c5_v085)
 let mismatch_max = (mismatch_max+m+abs(mismatch_max-m))/2
@@ -79,14 +91,20 @@ let mismatch_c15_v030 = 200*(iup_c15_v030-idn_c15_v030)/(iup_c15_v030+idn_c15_v0
 let m = abs(mismatch_c15_v030)
 let mismatch_max = (mismatch_max+m+abs(mismatch_max-m))/2
 print iup_c15_v030 idn_c15_v030 mismatch_c15_v030
-let iup_c15_v058 = -i(vmu15)[1]*1e6
-let idn_c15_v058 = i(vmd15)[1]*1e6
+let iup_c15_v048 = -i(vmu15)[36]*1e6
+let idn_c15_v048 = i(vmd15)[36]*1e6
+let mismatch_c15_v048 = 200*(iup_c15_v048-idn_c15_v048)/(iup_c15_v048+idn_c15_v048)
+let m = abs(mismatch_c15_v048)
+let mismatch_max = (mismatch_max+m+abs(mismatch_max-m))/2
+print iup_c15_v048 idn_c15_v048 mismatch_c15_v048
+let iup_c15_v058 = -i(vmu15)[55]*1e6
+let idn_c15_v058 = i(vmd15)[55]*1e6
 let mismatch_c15_v058 = 200*(iup_c15_v058-idn_c15_v058)/(iup_c15_v058+idn_c15_v058)
 let m = abs(mismatch_c15_v058)
 let mismatch_max = (mismatch_max+m+abs(mismatch_max-m))/2
 print iup_c15_v058 idn_c15_v058 mismatch_c15_v058
-let iup_c15_v085 = -i(vmu15)[2]*1e6
-let idn_c15_v085 = i(vmd15)[2]*1e6
+let iup_c15_v085 = -i(vmu15)[110]*1e6
+let idn_c15_v085 = i(vmd15)[110]*1e6
 let mismatch_c15_v085 = 200*(iup_c15_v085-idn_c15_v085)/(iup_c15_v085+idn_c15_v085)
 let m = abs(mismatch_c15_v085)
 let mismatch_max = (mismatch_max+m+abs(mismatch_max-m))/2

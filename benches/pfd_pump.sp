@@ -1,9 +1,11 @@
 pfd, pump and filter at 100 MHz with matched inputs
 * Five copies: zero offset from vctrl of 0.30, 0.575 and 0.85 V, and a +20 ps and -20 ps offset from 0.575 V.
+* A sixth phase detector, frozen until 41 ns and then 2 ns behind, checks freeze and wide.
 
 vdd vdd 0 {vdd}
 vvss vss 0 0
 vhold hold vss 0
+vfreeze freeze vss 0
 vcode1 c1 vss {vdd}
 vcode0 c0 vss 0
 vmids vmids vss 0.575
@@ -20,7 +22,9 @@ rfb1 fs1 fi1 50
 xfn1 fb1 fi1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xfp1 fb1 fi1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 cfb1 fb1 vss 10f
-xpfd1 vdd vss ref1 fb1 hold up1 upb1 dn1 dnb1 vp_pfd
+xpfd1 vdd vss ref1 fb1 hold freeze up1 upb1 dn1 dnb1 wide1 refout1 vp_pfd
+cwide1 wide1 vss 10f
+crefout1 refout1 vss 45f
 cwup1 up1 vss 10f
 cwupb1 upb1 vss 10f
 cwdn1 dn1 vss 10f
@@ -48,7 +52,9 @@ rfb2 fs2 fi2 50
 xfn2 fb2 fi2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xfp2 fb2 fi2 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 cfb2 fb2 vss 10f
-xpfd2 vdd vss ref2 fb2 hold up2 upb2 dn2 dnb2 vp_pfd
+xpfd2 vdd vss ref2 fb2 hold freeze up2 upb2 dn2 dnb2 wide2 refout2 vp_pfd
+cwide2 wide2 vss 10f
+crefout2 refout2 vss 45f
 cwup2 up2 vss 10f
 cwupb2 upb2 vss 10f
 cwdn2 dn2 vss 10f
@@ -76,7 +82,9 @@ rfb3 fs3 fi3 50
 xfn3 fb3 fi3 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xfp3 fb3 fi3 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 cfb3 fb3 vss 10f
-xpfd3 vdd vss ref3 fb3 hold up3 upb3 dn3 dnb3 vp_pfd
+xpfd3 vdd vss ref3 fb3 hold freeze up3 upb3 dn3 dnb3 wide3 refout3 vp_pfd
+cwide3 wide3 vss 10f
+crefout3 refout3 vss 45f
 cwup3 up3 vss 10f
 cwupb3 upb3 vss 10f
 cwdn3 dn3 vss 10f
@@ -104,7 +112,9 @@ rfb4 fs4 fi4 50
 xfn4 fb4 fi4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xfp4 fb4 fi4 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 cfb4 fb4 vss 10f
-xpfd4 vdd vss ref4 fb4 hold up4 upb4 dn4 dnb4 vp_pfd
+xpfd4 vdd vss ref4 fb4 hold freeze up4 upb4 dn4 dnb4 wide4 refout4 vp_pfd
+cwide4 wide4 vss 10f
+crefout4 refout4 vss 45f
 cwup4 up4 vss 10f
 cwupb4 upb4 vss 10f
 cwdn4 dn4 vss 10f
@@ -132,7 +142,9 @@ rfb5 fs5 fi5 50
 xfn5 fb5 fi5 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xfp5 fb5 fi5 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 cfb5 fb5 vss 10f
-xpfd5 vdd vss ref5 fb5 hold up5 upb5 dn5 dnb5 vp_pfd
+xpfd5 vdd vss ref5 fb5 hold freeze up5 upb5 dn5 dnb5 wide5 refout5 vp_pfd
+cwide5 wide5 vss 10f
+crefout5 refout5 vss 45f
 cwup5 up5 vss 10f
 cwupb5 upb5 vss 10f
 cwdn5 dn5 vss 10f
@@ -150,6 +162,25 @@ ibm5 ibvm5 vss 5u
 xmon5 vdd vss vc5 vlo5 vhi5 ibvm5 low5 high5 vp_vmon
 clow5 low5 vss 10f
 chigh5 high5 vss 10f
+
+* CHAIN 6
+vdd6 vdd6 vss {vdd}
+vfreeze6 freeze6 vss pwl(0 {vdd} 41n {vdd} 41.1n 0)
+vref6 rs6 vss pulse(0 {vdd} 1e-09 100p 100p 4.9n 10n)
+rref6 rs6 ref6 50
+cref6 ref6 vss 10f
+vfb6 fs6 vss pulse({vdd} 0 {tfb+2n} 100p 100p 4.9n 10n)
+rfb6 fs6 fi6 50
+xfn6 fb6 fi6 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfp6 fb6 fi6 vdd6 vdd6 sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+cfb6 fb6 vss 10f
+xpfd6 vdd6 vss ref6 fb6 hold freeze6 up6 upb6 dn6 dnb6 wide6 refout6 vp_pfd
+cwide6 wide6 vss 10f
+crefout6 refout6 vss 45f
+cwup6 up6 vss 10f
+cwupb6 upb6 vss 10f
+cwdn6 dn6 vss 10f
+cwdnb6 dnb6 vss 10f
 
 .ic v(vc1)=0.3 v(xlpf1.zero)=0.3 v(vc2)=0.575 v(xlpf2.zero)=0.575 v(vc3)=0.85 v(xlpf3.zero)=0.85 v(vc4)=0.575 v(xlpf4.zero)=0.575 v(vc5)=0.575 v(xlpf5.zero)=0.575
 
@@ -251,6 +282,18 @@ print ripple_v085_mv ripple_pp_v085_mv
 meas tran idd avg i(vdd) from=50.5n to=150.5n
 let supply_ua_per_chain = -idd/5*1e6
 print supply_ua_per_chain
+
+* FREEZE AND PULSE WIDTH FLAG
+meas tran freeze_up_max max v(up6) from=5n to=40n
+meas tran freeze_dn_max max v(dn6) from=5n to=40n
+meas tran tw_up when v(up6)='vdd/2' rise=1 td=100n
+meas tran tw_rise when v(wide6)='vdd/2' rise=1 td=100n
+meas tran tw_upf when v(up6)='vdd/2' fall=1 td=100n
+meas tran tw_fall when v(wide6)='vdd/2' fall=1 td=100n
+let wide_threshold_ns = (tw_rise-tw_up)*1e9
+let wide_release_ns = (tw_fall-tw_upf)*1e9
+meas tran wide_lock_max max v(wide2) from=50n to=150n
+print freeze_up_max freeze_dn_max wide_threshold_ns wide_release_ns wide_lock_max
 
 * TERMINAL VOLTAGES
 * Pairs of the phase detector and monitor devices. The pump's devices are bounded by the loop bench.

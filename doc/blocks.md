@@ -36,7 +36,7 @@ A tail of n times the unit is an npn13G2 with Nx=n and 100/n Ohm of emitter rppd
 | Block | Ports, in order |
 |---|---|
 | vp_bias | vcc vdd vss pd vbn vmid vlo vhi ibcp ibvm ibdt ibvi |
-| vp_pfd | vdd vss ref fb hold up upb dn dnb |
+| vp_pfd | vdd vss ref fb hold freeze up upb dn dnb wide refout |
 | vp_cp | vdd vss up upb dn dnb hold icp0 icp1 icp2 icp3 vmid ibcp vctrl |
 | vp_lpf | vctrl vss |
 | vp_vmon | vdd vss vctrl vlo vhi ibvm low high |
@@ -47,10 +47,14 @@ A tail of n times the unit is an npn13G2 with Nx=n and 100/n Ohm of emitter rppd
 | vp_tspc | vdd vss clk div0 div1 fb |
 | vp_obuf | vcc vdd vss vbn cip cin cqp cqn ref trimi0 to trimi5 trimq0 to trimq5 qen byp ip in qp qn |
 | vp_duty | vcc vdd vss vbn ibdt ip in qp qn dutyi dutyq |
+| vp_top (volute_pll) | vcc vdd vss ref pd hold freeze band0 to band4 ctr0 to ctr5 icp0 to icp3 div0 div1 trimi0 to trimi5 trimq0 to trimq5 qen byp fb low high wide dutyi dutyq ip in qp qn |
 
 - The ring's collector nodes are c0p to c3n and its EF taps e0p to e3n. Stage k's output drives stage k+1, and stage 3 closes the ring with a crossover.
 - I is taken from stage 0 collectors (cip, cin) and Q from stage 2 collectors (cqp, cqn). The divider clock pairs take the EF tap of stage 1, and stage 3's EF tap drives a second vp_div4 as the dummy load, so stages 1 and 3 see the same load.
-- hold high turns both pump currents off and ties vctrl to vmid through a switch.
+- hold high resets the PFD, so both pump currents are steered away from vctrl, and ties vctrl to vmid through the pump's switch.
+- freeze high resets the PFD in the same way and leaves vctrl on the filter. The pump's switch to vmid follows hold alone.
+- wide goes high while UP or DN has lasted longer than about 1 ns and falls within 0.3 ns after the pulse ends. It is meant for the lock detector's phase check.
+- The PFD receives ref and fb through identical receivers, and each pin carries the same 10 fF wire estimate. The output buffer's ref input is driven from the PFD's refout tap, so the selectors do not load the ref pin.
 - The counter divides by 6, 7 or 8 for div1 div0 = 00, 01, 10.
 - qen high enables Q. byp high selects ref on both I and Q through identical selectors.
 - dutyi is high when I's duty cycle is above 50%, and dutyq likewise for Q.
