@@ -1,9 +1,10 @@
 .subckt vp_pfd vdd vss ref fb hold freeze up upb dn dnb wide refout
 
 * INPUT RECEIVERS
-* A wide NMOS against a weak PMOS trips the first stage low on the rising edge, which offsets
-* the later trip of a slow edge, so the delay from the pin's mid-point hardly follows the edge rate.
-xmrn1 refa ref vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 6 ps spread over 35 to 190 ps edges
+* Only the rising edges are timed. A wide NMOS against a weak PMOS trips the first stage low, so
+* a slow edge is caught early by about as much as its weaker pull-down delays it. Wider NMOS
+* gain little more and slow the counter's edge.
+xmrn1 refa ref vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.5 um gave 3 times the spread
 xmrp1 refa ref vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; only restores refa between edges
 xmrn2 refd refa vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmrp2 refd refa vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; trips early on the falling refa

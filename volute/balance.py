@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Zero-charge offset of the phase detector and pump with vctrl held at one voltage."""
 
+import argparse
 import re
 import resource
 import sys
@@ -270,11 +271,14 @@ def zero_charge_offset(env, cells_path, vctrl, code=PUMP_CODE):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--vctrl", type=float, default=0.48, help="held vctrl, V")
+    parser.add_argument("--drivers", default=",".join(DRIVERS), help="fb drivers, comma-separated")
+    arguments = parser.parse_args()
     env = corner()
     cells = env["dir"] / "cells.sp"
     cells.write_text(env["netlist"].read_text())
-    vctrl = float(sys.argv[1]) if len(sys.argv) > 1 else 0.48
-    offsets = zero_charge_offsets(env, cells, vctrl, tuple(DRIVERS))
+    offsets = zero_charge_offsets(env, cells, arguments.vctrl, tuple(arguments.drivers.split(",")))
     for driver, (offset, gain) in offsets.items():
         print(f"balance_{driver}_ps = {offset * 1e12:.6g}")
         print(f"gain_{driver}_ua = {gain * 1e6:.6g}")
