@@ -31,6 +31,41 @@ def test_period_jitter_of_noisy_sinusoid():
     assert measured == pytest.approx(expected, rel=0.04)
 
 
+def test_period_jitter_with_noise_chatter_at_each_edge():
+    amplitude, frequency = 0.8, 3.2e9
+    samples_per_period = 256
+    cycles = 4000
+    step = 1 / frequency / samples_per_period
+    t = np.arange(cycles * samples_per_period) * step
+
+    # Noise of half the voltage step between samples crosses the level several times in
+    # some edges. Interpolating between two noisy samples shrinks each crossing's error,
+    # so the figure lies up to a quarter below the known answer, never above it.
+    sigma = 0.5 * amplitude * 2 * np.pi / samples_per_period
+    noise = np.random.default_rng(11).normal(0.0, sigma, t.size)
+    v = amplitude * np.sin(2 * np.pi * frequency * t) + noise
+    expected = np.sqrt(2) * sigma / (2 * np.pi * frequency * amplitude)
+
+    assert measure.crossings(t, v, 0.0, "rise").size == cycles - 1
+    assert measure.crossings(t, v, 0.0, "fall").size == cycles
+    measured = measure.period_jitter_rms(t, v)
+    assert 0.75 * expected < measured < 1.02 * expected
+    assert measure.period_jitter_rms(t, v, hysteresis=0.0) > 5 * expected
+
+
+def test_crossings_hysteresis_ignores_a_glitch_inside_the_band():
+    t = np.arange(9.0)
+    v = np.array([-1.0, -1.0, 0.05, -0.05, 0.05, 1.0, 1.0, -1.0, -1.0])
+    assert measure.crossings(t, v, 0.0, "rise", hysteresis=0.2) == pytest.approx([1.952381], abs=1e-6)
+    assert measure.crossings(t, v, 0.0, "rise", hysteresis=0.0).size == 2
+    assert measure.crossings(t, v, 0.0, "fall", hysteresis=0.2) == pytest.approx([6.5])
+
+
+def test_crossings_reject_negative_hysteresis():
+    with pytest.raises(ValueError):
+        measure.crossings([0, 1, 2], [0, 1, 0], 0.5, "rise", hysteresis=-0.1)
+
+
 def test_period_jitter_of_clean_sinusoid_is_zero():
     t = np.linspace(0, 20e-9, 20001)
     v = np.sin(2 * np.pi * 1e9 * t + 0.1)

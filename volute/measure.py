@@ -55,31 +55,50 @@ def _check(t, v):
 
 # EDGES
 
-def crossings(t, v, level=0.0, edge="rise"):
-    """Times at which v crosses level, by linear interpolation between samples."""
+def crossings(t, v, level=0.0, edge="rise", hysteresis=None):
+    """Times at which v crosses level, by linear interpolation between samples.
+
+    An edge counts once the signal has left a band of width hysteresis around level on
+    the far side, so noise that crosses the level several times in one edge gives one
+    time, that of the first crossing after the signal left the band on the near side.
+    hysteresis defaults to a tenth of the signal's peak-to-peak range; 0 counts every crossing.
+    """
     t, v = _check(t, v)
-    above = v > level
-    if edge == "rise":
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    elif edge == "fall":
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    else:
+    if edge not in ("rise", "fall"):
         raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
-    v0, v1 = v[index], v[index + 1]
-    fraction = (level - v0) / (v1 - v0)
-    return t[index] + fraction * (t[index + 1] - t[index])
+    if hysteresis is None:
+        hysteresis = 0.1 * float(np.ptp(v))
+    if hysteresis < 0:
+        raise ValueError("hysteresis must not be negative")
+
+    # Distance above the level in the sense of the edge, and the side of the band
+    x = (v - level) if edge == "rise" else (level - v)
+    half = hysteresis / 2
+    zone = np.where(x < -half, -1, np.where(x > half, 1, 0)) if half > 0 else np.where(x > 0, 1, -1)
+    outside = np.nonzero(zone)[0]
+    sides = zone[outside]
+    leaves = np.nonzero((sides[:-1] == -1) & (sides[1:] == 1))[0]
+
+    times = np.empty(leaves.size)
+    for number, index in enumerate(leaves):
+        start, stop = outside[index], outside[index + 1]
+        segment = x[start:stop + 1]
+        k = start + np.nonzero((segment[:-1] <= 0) & (segment[1:] > 0))[0][0]
+        fraction = -x[k] / (x[k + 1] - x[k])
+        times[number] = t[k] + fraction * (t[k + 1] - t[k])
+    return times
 
 
-def periods(t, v, level=0.0, edge="rise"):
-    edges = crossings(t, v, level, edge)
+def periods(t, v, level=0.0, edge="rise", hysteresis=None):
+    edges = crossings(t, v, level, edge, hysteresis)
     if edges.size < 3:
         raise WaveformError(f"only {edges.size} {edge} crossings of {level}")
     return np.diff(edges)
 
 
-def period_jitter_rms(t, v, level=0.0, edge="rise"):
+def period_jitter_rms(t, v, level=0.0, edge="rise", hysteresis=None):
     """RMS deviation of the periods from their mean."""
-    return float(np.std(periods(t, v, level, edge)))
+    return float(np.std(periods(t, v, level, edge, hysteresis)))
 
 
 # PHASE BETWEEN TWO EDGE TRAINS
