@@ -4,7 +4,6 @@ module vp_lockdet #(
 ) (
   input  logic clk,
   input  logic rst_n,
-  input  logic async_rst_n,      // unsynchronised, clears the wide capture
   input  logic fb,
   input  logic fb_rst_n,
   input  logic wide,             // asynchronous pulse from the PFD
@@ -16,9 +15,9 @@ module vp_lockdet #(
   logic       count_done;
   logic       count_busy;
   logic [9:0] count;
-  logic       wide_toggle;
-  logic       wide_toggle_sync;
-  logic       wide_toggle_last;
+  logic       wide_caught;
+  logic       wide_caught_sync;
+  logic       wide_clear_n;
   logic       wide_level;
   logic       wide_event;
   logic       wide_flag;
@@ -27,23 +26,24 @@ module vp_lockdet #(
 
   // WIDE CAPTURE
 
-  // A pulse of about 1 ns would slip between reference edges, so it clocks a
-  // toggle that is synchronised. The level is sampled as well to catch a flag
-  // that stays high across a whole window.
-  always_ff @(posedge wide or negedge async_rst_n)
-    if (!async_rst_n)
-      wide_toggle <= 1'b0;
+  // A pulse of about 1 ns can fall between reference edges, so it sets a flop
+  // that the reference domain clears once it has seen it. The clear is a flop
+  // held low in reset, so the catcher starts known without a wide edge. The
+  // level is sampled as well to catch a flag that stays high.
+  always_ff @(posedge wide or negedge wide_clear_n)
+    if (!wide_clear_n)
+      wide_caught <= 1'b0;
     else
-      wide_toggle <= ~wide_toggle;
+      wide_caught <= 1'b1;
 
   vp_sync #(.WIDTH(2)) wide_sync (
     .clk   (clk),
     .rst_n (rst_n),
-    .d     ({wide_toggle, wide}),
-    .q     ({wide_toggle_sync, wide_level})
+    .d     ({wide_caught, wide}),
+    .q     ({wide_caught_sync, wide_level})
   );
 
-  assign wide_event = (wide_toggle_sync != wide_toggle_last) || wide_level;
+  assign wide_event = wide_caught_sync || wide_level;
 
   // WINDOW VERDICT
 
@@ -52,12 +52,12 @@ module vp_lockdet #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      wide_toggle_last <= 1'b0;
-      wide_flag        <= 1'b0;
-      lock             <= 1'b0;
-      bad_before       <= 1'b0;
+      wide_clear_n <= 1'b0;
+      wide_flag    <= 1'b0;
+      lock         <= 1'b0;
+      bad_before   <= 1'b0;
     end else begin
-      wide_toggle_last <= wide_toggle_sync;
+      wide_clear_n <= !wide_caught_sync;
 
       if (!enable) begin
         wide_flag  <= 1'b0;

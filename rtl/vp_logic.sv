@@ -34,6 +34,7 @@ module vp_logic #(
 );
 
   logic       clk_rst_n;
+  logic       fb_enable;
   logic       fb_rst_n;
 
   logic       qen_request;
@@ -81,10 +82,17 @@ module vp_logic #(
   );
 
   // The feedback domain is held in reset while powered down, so a flag
-  // cannot stay stuck when the ring stops.
+  // cannot stay stuck when the ring stops. Its reset comes from a flop, which
+  // is glitch-free and clears the domain even before the first feedback edge.
+  always_ff @(posedge clk or negedge clk_rst_n)
+    if (!clk_rst_n)
+      fb_enable <= 1'b0;
+    else
+      fb_enable <= !pd;
+
   vp_reset_sync fb_reset (
     .clk        (fb),
-    .rst_n      (rst_n && !pd),
+    .rst_n      (fb_enable),
     .rst_sync_n (fb_rst_n)
   );
 
@@ -178,7 +186,6 @@ module vp_logic #(
   vp_lockdet lock_detector (
     .clk         (clk),
     .rst_n       (clk_rst_n),
-    .async_rst_n (rst_n),
     .fb          (fb),
     .fb_rst_n    (fb_rst_n),
     .wide        (wide),
