@@ -240,7 +240,7 @@ module vp_logic #(
   assign ref_gone = ref_lost || ref_lost_sync;
   assign lock     = lock_window && !ref_gone;
   assign ready    = seq_ready && !ref_gone;
-  assign freeze   = seq_freeze || (ref_lost && !hold);
+  assign freeze   = seq_freeze || ref_lost;
 
   assign trimi = manual ? trimi_manual : trim_code_i;
   assign trimq = manual ? trimq_manual : trim_code_q;
