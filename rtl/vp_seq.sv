@@ -59,11 +59,11 @@ module vp_seq #(
   logic        trim_wanted;
   logic        calibrated;
   logic        reband;
-  logic        loop_running;
+  logic        needs_reference;
 
   assign trim_wanted  = trim_due && !byp && !manual;
   assign reband       = band_write && manual;
-  assign loop_running = (state == BAND) || (state == CLOSE) || (state == LOCK) ||
+  assign needs_reference = (state == BAND) || (state == CLOSE) || (state == LOCK) ||
                         (state == TRIM) || (state == READY);
 
   // NEXT STATE
@@ -77,7 +77,7 @@ module vp_seq #(
     end else if (restart) begin
       next  = BIAS;
       enter = 1'b1;
-    end else if (ref_lost && loop_running) begin
+    end else if (ref_lost && needs_reference) begin
       next = REFLOST;
     end else if (reband && state != OFF && state != BIAS && state != RING) begin
       next  = BAND;
