@@ -11,7 +11,6 @@ module vp_bandcal #(
   input  logic       load,           // apply load_band instead of searching
   input  logic [4:0] load_band,
   output logic [4:0] band,           // band in use, trial band while searching
-  output logic       busy,
   output logic       done,           // one cycle
   output logic       fail            // valid with done
 );
@@ -36,8 +35,6 @@ module vp_bandcal #(
   logic        pick_slow;
   logic [4:0]  chosen;
   logic [9:0]  error_chosen;
-
-  assign busy = (phase != IDLE);
 
   always_comb
     case (step)

@@ -176,7 +176,6 @@ module vp_logic #(
     .load      (band_load),
     .load_band (band_manual),
     .band      (band),
-    .busy      (),
     .done      (band_done),
     .fail      (band_fail)
   );
@@ -216,7 +215,6 @@ module vp_logic #(
     .dutyq  (dutyq),
     .code_i (trim_code_i),
     .code_q (trim_code_q),
-    .busy   (),
     .done   (trim_done),
     .fail   (trim_end_code)
   );

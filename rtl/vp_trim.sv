@@ -10,13 +10,13 @@ module vp_trim #(
   input  logic       dutyq,
   output logic [5:0] code_i,
   output logic [5:0] code_q,
-  output logic       busy,
   output logic       done,         // one cycle
   output logic       fail          // valid with done, a code ended at 0 or 63
 );
 
   localparam int TIMER_WIDTH = $clog2(SETTLE + 1);
 
+  logic                   busy;
   logic [5:0]             saved_i;
   logic [5:0]             saved_q;
   logic [2:0]             bit_index;

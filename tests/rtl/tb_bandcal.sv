@@ -56,7 +56,6 @@ module tb_bandcal;
     .load      (1'b0),
     .load_band (5'd0),
     .band      (band),
-    .busy      (),
     .done      (done),
     .fail      (fail)
   );
