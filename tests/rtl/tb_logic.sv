@@ -166,6 +166,12 @@ module tb_logic;
   int passed = 0;
   int failed = 0;
   int band_searches = 0;
+  int byp_dropped = 0;
+  bit watch_byp = 1'b0;
+
+  always @(negedge byp)
+    if (watch_byp)
+      byp_dropped++;
 
   always @(posedge clk)
     if (dut.band_start)
@@ -315,6 +321,36 @@ module tb_logic;
     report("byp_clear_trims", !byp && dut.sequencer.state == dut.sequencer.TRIM, "no trim");
     wait_ready(500, cycles);
     report("byp_clear_codes", ready && trimi == 6'(NULL_I) && trimq == 6'(NULL_Q), $sformatf("trim %0d %0d", trimi, trimq));
+
+    // A relock while byp is set keeps byp applied throughout
+    write(3'd0, 8'h1A);
+    searches    = band_searches;
+    byp_dropped = 0;
+    watch_byp   = 1'b1;
+    disturbance = 0.03;
+    wait (hold);
+    #1 disturbance = 0.0;
+    wait_ready(2000, cycles);
+    watch_byp = 1'b0;
+    read(3'd6, status);
+    report("relock_in_bypass", ready && byp && byp_dropped == 0 && band_searches == searches + 1 && status[6] && trimi == 6'(NULL_I),
+           $sformatf("ready %0d byp drops %0d status %h", ready, byp_dropped, status));
+    write(3'd6, 8'h40);
+    write(3'd0, 8'h0A);
+    wait_cycles(2);
+    wait_ready(500, cycles);
+
+    // A reference lost during band search restarts the search
+    searches = band_searches;
+    write(3'd0, 8'h09);
+    wait (dut.sequencer.state == dut.sequencer.BAND);
+    wait_cycles(200);
+    clk_running = 1'b0;
+    #(2000000);
+    clk_running = 1'b1;
+    wait_ready(3000, cycles);
+    report("reference_lost_in_search", ready && band_searches == searches + 2 && band == 5'(nearest_band()),
+           $sformatf("ready %0d searches %0d band %0d", ready, band_searches - searches, band));
 
     // Divide-ratio write restarts
     write(3'd0, 8'h08);

@@ -164,8 +164,8 @@ The unit testbenches run in Icarus Verilog 13 (`iverilog -g2012`) and are run by
 
 | Testbench | What it drives | Cases |
 |---|---|---|
-| tests/rtl/tb_bandcal.sv | vp_bandcal against a banded ring, 31 targets across the bank, three out of reach, a dead ring and a restart | 36 pass |
+| tests/rtl/tb_bandcal.sv | vp_bandcal against a banded ring, 34 targets from 0.8 to 4 times the reference at band 0 (five of them out of reach), a dead ring and a restart | 36 pass |
 | tests/rtl/tb_lockdet.sv | vp_lockdet with a PFD stand-in for wide: in lock, 2 ns phase error, 0.5 % frequency error, loss by a 2 % step and by a dead feedback clock | 5 pass |
-| tests/rtl/tb_logic.sv | vp_logic around the idealised loop: reset values, cold start, reference stopped for 5 us, loss of lock, qen and byp changes, divide-ratio change, power-down, bypass start, manual mode, centring, out-of-reach and dead rings, lock timeout, ready without lock, band moves with the loop closed | 31 pass |
+| tests/rtl/tb_logic.sv | vp_logic around the idealised loop: reset values, cold start, reference stopped for 5 us, loss of lock, qen and byp changes, a relock in bypass, a reference lost during band search, divide-ratio change, power-down, bypass start, manual mode, centring, out-of-reach and dead rings, lock timeout, ready without lock, band moves with the loop closed | 33 pass |
 
 Synthesis gives 1481 generic cells, 282 of them flip-flops with asynchronous reset, and no latch. These testbenches close no loop around the real-number model and run no place and route, so the loop cases and the timing of the logic are left to the logic bench and the flow. With the fault of tests/faults/logic_lock_wide.patch applied to a copy, tb_lockdet.sv reports lock in the 2 ns phase-error and 0.5 % frequency-error cases and fails both.
