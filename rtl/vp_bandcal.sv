@@ -1,6 +1,7 @@
 // Band search by feedback frequency count.
 module vp_bandcal #(
-  parameter int REACH = 7    // count error over 128 cycles that the vctrl window absorbs
+  parameter int REACH = 7,   // count error over 128 cycles that the vctrl window absorbs
+  parameter int WALK  = 2    // further bands that may be counted after the neighbour band
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -35,6 +36,9 @@ module vp_bandcal #(
   logic        pick_slow;
   logic [4:0]  chosen;
   logic [9:0]  error_chosen;
+  logic [1:0]  walks;
+  logic        walk_up;
+  logic        walk_down;
 
   always_comb
     case (step)
@@ -58,6 +62,13 @@ module vp_bandcal #(
   assign chosen       = pick_slow ? code + 5'd1 : code;
   assign error_chosen = pick_slow ? error_slow : error_fast;
 
+  // A 16-cycle window cannot tell a trial band up to 6 % fast from one on
+  // target, so the search can end beside that band with the target up to two
+  // bands slower. When both final bands lie on the same side of the target,
+  // the pair moves one band towards it and the new band is counted over 128.
+  assign walk_up   = (walks != 2'd0) && has_slow && (count_slow > 10'(FINAL_WINDOW)) && (code != 5'd30);
+  assign walk_down = (walks != 2'd0) && (count_fast < 10'(FINAL_WINDOW)) && (code != 5'd0);
+
   // SEARCH
 
   always_ff @(posedge clk or negedge rst_n)
@@ -67,6 +78,7 @@ module vp_bandcal #(
       code        <= '0;
       band        <= 5'd16;
       has_slow    <= 1'b0;
+      walks       <= '0;
       count_fast  <= '0;
       count_slow  <= '0;
       count_start <= 1'b0;
@@ -89,6 +101,7 @@ module vp_bandcal #(
               code        <= '0;
               band        <= 5'd16;
               has_slow    <= 1'b1;
+              walks       <= 2'(WALK);
               count_start <= 1'b1;
             end
 
@@ -128,12 +141,28 @@ module vp_bandcal #(
               end
             end
 
-          DECIDE: begin
-            band  <= chosen;
-            fail  <= (chosen == 5'd0 || chosen == 5'd31) && (error_chosen > 10'(REACH));
-            done  <= 1'b1;
-            phase <= IDLE;
-          end
+          DECIDE:
+            if (walk_up) begin
+              code        <= code + 5'd1;
+              count_fast  <= count_slow;
+              band        <= code + 5'd2;
+              walks       <= walks - 2'd1;
+              count_start <= 1'b1;
+              phase       <= MEASURE;
+            end else if (walk_down) begin
+              code        <= code - 5'd1;
+              count_slow  <= count_fast;
+              has_slow    <= 1'b1;
+              band        <= code - 5'd1;
+              walks       <= walks - 2'd1;
+              count_start <= 1'b1;
+              phase       <= MEASURE;
+            end else begin
+              band  <= chosen;
+              fail  <= (chosen == 5'd0 || chosen == 5'd31) && (error_chosen > 10'(REACH));
+              done  <= 1'b1;
+              phase <= IDLE;
+            end
 
           default: phase <= IDLE;
         endcase

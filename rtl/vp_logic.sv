@@ -1,6 +1,7 @@
 // Control logic of the volute PLL, clocked by the reference.
 module vp_logic #(
   parameter int REACH        = 7,       // count error over 128 cycles that the vctrl window absorbs (6 %)
+  parameter int WALK         = 2,       // bands counted beyond the neighbour when both lie on one side
   parameter int LOCK_TIMEOUT = 2000,    // reference cycles of lock wait before cal_fail
   parameter int CENTRE_WAIT  = 16000    // reference cycles between centring steps
 ) (
@@ -165,7 +166,8 @@ module vp_logic #(
   // BAND SEARCH
 
   vp_bandcal #(
-    .REACH (REACH)
+    .REACH (REACH),
+    .WALK  (WALK)
   ) band_search (
     .clk       (clk),
     .rst_n     (clk_rst_n),

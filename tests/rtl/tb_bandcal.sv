@@ -86,10 +86,9 @@ module tb_bandcal;
     end
   endtask
 
-  // A coarse window can misjudge a trial band next to the target, and the
-  // neighbour check then leaves the search one band off. A live ring must end
-  // within one band of the nearest and 3 % of the target (0.12 V of vctrl at
-  // 0.25/V), and must fail only at an end band out of reach.
+  // A live ring must end within one band of the nearest and 2 % of the
+  // target, or in the nearest end band, and must fail only at an end band
+  // out of reach.
   task automatic live_case(input real band0_ratio);
     int    cycles;
     int    best;
@@ -97,6 +96,7 @@ module tb_bandcal;
     bit    ok;
     bit    fail_expected;
     bit    borderline;
+    bit    near;
     string name;
 
     scale   = band0_ratio;
@@ -112,10 +112,13 @@ module tb_bandcal;
     search(cycles);
     name = $sformatf("live_%0.3f", band0_ratio);
     ok = done && (borderline || fail == fail_expected);
-    if (best == 0 || best == 31)
+    near = (band <= best + 1) && (band + 1 >= best) && error_of(band) < 0.02;
+    if (fail_expected)
       ok = ok && (band == best);
+    else if (best == 0 || best == 31)
+      ok = ok && (band == best || near);
     else
-      ok = ok && (band <= best + 1) && (band + 1 >= best) && error_of(band) < 0.03;
+      ok = ok && near;
     if (best != 0 && best != 31 && error_of(band) > worst_error)
       worst_error = error_of(band);
     report(name, ok, $sformatf("band %0d fail %0d, nearest %0d, cycles %0d", band, fail, best, cycles));
@@ -129,8 +132,8 @@ module tb_bandcal;
     #(3 * REF_PERIOD);
 
     // Target in every part of the bank, and past both ends
-    for (int k = 0; k <= 30; k++)
-      live_case(0.80 + 0.05 * k);
+    for (int k = 0; k <= 150; k++)
+      live_case(0.80 + 0.01 * k);
 
     live_case(0.97);
     live_case(0.90);

@@ -58,7 +58,7 @@ Writes act as follows:
 - A CTRL write that changes div or manual restarts the sequencer from BIAS. A CTRL write that leaves both as they are does not restart it.
 - Setting pd powers the loop down at once. Clearing it restarts the sequencer from BIAS.
 - A CTRL write that sets qen or clears byp requests a trim, which runs in READY (or at its place in the start-up) unless byp or manual is set.
-- byp reaches the buffer at once in every state. qen reaches it in READY, FAIL and OFF. From a restart until the trim has run, and during every trim, the sequencer forces Q on.
+- byp reaches the buffer at once in every state. The sequencer forces Q on during every trim and, while a trim is still due, in the states before READY. Elsewhere the buffer takes qen from CTRL.
 - In manual mode the written BAND value is applied in the BAND state under hold, and a BAND write re-enters that state. TRIMI and TRIMQ are applied at once.
 - ICP is applied at once. The sequencer never chooses a pump code of its own.
 
