@@ -1,6 +1,8 @@
 `timescale 1ps/1ps
 // Band search against a banded ring whose feedback frequency is a ratio of the reference.
-module tb_bandcal;
+module tb_bandcal #(
+  parameter int WALK = 2
+);
 
   localparam real REF_PERIOD = 10000.0;
   localparam real BAND_STEP  = 0.975;     // frequency ratio of adjacent bands
@@ -46,7 +48,7 @@ module tb_bandcal;
 
   vp_reset_sync fb_reset (.clk(fb), .rst_n(rst_n), .rst_sync_n(fb_rst_n));
 
-  vp_bandcal #(.REACH(REACH)) dut (
+  vp_bandcal #(.REACH(REACH), .WALK(WALK)) dut (
     .clk       (clk),
     .rst_n     (rst_n),
     .fb        (fb),

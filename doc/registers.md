@@ -36,6 +36,7 @@ The control logic (rtl/vp_logic.sv) runs on the 100 MHz reference clock (clk). I
 | Parameter of vp_logic | Value | Meaning |
 |---|---|---|
 | REACH | 7 | count error over 128 cycles that the vctrl window absorbs at an end band |
+| WALK | 2 | bands the search may count beyond the neighbour band |
 | LOCK_TIMEOUT | 2000 | reference cycles of lock wait before cal_fail |
 | CENTRE_WAIT | 16000 | reference cycles between centring steps (160 us, four time constants of the DAC's 40 us filter) |
 
@@ -81,7 +82,7 @@ The sequencer leaves reset in BIAS with hold asserted and the band at 16. hold a
 | OFF | 1 | 0 | off | pd is cleared | as long as pd is set |
 | BIAS | 1 | 0 | off | the bias has settled | 90 |
 | RING | 1 | 0 | off | the ring has started | 10 |
-| BAND | 1 | 0 | off | the band search is done | 424 to 431, about 290 when it ends at band 31 with no neighbour, 783 for a dead ring, 2 in manual mode |
+| BAND | 1 | 0 | off | the band search is done | 424 to 431, about 135 more for each band walked (at most 696), about 290 when it ends at band 31 with no neighbour, 783 for a dead ring, 2 in manual mode |
 | CLOSE | 0 | 0 | on | the loop is released | 2 |
 | LOCK | 0 | 0 | on | lock, or the timeout (FAIL) | loop settling and one window, at most LOCK_TIMEOUT |
 | TRIM | 0 | 0 | on | the trim is done, or byp is set | 98 |
@@ -114,12 +115,13 @@ The search runs under hold, so vctrl sits at vmid and the PFD is in reset. Each 
 
 1. A five-step binary search starts at band 16 with windows of 16, 16, 32, 64 and 128 cycles. A count above the window means that the ring is fast, so the trial bit is kept and the band moves towards 31.
 2. The last step leaves a boundary between bands b and b + 1, one of which has been counted over 128 cycles. The other one is counted over 128 cycles next.
-3. The band whose count is nearer 128 is chosen, and b wins a tie.
-4. If the chosen band is 0 or 31 and its count is more than REACH away from 128, cal_fail is raised. 7 counts are 5.5 % of frequency, and a count 8 away (6.25 %) fails. The vctrl window absorbs about 6 % from mid-window at the lowest Kvco/f of 0.21/V.
+3. If both counts lie on the same side of 128, the pair moves one band towards the target and the new band is counted over 128 cycles. This repeats at most WALK times.
+4. The band whose count is nearer 128 is chosen, and b wins a tie.
+5. If the chosen band is 0 or 31 and its count is more than REACH away from 128, cal_fail is raised. 7 counts are 5.5 % of frequency, and a count 8 away (6.25 %) fails. The vctrl window absorbs about 6 % from mid-window at the lowest Kvco/f of 0.21/V.
 
 The count is started and stopped by a gate that is synchronised into the feedback domain, and it is read once the closed gate has come back to the reference domain. A count that has not come back within two windows counts as zero. A dead ring therefore walks the search to band 0 and ends in cal_fail after 783 cycles.
 
-A 16-cycle window resolves 6 % of frequency, so an early step can misjudge a trial band next to the target. The search then ends one band off, because the neighbour check looks only one band further. Over 31 targets across the bank of tests/rtl/tb_bandcal.sv (bands 2.5 % apart), two searches ended one band off, and the worst error of a chosen band inside the bank was 2.46 % of frequency (about 0.1 V of vctrl at 0.25/V).
+The walk of step 3 is added to the five steps and the neighbour check, which WALK = 0 leaves alone. A 16-cycle window counts a trial band up to 1/16 (6 %) fast as exactly 16, so that band is taken as slow and the search ends beside it, with the target up to two bands slower. The neighbour check looks one band further only. tests/rtl/tb_bandcal.sv sweeps 151 targets from 0.80 to 2.30 times the reference at band 0 with bands 2.5 % apart. With WALK = 0 (`iverilog -g2012 -Ptb_bandcal.WALK=0`) 25 searches missed the nearest band, one of them by two bands, and the worst chosen band inside the bank was 4.57 % off, about 0.22 V of vctrl at 0.21/V. With WALK = 2 the worst was 1.67 %, and 26 of the 155 searches of the bench walked at least one band.
 
 ## Lock detection
 
@@ -164,8 +166,8 @@ The unit testbenches run in Icarus Verilog 13 (`iverilog -g2012`) and are run by
 
 | Testbench | What it drives | Cases |
 |---|---|---|
-| tests/rtl/tb_bandcal.sv | vp_bandcal against a banded ring, 34 targets from 0.8 to 4 times the reference at band 0 (five of them out of reach), a dead ring and a restart | 36 pass |
+| tests/rtl/tb_bandcal.sv | vp_bandcal against a banded ring, 155 targets from 0.8 to 4 times the reference at band 0 (17 of them out of reach), a dead ring and a restart after it | 156 pass |
 | tests/rtl/tb_lockdet.sv | vp_lockdet with a PFD stand-in for wide: in lock, 2 ns phase error, 0.5 % frequency error, loss by a 2 % step and by a dead feedback clock | 5 pass |
 | tests/rtl/tb_logic.sv | vp_logic around the idealised loop: reset values, cold start, reference stopped for 5 us, loss of lock, qen and byp changes, a relock in bypass, a reference lost during band search, divide-ratio change, power-down, bypass start, manual mode, centring, out-of-reach and dead rings, lock timeout, ready without lock, band moves with the loop closed | 33 pass |
 
-Synthesis gives 1481 generic cells, 282 of them flip-flops with asynchronous reset, and no latch. These testbenches close no loop around the real-number model and run no place and route, so the loop cases and the timing of the logic are left to the logic bench and the flow. With the fault of tests/faults/logic_lock_wide.patch applied to a copy, tb_lockdet.sv reports lock in the 2 ns phase-error and 0.5 % frequency-error cases and fails both.
+Synthesis gives 1598 generic cells, 284 of them flip-flops with asynchronous reset, and no latch. These testbenches close no loop around the real-number model and run no place and route, so the loop cases and the timing of the logic are left to the logic bench and the flow. With the fault of tests/faults/logic_lock_wide.patch applied to a copy, tb_lockdet.sv reports lock in the 2 ns phase-error and 0.5 % frequency-error cases and fails both.
