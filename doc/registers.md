@@ -119,9 +119,9 @@ The search runs under hold, so vctrl sits at vmid and the PFD is in reset. Each 
 4. The band whose count is nearer 128 is chosen, and b wins a tie.
 5. If the chosen band is 0 or 31 and its count is more than REACH away from 128, cal_fail is raised. 7 counts are 5.5 % of frequency, and a count 8 away (6.25 %) fails. The vctrl window absorbs about 6 % from mid-window at the lowest Kvco/f of 0.21/V.
 
-The count is started and stopped by a gate that is synchronised into the feedback domain, and it is read once the closed gate has come back to the reference domain. A count that has not come back within two windows counts as zero. A dead ring therefore walks the search to band 0 and ends in cal_fail after 783 cycles.
+The count is started and stopped by a gate that is synchronised into the feedback domain, and it is read once the closed gate has come back to the reference domain. A count that has not come back within two windows counts as zero. A dead ring therefore drives the search to band 0 and ends in cal_fail after 783 cycles.
 
-The walk of step 3 is added to the five steps and the neighbour check, which WALK = 0 leaves alone. A 16-cycle window counts a trial band up to 1/16 (6 %) fast as exactly 16, so that band is taken as slow and the search ends beside it, with the target up to two bands slower. The neighbour check looks one band further only. tests/rtl/tb_bandcal.sv sweeps 151 targets from 0.80 to 2.30 times the reference at band 0 with bands 2.5 % apart. With WALK = 0 (`iverilog -g2012 -Ptb_bandcal.WALK=0`) 25 searches missed the nearest band, one of them by two bands, and the worst chosen band inside the bank was 4.57 % off, about 0.22 V of vctrl at 0.21/V. With WALK = 2 the worst was 1.67 %, and 26 of the 155 searches of the bench walked at least one band.
+Step 3 goes beyond the five steps and the neighbour check, and WALK = 0 removes it. It costs about 1.35 us for each band walked. A 16-cycle window counts a trial band up to 1/16 (6 %) fast as exactly 16, so that band is taken as slow and the search ends beside it, with the target up to two bands slower. The neighbour check looks one band further only. tests/rtl/tb_bandcal.sv sweeps 151 targets from 0.80 to 2.30 times the reference at band 0 with bands 2.5 % apart. With WALK = 0 (`iverilog -g2012 -Ptb_bandcal.WALK=0`) 25 searches missed the nearest band, one of them by two bands, and the worst chosen band inside the bank was 4.57 % off, about 0.22 V of vctrl at 0.21/V. With WALK = 2 the worst was 1.67 %, and 26 of the 155 searches of the bench walked at least one band.
 
 ## Lock detection
 
