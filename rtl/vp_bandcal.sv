@@ -1,7 +1,7 @@
 // Band search by feedback frequency count.
 module vp_bandcal #(
   parameter int REACH = 7,   // count error over 128 cycles that the vctrl window absorbs
-  parameter int WALK  = 2    // further bands that may be counted after the neighbour band
+  parameter int WALK  = 2    // further bands that may be counted after the neighbour band, 0 to 3
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -21,7 +21,7 @@ module vp_bandcal #(
   typedef enum logic [1:0] {IDLE, MEASURE, DECIDE} phase_t;
 
   phase_t      phase;
-  logic [2:0]  step;                 // 0 to 4 binary search, 5 neighbour band
+  logic [2:0]  step;                 // 0 to 4 binary search, 5 neighbour and walked bands
   logic [4:0]  code;                 // bits decided so far
   logic        count_start;
   logic        count_done;
