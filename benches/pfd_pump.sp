@@ -1,6 +1,6 @@
 pfd, pump and filter at 100 MHz with matched inputs
 * Five copies: zero offset from vctrl of 0.30, 0.575 and 0.85 V, and a +20 ps and -20 ps offset from 0.575 V.
-* A sixth phase detector, frozen until 41 ns and then 2 ns behind, checks freeze and wide.
+* A sixth phase detector, frozen until 39 ns and then 2 ns behind, checks freeze and wide.
 
 vdd vdd 0 {vdd}
 vvss vss 0 0
@@ -165,7 +165,7 @@ chigh5 high5 vss 10f
 
 * CHAIN 6
 vdd6 vdd6 vss {vdd}
-vfreeze6 freeze6 vss pwl(0 {vdd} 41n {vdd} 41.1n 0)
+vfreeze6 freeze6 vss pwl(0 {vdd} 39n {vdd} 39.1n 0)
 vref6 rs6 vss pulse(0 {vdd} 1e-09 100p 100p 4.9n 10n)
 rref6 rs6 ref6 50
 cref6 ref6 vss 10f

@@ -56,9 +56,17 @@ The pump's mismatch at the same vctrl, code 5 (`signoff sim benches/dev/pump.tom
 
 freeze and hold are combined by a NOR into the PFD's reset, so either holds UP and DN low and the pump steers both currents into its dummy node. Only hold reaches the pump's switch to vmid, so vctrl stays on the filter while freeze is high.
 
-wide follows a ramp node that a 0.6 um NMOS discharges through 28 kOhm of rppd into a 24 fF cap_cmim while UP or DN is asserted, and a PMOS restores it as soon as both end. A resistor sets the ramp because a starved NMOS varied by 3 to 1 between the slow and fast corners. benches/pfd_pump.sp holds a sixth PFD that stays frozen until 41 ns and then sees fb 2 ns late.
+wide follows a ramp node that a 0.6 um NMOS discharges through 28 kOhm of rppd into a 24 fF cap_cmim while UP or DN is asserted, and a PMOS restores it as soon as both end. A resistor sets the ramp because a starved NMOS varied by 3 to 1 between the slow and fast corners.
 
-WIDE_TABLE
+benches/pfd_pump.sp holds a sixth PFD that stays frozen until 39 ns and then sees fb 2 ns late, so every UP pulse lasts about 2.2 ns. Its release must precede a reference edge, because a PFD released just after one takes the next fb edge first and reads fb 8 ns early. At tt the whole deck ran past the default 30 minutes on a loaded machine (1432 s of CPU), so the bench now has 60 minutes. The figures below come from the sixth PFD alone, run with ngspice on each corner's header and cells from the balance runs (about 55 s of CPU a corner).
+
+| Corner | UP and DN while frozen | wide after UP rises (ns) | wide after UP falls (ns) |
+|---|---|---|---|
+| tt | below 1 uV | 0.98 | 0.15 |
+| slow | below 1.3 uV | 1.26 | 0.21 |
+| fast | below 1 uV | 0.74 | 0.10 |
+
+In lock the UP and DN pulses last about 0.2 ns, so wide stays low.
 
 ## Open
 
