@@ -71,5 +71,5 @@ In lock the UP and DN pulses last about 0.2 ns, so wide stays low.
 ## Open
 
 - The balance still moves by 10 to 21 ps over the three fb drivers, against a few ps. The residue is the fast 2/4 um edge, which the receiver catches about 10 ps earlier than the other two at every corner.
-- With the counter's stage the balance is 10 to 17 ps, fb late. The pump's UP switch is a PMOS whose source sits near vctrl, so it turns on later in its gate edge than the NMOS DN switch does. Matching the two switch thresholds in vp_cp is the next lever.
+- With the counter's stage the balance is 10 to 17 ps, fb late. A run of the same deck at tt with the PFD outputs and pump nodes saved shows where it goes. At the zero point the fb receiver is 5 ps slower than the ref receiver (its edge is slower), and the PFD core adds no more than 3 ps, yet UP lasts 176 ps against 150 ps for DN. The pump needs the longer UP pulse because its switches see different gate drive. The UP PMOS has its source at 0.67 to 0.74 V and the DN NMOS at 0.37 to 0.44 V while vctrl is 0.48 V, so each conducts over a different part of its gate edge. Matching the switches' on-times in vp_cp is the next lever.
 - The charge gain above the pump current is not yet explained by circuit and needs a look at the mirrors' gate nodes during a pulse.
