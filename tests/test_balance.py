@@ -70,6 +70,7 @@ def test_counter_stage_is_copied_from_the_counter():
     stage = balance.counter_stage((ROOT / "analog" / "vp_tspc.sp").read_text())
     assert len(stage) == 2
     assert all(line.split()[1:3] == ["{out}", "{in}"] for line in stage)
+    assert {line.split()[3] for line in stage} == {"{vdd}", "{vss}"}
 
 
 def test_wire_loads_of_the_top():

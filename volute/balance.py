@@ -32,8 +32,8 @@ SELECTOR_LOAD = 20e-15    # stand-in for the output buffer's reference selectors
 # (None for the fb wire estimate of vp_top)
 DRIVERS = {
     "counter": (None, None),
-    "inv4x": (("xdn {out} {in} vss vss sg13_lv_nmos w=2u l=0.13u",
-               "xdp {out} {in} vdd vdd sg13_lv_pmos w=4u l=0.13u"), None),
+    "inv4x": (("xdn {out} {in} {vss} {vss} sg13_lv_nmos w=2u l=0.13u",
+               "xdp {out} {in} {vdd} {vdd} sg13_lv_pmos w=4u l=0.13u"), None),
     "load30f": (None, 30e-15),
 }
 
@@ -56,7 +56,7 @@ def wire_loads(top_text):
 
 
 def counter_stage(cells_text):
-    """The devices of vp_tspc that drive fb, with their input renamed {in} and fb renamed {out}."""
+    """The devices of vp_tspc that drive fb, as lines with the fields {in}, {out}, {vdd} and {vss}."""
     subcircuits = netlist.parse_subcircuits(cells_text)
     if "vp_tspc" not in subcircuits:
         raise BenchError("the cells file holds no vp_tspc")
@@ -68,7 +68,8 @@ def counter_stage(cells_text):
             if source not in ("vdd", "vss") or bulk != source:
                 raise BenchError(f"fb driver {words[0]} of vp_tspc is not an inverter device")
             sizes = " ".join(word for word in words[1:] if "=" in word)
-            lines.append((gate, f"{words[0]} {{out}} {{in}} {source} {bulk} {nodes[4]} {sizes}"))
+            rail = f"{{{source}}}"
+            lines.append((gate, f"{words[0]} {{out}} {{in}} {rail} {rail} {nodes[4]} {sizes}"))
     gates = {gate for gate, _ in lines}
     kinds = {line.split()[5] for _, line in lines}
     if len(gates) != 1 or kinds != {"sg13_lv_nmos", "sg13_lv_pmos"}:
@@ -97,7 +98,7 @@ def chain(index, driver_lines, extra_load, loads, pfd_ports, vdd):
     if unknown:
         raise BenchError(f"vp_pfd has ports the balance deck does not know: {' '.join(unknown)}")
     half = PERIOD / 2
-    driver = [line.format(**{"in": f"fi{k}", "out": f"fb{k}"}) for line in driver_lines]
+    driver = [line.format(**{"in": f"fi{k}", "out": f"fb{k}", "vdd": "vdd", "vss": "vss"}) for line in driver_lines]
     return [
         f"* CHAIN {k}",
         f"vrs{k} rs{k} 0 pulse(0 {vdd} {FIRST_EDGE - REFERENCE_EDGE / 2:.6e} {REFERENCE_EDGE} {REFERENCE_EDGE}"
