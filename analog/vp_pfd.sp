@@ -2,16 +2,16 @@
 
 * INPUT RECEIVERS
 * Only the rising edges are timed. A wide NMOS against a weak PMOS trips the first stage low, so
-* a slow edge is caught early by about as much as its weaker pull-down delays it. Wider NMOS
-* gain little more and slow the counter's edge.
-xmrn1 refa ref vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.5 um gave 3 times the spread
+* a slow edge is caught early by about as much as its weaker pull-down delays it. A wider NMOS
+* gains little more and slows the counter's edge.
+xmrn1 refa ref vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 4 um spread the balance by half as much again
 xmrp1 refa ref vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; only restores refa between edges
 xmrn2 refd refa vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmrp2 refd refa vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; trips early on the falling refa
-xmfn1 fba fb vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrp2 refd refa vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; trips early on the falling refa
+xmfn1 fba fb vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmfp1 fba fb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmfn2 fbd fba vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmfp2 fbd fba vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmfp2 fbd fba vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * REFERENCE TAP
 * The output buffer's selectors take the reference from here, so the ref pin carries the receiver
