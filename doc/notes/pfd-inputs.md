@@ -24,7 +24,7 @@ The PFD starts frozen for 2 ns. A first short run measures each chain's driver d
 
 The run fails when the charge does not cross zero exactly once, or when the charge gain near the zero lies outside half to four times the pump current. The gain comes out at 94 to 105 uA at tt and fast and 171 to 178 uA at slow, against 70 uA of pump current, because the pump's switching transients grow with the pulse width. The balance is read where the pulses nearly match, so the gain does not bias it, but the loop sees this gain for small errors.
 
-The loop bench calls `zero_charge_offset(env, cells, vctrl)` with the preset's vctrl and prints it as balance_ps. `counter_stage(cells_text)` returns the copy of the counter's output stage, with its input, output and supply nets as fields, for the settle run's fb. With the counter's stage alone (bench balance_counter) the call took 88, 79 and 90 s of ngspice CPU at tt, slow and fast, and read 15.4, 9.8 and 17.2 ps. The same chain in the three-driver runs below read within 0.5 ps of these, which is the measurement's repeatability under different time steps. `python3 volute/balance.py` adds a 2/4 um inverter into the fb wire and the counter's stage into 30 fF in all (benches/dev/pump.toml, bench balance).
+The loop bench calls `zero_charge_offset(env, cells, vctrl)` with the preset's vctrl and prints it as balance_ps. `counter_stage(cells_text)` returns the copy of the counter's output stage, with its input, output and supply nets as fields, for the settle run's fb. With the counter's stage alone (bench balance_counter) the call took 85, 86 and 90 s of ngspice CPU at tt, slow and fast (87 to 92 s with Python), and read 12.7, 8.1 and 15.4 ps. The same chain in the three-driver runs below read within 0.5 ps of these, which is the measurement's repeatability under different time steps. `python3 volute/balance.py` adds a 2/4 um inverter into the fb wire and the counter's stage into 30 fF in all (benches/dev/pump.toml, bench balance).
 
 ## Results
 
