@@ -216,8 +216,7 @@ def zero_charge(offsets, charges, current):
 
     Near the crossing the charge must rise with the offset at a slope between half and four
     times the pump current, because otherwise the pulses did not overlap or the run did not
-    settle. The slope exceeds the pump current because the switching transients of the
-    mirrors grow with the pulse width.
+    settle. The pump's own slope lies well above its current (1.5 times at tt, 2.5 at slow).
     """
     offsets = np.asarray(offsets, dtype=float)
     charges = np.asarray(charges, dtype=float)

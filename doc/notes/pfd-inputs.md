@@ -22,7 +22,7 @@ volute/balance.py measures the zero-charge offset, the fb offset at the pins (fb
 
 The PFD starts frozen for 2 ns. A first short run measures each chain's driver delay and moves its fb source so that the sweep starts 50 ps early at the pins. The fb period is 5 ps longer than the reference period, so the offset steps through 21 cycles from −40 to +60 ps after two cycles of settling. The net charge of each cycle is integrated over the period centred on its reference edge, and the zero is interpolated between the two cycles around it.
 
-The run fails when the charge does not cross zero exactly once, or when the charge gain near the zero lies outside half to four times the pump current. The gain comes out at 94 to 105 uA at tt and fast and 171 to 178 uA at slow, against 70 uA of pump current, because the pump's switching transients grow with the pulse width. The balance is read where the pulses nearly match, so the gain does not bias it, but the loop sees this gain for small errors.
+The run fails when the charge does not cross zero exactly once, or when the charge gain near the zero lies outside half to four times the pump current. The gain comes out at 93 to 107 uA at tt and fast and 174 to 178 uA at slow, against 70 uA of pump current (see Open). The balance is read where the pulses nearly match, so the gain does not bias it, but the loop sees this gain for small errors.
 
 The loop bench calls `zero_charge_offset(env, cells, vctrl)` with the preset's vctrl and prints it as balance_ps. `counter_stage(cells_text)` returns the copy of the counter's output stage, with its input, output and supply nets as fields, for the settle run's fb. With the counter's stage alone (bench balance_counter) the call took 85, 86 and 90 s of ngspice CPU at tt, slow and fast (87 to 92 s with Python), and read 12.7, 8.1 and 15.4 ps. The same chain in the three-driver runs below read within 0.5 ps of these, which is the measurement's repeatability under different time steps. `python3 volute/balance.py` adds a 2/4 um inverter into the fb wire and the counter's stage into 30 fF in all (benches/dev/pump.toml, bench balance).
 
@@ -70,6 +70,6 @@ In lock the UP and DN pulses last about 0.2 ns, so wide stays low.
 
 ## Open
 
-- The balance still moves by 7 to 15 ps over the three fb drivers, against a few ps. The residue is the fast 2/4 um edge, which the receiver catches 6 to 13 ps earlier than the other two. The counter's own edge and the 30 fF case now agree within 1.5 ps at every corner.
+- The balance still moves by 7 to 15 ps over the three fb drivers, against a few ps. The residue is the fast 2/4 um edge, which the receiver catches 6 to 15 ps earlier than the other two. The counter's own edge and the 30 fF case now agree within 1.5 ps at every corner.
 - With the counter's stage the balance is 8 to 16 ps, fb late. A run of the same deck at tt (first-cut receiver) with the PFD outputs and pump nodes saved shows where it goes. At the zero point the fb receiver is 5 ps slower than the ref receiver (its edge is slower), and the PFD core adds no more than 3 ps, yet UP lasts 176 ps against 150 ps for DN. The pump needs the longer UP pulse because its switches see different gate drive. The UP PMOS has its source at 0.67 to 0.74 V and the DN NMOS at 0.37 to 0.44 V while vctrl is 0.48 V, so each conducts over a different part of its gate edge. Matching the switches' on-times in vp_cp is the next lever.
 - The charge gain above the pump current is not yet explained by circuit and needs a look at the mirrors' gate nodes during a pulse.
