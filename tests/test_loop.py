@@ -3,6 +3,7 @@ import pytest
 
 from volute import loop
 from volute.loop import Loop
+from volute.params import ParameterError, Parameters
 
 
 def second_order(zeta, fn=1e6, delay=0.0):
@@ -112,3 +113,65 @@ def test_pump_current_codes():
 def test_pump_code_recentres_bandwidth(kvco_over_f, code):
     chosen = loop.choose_pump_code(kvco_over_f, 100e6, 10e3, 28e-12, 0.9e-12)
     assert chosen == code
+
+
+# PARAMETER FILE
+
+def planned(kvco_over_f=lambda band: 0.25, **changes):
+    values = dict(
+        f_ref=100e6, window=(0.30, 0.85), vmid=0.575, monitor=(0.45, 0.70),
+        bands=tuple((4.8e9 / (1 + 0.04 * band), kvco_over_f(band)) for band in range(32)),
+        ctr_step=0.0025, icp=tuple((40e-6 + 6e-6 * code, 40e-6 + 6e-6 * code) for code in range(16)),
+        filter=(10e3, 28e-12, 0.9e-12), pfd_reset=150e-12, delay_pfd=0.0, delay_div=0.0)
+    values.update(changes)
+    return Parameters(**values)
+
+
+def test_reaching_bands_of_a_known_table():
+    table = [4.8e9 / (1 + 0.04 * band) for band in range(32)]
+    found = loop.reaching_bands(table, [0.25] * 32, 3.2e9, 0.575, (0.30, 0.85))
+    assert sorted(found) == [11, 12, 13, 14, 15]
+    assert found[12] == pytest.approx(0.575 + np.log(3.2e9 / table[12]) / 0.25)
+
+
+def test_loop_from_parameters_takes_the_reset_code_and_every_delay():
+    icp = tuple((60e-6 + code * 1e-6, 80e-6 + code * 1e-6) for code in range(16))
+    parameters = planned(icp=icp, delay_pfd=0.3e-9, delay_div=0.5e-9)
+    model = loop.from_parameters(parameters, 12, 28)
+    assert model.icp == pytest.approx(75e-6)
+    assert model.kvco == pytest.approx(0.25 * 28 * 100e6)
+    assert model.sampling_delay == pytest.approx(5.8e-9)
+    assert (model.r, model.c1, model.c2) == (10e3, 28e-12, 0.9e-12)
+
+
+def test_rows_of_the_planned_loop_match_the_planned_figures():
+    figures = loop.rows(planned())
+    reference = Loop(70e-6, 10e3, 28e-12, 0.9e-12, 0.25 * 3.2e9, 32, 100e6)
+    assert figures["bw_min_mhz"] == pytest.approx(loop.bandwidth(reference) / 1e6, rel=1e-6)
+    assert figures["bw_max_mhz"] == pytest.approx(figures["bw_min_mhz"], rel=1e-6)
+    assert figures["pm_min_deg"] == pytest.approx(loop.phase_margin(reference), abs=1e-6)
+
+
+@pytest.mark.parametrize("slope", [lambda band: 0.20 + 0.004 * band, lambda band: 0.324 - 0.004 * band])
+def test_rows_take_the_worst_band_in_either_order(slope):
+    parameters = planned(kvco_over_f=slope)
+    points = loop.operating_points(parameters)
+    bandwidths = [point[3] for point in points]
+    margins = [point[4] for point in points]
+    figures = loop.rows(parameters)
+    assert len({point[1] for point in points}) > 3
+    assert figures["bw_min_mhz"] == pytest.approx(min(bandwidths) / 1e6)
+    assert figures["bw_max_mhz"] == pytest.approx(max(bandwidths) / 1e6)
+    assert figures["pm_min_deg"] == pytest.approx(min(margins))
+    assert figures["bw_max_mhz"] > 1.05 * figures["bw_min_mhz"]
+
+
+def test_rows_fail_when_no_band_reaches_a_ratio():
+    slow = planned(bands=tuple((2.0e9, 0.25) for _ in range(32)))
+    with pytest.raises(ValueError, match="N = 24"):
+        loop.rows(slow)
+
+
+def test_rows_from_a_missing_file_fail(tmp_path):
+    with pytest.raises(ParameterError):
+        loop.rows_from_file(tmp_path / "none.params")

@@ -4,7 +4,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from volute import params as parameter_file
+
 PUMP_CODES = range(16)
+RESET_CODE = 5       # pump code that the sequencer applies
+RATIOS = (24, 28, 32)
 
 
 def pump_current(code):
@@ -158,3 +162,58 @@ def choose_pump_code(kvco_over_f, f_ref, r, c1, c2, n=32, target=4.2e6):
         if best is None or distance < best[0]:
             best = (distance, code)
     return best[1]
+
+
+# PARAMETER FILE
+
+def reaching_bands(f_mid, kvco_over_f, target, vmid, window):
+    """Bands that reach the target with vctrl inside the window, each with that vctrl.
+
+    The ring follows f = f_mid exp(Kvco/f (vctrl - vmid)).
+    """
+    found = {}
+    for band, (frequency, slope) in enumerate(zip(f_mid, kvco_over_f)):
+        vctrl = vmid + np.log(target / frequency) / slope
+        if window[0] <= vctrl <= window[1]:
+            found[band] = float(vctrl)
+    return found
+
+
+def from_parameters(parameters, band, n, code=RESET_CODE):
+    """The loop at one band and ratio: the code's mean of up and down current, the measured
+    filter, Kvco at the output frequency, and half a reference period plus the PFD and
+    divider delays."""
+    up, down = parameters.icp[code]
+    r, c1, c2 = parameters.filter
+    delay = 0.5 / parameters.f_ref + parameters.delay_pfd + parameters.delay_div
+    kvco = parameters.kvco_over_f(band) * n * parameters.f_ref
+    return Loop((up + down) / 2, r, c1, c2, kvco, n, parameters.f_ref, delay)
+
+
+def operating_points(parameters, ratios=RATIOS, code=RESET_CODE):
+    """(n, band, vctrl, bandwidth, phase margin) for every ratio and every band that reaches it."""
+    f_mid = [band[0] for band in parameters.bands]
+    slopes = [band[1] for band in parameters.bands]
+    points = []
+    for n in ratios:
+        found = reaching_bands(f_mid, slopes, n * parameters.f_ref, parameters.vmid, parameters.window)
+        if not found:
+            raise ValueError(f"no band reaches N = {n} inside the window")
+        for band, vctrl in sorted(found.items()):
+            model = from_parameters(parameters, band, n, code)
+            points.append((n, band, vctrl, bandwidth(model), phase_margin(model)))
+    return points
+
+
+def rows(parameters, ratios=RATIOS, code=RESET_CODE):
+    """Least and greatest bandwidth and least phase margin over the operating points."""
+    points = operating_points(parameters, ratios, code)
+    return {
+        "bw_min_mhz": min(point[3] for point in points) / 1e6,
+        "bw_max_mhz": max(point[3] for point in points) / 1e6,
+        "pm_min_deg": min(point[4] for point in points),
+    }
+
+
+def rows_from_file(path, ratios=RATIOS, code=RESET_CODE):
+    return rows(parameter_file.read(path), ratios, code)
