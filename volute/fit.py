@@ -326,7 +326,7 @@ def ring_deck(cells, env, title, vctrl, points, f_fastest, f_first):
                 settle = f"{CTR_SETTLE:.3e}"
         if previous is None:
             lines += [f"let ts = {START_CYCLES}*$period",
-                      "let te = ts + 1.3*1.04*$period",
+                      "let te = ts + 1.1*$period",
                       "stop when time > $&te",
                       "tran $tmax 400n 0 $tmax",
                       "let vm = v(vmid)[length(v(vmid))-1]",
@@ -334,12 +334,14 @@ def ring_deck(cells, env, title, vctrl, points, f_fastest, f_first):
         else:
             lines += ["let tn = time[length(time)-1]",
                       f"let ts = tn + {settle}",
-                      "let te = ts + 1.3*1.04*$period",
+                      "let te = ts + 1.1*$period",
                       "delete all",
                       "stop when time > $&te",
                       "resume"]
         # A missed measure keeps its old value, so each starts from zero and the run goes on
-        # by part periods until both crossings are in.
+        # by part periods until both crossings are in. A whole period is measured, because a band
+        # step leaves an offset that decays over nanoseconds and makes alternate half periods
+        # unequal.
         lines += ["let done = 0",
                   "let tries = 0",
                   "while done eq 0",
@@ -354,7 +356,7 @@ def ring_deck(cells, env, title, vctrl, points, f_fastest, f_first):
                   f"if tries > {RETRIES}",
                   "let done = 2",
                   "else",
-                  "let te = time[length(time)-1] + 0.4*$period",
+                  "let te = time[length(time)-1] + 0.25*$period",
                   "delete all",
                   "stop when time > $&te",
                   "resume",
@@ -584,20 +586,22 @@ def filter_run(cells, env, vctrl):
 TAP_SOURCE = 100                # Ohm, about the tap follower's output resistance
 CHAIN_SETTLE_CYCLES = 8         # ring cycles before the chain's first counted edge
 CHAIN_TMAX = 5e-12
+CHAIN_CHUNKS = 14
 
 
 def divider_run(cells, env, f_ring, tap_levels, ratio=32):
     """Delay from the tap's rising edge through vp_div4, vp_c2c and vp_tspc to fb.
 
     A differential sine at the tap's measured levels drives the chain through the
-    follower's resistance, and the PFD's fb input loads it.
+    follower's resistance.
     """
     vdd = env["vdd"]
     high, low = tap_levels
     middle, amplitude = (high + low) / 2, (high - low) / 2
     div0, div1 = {24: (0, 0), 28: (1, 0), 32: (0, 1)}[ratio]
-    # The counter powers up in any state, so one whole feedback period after the settling
-    # holds exactly one rising fb edge.
+    # The counter powers up in any state, so the run goes on a nanosecond at a time until the
+    # first rising fb edge after the settling, at most one feedback period.
+    settle = CHAIN_SETTLE_CYCLES / f_ring
     stop = (ratio + CHAIN_SETTLE_CYCLES + 4) / f_ring
     lines = cells.includes(f"divider chain delay at {f_ring / 1e9:.3f} GHz") + [
         "vcc vcc 0 {vcc}",
@@ -615,16 +619,34 @@ def divider_run(cells, env, f_ring, tap_levels, ratio=32):
         f"vdiv0 div0 0 dc {vdd * div0}",
         f"vdiv1 div1 0 dc {vdd * div1}",
         cells.instance("vp_tspc", "xtspc", dict(vdd="vdd", vss="0", clk="clk", div0="div0", div1="div1", fb="fb")),
-        # The PFD loads fb with hold low, because held in reset it slows the run fourfold.
-        cells.instance("vp_pfd", "xpfd", dict(vdd="vdd", vss="0", ref="0", fb="fb", hold="0", up="up",
-                                              upb="upb", dn="dn", dnb="dnb"), spare={"freeze": "0"}),
+        # fb is loaded by an inverter of the PFD's input size. The PFD itself, with ref held
+        # low, either fails its operating point (hold low) or slows the run fourfold (hold high).
+        "xln fbl fb 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u",
+        "xlp fbl fb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
         *wire_loads({"e1p", "e1n", "div4p", "div4n", "clk", "fb", "vbn"}),
-        ".options method=trap",
+        "* Without a shunt path the operating point fails in gmin and source stepping.",
+        ".options method=trap rshunt=1e9",
         "",
         ".control",
         "set num_threads=1",
         "save e1p e1n div4p div4n clk fb",
+        f"stop when time > {settle + 1e-9:.4e}",
         f"tran 1p {stop:.6e} 0 {CHAIN_TMAX:.3e}",
+        "let tf = 0",
+        "let tries = 0",
+        f"while tries < {CHAIN_CHUNKS}",
+        "let tf = 0",
+        f"meas tran tf when v(fb)={vdd / 2} rise=1 td={settle:.4e}",
+        f"if tf > {settle:.4e}",
+        f"let tries = {CHAIN_CHUNKS}",
+        "else",
+        "let tries = tries + 1",
+        "let te = time[length(time)-1] + 1n",
+        "delete all",
+        "stop when time > $&te",
+        "resume",
+        "end",
+        "end",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {Path(env['dir']) / 'chain.txt'} v(e1p) v(e1n) v(div4p) v(div4n) v(clk) v(fb)",
@@ -696,7 +718,8 @@ def ring_points(cells, env):
             # after CTR_SETTLE. The ring's slower thermal settling is not waited for.
             _, trial = search_path(table, 32 * F_REF)
             points = [point for point in points if point[0] != trial] + [(trial, CTR_CENTRE), (trial, CTR_TRIAL)]
-        found, _, _ = ring_run(cells, env, f"ring_mid{round}", None, points, 1.05 * max(table), table[missing[0]])
+        found, _, _ = ring_run(cells, env, f"ring_mid{round}", None, points,
+                               1.05 * max(table[band] for band, _ in points), table[points[0][0]])
         measured.update({band: f for (band, ctr), f in found.items() if ctr == CTR_CENTRE})
         if (trial, CTR_TRIAL) in found:
             ctr_step = (found[(trial, CTR_TRIAL)] / found[(trial, CTR_CENTRE)] - 1) / (CTR_TRIAL - CTR_CENTRE)
