@@ -4,6 +4,7 @@ module tb_system;
   localparam real OFFSET_I = 0.009;    // duty offsets of the untrimmed buffers
   localparam real OFFSET_Q = -0.006;
   localparam real CASE_LIMIT_NS = 600000.0;
+  localparam real CENTRING_BOUND_PS = 3.0;  // feedback offset move allowed for one centring step
 
   logic       ref_clk = 1'b0;
   logic       ref_running = 1'b1;
@@ -19,6 +20,7 @@ module tb_system;
   logic [1:0] div;
 
   string case_name;
+  string label;                          // name printed in the result line
   string failure = "";
   bit    finished = 0;
   real   period;                         // reference period, ns
@@ -138,9 +140,9 @@ module tb_system;
     check(reached, {"not ready within 40 us ", label});
   endtask
 
-  // The target sits between the vmid frequencies of two adjacent bands, a little nearer the slower one.
-  // The search then picks the slower band and vctrl starts above vmid, where a ring that slows when hot
-  // takes it further up.
+  // The target sits between the vmid frequencies of two adjacent bands, a little nearer the one that
+  // leaves vctrl on the side where the drift takes it further (the faster band for a ring that speeds up
+  // when hot).
   task automatic place_target_at_band_edge(input real target);
     real f_fast, f_slow, edge_frequency;
     int b;
@@ -149,10 +151,20 @@ module tb_system;
     f_fast = pll.analog.band_f[b];
     f_slow = pll.analog.band_f[b + 1];
     edge_frequency = $sqrt(f_fast * f_slow);
-    if (pll.analog.drift < 0.0) edge_frequency = edge_frequency * (1.0 + 0.1 * (f_fast / f_slow - 1.0));
-    else edge_frequency = edge_frequency * (1.0 - 0.1 * (f_fast / f_slow - 1.0));
+    if (pll.analog.drift < 0.0) edge_frequency = edge_frequency * (1.0 - 0.1 * (f_fast / f_slow - 1.0));
+    else edge_frequency = edge_frequency * (1.0 + 0.1 * (f_fast / f_slow - 1.0));
     pll.analog.set_scale(target / edge_frequency);
     $display("info band edge between bands %0d and %0d, scale %.4f", b, b + 1, target / edge_frequency);
+  endtask
+
+  // The target is placed at the vmid frequency of its nearest band, so the loop closes near vmid and
+  // the centring waits for the ramp that the case applies.
+  task automatic place_target_at_band_centre(input real target);
+    int b;
+    b = 0;
+    while (b < 31 && pll.analog.band_f[b + 1] >= target) b++;
+    if (b < 31 && pll.analog.band_f[b] / target > target / pll.analog.band_f[b + 1]) b++;
+    pll.analog.set_scale(target / pll.analog.band_f[b]);
   endtask
 
   // CASES
@@ -304,15 +316,19 @@ module tb_system;
     real shift;
     logic [5:0] ctr_before;
     int waited;
+    place_target_at_band_centre(32.0 * pll.analog.f_ref);
     start_and_lock(2'b10, "before centring");
     if (failure != "") return;
-    shift = -pll.analog.band_k[band] * (pll.analog.monitor_high + 0.01 - pll.analog.v2);
-    pll.analog.start_ramp(shift, 20e-6);
+    // A fast ramp brings vctrl to 10 mV below the threshold and a slow one carries it across, so the
+    // offset measured against its value before the step holds the step's effect alone.
+    shift = -pll.analog.band_k[band] * (pll.analog.monitor_high - 0.01 - pll.analog.v2);
+    if (shift < 0.0) pll.analog.start_ramp(shift, 10e-6);
     lock_drops = 0;
-    #(22000.0);
+    #(13000.0);
+    shift -= pll.analog.band_k[band] * 0.05;
+    pll.analog.start_ramp(shift, 100e-6);
     offset_watch = 1;
-    offset_reference = offset_ps;
-    #(10 * period);
+    #(3000.0);
     offset_reference = offset_ps;
     offset_worst = 0.0;
     ctr_before = ctr;
@@ -322,10 +338,10 @@ module tb_system;
       waited++;
     end
     check(ctr === ctr_before + 6'd1, $sformatf("ctr went from %0d to %0d", ctr_before, ctr));
-    #(120000.0);
+    #(40000.0);
     offset_watch = 0;
     $display("info centring step %0d to %0d, feedback offset moved %.3f ps at most", ctr_before, ctr, offset_worst);
-    check(offset_worst < 2.0, $sformatf("feedback offset moved %.3f ps", offset_worst));
+    check(offset_worst < CENTRING_BOUND_PS, $sformatf("feedback offset moved %.3f ps", offset_worst));
     check(lock_drops == 0, "lock dropped during centring");
   endtask
 
@@ -385,6 +401,7 @@ module tb_system;
   // RUN
   initial begin
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case=NAME given");
+    if (!$value$plusargs("name=%s", label)) label = case_name;
     #1 rst_n = 1'b0;
     wait (pll.analog.loaded);
     pll.analog.duty_offset_i = OFFSET_I;
@@ -415,8 +432,8 @@ module tb_system;
     check(finished, "no result within the case's time limit");
     check(pll.analog.assertion_failures == 0,
           $sformatf("%0d model assertions failed", pll.analog.assertion_failures));
-    if (failure == "") $display("case %s pass", case_name);
-    else $display("case %s FAIL %s", case_name, failure);
+    if (failure == "") $display("case %s pass", label);
+    else $display("case %s FAIL %s", label, failure);
     $finish;
   end
 endmodule

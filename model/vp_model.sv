@@ -3,7 +3,7 @@
 
 module vp_model #(
   parameter real VDD       = 1.2,      // 1.2 V domain, pump compliance
-  parameter real STEP_NS   = 5.0,      // longest integration step between events
+  parameter real STEP_NS   = 10.0,     // longest integration step between events
   parameter real WIDE_NS   = 1.0,      // UP or DN width that raises wide
   parameter real DAC_TAU   = 40e-6,    // centring DAC output filter, s
   parameter real DUTY_STEP = 0.0016,   // duty change per trim code at the ring frequency
@@ -47,7 +47,8 @@ module vp_model #(
   bit  pump_enabled = 1;
   real duty_offset_i = 0.0;
   real duty_offset_q = 0.0;
-  real ramp_target  = 0.0;   // fractional ring change reached at the end of a ramp
+  real ramp_base    = 0.0;   // fractional ring change at the start of a ramp
+  real ramp_target  = 0.0;   // fractional ring change reached at its end
   real ramp_start   = 0.0;
   real ramp_time    = 1.0;
 
@@ -198,7 +199,7 @@ module vp_model #(
   endfunction
 
   function automatic real ramp_value(input real t);
-    return ramp_target * clip((t - ramp_start) / ramp_time, 0.0, 1.0);
+    return ramp_base + (ramp_target - ramp_base) * clip((t - ramp_start) / ramp_time, 0.0, 1.0);
   endfunction
 
   // The law is fitted over the control window only, so vctrl outside it tunes no further.
@@ -407,6 +408,7 @@ module vp_model #(
 
   task automatic start_ramp(input real target, input real ramp);
     advance();
+    ramp_base = ramp_value(seconds());
     ramp_target = target;
     ramp_start = seconds();
     ramp_time = ramp;
