@@ -15,7 +15,7 @@ import numpy as np
 
 from volute import loop, netlist, params
 from volute import measure as waveform
-from volute.bench import ROOT, BenchError
+from volute.bench import ROOT, BenchError, bias_start
 
 F_REF = 100e6
 RATIOS = (24, 28, 32)
@@ -213,6 +213,17 @@ class Cells:
         self.header = env["header"]
         self.netlist = env["netlist"]
         self.subcircuits = netlist.parse_subcircuits(Path(env["netlist"]).read_text())
+        self.nodeset = []
+
+    def start_bias(self, env):
+        """Node voltages of vp_bias from a supply ramp of the block alone, for .nodeset lines.
+
+        The bandgap's plain operating point ends in NaN at slow and at fast.
+        """
+        text = Path(env["netlist"]).read_text()
+        (Path(env["dir"]) / "cells.sp").write_text(text)
+        nodes = bias_start(env, text, "top")
+        self.nodeset = [f".nodeset v({node.removeprefix('top.')})={value:.6g}" for node, value in nodes.items()]
 
     def instance(self, cell, name, connections, spare=None):
         """An instance line of cell; ports named in spare may be absent from the block."""
@@ -227,8 +238,8 @@ class Cells:
         nodes = [connections[port] if port in connections else spare[port] for port in ports]
         return f"{name} {' '.join(nodes)} {cell}"
 
-    def includes(self, title):
-        return [title, f".include {self.header}", f".include {self.netlist}", ""]
+    def includes(self, title, bias=True):
+        return [title, f".include {self.header}", f".include {self.netlist}", *(self.nodeset if bias else []), ""]
 
 
 def wire_loads(nets):
@@ -548,7 +559,7 @@ FILTER_POINTS = 10             # a decade, 10 kHz to 100 MHz
 
 
 def filter_run(cells, env, vctrl):
-    lines = cells.includes(f"filter admittance at vctrl = {vctrl:.3f} V") + [
+    lines = cells.includes(f"filter admittance at vctrl = {vctrl:.3f} V", bias=False) + [
         f"vctrl vctrl 0 dc {vctrl} ac 1",
         cells.instance("vp_lpf", "xlpf", dict(vctrl="vctrl", vss="0")),
         ".control",
@@ -753,6 +764,8 @@ def measure(env, timings=None):
     """
     timings = {} if timings is None else timings
     cells = Cells(env)
+    with Part(timings, "bias start"):
+        cells.start_bias(env)
 
     with Part(timings, "ring"):
         ring = ring_points(cells, env)
