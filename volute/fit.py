@@ -313,7 +313,8 @@ def ring_deck(cells, env, title, vctrl, points, f_fastest, f_first):
         "",
         "* A current kick starts the ring, because its balanced operating point would hold.",
         "ikick c0p 0 pulse(0 0.5m 10p 50p 50p 50p 1)",
-        ".options method=trap klu",
+        "* KLU refuses .nodeset on some of the bias block's nodes, so the default solver is kept.",
+        ".options method=trap",
         "",
         ".control",
         "set num_threads=1",
@@ -410,7 +411,7 @@ def ring_run(cells, env, name, vctrl, points, f_fastest, f_first):
 SLOT = 0.2e-6
 AVERAGE = 50e-9
 PUMP_START = 0.1e-6
-PFD_START = 5e-9
+PFD_START = 2e-9
 PFD_CYCLES = 1                  # with edges together, then as many with ref leading
 PFD_LEAD = 2e-9
 PFD_TMAX = 10e-12
