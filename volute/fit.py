@@ -4,6 +4,7 @@ The entry point is measure(env), with env from volute.bench.corner(); it returns
 params.Parameters that params.write() turns into the parameter file.
 """
 
+import os
 import re
 import resource
 import subprocess
@@ -213,17 +214,30 @@ class Cells:
         self.header = env["header"]
         self.netlist = env["netlist"]
         self.subcircuits = netlist.parse_subcircuits(Path(env["netlist"]).read_text())
-        self.nodeset = []
+        self.vmid = None
 
     def start_bias(self, env):
-        """Node voltages of vp_bias from a supply ramp of the block alone, for .nodeset lines.
-
-        The bandgap's plain operating point ends in NaN at slow and at fast.
-        """
+        """vmid of vp_bias from a supply ramp of the block alone."""
         text = Path(env["netlist"]).read_text()
         (Path(env["dir"]) / "cells.sp").write_text(text)
-        nodes = bias_start(env, text, "top")
-        self.nodeset = [f".nodeset v({node.removeprefix('top.')})={value:.6g}" for node, value in nodes.items()]
+        self.vmid = bias_start(env, text, "top")["top.vmid"]
+
+    def standin(self, env):
+        """Bench stand-in for vp_bias in the CML and pump decks, as in the vco bench.
+
+        With vp_bias in the ring, phase detector or divider deck the operating point ends in
+        NaN at slow and at fast, with .nodeset lines from its own supply ramp too. The bias
+        makes every current a bandgap voltage over rppd, so the stand-in follows the corner's
+        sheet resistance and the rppd temperature coefficient, and vmid is the block's own.
+        """
+        delta = float(os.environ.get("SIGNOFF_TEMP", "27")) - 27
+        scale = f"260/rsh_rppd/{1 + 170e-6 * delta + 0.4e-6 * delta ** 2:.5f}"
+        return [f"ibn vcc vbn {{0.5m*{scale}}}",
+                "xqbn vbn vbn ebn 0 npn13G2 Nx=1",
+                "xrbn ebn 0 0 rppd w=3u l=0.89u",
+                f"vmid vmid 0 {self.vmid:.6g}",
+                f"ibvi ibvi 0 {{100u*{scale}}}",
+                f"iibcp ibcp 0 {{10u*{scale}}}"]
 
     def instance(self, cell, name, connections, spare=None):
         """An instance line of cell; ports named in spare may be absent from the block."""
@@ -238,8 +252,8 @@ class Cells:
         nodes = [connections[port] if port in connections else spare[port] for port in ports]
         return f"{name} {' '.join(nodes)} {cell}"
 
-    def includes(self, title, bias=True):
-        return [title, f".include {self.header}", f".include {self.netlist}", *(self.nodeset if bias else []), ""]
+    def includes(self, title):
+        return [title, f".include {self.header}", f".include {self.netlist}", ""]
 
 
 def wire_loads(nets):
@@ -276,10 +290,8 @@ def ring_deck(cells, env, title, vctrl, points, f_fastest, f_first):
     lines = cells.includes(title) + [
         "vcc vcc 0 {vcc}",
         "vdd vdd 0 {vdd}",
-        cells.instance("vp_bias", "xbias", dict(vcc="vcc", vdd="vdd", vss="0", pd="0", vbn="vbn", vmid="vmid",
-                                                vlo="vlo", vhi="vhi", ibcp="vdd", ibvm="vdd", ibdt="vdd",
-                                                ibvi="ibvi")),
-        "vctrl vctrl vmid dc 0" if vctrl is None else f"vctrl vctrl 0 dc {vctrl}",
+        *cells.standin(env),
+        f"vctrl vctrl 0 dc {cells.vmid if vctrl is None else vctrl:.6g}",
         *bits("ctr", points[0][1], 6, vdd),
     ]
     for k in range(5):
@@ -313,8 +325,7 @@ def ring_deck(cells, env, title, vctrl, points, f_fastest, f_first):
         "",
         "* A current kick starts the ring, because its balanced operating point would hold.",
         "ikick c0p 0 pulse(0 0.5m 10p 50p 50p 50p 1)",
-        "* KLU refuses .nodeset on some of the bias block's nodes, so the default solver is kept.",
-        ".options method=trap",
+        ".options method=trap klu",
         "",
         ".control",
         "set num_threads=1",
@@ -500,7 +511,7 @@ def pump_run(cells, env, vctrl):
     return icp
 
 
-def pfd_run(cells, env, vctrl, current):
+def pfd_run(cells, env, vctrl):
     """Reset pulse width with ref and fb together, and the delay from a leading ref edge to
     half of the pump's UP current."""
     vdd = env["vdd"]
@@ -511,16 +522,18 @@ def pfd_run(cells, env, vctrl, current):
     code = [vdd if (PUMP_CODE >> k) & 1 else 0 for k in range(4)]
     # fb comes through an inverter, so its source has the opposite sense
     lines = cells.includes(f"phase detector and pump at vctrl = {vctrl:.3f} V") + supplies(env) + [
-        bias_line(cells, "xbias"),
-        "rvi vcc ibvi 10k",
+        *cells.standin(env),
         f"vrefsource refsource 0 {clock_pwl(PFD_START, cycles, vdd, 0)}",
         "rref refsource ref 50",
         f"vfbsource fbsource 0 {clock_pwl(PFD_START, cycles, 0, vdd, [0.0] * PFD_CYCLES + [PFD_LEAD] * PFD_CYCLES)}",
         "rfb fbsource fbin 50",
         "xfn fb fbin 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
         "xfp fb fbin vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
-        cells.instance("vp_pfd", "xpfd", dict(vdd="vdd", vss="0", ref="ref", fb="fb", hold="0", up="up",
-                                              upb="upb", dn="dn", dnb="dnb"), spare={"freeze": "0"}),
+        "* hold resets the PFD until just before the first edges, because its operating point may leave UP set.",
+        f"vhold hold 0 pwl(0 {vdd} {PFD_START - 1e-9:.4e} {vdd} {PFD_START - 0.9e-9:.4e} 0)",
+        cells.instance("vp_pfd", "xpfd", dict(vdd="vdd", vss="0", ref="ref", fb="fb", hold="hold", up="up",
+                                              upb="upb", dn="dn", dnb="dnb"),
+                       spare={"freeze": "0", "wide": "wide", "refout": "refout"}),
         *[f"vcode{k} code{k} 0 dc {level}" for k, level in enumerate(code)],
         pump_line(cells, ("up", "upb"), ("dn", "dnb"), [f"code{k}" for k in range(4)]),
         f"vout out 0 dc {vctrl}",
@@ -537,8 +550,11 @@ def pfd_run(cells, env, vctrl, current):
         "let ti = 0",
         f"meas tran tr when v(ref)={half} rise=1 td={lead - 1e-9:.6e}",
         # The pump's current first swings the wrong way by charge injection, so the delay is
-        # taken to the first rising crossing of half the DC current.
-        f"meas tran ti when i(vout)={current / 2:.6e} rise=1 td={lead - 0.1e-9:.6e}",
+        # taken to the first rising crossing of half the current that UP settles to.
+        "let ion = 0",
+        f"meas tran ion avg i(vout) from={lead + PFD_LEAD - 0.5e-9:.6e} to={lead + PFD_LEAD - 0.1e-9:.6e}",
+        "let ihalf = ion/2",
+        f"meas tran ti when i(vout)=$&ihalf rise=1 td={lead - 0.1e-9:.6e}",
         "echo pfdtimes $&w $&tr $&ti",
         ".endc",
         ".end",
@@ -560,7 +576,7 @@ FILTER_POINTS = 10             # a decade, 10 kHz to 100 MHz
 
 
 def filter_run(cells, env, vctrl):
-    lines = cells.includes(f"filter admittance at vctrl = {vctrl:.3f} V", bias=False) + [
+    lines = cells.includes(f"filter admittance at vctrl = {vctrl:.3f} V") + [
         f"vctrl vctrl 0 dc {vctrl} ac 1",
         cells.instance("vp_lpf", "xlpf", dict(vctrl="vctrl", vss="0")),
         ".control",
@@ -618,8 +634,7 @@ def divider_run(cells, env, f_ring, tap_levels, ratio=32):
     lines = cells.includes(f"divider chain delay at {f_ring / 1e9:.3f} GHz") + [
         "vcc vcc 0 {vcc}",
         "vdd vdd 0 {vdd}",
-        bias_line(cells, "xbias", ibcp="vdd"),
-        "rvi vcc ibvi 10k",
+        *cells.standin(env),
         f"vtapp tapp 0 sin({middle:.4f} {amplitude:.4f} {f_ring:.6e} 0 0 0)",
         f"vtapn tapn 0 sin({middle:.4f} {amplitude:.4f} {f_ring:.6e} 0 0 180)",
         f"rtapp tapp e1p {TAP_SOURCE}",
@@ -778,7 +793,7 @@ def measure(env, timings=None):
     with Part(timings, "pump"):
         icp = pump_run(cells, env, vctrl32)
     with Part(timings, "phase detector"):
-        pfd_reset, delay_pfd = pfd_run(cells, env, vctrl32, icp[PUMP_CODE][0])
+        pfd_reset, delay_pfd = pfd_run(cells, env, vctrl32)
     with Part(timings, "filter"):
         lpf = filter_run(cells, env, vctrl32)
     with Part(timings, "divider"):
