@@ -222,7 +222,7 @@ class Cells:
         (Path(env["dir"]) / "cells.sp").write_text(text)
         self.vmid = bias_start(env, text, "top")["top.vmid"]
 
-    def standin(self, env):
+    def standin(self, env, pump=False):
         """Bench stand-in for vp_bias in the CML and pump decks, as in the vco bench.
 
         With vp_bias in the ring, phase detector or divider deck the operating point ends in
@@ -237,7 +237,7 @@ class Cells:
                 "xrbn ebn 0 0 rppd w=3u l=0.89u",
                 f"vmid vmid 0 {self.vmid:.6g}",
                 f"ibvi ibvi 0 {{100u*{scale}}}",
-                f"iibcp ibcp 0 {{10u*{scale}}}"]
+                *([f"iibcp ibcp 0 {{10u*{scale}}}"] if pump else [])]
 
     def instance(self, cell, name, connections, spare=None):
         """An instance line of cell; ports named in spare may be absent from the block."""
@@ -522,7 +522,7 @@ def pfd_run(cells, env, vctrl):
     code = [vdd if (PUMP_CODE >> k) & 1 else 0 for k in range(4)]
     # fb comes through an inverter, so its source has the opposite sense
     lines = cells.includes(f"phase detector and pump at vctrl = {vctrl:.3f} V") + supplies(env) + [
-        *cells.standin(env),
+        *cells.standin(env, pump=True),
         f"vrefsource refsource 0 {clock_pwl(PFD_START, cycles, vdd, 0)}",
         "rref refsource ref 50",
         f"vfbsource fbsource 0 {clock_pwl(PFD_START, cycles, 0, vdd, [0.0] * PFD_CYCLES + [PFD_LEAD] * PFD_CYCLES)}",
