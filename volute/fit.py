@@ -421,7 +421,8 @@ def ring_run(cells, env, name, vctrl, points, f_fastest, f_first):
 
 SLOT = 0.2e-6
 AVERAGE = 50e-9
-PUMP_START = 0.1e-6
+RAMP = 10e-6
+PUMP_START = 25e-6            # the bias block's ramp settles by then
 PFD_START = 2e-9
 PFD_CYCLES = 1                  # with edges together, then as many with ref leading
 PFD_LEAD = 2e-9
@@ -474,7 +475,11 @@ def pump_run(cells, env, vctrl):
     def levels(function):
         return [vdd if function(code, side) else 0 for code, side in slots]
 
-    lines = cells.includes(f"pump currents at vctrl = {vctrl:.3f} V") + supplies(env) + [
+    # The supplies ramp from 0 V as in the bias block's own ramp, because the plain operating
+    # point of vp_bias ends in NaN at slow at some vctrl.
+    lines = cells.includes(f"pump currents at vctrl = {vctrl:.3f} V") + [
+        f"vcc vcc 0 pwl(0 0 {RAMP:.3e} {env['vcc']})",
+        f"vdd vdd 0 pwl(0 0 {RAMP:.3e} {vdd})",
         bias_line(cells, "xbias"),
         "rvi vcc ibvi 10k",
         *[f"vicp{k} icp{k} 0 {held_pwl(levels(lambda code, side: (code >> k) & 1), PUMP_START, SLOT)}"
@@ -490,7 +495,7 @@ def pump_run(cells, env, vctrl):
         ".control",
         "set num_threads=1",
         "save i(vout)",
-        f"tran 1n {stop:.6e} 0 20n",
+        f"tran 1n {stop:.6e} 0 20n uic",
     ]
     for index, (code, side) in enumerate(slots):
         end = PUMP_START + (index + 1) * SLOT

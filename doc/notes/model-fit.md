@@ -6,18 +6,21 @@ Every figure in this note is a model figure whose parameters come from schematic
 
 ## Measurements
 
-Each block is measured by a lean ngspice deck with `set num_threads=1`, on the corner's netlist and header, with its real bias block and its next stage as load.
+Each block is measured by a lean ngspice deck with `set num_threads=1`, on the corner's netlist and header, with its next stage as load.
 
 | Part | Deck | What is read |
 |---|---|---|
-| Ring | vp_bias, vp_vi, vp_ring, with vp_obuf (100 fF per side), vp_div4 on taps 1 and 3, vp_c2c, and the wire estimates of vp_top | period of c0p-c0n at each band and vctrl, and the centring step |
+| Bias | vp_bias alone, supplies ramped from 0 V | vmid |
+| Ring | vp_vi, vp_ring, with vp_obuf (100 fF per side), vp_div4 on taps 1 and 3, vp_c2c, and the wire estimates of vp_top | period of c0p-c0n at each band and vctrl, and the centring step |
 | Pump | vp_bias and vp_cp, UP or DN held on, output held at the N = 32 lock point | up and down current of every code |
-| Phase detector | vp_bias, vp_pfd and vp_cp at code 5, ref through 50 Ohm, fb through an inverter | reset pulse width with edges together, delay from a leading ref edge to half the UP current |
+| Phase detector | vp_pfd and vp_cp at code 5, ref through 50 Ohm, fb through an inverter | reset pulse width with edges together, delay from a leading ref edge to half the UP current |
 | Filter | vp_lpf alone, AC from 10 kHz to 100 MHz at the lock point | R, C1 and C2 fitted to the admittance |
-| Divider | vp_bias, vp_div4, vp_c2c and vp_tspc at N = 32, driven by a differential sine at the tap's measured levels through 100 Ohm | delay from the tap's rising edge to the feedback edge that it makes |
+| Divider | vp_div4, vp_c2c and vp_tspc at N = 32, driven by a differential sine at the tap's measured levels through 100 Ohm | delay from the tap's rising edge to the feedback edge that it makes |
+
+The ring, phase detector and divider decks take their bias from the vco bench's stand-in (tail reference, V-to-I and pump reference currents as a bandgap voltage over rppd, so they follow the corner's sheet resistance and temperature coefficient), with vmid from the bias block's own ramp. With vp_bias in these decks the operating point ends in NaN at slow and at fast, also with .nodeset lines from the bias block's ramp. With .ic lines it converges, but vbn then moves by 3% within 1.5 ns while the ring runs. The pump deck, which sets the loop gain through the pump reference, keeps vp_bias, whose operating point converges there.
 
 The ring is measured in three transients, each started from its own operating point with a current kick:
-- at vmid (vctrl tied to the bias block's vmid), bands 0, 1, 2, 4, 8, 16 and 31;
+- at vmid, bands 0, 1, 2, 4, 8, 16 and 31;
 - at vmid, the band that the five-step search ends on for N = 24, 28 and 32 and its slower neighbour, from the table fitted to the first run, then ctr = 40 in the N = 32 band;
 - at vmid + 0.1 V, the band chosen for each ratio and both end bands.
 
