@@ -12,12 +12,12 @@ Each block is measured by a lean ngspice deck with `set num_threads=1`, on the c
 |---|---|---|
 | Bias | vp_bias alone, supplies ramped from 0 V | vmid |
 | Ring | vp_vi, vp_ring, with vp_obuf (100 fF per side), vp_div4 on taps 1 and 3, vp_c2c, and the wire estimates of vp_top | period of c0p-c0n at each band and vctrl, and the centring step |
-| Pump | vp_bias and vp_cp, UP or DN held on, output held at the N = 32 lock point | up and down current of every code |
+| Pump | vp_bias and vp_cp, supplies ramped from 0 V, then UP or DN held on code by code with the output held at the N = 32 lock point | up and down current of every code |
 | Phase detector | vp_pfd and vp_cp at code 5, ref through 50 Ohm, fb through an inverter | reset pulse width with edges together, delay from a leading ref edge to half the UP current |
 | Filter | vp_lpf alone, AC from 10 kHz to 100 MHz at the lock point | R, C1 and C2 fitted to the admittance |
 | Divider | vp_div4, vp_c2c and vp_tspc at N = 32, driven by a differential sine at the tap's measured levels through 100 Ohm | delay from the tap's rising edge to the feedback edge that it makes |
 
-The ring, phase detector and divider decks take their bias from the vco bench's stand-in (tail reference, V-to-I and pump reference currents as a bandgap voltage over rppd, so they follow the corner's sheet resistance and temperature coefficient), with vmid from the bias block's own ramp. With vp_bias in these decks the operating point ends in NaN at slow and at fast, also with .nodeset lines from the bias block's ramp. With .ic lines it converges, but vbn then moves by 3% within 1.5 ns while the ring runs. The pump deck, which sets the loop gain through the pump reference, keeps vp_bias, whose operating point converges there.
+The ring, phase detector and divider decks take their bias from the vco bench's stand-in (tail reference, V-to-I and pump reference currents as a bandgap voltage over rppd, so they follow the corner's sheet resistance and temperature coefficient), with vmid from the bias block's own ramp. With vp_bias in these decks the operating point ends in NaN at slow and at fast, also with .nodeset lines from the bias block's ramp. With .ic lines it converges, but vbn then moves by 3% within 1.5 ns while the ring runs. The pump deck, which sets the loop gain through the pump reference, keeps vp_bias and starts it by the same supply ramp as the bias block's own deck, because its plain operating point also ended in NaN at slow at one vctrl.
 
 The ring is measured in three transients, each started from its own operating point with a current kick:
 - at vmid, bands 0, 1, 2, 4, 8, 16 and 31;
@@ -63,8 +63,11 @@ Measuring half a period (one zero crossing of c0p-c0n to the next) after a band 
 ### Operating point of the divider chain
 With the PFD held in reset as the load on fb, the chain's run took four times as long as without it. With the PFD out of reset and ref held low, and with an inverter load alone, the operating point failed in gmin and source stepping. A 1 GOhm shunt (`rshunt=1e9`) lets it converge, and fb is loaded by an inverter of the PFD's input size.
 
+### Phase detector state at the start
+The PFD's operating point can leave UP set, and then the first pair of edges gives no reset pulse (the width read negative at slow). hold resets the PFD until 1 ns before the first edges.
+
 ### Pump current at the UP edge
-The pump's output current first swings about 70 uA the wrong way for some 100 ps after UP rises, by charge injection, before it settles near 70 uA. The PFD delay is therefore taken to the first rising crossing of half the measured DC current.
+The pump's output current first swings about 70 uA the wrong way for some 100 ps after UP rises, by charge injection, before it settles near 70 uA. The PFD delay is therefore taken to the first rising crossing of half the current that UP settles to within the same deck.
 
 ## Filter fault
 
