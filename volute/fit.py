@@ -809,7 +809,8 @@ def measure(env, timings=None):
 
     comments = (
         f"band frequencies measured at vmid in bands {listed(ring['measured'])}",
-        f"band frequencies fitted (period quadratic in the bank bits' share) in bands {listed(ring['fitted'])}",
+        f"band frequencies fitted (period linear in the bank bits plus a band-squared term) in bands "
+        f"{listed(ring['fitted'])}",
         f"Kvco/f measured from vmid to vmid + {KVCO_SPAN} V in bands {listed(ring['slopes'])}",
         f"Kvco/f interpolated in band number in bands {listed(ring['interpolated'])}",
         f"ctr_step measured from ctr {CTR_CENTRE} to {CTR_TRIAL} without the ring's thermal settling",
