@@ -2,7 +2,7 @@
 
 The real-number model and the Python loop model take their parameters from one file per corner. The model bench (benches/model.py, bench `model`) measures the blocks on their schematics at the corner that signoff hands it, fits the model's parameters in volute/fit.py, writes the file as volute.params in the run folder, and reads it back to compute the loop rows. The loop bench calls the same `fit.measure(env)` and `params.write(path, parameters)` at its own corner, because benches share no results.
 
-Every figure in this note is a model figure whose parameters come from schematic simulations. No block is drawn yet.
+The loop figures in this note are model figures, and the block figures are schematic figures. No block is drawn yet.
 
 ## Measurements
 
@@ -44,13 +44,47 @@ For every ratio (N = 24, 28 and 32), every band that reaches N x 100 MHz with vc
 - Kvco = (Kvco/f of that band) x N x 100 MHz;
 - a delay of half a reference period plus the PFD delay and the divider delay.
 
-bw_min_mhz and bw_max_mhz are the least and greatest -3 dB frequency of the jitter transfer over all points, and pm_min_deg the least phase margin.
+bw_min_mhz and bw_max_mhz are the least and greatest -3 dB frequency of the jitter transfer over all points, and pm_min_deg the least phase margin. Kvco/f is measured in the searched band of each ratio, and the other bands that reach it take the interpolated value, because measuring every such band at two vctrl points would double the ring's share of the CPU budget.
 
 cold_lock_us runs model/tb_cold.sv in Icarus with the file just written, at each ratio, and prints the worst. When the model's bench is not in the project, or the model does not lock at a ratio, the figure is not printed and the bench says why.
 
 ## Results
 
-RESULTS_TABLE
+Model figures from `signoff sim signoff/volute.toml model --corner CORNER` at commit 1215994, with parameters from the schematics. The parameter files are kept as tests/cases/model_tt.params, model_slow.params and model_fast.params.
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| bw_min_mhz | at least 3 | 4.53 | 4.23 | 4.95 |
+| bw_max_mhz | at most 6 | 4.89 | 4.87 | 5.19 |
+| pm_min_deg | at least 55 | 63.4 | 63.1 | 62.8 |
+| cold_lock_us (stretch) | at most 10 | 6.74 | 6.72 | 6.72 |
+| Operating points (N and band) | | 13 | 13 | 16 |
+| Bands searched for N = 24, 28, 32 | | 16, 12, 8 | 11, 7, 3 | 23, 17, 12 |
+| Band 0 and 31 at vmid, GHz | | 4.37, 1.69 | 3.65, 1.42 | 5.13, 1.99 |
+| Kvco/f of bands 0 and 31, 1/V | | 0.243, 0.260 | 0.230, 0.257 | 0.254, 0.269 |
+| Pump code 5 up and down, uA | | 70.5, 72.7 | 62.9, 62.7 | 79.5, 82.2 |
+| R, C1, C2 | | 10.0 kOhm, 28.0 pF, 0.90 pF | 11.2 kOhm, 30.9 pF, 0.99 pF | 8.94 kOhm, 25.2 pF, 0.81 pF |
+| PFD reset pulse, ps | | 184 | 220 | 148 |
+| PFD delay to pump current, ps | | 492 | 686 | 366 |
+| Divider delay, tap to fb, ps | | 521 | 686 | 410 |
+| ctr_step, % a code | | 0.311 | 0.310 | 0.310 |
+
+The product of pump current and R holds within 1% over the corners (0.706, 0.706 and 0.710 V with the up current), so the bandwidth moves mostly with Kvco/f and C1.
+
+CPU seconds of each part, from the bench's own count (the ngspice runs and the script). The whole command took 135 s at tt, 158 s at slow and 173 s at fast (user and system time of `signoff sim`), on a machine shared with other simulations.
+
+| Part | tt | slow | fast |
+|---|---|---|---|
+| Bias ramp (vmid) | 2.2 | 2.1 | 2.2 |
+| Ring (three or four transients) | 104.5 | 118.7 | 134.6 |
+| Pump | 8.1 | 8.8 | 9.9 |
+| Phase detector | 6.4 | 8.5 | 8.5 |
+| Filter | 0.4 | 0.5 | 0.4 |
+| Divider | 9.5 | 15.2 | 13.1 |
+| Loop model | 0.1 | 0.2 | 0.2 |
+| Cold start, three ratios | 0.8 | 1.1 | 1.2 |
+
+At slow a fourth ring transient ran, because the measured neighbours moved a search by one band.
 
 ## Problems met
 
@@ -71,4 +105,4 @@ The pump's output current first swings about 70 uA the wrong way for some 100 ps
 
 ## Filter fault
 
-tests/faults/lpf_short_resistor.patch draws the zero resistor at a quarter of its length. The fit then reads R = 2.56 kOhm (filter deck at tt). On a copy of the project with the patch applied, `signoff sim signoff/volute.toml model --corner tt` printed bw_min_mhz = 2.13, bw_max_mhz = 2.28 and pm_min_deg = 27.6, so bandwidth_low and phase_margin both fail. The [[fault]] entry names phase_margin.
+tests/faults/lpf_short_resistor.patch draws the zero resistor at a quarter of its length. On a copy of the project at commit 1215994 with the patch applied, `signoff sim signoff/volute.toml model --corner tt` fitted R = 2.56 kOhm and printed bw_min_mhz = 2.15, bw_max_mhz = 2.23 and pm_min_deg = 27.7 (cold_lock_us 7.42), so bandwidth_low and phase_margin both fail. The [[fault]] entry names phase_margin.
