@@ -1,8 +1,4 @@
-"""Block measurements at one corner and the fit of the real-number model's parameters.
-
-The entry point is measure(env), with env from volute.bench.corner(); it returns a
-params.Parameters that params.write() turns into the parameter file.
-"""
+"""Block measurements at one corner and the fit of the real-number model's parameters."""
 
 import os
 import re
@@ -14,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from volute import loop, netlist, params
+from volute import netlist, params
 from volute import measure as waveform
 from volute.bench import ROOT, BenchError, bias_start
 
@@ -781,7 +777,8 @@ def ring_points(cells, env):
 def measure(env, timings=None):
     """Every block at the corner, fitted into the model's parameters.
 
-    timings, if given, collects the CPU seconds of each part (ring, pump, filter, divider).
+    env is what volute.bench.corner() returns, and params.write() turns the result into the
+    parameter file. timings, if given, collects the CPU seconds of each part.
     """
     timings = {} if timings is None else timings
     cells = Cells(env)
@@ -815,7 +812,8 @@ def measure(env, timings=None):
         f"Kvco/f interpolated in band number in bands {listed(ring['interpolated'])}",
         f"ctr_step measured from ctr {CTR_CENTRE} to {CTR_TRIAL} without the ring's thermal settling",
         "pump currents at vctrl = {:.3f} V (the N = 32 lock point), with vp_bias".format(vctrl32),
-        "window and monitor are the design values; vmid is the bias block's",
+        "ring, phase detector and divider on the vco bench's stand-in of vp_bias",
+        "window and monitor as designed, vmid from the bias block",
         "searched bands: " + ", ".join(f"N = {n} band {chosen[n][0]} at {chosen[n][1]:.3f} V" for n in RATIOS),
     )
     return params.Parameters(
