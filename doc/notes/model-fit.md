@@ -50,7 +50,7 @@ cold_lock_us runs model/tb_cold.sv in Icarus with the file just written, at each
 
 ## Results
 
-Model figures from `signoff sim signoff/volute.toml model --corner CORNER` at commit 1215994, with parameters from the schematics. The parameter files are kept as tests/cases/model_tt.params, model_slow.params and model_fast.params.
+Model figures from `signoff sim signoff/volute.toml model --corner CORNER` at commit 1215994 (slow and fast) and 617de8c (tt, the same figures as at 1215994), with parameters from the schematics. The parameter files are kept as tests/cases/model_tt.params, model_slow.params and model_fast.params.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -71,7 +71,7 @@ Model figures from `signoff sim signoff/volute.toml model --corner CORNER` at co
 
 The product of pump current and R holds within 1% over the corners (0.706, 0.706 and 0.710 V with the up current), so the bandwidth moves mostly with Kvco/f and C1.
 
-CPU seconds of each part, from the bench's own count (the ngspice runs and the script). The whole command took 135 s at tt, 158 s at slow and 173 s at fast (user and system time of `signoff sim`), on a machine shared with other simulations.
+CPU seconds of each part, from the bench's own count (the ngspice runs and the script). The whole command took 135 s at tt, 158 s at slow and 173 s at fast (user and system time of `signoff sim` at commit 1215994), on a machine shared with other simulations. The tt run at 617de8c took 116 s, with the ring at 90 s.
 
 | Part | tt | slow | fast |
 |---|---|---|---|
