@@ -20,7 +20,7 @@ module tb_system;
   logic [1:0] div;
 
   string case_name;
-  string label;                          // name printed in the result line
+  string printed_name;
   string failure = "";
   bit    finished = 0;
   real   period;                         // reference period, ns
@@ -281,6 +281,7 @@ module tb_system;
 
   task automatic mode_start_case(input bit q_enable, input bit bypass);
     bit reached;
+    logic [5:0] first_i, first_q;
     release_reset();
     write_register(3'd0, control(2'b10, 0, q_enable, bypass));
     wait_until_ready(40.0, reached);
@@ -289,12 +290,15 @@ module tb_system;
     check(qen === q_enable && byp === bypass, "qen or byp not applied at ready");
     check_locked(2'b10, "at the first ready");
     if (!bypass) check_trim("at the first ready");
+    first_i = trimi;
+    first_q = trimq;
     write_register(3'd0, control(2'b10, 0, 1, 0));
     #(200 * period);
     wait_until_ready(40.0, reached);
     check(reached, "not ready within 40 us of the mode change");
     check(qen === 1'b1 && byp === 1'b0, "qen or byp not applied after the change");
     check_trim("after the mode change");
+    if (!bypass) check(trimi === first_i && trimq === first_q, "trim codes changed with the mode");
     check_locked(2'b10, "after the mode change");
   endtask
 
@@ -401,7 +405,7 @@ module tb_system;
   // RUN
   initial begin
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case=NAME given");
-    if (!$value$plusargs("name=%s", label)) label = case_name;
+    if (!$value$plusargs("name=%s", printed_name)) printed_name = case_name;
     #1 rst_n = 1'b0;
     wait (pll.analog.loaded);
     pll.analog.duty_offset_i = OFFSET_I;
@@ -432,8 +436,8 @@ module tb_system;
     check(finished, "no result within the case's time limit");
     check(pll.analog.assertion_failures == 0,
           $sformatf("%0d model assertions failed", pll.analog.assertion_failures));
-    if (failure == "") $display("case %s pass", label);
-    else $display("case %s FAIL %s", label, failure);
+    if (failure == "") $display("case %s pass", printed_name);
+    else $display("case %s FAIL %s", printed_name, failure);
     $finish;
   end
 endmodule
