@@ -73,3 +73,58 @@ The drift and the band table come from two runs of the vco bench at the typical 
 | `signoff sim signoff/volute.toml vco --corner tt --at temp=125` | 2.4956 | 0.2435, 0.2574, 0.2594 | 446 s |
 
 The ring runs 5.02 % faster at 125 C than at −40 C at fixed band and vctrl, so the drift record is 0.0502. The set takes the band table of the −40 C run and gives every band the lowest Kvco/f measured in these runs (0.2337). The target is placed between two bands, nearer the faster one, so the search leaves vctrl below vmid, the side to which a ring that speeds up pushes it.
+
+## Parameter sets
+
+The committed sets in tests/cases/ are written by model/make_params.py from the tuning table (tuning.csv) of a vco bench run, and each names its run in its first comment lines. The band frequencies at vmid are measured for every band. Kvco/f is measured at bands 0, 16 and 31 and interpolated between them. The pump codes, the filter and ctr_step are design values, pfd_reset (155 ps) comes from the loop settle run at tt and delay_pfd (454 ps) from the held-vctrl PFD and pump bench at tt. delay_div has not been measured by any run, and the sets carry an estimate of 0.5 ns. The fitted sets of the model bench replace these once they exist.
+
+| Set | Run (schematic) | f16_mid_ghz | Kvco/f, bands 0, 16, 31 | CPU |
+|---|---|---|---|---|
+| model_tt | `signoff sim signoff/volute.toml vco --corner tt` | 2.4602 | 0.2440, 0.2563, 0.2573 | 446 s |
+| model_slow | `signoff sim signoff/volute.toml vco --corner slow` | 2.0699 | 0.2347, 0.2479, 0.2503 | 480 s |
+| model_fast | `signoff sim signoff/volute.toml vco --corner fast` | 2.8983 | 0.2517, 0.2645, 0.2669 | 559 s |
+| model_drift | the −40 C run above, Kvco/f 0.2337 on every band, drift 0.0502 | 2.3763 | 0.2337 | |
+
+## Results
+
+`signoff sim signoff/volute.toml logic --corner tt` (model with the logic of this branch, parameter sets above) prints `failures = 1`, `cases = 18`, `cal_fail_flagged = 1` and `unknown_outputs = 0`. The run took 43 s of CPU, about 37 s of it in vvp. signoff runs a command bench at each of the three corners even with no_corners set, so CI spends about three times that.
+
+| Case | Result | Figures |
+|---|---|---|
+| start_n24_slow | pass | ready at 7.76 us, band 11, vctrl 0.486 V, trim 26 and 35 |
+| start_n28_slow | pass | ready at 7.77 us, band 7, vctrl 0.497 V |
+| start_n32_slow | pass | ready at 7.04 us, band 4, vctrl 0.594 V |
+| start_n24_fast | pass | ready at 7.78 us, band 23, vctrl 0.540 V |
+| start_n28_fast | pass | ready at 7.77 us, band 17, vctrl 0.536 V |
+| start_n32_fast | pass | ready at 7.73 us, band 13, vctrl 0.555 V |
+| unreachable | pass | cal_fail raised |
+| dead_ring | pass | cal_fail raised |
+| ref_stop | pass | vctrl fell 180 mV before freeze, then held |
+| pump_off | pass | |
+| byp_after_cal_fail | pass | |
+| byp_relock | pass | |
+| qen_start | pass | |
+| byp_start | pass | |
+| centring_step | pass | 32 to 33, feedback offset moved 1.00 ps |
+| drift_125c | FAIL | lock dropped once, vctrl reached 0 V |
+| div_change | pass | |
+| power_down | pass | |
+
+The trim ends at codes 26 and 35 for the +0.9 % and −0.6 % offsets in every start. Cold start to lock (tb_cold) took 6.65 to 6.75 us at N = 24, 28 and 32 with the −40 C band table.
+
+### Reference stop
+When the reference stops, the last feedback edge sets DN and nothing resets it until freeze is asserted eight feedback edges later. The pump pulls vctrl down by about 180 mV in those 80 ns. The loop recloses in its band when the reference returns, so the case passes, but the loop does not keep vctrl at its locked value as the plan assumes.
+
+### Drift case (listed miss)
+Calibrated in band 7 with vctrl at 0.477 V, the loop must take up 5.02 % of drift, while the window below vctrl gives 0.2337 · 0.177 V = 4.1 %. The centring adds one code (0.25 %) only every 16000 reference cycles (160 us), so it adds one code within the 200 us, and vctrl runs out of the window. Lock drops and band search runs again.
+
+With the centring wait shortened on a copy of the logic (CENTRE_WAIT in vp_logic), the case passes. At 4000 cycles (one DAC time constant) vctrl stays within 0.309 to 0.477 V with ctr at 27. At 2000 cycles it stays within 0.346 to 0.477 V with ctr at 22, and every other case still passes (the centring case moves the feedback offset by 1.6 ps). The fix belongs in the logic. Until then the case stays in and the bench reports `failures = 1`.
+
+## Fault run
+
+tests/faults/logic_lock_wide.patch makes the lock detector ignore the wide flag. Applied to a copy of this branch (`git archive HEAD`, `patch -p1`), `signoff sim signoff/volute.toml logic --corner tt` printed `failures = 3` against 1 on the clean copy (42 s of CPU):
+- pump_off reported lock at 6.04 us with the pump off and the ring 0.5 % fast;
+- ref_stop reported ready after the reference returned while the ring was still 0.16 % off;
+- drift_125c failed as on the clean copy.
+
+With CENTRE_WAIT at 2000 on the copy, the clean bench printed `failures = 0` and the patched one `failures = 2`.
