@@ -54,6 +54,14 @@ def run(command, work, what):
     return result.stdout
 
 
+# The model and its testbenches need Icarus 13, and an older iverilog earlier in PATH fails to compile them.
+def check_version(work):
+    banner = run(["iverilog", "-V"], work, "iverilog -V").splitlines()[0]
+    match = re.search(r"version (\d+)", banner)
+    if not match or int(match.group(1)) < 13:
+        raise BenchError(f"Icarus Verilog 13 or later is needed, found: {banner}")
+
+
 def compile_benches(work):
     rtl = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
     if not rtl:
@@ -117,6 +125,7 @@ def main():
         for tool in ("iverilog", "vvp"):
             if shutil.which(tool) is None:
                 raise BenchError(f"{tool} is not installed")
+        check_version(work)
         compile_benches(work)
         failures, cases, cal_fail_flagged = system_cases(work)
         unknown = reset_test(work)

@@ -136,51 +136,52 @@ module vp_model #(
         end
       end
       if (word.len() > 0) tokens.push_back(word);
-      if (tokens.size() == 0) continue;
-
-      key = tokens[0];
-      slot = -1;
-      foreach (keys[i]) if (key == keys[i]) slot = i;
-      if (slot < 0) refuse(path, line_number, {"unknown key ", key});
-      count = fields[slot];
-      if (tokens.size() != count + 1) refuse(path, line_number, {"wrong field count for ", key});
-      for (int i = 0; i < count; i++) begin
-        parse_number(tokens[i + 1], x[i], ok);
-        if (!ok) refuse(path, line_number, {"not a number: ", tokens[i + 1]});
-      end
-
-      if (slot >= 10) begin
-        k = int'(x[0]);
-        if (k != x[0] || k < 0 || k > (slot == 10 ? 31 : 15)) refuse(path, line_number, "index out of range");
-        if (slot == 10) begin
-          if (seen_band[k]) refuse(path, line_number, "band given twice");
-          if (x[1] <= 0.0) refuse(path, line_number, "band frequency must be positive");
-          seen_band[k] = 1;
-          band_f[k] = x[1];
-          band_k[k] = x[2];
-        end else begin
-          if (seen_icp[k]) refuse(path, line_number, "pump code given twice");
-          seen_icp[k] = 1;
-          icp_up[k] = x[1];
-          icp_dn[k] = x[2];
+      if (tokens.size() > 0) begin
+        key = tokens[0];
+        slot = -1;
+        foreach (keys[i]) if (key == keys[i]) slot = i;
+        if (slot < 0) refuse(path, line_number, {"unknown key ", key});
+        count = fields[slot];
+        if (tokens.size() != count + 1) refuse(path, line_number, {"wrong field count for ", key});
+        for (int i = 0; i < count; i++) begin
+          parse_number(tokens[i + 1], x[i], ok);
+          if (!ok) refuse(path, line_number, {"not a number: ", tokens[i + 1]});
         end
-        continue;
-      end
 
-      case (slot)
-        0: f_ref = x[0];
-        1: begin window_low = x[0]; window_high = x[1]; end
-        2: vmid = x[0];
-        3: begin monitor_low = x[0]; monitor_high = x[1]; end
-        4: ctr_step = x[0];
-        5: begin r_filter = x[0]; c1 = x[1]; c2 = x[2]; end
-        6: t_pfd_reset = x[0];
-        7: t_delay_pfd = x[0];
-        8: t_delay_div = x[0];
-        default: begin drift = x[0]; has_drift = 1; end
-      endcase
-      if (seen[slot]) refuse(path, line_number, {key, " given twice"});
-      seen[slot] = 1'b1;
+        if (slot >= 10) begin
+          k = int'(x[0]);
+          if (k != x[0] || k < 0 || k > (slot == 10 ? 31 : 15)) refuse(path, line_number, "index out of range");
+          if (slot == 10) begin
+            if (seen_band[k]) refuse(path, line_number, "band given twice");
+            if (x[1] <= 0.0) refuse(path, line_number, "band frequency must be positive");
+            seen_band[k] = 1;
+            band_f[k] = x[1];
+            band_k[k] = x[2];
+          end else begin
+            if (seen_icp[k]) refuse(path, line_number, "pump code given twice");
+            seen_icp[k] = 1;
+            icp_up[k] = x[1];
+            icp_dn[k] = x[2];
+          end
+        end else begin
+          if (seen[slot]) refuse(path, line_number, {key, " given twice"});
+          seen[slot] = 1'b1;
+        end
+
+        case (slot)
+          0: f_ref = x[0];
+          1: begin window_low = x[0]; window_high = x[1]; end
+          2: vmid = x[0];
+          3: begin monitor_low = x[0]; monitor_high = x[1]; end
+          4: ctr_step = x[0];
+          5: begin r_filter = x[0]; c1 = x[1]; c2 = x[2]; end
+          6: t_pfd_reset = x[0];
+          7: t_delay_pfd = x[0];
+          8: t_delay_div = x[0];
+          9: begin drift = x[0]; has_drift = 1; end
+          default: ;
+        endcase
+      end
     end
     $fclose(fd);
 
