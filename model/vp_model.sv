@@ -275,7 +275,7 @@ module vp_model #(
   // quadratic phase of a linear frequency ramp, and the next step is cut to land on it.
   task automatic advance();
     real t, dt, current, v1_mid, v2_mid, v1_end, v2_end, f0, f_mid, f1, phase_end;
-    real need, slope, root, crossing, wait_s;
+    real need, slope, root, crossing, wait_s, duty_i, duty_q, decay;
 
     t = seconds();
     dt = t - t_last;
@@ -300,10 +300,11 @@ module vp_model #(
       end
 
       // DUTY DETECTOR
-      average_i = duty(1'b1, trimi_seen, duty_offset_i, f1)
-                  + (average_i - duty(1'b1, trimi_seen, duty_offset_i, f1)) * $exp(-dt / DUTY_TAU);
-      average_q = duty(qen_seen, trimq_seen, duty_offset_q, f1)
-                  + (average_q - duty(qen_seen, trimq_seen, duty_offset_q, f1)) * $exp(-dt / DUTY_TAU);
+      duty_i = duty(1'b1, trimi_seen, duty_offset_i, f1);
+      duty_q = duty(qen_seen, trimq_seen, duty_offset_q, f1);
+      decay = $exp(-dt / DUTY_TAU);
+      average_i = duty_i + (average_i - duty_i) * decay;
+      average_q = duty_q + (average_q - duty_q) * decay;
 
       v1 = v1_end;
       v2 = clip(v2_end, 0.0, VDD);
