@@ -92,7 +92,7 @@ module vp_model #(
 
   task automatic parse_number(input string text, output real value, output bit ok);
     string rest;
-    ok = $sscanf(text, "%g%s", value, rest) == 1 && value == value;
+    ok = $sscanf(text, "%g%s", value, rest) == 1 && value - value == 0.0;   // not NaN or infinite
   endtask
 
   task load(input string path);
