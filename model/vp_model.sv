@@ -257,6 +257,9 @@ module vp_model #(
   // DIVIDER
   real half_ratio;           // N / 2 taken at the last rising edge
   real next_wait_ns = STEP_NS;
+  real  wake_ns;             // next wake of the integrator
+  logic early = 1'b0;        // an extra wake for a divider edge that an input change brought forward
+  real  early_margin_ns;     // lateness that delay_div still hides
 
   task automatic emit_edge(input real delay);
     if (delay < 0.0) delay = 0.0;
@@ -271,11 +274,46 @@ module vp_model #(
   endtask
 
   // INTEGRATION
-  // Simpson over each interval between events or steps. The divider edge is placed by the
-  // quadratic phase of a linear frequency ramp, and the next step is cut to land on it.
+  // The ring phase is a composite Simpson integral of the frequency, with the filter state exact at every
+  // point. Panels are 5 ns, and 0.5 ns in an interval where vctrl crosses a window end, because the
+  // clipped law has a kink there. A rising divider edge inside an interval is placed by a Newton step on that same integral
+  // from the quadratic phase of a linear frequency ramp, which alone places the falling edge.
+  real panel_ns = 2.0;
+
+  function automatic int zone(input real vctrl);
+    return vctrl < window_low ? -1 : (vctrl > window_high ? 1 : 0);
+  endfunction
+
+  task automatic phase_gain(input real span, input real current, output real gain);
+    real h, sum, v1_point, v2_point;
+    int panels;
+    panels = span * 1e9 > panel_ns ? int'($ceil(span * 1e9 / panel_ns)) : 1;
+    h = span / (2 * panels);
+    sum = 0.0;
+    for (int i = 0; i <= 2 * panels; i++) begin
+      filter_after(i * h, current, v1_point, v2_point);
+      sum += (i == 0 || i == 2 * panels ? 1.0 : (i % 2 ? 4.0 : 2.0)) * ring_frequency(v2_point, t_last + i * h);
+    end
+    gain = sum * h / 3.0;
+  endtask
+
+  task automatic crossing_time(input real dt, input real current, input real need, input real f0, input real f1,
+                              output real tau);
+    real slope, root, v1_point, v2_point, f_point, gain;
+    slope = (f1 - f0) / dt;
+    root = f0 * f0 + 2.0 * slope * need;
+    tau = clip(2.0 * need / (f0 + $sqrt(root > 0.0 ? root : 0.0)), 0.0, dt);
+    for (int i = 0; i < (next_rise && dt > 50e-12 ? 1 : 0); i++) begin
+      filter_after(tau, current, v1_point, v2_point);
+      f_point = ring_frequency(v2_point, t_last + tau);
+      phase_gain(tau, current, gain);
+      if (f_point > 0.0) tau = clip(tau - (gain - need) / f_point, 0.0, dt);
+    end
+  endtask
+
   task automatic advance();
-    real t, dt, current, v1_mid, v2_mid, v1_end, v2_end, f0, f_mid, f1, phase_end;
-    real need, slope, root, crossing, wait_s, duty_i, duty_q, decay;
+    real t, dt, current, v1_mid, v2_mid, v1_end, v2_end, f0, f1, phase_end;
+    real gain, crossing, wait_s, duty_i, duty_q, decay;
 
     t = seconds();
     dt = t - t_last;
@@ -284,19 +322,17 @@ module vp_model #(
       if ((hold_seen || freeze_seen) && t_last - t_gate > t_delay_pfd + 1e-12 && current != 0.0)
         fail("pump driven while hold or freeze is asserted");
 
-      f0 = ring_frequency(v2, t_last);
-      filter_after(dt / 2.0, current, v1_mid, v2_mid);
       filter_after(dt, current, v1_end, v2_end);
-      f_mid = ring_frequency(v2_mid, t_last + dt / 2.0);
+      filter_after(dt / 2.0, current, v1_mid, v2_mid);
+      panel_ns = zone(v2) == zone(v2_mid) && zone(v2_mid) == zone(v2_end) ? 5.0 : 0.5;
+      f0 = ring_frequency(v2, t_last);
       f1 = ring_frequency(v2_end, t);
-      phase_end = phase + dt * (f0 + 4.0 * f_mid + f1) / 6.0;
+      phase_gain(dt, current, gain);
+      phase_end = phase + gain;
 
       while (phase_end >= next_edge) begin
-        need = (next_edge - phase) / (phase_end - phase) * (f0 + f1) * dt / 2.0;
-        slope = (f1 - f0) / dt;
-        root = f0 * f0 + 2.0 * slope * need;
-        crossing = 2.0 * need / (f0 + $sqrt(root > 0.0 ? root : 0.0));
-        emit_edge(t_last + clip(crossing, 0.0, dt) + t_delay_div - t);
+        crossing_time(dt, current, next_edge - phase, f0, f1, crossing);
+        emit_edge(t_last + crossing + t_delay_div - t);
       end
 
       // DUTY DETECTOR
@@ -374,8 +410,11 @@ module vp_model #(
     if (loaded) begin
       advance();
       take_inputs();
+      if ($realtime + next_wait_ns < wake_ns - early_margin_ns) early <= #(next_wait_ns) ~early;
     end
   end
+
+  always @(early) advance();
 
   always @(posedge fb) fb_rises++;
 
@@ -429,6 +468,7 @@ module vp_model #(
     dn_late = 1'b0;
     if (!$value$plusargs("params=%s", path)) $fatal(1, "no +params=FILE given");
     load(path);
+    early_margin_ns = t_delay_div * 0.5e9 < 0.1 ? t_delay_div * 0.5e9 : 0.1;
     t_last = seconds();
     v1 = vmid;
     v2 = vmid;
@@ -445,6 +485,7 @@ module vp_model #(
     t_ctr = 0.0;
     loaded = 1;
     forever begin
+      wake_ns = $realtime + next_wait_ns;
       #(next_wait_ns);
       advance();
     end
