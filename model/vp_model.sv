@@ -276,9 +276,9 @@ module vp_model #(
   // INTEGRATION
   // The ring phase is a composite Simpson integral of the frequency, with the filter state exact at every
   // point. Panels are 5 ns, and 0.5 ns in an interval where vctrl crosses a window end, because the
-  // clipped law has a kink there. A rising divider edge inside an interval is placed by a Newton step on that same integral
-  // from the quadratic phase of a linear frequency ramp, which alone places the falling edge.
-  real panel_ns = 2.0;
+  // clipped law has a kink there. A divider edge inside an interval is first placed by the quadratic phase
+  // of a linear frequency ramp, and a rising edge then takes one Newton step on the Simpson integral.
+  real panel_ns = 5.0;
 
   function automatic int zone(input real vctrl);
     return vctrl < window_low ? -1 : (vctrl > window_high ? 1 : 0);
