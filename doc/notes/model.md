@@ -6,25 +6,29 @@ The model in model/ is SystemVerilog with real numbers, run by Icarus (`iverilog
 
 | Block | Model |
 |---|---|
-| PFD | tri-state, UP set by the reference edge and DN by the feedback edge; when both are high they clear after pfd_reset; hold, freeze and pd hold both in reset |
-| Pump | UP and DN follow the PFD after delay_pfd (transport delay); current I_UP(icp) − I_DN(icp), none at the rail it pushes against or in power-down |
-| wide | UP or DN high now and also WIDE_NS (1 ns) earlier |
-| Filter | C2 on vctrl, R in series with C1 to ground, integrated exactly for a constant current; hold ties vctrl to vmid and C1 follows through R |
-| Ring | f = F_MID(band) · exp(KVCO_OVER_F(band) · (vctrl − vmid)) · (1 + ctr_step · (ctr_f − 32)) · (1 + d(t)), with vctrl limited to the window because the law is fitted only there; zero in power-down |
-| Centring DAC | ctr_f follows the code with a 40 us time constant |
-| Drift | d(t) is a linear ramp set by a case (the drift record for the temperature case) |
-| Divider | feedback rises every N ring cycles and falls halfway, delay_div after the ring edge |
-| Monitor | vlow below 0.45 V, vhigh above 0.70 V (the monitor record) |
-| Duty detector | duty = 0.5 + offset + 0.16 % · (trim − 32), averaged with a 5 ns RC; Q is static (duty 0) while qen is low; in bypass the trim's edge shift is scaled by f_ref/f_ring |
+| PFD | Tri-state. The reference edge sets UP and the feedback edge sets DN, and both clear pfd_reset after both are high. hold, freeze and pd keep both in reset. |
+| Pump | UP and DN act delay_pfd after the PFD (transport delay). The current is I_UP(icp) − I_DN(icp), and none flows against the rail that vctrl has reached or in power-down. |
+| wide | High while UP or DN is high and was already high WIDE_NS (1 ns) earlier. |
+| Filter | C2 on vctrl and R in series with C1, integrated exactly for a constant current. hold ties vctrl to vmid and C1 follows through R. |
+| Ring | f = F_MID(band) · exp(KVCO_OVER_F(band) · (vctrl − vmid)) · (1 + ctr_step · (ctr_f − 32)) · (1 + d(t)). vctrl is limited to the window, where the law is fitted. The ring stops in power-down. |
+| Centring DAC | ctr_f follows the code with a 40 us time constant. |
+| Drift | d(t) is a linear ramp that a case sets (the drift record in the temperature case). |
+| Divider | The feedback rises every N ring cycles and falls halfway, delay_div after the ring edge. |
+| Monitor | vlow below 0.45 V and vhigh above 0.70 V (the monitor record). |
+| Duty detector | duty = 0.5 + offset + 0.16 % · (trim − 32), averaged by a 5 ns RC into the comparators. Q is static (duty 0) while qen is low. In bypass the trim's edge shift is scaled by f_ref/f_ring. |
 
-Between events the filter and the DAC have closed-form solutions, and the ring phase is the Simpson integral of the frequency. Every input change first integrates the state up to its own time. The integrator also wakes at least every 10 ns and exactly at the predicted divider edge, and places that edge by the quadratic phase of a linear frequency ramp. Against 0.5 ns steps the 10 ns step moved no feedback offset of a 2 us step response by more than 9 fs (tb_step, band 7, vctrl 0.48 V), which leaves the comparison with the transistor settle run limited by the transistors, not by the time step.
+Between events the filter and the DAC have closed-form solutions, and the ring phase is a composite Simpson integral of the frequency over 5 ns panels. Every input change first integrates the state up to its own time. The integrator also wakes at least every 10 ns and at the predicted divider edge. A divider edge found inside an interval is placed by the quadratic phase of a linear frequency ramp, and a rising edge then takes one Newton step on the Simpson integral. An input change that brings the edge forward by more than half of delay_div (at most 0.1 ns) adds a wake at the new prediction, so the feedback edge keeps its own time.
+
+Because the law is clipped at the window ends, the frequency has a kink where vctrl crosses one. An interval whose start, middle and end do not all lie on the same side of both window ends is therefore integrated with 0.5 ns panels. Without that rule, single 10 ns panels moved a feedback offset by 1.8 ps against 0.5 ns steps in a step response whose vctrl dipped below 0.30 V.
+
+We checked the time step with tb_step at tt (band 7 at vctrl 0.52 V, where offsets reach 2.4 ns and vctrl leaves the window, and band 8 at 0.554 V, its lock point, with the 0.2 ns step). Against 0.5 ns steps the 10 ns steps moved no feedback offset over 2 us by more than 0.19 ps and 1 fs. The comparison with the transistor settle run is therefore limited by the transistors and not by the time step.
 
 The reader rejects an unknown key, a missing required record, a band or pump code given twice or missing, a wrong field count and a field that is not a number, and the run stops with a non-zero exit.
 
 ## Assertions
 
 Immediate assertions count into `assertion_failures`, and each testbench fails when it is not zero:
-- vctrl is a number between 0 V and vdd after every step;
+- vctrl is a number between 0 V and vdd after every step (the pump's compliance holds it there, so this catches a state that is no longer a number);
 - no pump current flows once hold or freeze has been asserted for longer than delay_pfd;
 - ready is never high without lock;
 - the band never changes unless hold is asserted (or pd), at the clock edge or the one before.
