@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Self-checking logic bench: the system cases around the real-number model, and the reset test."""
 
 import os
 import re

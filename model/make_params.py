@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Writes a model parameter file from a vco bench tuning table and its Kvco/f figures."""
 
 import argparse
 import csv
@@ -31,11 +30,13 @@ def kvco_of(band, measured):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--tuning", required=True, help="tuning.csv of a vco bench run")
-    parser.add_argument("--kvco", type=float, nargs=3, required=True, help="Kvco/f of bands 0, 16 and 31, 1/V")
+    parser.add_argument("--kvco", type=float, nargs=3, help="Kvco/f of bands 0, 16 and 31, 1/V")
     parser.add_argument("--kvco-all", type=float, help="one Kvco/f for every band in place of --kvco")
     parser.add_argument("--drift", type=float, help="fractional ring change to 125 C")
     parser.add_argument("--comment", action="append", default=[], help="a first comment line")
     arguments = parser.parse_args()
+    if (arguments.kvco is None) == (arguments.kvco_all is None):
+        parser.error("give exactly one of --kvco and --kvco-all")
 
     table = band_table(arguments.tuning)
     lines = [f"# {text}" for text in arguments.comment]

@@ -91,7 +91,7 @@ The committed sets in tests/cases/ are written by model/make_params.py from the 
 
 ## Results
 
-`signoff sim signoff/volute.toml logic --corner tt` (model with the logic of this branch, parameter sets above) prints `failures = 1`, `cases = 18`, `cal_fail_flagged = 1` and `unknown_outputs = 0`. The run took 43 s of CPU, about 37 s of it in vvp. signoff runs a command bench at each of the three corners even with no_corners set, so CI spends about three times that.
+`signoff sim signoff/volute.toml logic --corner tt` (model and logic of this branch, parameter sets above) prints `failures = 1`, `cases = 18`, `cal_fail_flagged = 1` and `unknown_outputs = 0`. The run took 74 s of CPU on a machine loaded with about twelve other processes, 35 s of it in the drift case. signoff runs a command bench at each of the three corners even with no_corners set, so CI spends about three times that.
 
 | Case | Result | Figures |
 |---|---|---|
@@ -103,7 +103,7 @@ The committed sets in tests/cases/ are written by model/make_params.py from the 
 | start_n32_fast | pass | ready at 7.73 us, band 13, vctrl 0.555 V |
 | unreachable | pass | cal_fail raised |
 | dead_ring | pass | cal_fail raised |
-| ref_stop | pass | vctrl fell 180 mV before freeze, then held |
+| ref_stop | pass | vctrl fell 174 mV before freeze, then held |
 | pump_off | pass | |
 | byp_after_cal_fail | pass | |
 | byp_relock | pass | |
@@ -114,10 +114,16 @@ The committed sets in tests/cases/ are written by model/make_params.py from the 
 | div_change | pass | |
 | power_down | pass | |
 
-The trim ends at codes 26 and 35 for the +0.9 % and −0.6 % offsets in every start. Cold start to lock (tb_cold) took 6.65 to 6.75 us at N = 24, 28 and 32 with the −40 C band table.
+The trim ends at codes 26 and 35 for the +0.9 % and −0.6 % offsets in every start. Cold start from reset release to lock (tb_cold) took these times in microseconds:
+
+| Set | N = 24 | N = 28 | N = 32 |
+|---|---|---|---|
+| model_tt | 7.37 | 6.74 | 8.06 |
+| model_slow | 6.71 | 6.72 | 5.99 |
+| model_fast | 6.73 | 6.72 | 6.68 |
 
 ### Reference stop
-When the reference stops, the last feedback edge sets DN and nothing resets it until freeze is asserted eight feedback edges later. The pump pulls vctrl down by about 180 mV in those 80 ns. The loop recloses in its band when the reference returns, so the case passes, but the loop does not keep vctrl at its locked value as the plan assumes.
+When the reference stops, the last feedback edge sets DN and nothing resets it until freeze is asserted eight feedback edges later. The pump pulls vctrl down by about 175 mV in those 80 ns. The loop recloses in its band when the reference returns, so the case passes, but the loop does not keep vctrl at its locked value as the plan assumes.
 
 ### Drift case (listed miss)
 Calibrated in band 7 with vctrl at 0.477 V, the loop must take up 5.02 % of drift, while the window below vctrl gives 0.2337 · 0.177 V = 4.1 %. The centring adds one code (0.25 %) only every 16000 reference cycles (160 us), so it adds one code within the 200 us, and vctrl runs out of the window. Lock drops and band search runs again.
@@ -126,9 +132,18 @@ With the centring wait shortened on a copy of the logic (CENTRE_WAIT in vp_logic
 
 ## Fault run
 
-tests/faults/logic_lock_wide.patch makes the lock detector ignore the wide flag. Applied to a copy of this branch (`git archive HEAD`, `patch -p1`), `signoff sim signoff/volute.toml logic --corner tt` printed `failures = 3` against 1 on the clean copy (42 s of CPU):
-- pump_off reported lock at 6.04 us with the pump off and the ring 0.5 % fast;
-- ref_stop reported ready after the reference returned while the ring was still 0.16 % off;
+tests/faults/logic_lock_wide.patch makes the lock detector ignore the wide flag. Applied to a copy of this branch (`git archive HEAD`, then `patch -p1`), `signoff sim signoff/volute.toml logic --corner tt` printed `failures = 3` against 1 on the clean copy (76 s of CPU):
+- pump_off reported lock at 7.42 us with the pump off and the ring 0.5 % fast;
+- ref_stop reported ready after the reference returned while the ring was still 0.11 % off;
 - drift_125c failed as on the clean copy.
 
-With CENTRE_WAIT at 2000 on the copy, the clean bench printed `failures = 0` and the patched one `failures = 2`.
+With CENTRE_WAIT at 2000 on a copy, the clean bench printed `failures = 0` and the patched one `failures = 2`. Until the drift case passes on the clean project, the row logic_failures fails without the fault too, so `signoff run` cannot count the fault as caught. A `signoff run signoff/volute.toml --only faults` started on this branch before the last changes ended its clean run with exit 143 after 1037 s and reported the fault as an error.
+
+## Regenerating a parameter set
+
+```
+python3 model/make_params.py --tuning RUN/spec/vco/CORNER/tuning.csv --kvco K0 K16 K31 \
+    --comment "corner ..." --comment "run: ..." > tests/cases/model_CORNER.params
+```
+
+The drift set takes `--kvco-all 0.2337 --drift 0.05020` in place of `--kvco`.
