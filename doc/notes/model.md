@@ -55,7 +55,7 @@ Every case writes duty offsets of +0.9 % (I) and −0.6 % (Q) into the buffers, 
 | start_n24, start_n28, start_n32 | slow and fast | ready within 40 us, lock, ring within 0.1 % of N · f_ref, cal_fail and trim_fail low, trim codes within one step, lock kept for 5 us |
 | unreachable | tt, every band at 0.6 of its frequency | cal_fail within 60 us, ready and lock low |
 | dead_ring | tt, ring stopped 1.2 us after release | cal_fail within 60 us, no hang |
-| ref_stop | tt | 1 us into a 5 us stop: freeze, ref_lost, lock and ready low; vctrl moves less than 5 mV while frozen; after the return ready again with no band search and the same band |
+| ref_stop | tt | freeze and ref_lost asserted and lock and ready low 1 us into a 5 us stop, vctrl within 5 mV while frozen, ready again after the return with no band search and the same band |
 | pump_off | tt, pump off and the ring set 0.5 % fast when the loop closes | neither lock nor ready for 30 us |
 | byp_after_cal_fail | tt, as unreachable | byp applied within 3 cycles of the write after cal_fail |
 | byp_relock | tt | byp applied at once while locked, a 12 % ring jump relocks (relock bit, ready) with byp never dropped |
@@ -68,7 +68,7 @@ Every case writes duty offsets of +0.9 % (I) and −0.6 % (Q) into the buffers, 
 ### Centring bound
 A centring code moves the ring by ctr_step (0.25 %), which is 250 kHz at the feedback input. As a step, the loop (fn about 1.2 MHz at Icp 70 uA, Kvco/f 0.24/V, N = 32, 28.9 pF) would turn it into a phase error of roughly 0.1 rad there, about 160 ps. The 40 us DAC filter turns it into a frequency ramp of at most 6.25 GHz/s at the feedback input, which a type-II loop follows with a phase error of dω/dt / ωn², about 1.1 ps. We bound the move of the feedback offset, measured against its value before the step, at 3 ps. The ring is carried across the 0.70 V threshold by a slow ramp whose own constant offset is taken out by that reference.
 
-### Drift case
+### Drift parameters
 The drift and the band table come from two runs of the vco bench at the typical process (schematic):
 
 | Command | f16_mid_ghz | Kvco/f, bands 0, 16, 31 | CPU |
