@@ -28,9 +28,9 @@ The reader rejects an unknown key, a missing required record, a band or pump cod
 ## Assertions
 
 Immediate assertions count into `assertion_failures`, and each testbench fails when it is not zero:
-- vctrl is a number between 0 V and vdd after every step (the pump's compliance holds it there, so this catches a state that is no longer a number);
-- no pump current flows once hold or freeze has been asserted for longer than delay_pfd;
-- ready is never high without lock;
+- vctrl is a number between 0 V and vdd after every step (the pump's compliance holds it there, so this catches a state that is no longer a number)
+- no pump current flows once hold or freeze has been asserted for longer than delay_pfd
+- ready is never high without lock
 - the band never changes unless hold is asserted (or pd), at the clock edge or the one before.
 
 ## Testbenches
@@ -133,8 +133,8 @@ With the centring wait shortened on a copy of the logic (CENTRE_WAIT in vp_logic
 ## Fault run
 
 tests/faults/logic_lock_wide.patch makes the lock detector ignore the wide flag. Applied to a copy of this branch (`git archive HEAD`, then `patch -p1`), `signoff sim signoff/volute.toml logic --corner tt` printed `failures = 3` against 1 on the clean copy (76 s of CPU):
-- pump_off reported lock at 7.42 us with the pump off and the ring 0.5 % fast;
-- ref_stop reported ready after the reference returned while the ring was still 0.11 % off;
+- pump_off reported lock at 7.42 us with the pump off and the ring 0.5 % fast
+- ref_stop reported ready after the reference returned while the ring was still 0.11 % off
 - drift_125c failed as on the clean copy.
 
 With CENTRE_WAIT at 2000 on a copy, the clean bench printed `failures = 0` and the patched one `failures = 2`. Until the drift case passes on the clean project, the row logic_failures fails without the fault too, so `signoff run` cannot count the fault as caught. A `signoff run signoff/volute.toml --only faults` started on this branch before the last changes ended its clean run with exit 143 after 1037 s and reported the fault as an error.
