@@ -31,7 +31,7 @@ SYSTEM_CASES = [
     ("div_change", "div_change", "model_tt.params"),
     ("power_down", "power_down", "model_tt.params"),
 ]
-RESULT = re.compile(r"^case (\S+) (pass|FAIL)(?: (.*))?$")
+RESULT = re.compile(r"^case (\S+) (pass|FAIL)(?: (.*))?$", re.M)
 CAL_FAIL = re.compile(r"^cal_fail_flagged = ([01])$", re.M)
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$", re.M)
 
@@ -101,6 +101,30 @@ def system_cases(work):
     return failures, len(SYSTEM_CASES), cal_fail_flagged
 
 
+# Each garbled copy of a parameter set must stop the model before it simulates.
+def garbled_sets(text):
+    lines = text.splitlines()
+    yield "an unknown key", "\n".join(lines + ["f_out 3.2e9"])
+    yield "a missing record", "\n".join(line for line in lines if not line.startswith("delay_div"))
+    yield "a missing band", "\n".join(line for line in lines if not line.startswith("band 5 "))
+    yield "a malformed number", "\n".join(line.replace("ctr_step 0.0025", "ctr_step 0.0025x") for line in lines)
+    yield "an extra field", "\n".join(line.replace("vmid 0.575", "vmid 0.575 0.6") for line in lines)
+
+
+def reader_check(work):
+    source = (CASES / "model_tt.params").read_text()
+    if "ctr_step 0.0025" not in source or "vmid 0.575" not in source:
+        raise BenchError("model_tt.params lacks the records that the reader check garbles")
+    for name, text in garbled_sets(source):
+        path = Path(work) / "garbled.params"
+        path.write_text(text + "\n")
+        result = subprocess.run(["vvp", "-n", "system.vvp", "+case=start_n32", f"+params={path}"], cwd=work,
+                                capture_output=True, text=True)
+        if result.returncode == 0 or RESULT.search(result.stdout) or "FATAL" not in result.stdout + result.stderr:
+            raise BenchError(f"the model accepted a parameter set with {name}")
+    log("logic: the model refused every garbled parameter set")
+
+
 def reset_test(work):
     output = run(["vvp", "-n", "reset.vvp"], work, "the reset test")
     for line in output.splitlines():
@@ -126,6 +150,7 @@ def main():
                 raise BenchError(f"{tool} is not installed")
         check_version(work)
         compile_benches(work)
+        reader_check(work)
         failures, cases, cal_fail_flagged = system_cases(work)
         unknown = reset_test(work)
     except BenchError as error:

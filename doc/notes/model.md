@@ -44,7 +44,7 @@ Immediate assertions count into `assertion_failures`, and each testbench fails w
 
 tb_step places the ring so that its first feedback edge meets the first edge of an unstepped reference, then delays every reference edge by the step. The reset test holds the reset for four clock edges, reads every output (reg_rdata at all eight addresses) in reset and four cycles after release, and counts the output ports with any X or Z bit.
 
-benches/logic.py compiles rtl/ and model/ with iverilog, runs every case with its parameter set and the reset test, and prints `failures`, `cases`, `cal_fail_flagged` and `unknown_outputs`. It exits non-zero when iverilog or vvp is missing, a compile fails, vvp exits non-zero, a case prints no result line, or the reset test or the unreachable case misses its figure line.
+benches/logic.py compiles rtl/ and model/ with iverilog, feeds the model five garbled copies of model_tt.params (an unknown key, a missing record, a missing band, a malformed number, an extra field) and requires each run to stop, runs every case with its parameter set and the reset test, and prints `failures`, `cases`, `cal_fail_flagged` and `unknown_outputs`. It exits non-zero when iverilog or vvp is missing or older than Icarus 13, a compile fails, the model accepts a garbled set, vvp exits non-zero, a case prints no result line, or the reset test or the unreachable case misses its figure line.
 
 ## Cases
 
@@ -91,7 +91,7 @@ The committed sets in tests/cases/ are written by model/make_params.py from the 
 
 ## Results
 
-`signoff sim signoff/volute.toml logic --corner tt` (model and logic of this branch, parameter sets above) prints `failures = 1`, `cases = 18`, `cal_fail_flagged = 1` and `unknown_outputs = 0`. The run took 74 s of CPU on a machine loaded with about twelve other processes, 35 s of it in the drift case. signoff runs a command bench at each of the three corners even with no_corners set, so CI spends about three times that.
+`signoff sim signoff/volute.toml logic --corner tt` (model and logic of this branch, parameter sets above) prints `failures = 1`, `cases = 18`, `cal_fail_flagged = 1` and `unknown_outputs = 0`. The run took 74 to 80 s of CPU on a machine loaded with about twelve other processes, about 35 s of it in the drift case. signoff runs a command bench at each of the three corners even with no_corners set, so CI spends about three times that.
 
 | Case | Result | Figures |
 |---|---|---|
