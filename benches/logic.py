@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+MISSES = CASES / "logic_misses.txt"
 
 # (printed name, testbench case, parameter set)
 SYSTEM_CASES = [
@@ -71,8 +72,26 @@ def compile_benches(work):
         "compiling the reset test")
 
 
+def listed_misses():
+    """Cases known to fail, each with its reason, as listed in tests/cases/logic_misses.txt."""
+    misses = {}
+    for number, line in enumerate(MISSES.read_text().splitlines(), start=1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        name, _, reason = line.partition(" ")
+        if name not in {entry[0] for entry in SYSTEM_CASES} or not reason.strip():
+            raise BenchError(f"{MISSES.name}:{number}: not a case name followed by its reason")
+        misses[name] = reason.strip()
+    return misses
+
+
+# A listed miss that fails is counted apart and does not fail the row. One that passes is a
+# failure, because the list no longer says what the bench shows.
 def system_cases(work):
     failures = 0
+    missed = 0
+    misses = listed_misses()
     cal_fail_flagged = None
     for name, case, params in SYSTEM_CASES:
         path = CASES / params
@@ -88,9 +107,16 @@ def system_cases(work):
         for line in output.splitlines():
             if line.startswith("info ") or line.startswith("assertion "):
                 log(f"{name}: {line}")
-        if results[0].group(2) == "FAIL":
+        failed = results[0].group(2) == "FAIL"
+        if failed and name in misses:
+            missed += 1
+            log(f"case {name} FAIL {results[0].group(3)} (listed miss: {misses[name]})")
+        elif failed:
             failures += 1
             log(f"case {name} FAIL {results[0].group(3)}")
+        elif name in misses:
+            failures += 1
+            log(f"case {name} pass, but it is listed as a miss in {MISSES.name}")
         else:
             log(f"case {name} pass")
         flag = CAL_FAIL.search(output)
@@ -98,22 +124,27 @@ def system_cases(work):
             if not flag:
                 raise BenchError("the unreachable case printed no cal_fail_flagged line")
             cal_fail_flagged = int(flag.group(1))
-    return failures, len(SYSTEM_CASES), cal_fail_flagged
+    return failures, missed, len(SYSTEM_CASES), cal_fail_flagged
 
 
 # Each garbled copy of a parameter set must stop the model before it simulates.
 def garbled_sets(text):
     lines = text.splitlines()
+
+    def edit(key, change):
+        return "\n".join(change(line) if line.split()[:1] == [key] else line for line in lines)
+
     yield "an unknown key", "\n".join(lines + ["f_out 3.2e9"])
     yield "a missing record", "\n".join(line for line in lines if not line.startswith("delay_div"))
     yield "a missing band", "\n".join(line for line in lines if not line.startswith("band 5 "))
-    yield "a malformed number", "\n".join(line.replace("ctr_step 0.0025", "ctr_step 0.0025x") for line in lines)
-    yield "an extra field", "\n".join(line.replace("vmid 0.575", "vmid 0.575 0.6") for line in lines)
+    yield "a malformed number", edit("ctr_step", lambda line: line.split("#")[0].rstrip() + "x")
+    yield "an extra field", edit("vmid", lambda line: line.split("#")[0].rstrip() + " 0.6")
 
 
 def reader_check(work):
     source = (CASES / "model_tt.params").read_text()
-    if "ctr_step 0.0025" not in source or "vmid 0.575" not in source:
+    keys = {line.split()[0] for line in source.splitlines() if line.strip() and not line.startswith("#")}
+    if not {"ctr_step", "vmid", "delay_div", "band"} <= keys:
         raise BenchError("model_tt.params lacks the records that the reader check garbles")
     for name, text in garbled_sets(source):
         path = Path(work) / "garbled.params"
@@ -151,12 +182,13 @@ def main():
         check_version(work)
         compile_benches(work)
         reader_check(work)
-        failures, cases, cal_fail_flagged = system_cases(work)
+        failures, missed, cases, cal_fail_flagged = system_cases(work)
         unknown = reset_test(work)
     except BenchError as error:
         log(f"logic: {error}")
         return 2
     print(f"failures = {failures}")
+    print(f"listed_misses = {missed}")
     print(f"cases = {cases}")
     print(f"cal_fail_flagged = {cal_fail_flagged}")
     print(f"unknown_outputs = {unknown}")
