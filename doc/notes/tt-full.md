@@ -10,7 +10,7 @@ We ran the loop once as a single whole-transistor transient at tt (`make tt-full
 | slice (whole deck, reference held low) | 20 ns | 468 s |
 | loop (whole deck from the preset, 0.2 ns reference step) | 700 ns of the planned 1.32 us | about 5700 s |
 
-The loop run stopped at 700.19 ns with 'Timestep too small' at x1.xdummy.xqfn, the follower of the divider's dummy load on ring stage 3. The bench then started the same run again from its .ic start, which could not end within the time left and was stopped by hand at 06:20 UTC. No figure of the bench was printed, so the figures below come from the waveforms that the stopped run wrote (loop.txt), read with volute/measure.py.
+The loop run stopped at 700.19 ns with 'Timestep too small' at x1.xdummy.xqfn, the follower of the divider's dummy load on ring stage 3. The bench then started the same run again from its .ic start. That second run was stopped, because at about 8 s of CPU a simulated ns it could not reach lock before this record was written. No figure of the bench was printed, so the figures below come from the waveforms that the stopped run wrote (loop.txt), read with volute/measure.py.
 
 ## What it shows
 
