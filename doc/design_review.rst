@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each fault below was shown with a concrete failing case. The table keeps the case, its severity, the fix and the test or run that covers it. Rows R1 to R10 come from the first review and S1 to S4 from a second reading of the fixed plan. Where the covering test belongs to a part that is not built yet, the row says so and the part stands in signoff/pending.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each fault below was shown with a concrete failing case. The table keeps the case, its severity, the fix and the test or run that covers it. Rows R1 to R10 come from the first review, S1 to S4 from a second reading of the fixed plan, and T1 to T7 from the review of the first transistor loop. D1 was found while the band search was designed. Where the covering test belongs to a part that is not built yet, the row says so and the part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - With 100 uA of pump current the loop crosses over at 3.8 MHz with 62.9 degrees, but the jitter transfer peaks 1.05 dB and reaches -3 dB only at 6.36 MHz.
      - serious
      - Pump at 70 uA (Icp R = 0.7 V), 4-bit pump code in 6 uA steps, Kvco/f within 15%. The bandwidth is read as the -3 dB point of the jitter transfer, with half a reference period of delay.
-     - tests/test_loop.py: the second-order known answer (2.058 fn at zeta = 0.707), the 100 uA case above and the spread of the fixed plan. The rows bandwidth_low, bandwidth_high and phase_margin need the model bench, which is not built yet.
+     - tests/test_loop.py: the second-order known answer (2.058 fn at zeta = 0.707), the 100 uA case above and the spread of the fixed plan. The model bench (benches/model.py) gives the rows bandwidth_low, bandwidth_high and phase_margin at tt, slow and fast, over N = 24, 28 and 32, from block measurements at each corner.
    * - R2
      - Sixteen binary bands span 2.18 with the window, short of the 2.28 needed across slow and fast, so N = 32 at slow ran off band 0.
      - serious
      - 5-bit bank with a top step of at most 4%, five-step search, cal_fail only when an end band at the window's end misses the target.
-     - vco bench at tt, slow and fast (range_low, range_high, band_overlap), and ``make crossings`` at the slow-cold and fast-hot-low-supply crossings. Slow and cold was met. At fast, hot and low supply the ring did not start at vctrl = 0.625 V in the bench's window, which stands in signoff/pending. The logic case at slow belongs to the control logic, not built yet.
+     - vco bench at tt, slow and fast (range_low, range_high, band_overlap), and ``make crossings`` at the slow-cold and fast-hot-low-supply crossings. Slow and cold was met. At fast, hot and low supply the ring did not start at vctrl = 0.625 V in the bench's window, which stands in signoff/pending. The logic bench's cases start_n32_slow and start_n32_fast lock with cal_fail low on the parameter sets measured at slow and fast.
    * - R3
      - Calibrated cold with vctrl off mid-window, a 6% drift to 125 C needs vctrl near 1.1 V, the pump saturates and nothing relocks.
      - serious
      - vctrl monitor, 6-bit centring DAC in the V-to-I, background centring, relock on loss of lock, lock-wait timeout.
-     - vco bench prints f16_mid_ghz at each corner for the drift. The model run with background centring belongs to the logic and model, not built yet.
+     - vco bench at the typical process at -40 and 125 C gives the drift, +5.02 % (doc/notes/model.md). The logic case drift_125c calibrates at -40 C with the lowest measured Kvco/f and drifts the ring over 200 us. It fails and stays in as a listed miss (tests/cases/logic_misses.txt): the window below the calibrated vctrl absorbs 4.1 %, and S1 allows the centring one code per 160 us.
    * - R4
      - A plain npn steering split makes Kvco/f follow 1/T, from 0.322/V at -40 C to 0.188/V at 125 C.
      - serious
@@ -46,12 +46,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - With the reference stopped, lock and ready stay high while the output drifts 7% low, and a dead ring hangs the band search.
      - serious
      - Reference monitor in the feedback domain, missing count read as zero.
-     - Logic cases with the model, not built yet.
+     - Logic cases ref_stop (reference stopped 5 us while locked) and dead_ring, and the Icarus reset test (reset_unknowns).
    * - R8
      - Duty trim run with Q disabled or in bypass nulls a static or 100 MHz signal and ends at an end code.
      - moderate
      - Trim always forces the ring input and Q on; qen and byp act at ready; end codes set trim_fail.
-     - Logic cases with the model, not built yet.
+     - Logic cases qen_start and byp_start end with the same trim codes as a normal start.
    * - R9
      - A 1 ns reference step makes the transistor loop run 30 to 33 minutes a corner.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - One centring step (0.25%, 8 MHz at 3.2 GHz) moves the locked output by about 110 ps, and a filtered DAC that steps every window runs to its end before vctrl responds.
      - serious
      - The DAC output must be filtered with a time constant of at least 40 us, and the logic waits several time constants between codes.
-     - A logic-bench case bounding the model's output phase error during a centring step. Not built yet (logic and model).
+     - vp_vi's DAC filter (ring_dac bench) and the logic case centring_step, which bounds the feedback offset's move during one step at 3 ps (1.00 ps measured).
    * - S2
      - At slow, a ring left 3% fast at mid-window is pushed to about 3.7 GHz by the acquisition transient, the divider misses counts and the loop latches at the top rail.
      - serious
@@ -76,9 +76,49 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - With the ring 0.7% off and the pump idle, count windows of 64 cycles never differ by two, so lock is reported on a ring slipping a cycle every 1.4 us.
      - moderate
      - Add a phase check: a window with any UP or DN pulse longer than about 1 ns is bad.
-     - A logic-bench case with the pump disabled and the ring 0.5% off. Not built yet (logic).
+     - vp_pfd's wide output (pfd_pump bench) and the logic case pump_off. The fault tests/faults/logic_lock_wide.patch (lock detector ignoring wide) must be caught by the logic bench.
    * - S4
      - Reference bypass does not act when calibration fails, and drops out while the loop relocks.
      - moderate
      - byp acts at once in every sequencer state and duty trim is skipped while it is set.
-     - Logic-bench cases for both. Not built yet (logic).
+     - Logic cases byp_after_cal_fail and byp_relock.
+   * - T1
+     - The settle run's static phase error of 30.8 ps at tt was set by the PFD's input edges. fb from a 2/4 um inverter moved the PFD's zero-charge point by 16 ps and a 30 fF load by 34 ps, and the settle run drove fb from an edge that no block makes.
+     - serious
+     - Identical receivers in front of both PFD inputs, equal 10 fF wire loads on ref and fb, the output buffer fed from the PFD's own reference tap, and the settle run's fb driven through a copy of the counter's output stage and its load.
+     - static_phase_error at every corner, with balance_ps (the held-vctrl zero-charge offset of PFD and pump, volute/balance.py) printed beside it by the loop bench. The balance bench (benches/dev/pump.toml) moved by 6.8 to 14.7 ps across the three fb drivers, down from 33 to 71 ps (doc/notes/pfd-inputs.md).
+   * - T2
+     - The whole deck did not start at slow (operating point) and at fast ('timestep too small' at vp_bias xqref). xqref and other npn13G2 sat in saturation.
+     - serious
+     - xqref taken out of saturation, bias core held at its ramp state during the operating point, the whole deck started from the operating points of three of its parts, bias sinks loaded in partial decks. No simulator setting was added (doc/notes/corner-start.md).
+     - The row lock at slow and fast, and the loop's device-limit rows there.
+   * - T3
+     - The counter's floating stack nodes reached 1.40 V across an sg13_lv device at tt and 1.51 V at fast.
+     - moderate
+     - Static master-slave flops with every node driven in both clock phases, stack nodes tied, edge-rate limiting capacitors (doc/notes/div-chain.md).
+     - loop_lv_max at every corner, and the chain and power-up benches of benches/dev/div.toml.
+   * - T4
+     - Noise of a sizeable fraction of the step between samples crossed the level several times an edge and multiplied the RMS period jitter.
+     - moderate
+     - Crossing detection with hysteresis (a tenth of the peak-to-peak range by default).
+     - tests/test_measure.py: the noisy-sinusoid case with chatter at every edge, beside the original known-answer case.
+   * - T5
+     - CI took 187 CPU minutes and 55 to 62 minutes on 8 cores, more than a 2-core machine can finish in 120 minutes.
+     - serious
+     - A CPU budget of 150 minutes for the whole of CI, the bias started without long waits, a lean preset that reuses the fit's ring points, a slice that stops after the first feedback edge, fewer and larger devices in the duty detector.
+     - doc/notes/ci-time.md, from the CI run, bench by bench and corner by corner.
+   * - T6
+     - The loop run's hold pulse connected vctrl to vmid for 2 ns and kicked it from 0.48 to 0.556 V, so the settle run mixed the step with a frequency kick.
+     - moderate
+     - A freeze input holds the PFD in reset without the vmid switch. The loop run starts with freeze released and hold low.
+     - model_agreement at every corner, and the lock plot (doc/plots/lock_tt.png), which shows the step alone.
+   * - T7
+     - At fast, 125 C and low supply the vco bench gave no full cycle at vctrl = 0.625 V.
+     - moderate
+     - See doc/notes/ring-vco-bench.md for the cause and the change to the bench's start.
+     - ``make crossings``, recorded in doc/notes/ring-vco-bench.md.
+   * - D1
+     - A 16-cycle count can read a band up to 6 % fast as exactly on target, so the five-step search can end two bands away and the neighbour check cannot recover. Over 151 targets the search as planned missed the nearest band 25 times, worst 4.57 % (0.22 V of vctrl at 0.21/V).
+     - moderate
+     - After the neighbour check, when both final bands lie on one side of the target, the search walks one band towards it and counts again over 128 cycles, at most twice (WALK = 2). Worst error 1.67 %, band search at most 696 reference cycles.
+     - tests/rtl/tb_bandcal.sv (156 targets), and the logic bench's start cases.
