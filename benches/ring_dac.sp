@@ -1,4 +1,4 @@
-centring DAC steps at band 16 and mid-window
+centring DAC step and filter time constant at band 16 and mid-window
 
 * SUPPLIES
 vcc vcc 0 {vcc}
@@ -14,12 +14,15 @@ ibvi ibvi 0 {100u*260/rsh_rppd}
 vctrl vctrl 0 0.575
 
 * CONTROLS
+* The step source under ctr0 moves the code from 32 to 33 at 10 us in the filter run and
+* stays at 0 in the short transients.
 vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
 vband3 band3 0 0
 vband4 band4 0 {vdd}
-vctr0 ctr0 0 0
+vctr0 ctr0 step0 0
+vstep0 step0 0 pwl(0 0 10u 0 10.1u {vdd})
 vctr1 ctr1 0 0
 vctr2 ctr2 0 0
 vctr3 ctr3 0 0
@@ -69,278 +72,70 @@ ikick c0p 0 pulse(0 0.5m 10p 50p 50p 50p 1)
 
 .control
 set num_threads=1
-set vhigh = 0
-* CODE 32
-tran 5p 3.5n 0 5p
-let vh = vdd[0]
+op
+let vh = v(vdd)
 set vhigh = "$&vh"
-meas tran ta when v(c0p)=v(c0n) cross=1 td=2n
-meas tran tb when v(c0p)=v(c0n) cross=7 td=2n
-let f = 3/(tb-ta)
-set f32 = "$&f"
 
-* CODE 31
-alter vctr0 dc=$vhigh
-alter vctr1 dc=$vhigh
-alter vctr2 dc=$vhigh
-alter vctr3 dc=$vhigh
-alter vctr4 dc=$vhigh
-alter vctr5 dc=0
-tran 5p 3.5n 0 5p
-meas tran ta when v(c0p)=v(c0n) cross=1 td=2n
-meas tran tb when v(c0p)=v(c0n) cross=7 td=2n
-let f = 3/(tb-ta)
-set f31 = "$&f"
+* FREQUENCY AT FIXED CODES
+* Each transient starts from its own operating point, which holds the filter at its DC value.
+foreach code 0 31 32 33 63
+  let rest = $code
+  foreach bit 0 1 2 3 4 5
+    let high = rest - 2*floor(rest/2)
+    let rest = floor(rest/2)
+    if high > 0.5
+      alter vctr$bit dc=$vhigh
+    else
+      alter vctr$bit dc=0
+    end
+  end
+  tran 5p 3.5n 0 5p
+  meas tran ta when v(c0p)=v(c0n) cross=1 td=2n
+  meas tran tb when v(c0p)=v(c0n) cross=7 td=2n
+  let f = 3/(tb-ta)
+  set f$code = "$&f"
+  echo code $code f_ghz = $&f
+  destroy all
+end
 
-* CODE 33
-alter vctr0 dc=$vhigh
-alter vctr1 dc=0
-alter vctr2 dc=0
-alter vctr3 dc=0
-alter vctr4 dc=0
-alter vctr5 dc=$vhigh
-tran 5p 3.5n 0 5p
-meas tran ta when v(c0p)=v(c0n) cross=1 td=2n
-meas tran tb when v(c0p)=v(c0n) cross=7 td=2n
-let f = 3/(tb-ta)
-set f33 = "$&f"
+let f0 = $f0
+let f31 = $f31
+let f32 = $f32
+let f33 = $f33
+let f63 = $f63
+let ctr_step_pct = 100*(f33 - f31)/(2*f32)
+let ctr_span_pct = 100*(f63 - f0)/f32
+let ctr_step_mean_pct = ctr_span_pct/63
+echo ctr_step_pct = $&ctr_step_pct
+echo ctr_step_mean_pct = $&ctr_step_mean_pct
+echo ctr_span_pct = $&ctr_span_pct
 
-* CODE 0
+* FILTER TIME CONSTANT
+* The ring is left at its operating point, and backward Euler at 0.5 us steps keeps it there,
+* so this run follows the filter alone. The split follows v(sp) - v(sn) within nanoseconds,
+* so the time constant of that difference is the time constant of the frequency.
 alter vctr0 dc=0
 alter vctr1 dc=0
 alter vctr2 dc=0
 alter vctr3 dc=0
 alter vctr4 dc=0
-alter vctr5 dc=0
-tran 5p 3.5n 0 5p
-meas tran ta when v(c0p)=v(c0n) cross=1 td=2n
-meas tran tb when v(c0p)=v(c0n) cross=7 td=2n
-let f = 3/(tb-ta)
-set f0 = "$&f"
-
-* CODE 63
-alter vctr0 dc=$vhigh
-alter vctr1 dc=$vhigh
-alter vctr2 dc=$vhigh
-alter vctr3 dc=$vhigh
-alter vctr4 dc=$vhigh
 alter vctr5 dc=$vhigh
-tran 5p 3.5n 0 5p
-meas tran ta when v(c0p)=v(c0n) cross=1 td=2n
-meas tran tb when v(c0p)=v(c0n) cross=7 td=2n
-let f = 3/(tb-ta)
-set f63 = "$&f"
-
-* DEVICE LIMITS, last run
-let vce_max = 0
-let lv_max = 0
-let vce_max = max(vce_max, vecmax((v(c0n)-v(xring.a0))))
-let vce_max = max(vce_max, vecmax((v(c0p)-v(xring.a0))))
-let vce_max = max(vce_max, vecmax((v(c0n)-v(xring.l0))))
-let vce_max = max(vce_max, vecmax((v(c0p)-v(xring.l0))))
-let vce_max = max(vce_max, vecmax((v(xring.l0)-v(xring.u0n))))
-let vce_max = max(vce_max, vecmax((v(vcc)-v(e0p))))
-let vce_max = max(vce_max, vecmax((v(vcc)-v(e0n))))
-let vce_max = max(vce_max, vecmax((v(xring.f0n)-v(xring.d0n))))
-let vce_max = max(vce_max, vecmax((v(c1n)-v(xring.a1))))
-let vce_max = max(vce_max, vecmax((v(c1p)-v(xring.a1))))
-let vce_max = max(vce_max, vecmax((v(c1n)-v(xring.l1))))
-let vce_max = max(vce_max, vecmax((v(c1p)-v(xring.l1))))
-let vce_max = max(vce_max, vecmax((v(xring.a1)-v(xring.u1p))))
-let vce_max = max(vce_max, vecmax((v(xring.l1)-v(xring.u1n))))
-let vce_max = max(vce_max, vecmax((v(xring.t1)-v(xring.s1))))
-let vce_max = max(vce_max, vecmax((v(vcc)-v(e1p))))
-let vce_max = max(vce_max, vecmax((v(xring.f1p)-v(xring.d1p))))
-let vce_max = max(vce_max, vecmax((v(vcc)-v(e1n))))
-let vce_max = max(vce_max, vecmax((v(xring.f1n)-v(xring.d1n))))
-let vce_max = max(vce_max, vecmax((v(c2n)-v(xring.a2))))
-let vce_max = max(vce_max, vecmax((v(c2p)-v(xring.a2))))
-let vce_max = max(vce_max, vecmax((v(c2n)-v(xring.l2))))
-let vce_max = max(vce_max, vecmax((v(c2p)-v(xring.l2))))
-let vce_max = max(vce_max, vecmax((v(xring.a2)-v(xring.u2p))))
-let vce_max = max(vce_max, vecmax((v(xring.l2)-v(xring.u2n))))
-let vce_max = max(vce_max, vecmax((v(xring.t2)-v(xring.s2))))
-let vce_max = max(vce_max, vecmax((v(vcc)-v(e2p))))
-let vce_max = max(vce_max, vecmax((v(xring.f2p)-v(xring.d2p))))
-let vce_max = max(vce_max, vecmax((v(vcc)-v(e2n))))
-let vce_max = max(vce_max, vecmax((v(xring.f2n)-v(xring.d2n))))
-let vce_max = max(vce_max, vecmax((v(c3n)-v(xring.a3))))
-let vce_max = max(vce_max, vecmax((v(c3p)-v(xring.a3))))
-let vce_max = max(vce_max, vecmax((v(c3n)-v(xring.l3))))
-let vce_max = max(vce_max, vecmax((v(c3p)-v(xring.l3))))
-let vce_max = max(vce_max, vecmax((v(xring.a3)-v(xring.u3p))))
-let vce_max = max(vce_max, vecmax((v(xring.l3)-v(xring.u3n))))
-let vce_max = max(vce_max, vecmax((v(xring.t3)-v(xring.s3))))
-let vce_max = max(vce_max, vecmax((v(vcc)-v(e3p))))
-let vce_max = max(vce_max, vecmax((v(xring.f3p)-v(xring.d3p))))
-let vce_max = max(vce_max, vecmax((v(vcc)-v(e3n))))
-let vce_max = max(vce_max, vecmax((v(xring.f3n)-v(xring.d3n))))
-let vce_max = max(vce_max, vecmax((v(xvi.da)-v(xvi.ea))))
-let vce_max = max(vce_max, vecmax((v(xvi.db)-v(xvi.eb))))
-let vce_max = max(vce_max, vecmax((v(sp)-v(xvi.fa))))
-let vce_max = max(vce_max, vecmax((v(sn)-v(xvi.fb))))
-let vce_max = max(vce_max, vecmax((v(sp)-v(xvi.ec))))
-let vce_max = max(vce_max, vecmax((v(sn)-v(xvi.ec))))
-let lv_max = max(lv_max, vecmax(abs(v(band1))))
-let lv_max = max(lv_max, vecmax(abs((v(band1)-v(xring.m0n1)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m0n1))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m0p1))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m0p1)-v(band1)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m0p1)-v(xring.m0n1)))))
-let lv_max = max(lv_max, vecmax(abs(v(band2))))
-let lv_max = max(lv_max, vecmax(abs((v(band2)-v(xring.m0n2)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m0n2))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m0p2))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m0p2)-v(band2)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m0p2)-v(xring.m0n2)))))
-let lv_max = max(lv_max, vecmax(abs(v(band3))))
-let lv_max = max(lv_max, vecmax(abs((v(band3)-v(xring.m0n3)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m0n3))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m0p3))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m0p3)-v(band3)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m0p3)-v(xring.m0n3)))))
-let lv_max = max(lv_max, vecmax(abs(v(band4))))
-let lv_max = max(lv_max, vecmax(abs((v(band4)-v(xring.m0n4)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m0n4))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m0p4))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m0p4)-v(band4)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m0p4)-v(xring.m0n4)))))
-let lv_max = max(lv_max, vecmax(abs(v(band0))))
-let lv_max = max(lv_max, vecmax(abs((v(band0)-v(xring.m1n0)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1n0))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1p0))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p0)-v(band0)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p0)-v(xring.m1n0)))))
-let lv_max = max(lv_max, vecmax(abs(v(band1))))
-let lv_max = max(lv_max, vecmax(abs((v(band1)-v(xring.m1n1)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1n1))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1p1))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p1)-v(band1)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p1)-v(xring.m1n1)))))
-let lv_max = max(lv_max, vecmax(abs(v(band2))))
-let lv_max = max(lv_max, vecmax(abs((v(band2)-v(xring.m1n2)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1n2))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1p2))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p2)-v(band2)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p2)-v(xring.m1n2)))))
-let lv_max = max(lv_max, vecmax(abs(v(band3))))
-let lv_max = max(lv_max, vecmax(abs((v(band3)-v(xring.m1n3)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1n3))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1p3))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p3)-v(band3)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p3)-v(xring.m1n3)))))
-let lv_max = max(lv_max, vecmax(abs(v(band4))))
-let lv_max = max(lv_max, vecmax(abs((v(band4)-v(xring.m1n4)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1n4))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1p4))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p4)-v(band4)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p4)-v(xring.m1n4)))))
-let lv_max = max(lv_max, vecmax(abs(v(band0))))
-let lv_max = max(lv_max, vecmax(abs((v(band0)-v(xring.m2n0)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2n0))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2p0))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p0)-v(band0)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p0)-v(xring.m2n0)))))
-let lv_max = max(lv_max, vecmax(abs(v(band1))))
-let lv_max = max(lv_max, vecmax(abs((v(band1)-v(xring.m2n1)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2n1))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2p1))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p1)-v(band1)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p1)-v(xring.m2n1)))))
-let lv_max = max(lv_max, vecmax(abs(v(band2))))
-let lv_max = max(lv_max, vecmax(abs((v(band2)-v(xring.m2n2)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2n2))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2p2))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p2)-v(band2)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p2)-v(xring.m2n2)))))
-let lv_max = max(lv_max, vecmax(abs(v(band3))))
-let lv_max = max(lv_max, vecmax(abs((v(band3)-v(xring.m2n3)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2n3))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2p3))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p3)-v(band3)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p3)-v(xring.m2n3)))))
-let lv_max = max(lv_max, vecmax(abs(v(band4))))
-let lv_max = max(lv_max, vecmax(abs((v(band4)-v(xring.m2n4)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2n4))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2p4))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p4)-v(band4)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p4)-v(xring.m2n4)))))
-let lv_max = max(lv_max, vecmax(abs(v(band0))))
-let lv_max = max(lv_max, vecmax(abs((v(band0)-v(xring.m3n0)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3n0))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3p0))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p0)-v(band0)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p0)-v(xring.m3n0)))))
-let lv_max = max(lv_max, vecmax(abs(v(band1))))
-let lv_max = max(lv_max, vecmax(abs((v(band1)-v(xring.m3n1)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3n1))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3p1))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p1)-v(band1)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p1)-v(xring.m3n1)))))
-let lv_max = max(lv_max, vecmax(abs(v(band2))))
-let lv_max = max(lv_max, vecmax(abs((v(band2)-v(xring.m3n2)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3n2))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3p2))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p2)-v(band2)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p2)-v(xring.m3n2)))))
-let lv_max = max(lv_max, vecmax(abs(v(band3))))
-let lv_max = max(lv_max, vecmax(abs((v(band3)-v(xring.m3n3)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3n3))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3p3))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p3)-v(band3)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p3)-v(xring.m3n3)))))
-let lv_max = max(lv_max, vecmax(abs(v(band4))))
-let lv_max = max(lv_max, vecmax(abs((v(band4)-v(xring.m3n4)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3n4))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3p4))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p4)-v(band4)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p4)-v(xring.m3n4)))))
-let lv_max = max(lv_max, vecmax(abs((v(ctr0)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb0)-v(ctr0)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb0)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs(v(ctr0))))
-let lv_max = max(lv_max, vecmax(abs(v(xvi.cb0))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb0)-v(ctr0)))))
-let lv_max = max(lv_max, vecmax(abs((v(ctr1)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb1)-v(ctr1)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb1)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs(v(ctr1))))
-let lv_max = max(lv_max, vecmax(abs(v(xvi.cb1))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb1)-v(ctr1)))))
-let lv_max = max(lv_max, vecmax(abs((v(ctr2)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb2)-v(ctr2)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb2)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs(v(ctr2))))
-let lv_max = max(lv_max, vecmax(abs(v(xvi.cb2))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb2)-v(ctr2)))))
-let lv_max = max(lv_max, vecmax(abs((v(ctr3)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb3)-v(ctr3)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb3)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs(v(ctr3))))
-let lv_max = max(lv_max, vecmax(abs(v(xvi.cb3))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb3)-v(ctr3)))))
-let lv_max = max(lv_max, vecmax(abs((v(ctr4)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb4)-v(ctr4)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb4)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs(v(ctr4))))
-let lv_max = max(lv_max, vecmax(abs(v(xvi.cb4))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb4)-v(ctr4)))))
-let lv_max = max(lv_max, vecmax(abs((v(ctr5)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb5)-v(ctr5)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb5)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs(v(ctr5))))
-let lv_max = max(lv_max, vecmax(abs(v(xvi.cb5))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb5)-v(ctr5)))))
-
-let dac_step_pct = 100*($f33-$f31)/2/$f32
-let dac_low_pct = 100*($f0/$f32-1)
-let dac_high_pct = 100*($f63/$f32-1)
-let f32_ghz = $f32/1e9
-echo f32_ghz = $&f32_ghz
-echo dac_step_pct = $&dac_step_pct
-echo dac_low_pct = $&dac_low_pct
-echo dac_high_pct = $&dac_high_pct
-echo vce_max = $&vce_max
-echo lv_max = $&lv_max
+alter ikick pulse = [ 0 0 1 1n 1n 1n 1 ]
+option method=gear maxord=1
+tran 0.5u 410u 0 0.5u
+let split = v(sp) - v(sn)
+meas tran before find split at=9.9u
+meas tran after find split at=410u
+let level = 0.632*(after - before) + before
+meas tran t63 when split=$&level cross=1 from=10u
+let level = 0.865*(after - before) + before
+meas tran t86 when split=$&level cross=1 from=10u
+meas tran early find split at=11.05u
+let tau_us = 1e6*(t63 - 10.05u)
+let tau2_us = 1e6*(t86 - 10.05u)/2
+let share_1us = (early - before)/(after - before)
+echo tau_us = $&tau_us
+echo tau2_us = $&tau2_us
+echo share_1us = $&share_1us
 .endc
 .end

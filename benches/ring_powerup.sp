@@ -68,300 +68,92 @@ cwsn sn 0 10f
 .control
 set num_threads=1
 tran 20p 400n 0 50p
+
+* SG13_LV TERMINALS
+* Band switches of every stage, then the DAC's level inverters.
 let lv_max = 0
-let lv_max = max(lv_max, vecmax(abs(v(band1))))
-let lv_max = max(lv_max, vecmax(abs((v(band1)-v(xring.m0n1)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m0n1))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m0p1))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m0p1)-v(band1)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m0p1)-v(xring.m0n1)))))
-let lv_max = max(lv_max, vecmax(abs(v(band2))))
-let lv_max = max(lv_max, vecmax(abs((v(band2)-v(xring.m0n2)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m0n2))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m0p2))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m0p2)-v(band2)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m0p2)-v(xring.m0n2)))))
-let lv_max = max(lv_max, vecmax(abs(v(band3))))
-let lv_max = max(lv_max, vecmax(abs((v(band3)-v(xring.m0n3)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m0n3))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m0p3))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m0p3)-v(band3)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m0p3)-v(xring.m0n3)))))
-let lv_max = max(lv_max, vecmax(abs(v(band4))))
-let lv_max = max(lv_max, vecmax(abs((v(band4)-v(xring.m0n4)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m0n4))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m0p4))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m0p4)-v(band4)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m0p4)-v(xring.m0n4)))))
-let lv_max = max(lv_max, vecmax(abs(v(band0))))
-let lv_max = max(lv_max, vecmax(abs((v(band0)-v(xring.m1n0)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1n0))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1p0))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p0)-v(band0)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p0)-v(xring.m1n0)))))
-let lv_max = max(lv_max, vecmax(abs(v(band1))))
-let lv_max = max(lv_max, vecmax(abs((v(band1)-v(xring.m1n1)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1n1))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1p1))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p1)-v(band1)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p1)-v(xring.m1n1)))))
-let lv_max = max(lv_max, vecmax(abs(v(band2))))
-let lv_max = max(lv_max, vecmax(abs((v(band2)-v(xring.m1n2)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1n2))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1p2))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p2)-v(band2)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p2)-v(xring.m1n2)))))
-let lv_max = max(lv_max, vecmax(abs(v(band3))))
-let lv_max = max(lv_max, vecmax(abs((v(band3)-v(xring.m1n3)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1n3))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1p3))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p3)-v(band3)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p3)-v(xring.m1n3)))))
-let lv_max = max(lv_max, vecmax(abs(v(band4))))
-let lv_max = max(lv_max, vecmax(abs((v(band4)-v(xring.m1n4)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1n4))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1p4))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p4)-v(band4)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p4)-v(xring.m1n4)))))
-let lv_max = max(lv_max, vecmax(abs(v(band0))))
-let lv_max = max(lv_max, vecmax(abs((v(band0)-v(xring.m2n0)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2n0))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2p0))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p0)-v(band0)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p0)-v(xring.m2n0)))))
-let lv_max = max(lv_max, vecmax(abs(v(band1))))
-let lv_max = max(lv_max, vecmax(abs((v(band1)-v(xring.m2n1)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2n1))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2p1))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p1)-v(band1)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p1)-v(xring.m2n1)))))
-let lv_max = max(lv_max, vecmax(abs(v(band2))))
-let lv_max = max(lv_max, vecmax(abs((v(band2)-v(xring.m2n2)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2n2))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2p2))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p2)-v(band2)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p2)-v(xring.m2n2)))))
-let lv_max = max(lv_max, vecmax(abs(v(band3))))
-let lv_max = max(lv_max, vecmax(abs((v(band3)-v(xring.m2n3)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2n3))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2p3))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p3)-v(band3)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p3)-v(xring.m2n3)))))
-let lv_max = max(lv_max, vecmax(abs(v(band4))))
-let lv_max = max(lv_max, vecmax(abs((v(band4)-v(xring.m2n4)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2n4))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2p4))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p4)-v(band4)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p4)-v(xring.m2n4)))))
-let lv_max = max(lv_max, vecmax(abs(v(band0))))
-let lv_max = max(lv_max, vecmax(abs((v(band0)-v(xring.m3n0)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3n0))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3p0))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p0)-v(band0)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p0)-v(xring.m3n0)))))
-let lv_max = max(lv_max, vecmax(abs(v(band1))))
-let lv_max = max(lv_max, vecmax(abs((v(band1)-v(xring.m3n1)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3n1))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3p1))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p1)-v(band1)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p1)-v(xring.m3n1)))))
-let lv_max = max(lv_max, vecmax(abs(v(band2))))
-let lv_max = max(lv_max, vecmax(abs((v(band2)-v(xring.m3n2)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3n2))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3p2))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p2)-v(band2)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p2)-v(xring.m3n2)))))
-let lv_max = max(lv_max, vecmax(abs(v(band3))))
-let lv_max = max(lv_max, vecmax(abs((v(band3)-v(xring.m3n3)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3n3))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3p3))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p3)-v(band3)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p3)-v(xring.m3n3)))))
-let lv_max = max(lv_max, vecmax(abs(v(band4))))
-let lv_max = max(lv_max, vecmax(abs((v(band4)-v(xring.m3n4)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3n4))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3p4))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p4)-v(band4)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p4)-v(xring.m3n4)))))
-let lv_max = max(lv_max, vecmax(abs((v(ctr0)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb0)-v(ctr0)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb0)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs(v(ctr0))))
-let lv_max = max(lv_max, vecmax(abs(v(xvi.cb0))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb0)-v(ctr0)))))
-let lv_max = max(lv_max, vecmax(abs((v(ctr1)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb1)-v(ctr1)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb1)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs(v(ctr1))))
-let lv_max = max(lv_max, vecmax(abs(v(xvi.cb1))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb1)-v(ctr1)))))
-let lv_max = max(lv_max, vecmax(abs((v(ctr2)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb2)-v(ctr2)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb2)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs(v(ctr2))))
-let lv_max = max(lv_max, vecmax(abs(v(xvi.cb2))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb2)-v(ctr2)))))
-let lv_max = max(lv_max, vecmax(abs((v(ctr3)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb3)-v(ctr3)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb3)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs(v(ctr3))))
-let lv_max = max(lv_max, vecmax(abs(v(xvi.cb3))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb3)-v(ctr3)))))
-let lv_max = max(lv_max, vecmax(abs((v(ctr4)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb4)-v(ctr4)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb4)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs(v(ctr4))))
-let lv_max = max(lv_max, vecmax(abs(v(xvi.cb4))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb4)-v(ctr4)))))
-let lv_max = max(lv_max, vecmax(abs((v(ctr5)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb5)-v(ctr5)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb5)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs(v(ctr5))))
-let lv_max = max(lv_max, vecmax(abs(v(xvi.cb5))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb5)-v(ctr5)))))
+foreach stage 0 1 2 3
+  foreach bit 0 1 2 3 4
+    let plate = v(xring.xs$stage.mp$bit)
+    let other = v(xring.xs$stage.mn$bit)
+    let gate = v(band$bit)
+    let lv_max = max(lv_max, vecmax(abs(plate)))
+    let lv_max = max(lv_max, vecmax(abs(other)))
+    let lv_max = max(lv_max, vecmax(abs(gate)))
+    let lv_max = max(lv_max, vecmax(abs(plate - other)))
+    let lv_max = max(lv_max, vecmax(abs(plate - gate)))
+    let lv_max = max(lv_max, vecmax(abs(other - gate)))
+  end
+end
+foreach bit 0 1 2 3 4 5
+  let output = v(xvi.cb$bit)
+  let input = v(ctr$bit)
+  let lv_max = max(lv_max, vecmax(abs(output)))
+  let lv_max = max(lv_max, vecmax(abs(input)))
+  let lv_max = max(lv_max, vecmax(abs(output - input)))
+  let lv_max = max(lv_max, vecmax(abs(output - v(vdd))))
+  let lv_max = max(lv_max, vecmax(abs(input - v(vdd))))
+end
 echo lv_max = $&lv_max
 
-* Vce in steady state, after the bias is up
+* NPN13G2 VCE
+* Steady state only, after the bias is up.
 let vce_max = 0
-let d = (v(c0n)-v(xring.a0))
+foreach stage 0 1 2 3
+  let a = v(xring.xs$stage.a)
+  let l = v(xring.xs$stage.l)
+  let p = v(c{$stage}p)
+  let n = v(c{$stage}n)
+  let d = n - a
+  meas tran x max d from=350n
+  let vce_max = max(vce_max, x)
+  let d = p - a
+  meas tran x max d from=350n
+  let vce_max = max(vce_max, x)
+  let d = n - l
+  meas tran x max d from=350n
+  let vce_max = max(vce_max, x)
+  let d = p - l
+  meas tran x max d from=350n
+  let vce_max = max(vce_max, x)
+  let d = a - v(xring.xs$stage.up)
+  meas tran x max d from=350n
+  let vce_max = max(vce_max, x)
+  let d = l - v(xring.xs$stage.un)
+  meas tran x max d from=350n
+  let vce_max = max(vce_max, x)
+  let d = v(xring.xs$stage.t) - v(xring.xs$stage.s)
+  meas tran x max d from=350n
+  let vce_max = max(vce_max, x)
+  let d = v(vcc) - v(e{$stage}p)
+  meas tran x max d from=350n
+  let vce_max = max(vce_max, x)
+  let d = v(vcc) - v(e{$stage}n)
+  meas tran x max d from=350n
+  let vce_max = max(vce_max, x)
+  let d = v(xring.xs$stage.fp) - v(xring.xs$stage.dp)
+  meas tran x max d from=350n
+  let vce_max = max(vce_max, x)
+  let d = v(xring.xs$stage.fn) - v(xring.xs$stage.dn)
+  meas tran x max d from=350n
+  let vce_max = max(vce_max, x)
+end
+let d = v(xvi.da) - v(xvi.ea)
 meas tran x max d from=350n
 let vce_max = max(vce_max, x)
-let d = (v(c0p)-v(xring.a0))
+let d = v(xvi.db) - v(xvi.eb)
 meas tran x max d from=350n
 let vce_max = max(vce_max, x)
-let d = (v(c0n)-v(xring.l0))
+let d = v(sp) - v(xvi.fa)
 meas tran x max d from=350n
 let vce_max = max(vce_max, x)
-let d = (v(c0p)-v(xring.l0))
+let d = v(sn) - v(xvi.fb)
 meas tran x max d from=350n
 let vce_max = max(vce_max, x)
-let d = (v(xring.l0)-v(xring.u0n))
+let d = v(sp) - v(xvi.ec)
 meas tran x max d from=350n
 let vce_max = max(vce_max, x)
-let d = (v(vcc)-v(e0p))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(vcc)-v(e0n))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(xring.f0n)-v(xring.d0n))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(c1n)-v(xring.a1))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(c1p)-v(xring.a1))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(c1n)-v(xring.l1))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(c1p)-v(xring.l1))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(xring.a1)-v(xring.u1p))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(xring.l1)-v(xring.u1n))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(xring.t1)-v(xring.s1))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(vcc)-v(e1p))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(xring.f1p)-v(xring.d1p))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(vcc)-v(e1n))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(xring.f1n)-v(xring.d1n))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(c2n)-v(xring.a2))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(c2p)-v(xring.a2))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(c2n)-v(xring.l2))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(c2p)-v(xring.l2))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(xring.a2)-v(xring.u2p))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(xring.l2)-v(xring.u2n))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(xring.t2)-v(xring.s2))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(vcc)-v(e2p))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(xring.f2p)-v(xring.d2p))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(vcc)-v(e2n))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(xring.f2n)-v(xring.d2n))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(c3n)-v(xring.a3))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(c3p)-v(xring.a3))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(c3n)-v(xring.l3))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(c3p)-v(xring.l3))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(xring.a3)-v(xring.u3p))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(xring.l3)-v(xring.u3n))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(xring.t3)-v(xring.s3))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(vcc)-v(e3p))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(xring.f3p)-v(xring.d3p))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(vcc)-v(e3n))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(xring.f3n)-v(xring.d3n))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(xvi.da)-v(xvi.ea))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(xvi.db)-v(xvi.eb))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(sp)-v(xvi.fa))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(sn)-v(xvi.fb))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(sp)-v(xvi.ec))
-meas tran x max d from=350n
-let vce_max = max(vce_max, x)
-let d = (v(sn)-v(xvi.ec))
+let d = v(sn) - v(xvi.ec)
 meas tran x max d from=350n
 let vce_max = max(vce_max, x)
 echo vce_max = $&vce_max

@@ -187,7 +187,11 @@ def main():
              "* A current kick starts the ring, because the operating point under .ic fails to converge at fast.",
              "* Its edges are soft, because a 10 ps edge stops vp_obuf on a time step too small at slow.",
              "ikick c0p 0 pulse(0 0.5m 10p 50p 50p 50p 1)",
-             ".options method=trap klu",
+             "",
+             "* At fast, 125 C and low supply the transient operating point at vctrl = 0.625 V ended in",
+             "* NaN from the self-heating network under KLU with the default gmin. A gmin of 1e-11 S,",
+             "* 10 pA at 1 V, converges there and leaves the tt figures unchanged.",
+             ".options method=trap klu gmin=1e-11",
              ""]
 
     # DEVICE LIMITS
@@ -290,6 +294,11 @@ def main():
         return 1
 
     # RESULTS
+    if "operating point could not be simulated" in run.stdout + run.stderr:
+        measured = sum(1 for line in run.stdout.splitlines() if line.startswith("point "))
+        band, vctrl = points[measured]
+        log(f"vco: the operating point failed at band {band} and {vctrl:.3f} V, see vco.log")
+        return 1
     freq = {}
     vce_max = lv_max = None
     currents = None
