@@ -14,8 +14,8 @@ ibvi ibvi 0 {100u*260/rsh_rppd}
 vctrl vctrl 0 0.575
 
 * CONTROLS
-* The step source under ctr0 moves the code from 32 to 33 at 10 us in the filter run and
-* stays at 0 in the short transients.
+* The step source under ctr0 adds one code at 10 us in the filter runs and stays at 0 in
+* the short transients.
 vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
@@ -89,7 +89,7 @@ foreach code 0 31 32 33 63
       alter vctr$bit dc=0
     end
   end
-  tran 5p 3.5n 0 5p
+  tran 5p 4.5n 0 5p
   meas tran ta when v(c0p)=v(c0n) cross=1 td=2n
   meas tran tb when v(c0p)=v(c0n) cross=7 td=2n
   let f = 3/(tb-ta)
@@ -112,30 +112,38 @@ echo ctr_span_pct = $&ctr_span_pct
 
 * FILTER TIME CONSTANT
 * The ring is left at its operating point, and backward Euler at 0.5 us steps keeps it there,
-* so this run follows the filter alone. The split follows v(sp) - v(sn) within nanoseconds,
-* so the time constant of that difference is the time constant of the frequency.
-alter vctr0 dc=0
-alter vctr1 dc=0
-alter vctr2 dc=0
-alter vctr3 dc=0
-alter vctr4 dc=0
-alter vctr5 dc=$vhigh
+* so these runs follow the filter alone. The split follows v(sp) - v(sn) within nanoseconds,
+* so the time constant of that difference is the time constant of the frequency. The step
+* from 56 to 57 has unequal currents in the two diodes.
 alter ikick pulse = [ 0 0 1 1n 1n 1n 1 ]
 option method=gear maxord=1
-tran 0.5u 410u 0 0.5u
-let split = v(sp) - v(sn)
-meas tran before find split at=9.9u
-meas tran after find split at=410u
-let level = 0.632*(after - before) + before
-meas tran t63 when split=$&level cross=1 from=10u
-let level = 0.865*(after - before) + before
-meas tran t86 when split=$&level cross=1 from=10u
-meas tran early find split at=11.05u
-let tau_us = 1e6*(t63 - 10.05u)
-let tau2_us = 1e6*(t86 - 10.05u)/2
-let share_1us = (early - before)/(after - before)
-echo tau_us = $&tau_us
-echo tau2_us = $&tau2_us
-echo share_1us = $&share_1us
+foreach code 32 56
+  let rest = $code
+  foreach bit 0 1 2 3 4 5
+    let high = rest - 2*floor(rest/2)
+    let rest = floor(rest/2)
+    if high > 0.5
+      alter vctr$bit dc=$vhigh
+    else
+      alter vctr$bit dc=0
+    end
+  end
+  tran 0.5u 410u 0 0.5u
+  let split = v(sp) - v(sn)
+  meas tran before find split at=9.9u
+  meas tran after find split at=410u
+  let level = 0.632*(after - before) + before
+  meas tran t63 when split=$&level cross=1 from=10u
+  let level = 0.865*(after - before) + before
+  meas tran t86 when split=$&level cross=1 from=10u
+  meas tran early find split at=11.05u
+  let tau_us = 1e6*(t63 - 10.05u)
+  let tau2_us = 1e6*(t86 - 10.05u)/2
+  let share_1us = (early - before)/(after - before)
+  echo tau{$code}_us = $&tau_us
+  echo tau2_{$code}_us = $&tau2_us
+  echo share{$code}_1us = $&share_1us
+  destroy all
+end
 .endc
 .end

@@ -318,7 +318,7 @@ def main():
             vce_max = max(float(words[1]), vce_max or 0)
             lv_max = max(float(words[2]), lv_max or 0)
         elif words[:1] == ["supply"] and len(words) == 3:
-            currents = (-float(words[1]), -float(words[2]))
+            currents = (float(words[1]), float(words[2]))
     if len(freq) != len(set(points)) or vce_max is None or currents is None:
         log(f"vco: {len(freq)} of {len(set(points))} points measured, see vco.log")
         return 1

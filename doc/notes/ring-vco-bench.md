@@ -17,5 +17,26 @@ Self-heating gives the split a thermal part with time constants from about 2 ns 
 ## Run time
 With the real loads the bench evaluates about 140 npn13G2 and 210 MOS devices at each time step, about 20 ms a step while other simulations share the machine. The bench measures one cycle at each band step, after 0.2 cycles of settling, and two cycles at each Kvco point; a band step changed successive periods by less than 0.05%.
 
+## A failed operating point read as a dead ring
+At fast, 125 °C, vcc 2.375 V and vdd 1.14 V the first crossing run stopped on the three Kvco points at vctrl = 0.625 V with "no full cycles", while the points at 0.525 V passed. The log shows that the ring was never simulated there. The transient operating point at 0.625 V ended in NaN from the self-heating network ("The temperature limiting function received NaN"), and dynamic gmin stepping, true gmin stepping, source stepping and the transient start all failed, so the analysis was abandoned before the kick.
+
+Neither the ring nor the kick was short:
+
+- A plain `op` at the same point converged, and so did the transient operating point with the sparse solver in place of KLU, or with KLU and a gmin of 1e-11 S. A larger iteration limit, larger gmin and source step counts, rshunt, another band or a vctrl of 0.6249 V did not help.
+- From a converged operating point the ring reached its full differential swing within 1 ns of the kick (205 mV at 0.525 V and 202 mV at 0.85 V, band 0), which is under three cycles.
+
+The bench now sets gmin to 1e-11 S, which is 10 pA at 1 V. At tt it moved the period of a short ring run by 3.5 ppm. The sparse solver was not taken because it made the bench 22% slower. The bench also names the point whose operating point failed, instead of reporting missing cycles.
+
 ## Crossings
-The bench ran once at two crossings outside the three corners (`make crossings`, schematic). At slow and −40 °C every figure held: fmin_ghz 1.29, fmax_ghz 3.97, overlap_min_mhz 152, Kvco/f 0.220 to 0.233 at mid-window, vce_max 1.41 and lv_max 1.14. At fast, 125 °C, vcc 2.375 V and vdd 1.14 V the band sweep ran, but the three Kvco points at vctrl = 0.625 V, each started from its own operating point, gave no full cycle within the bench's window, while the points at 0.525 V did. Whether the ring's start-up gain is short there, or only its growth from the kick is slow, is not yet known, so the case stands in signoff/pending.
+The bench ran at two crossings outside the three corners (`make crossings`, schematic). Every figure holds the specification's rows there.
+
+| Figure | Slow, −40 °C | Fast, 125 °C, vcc 2.375 V, vdd 1.14 V |
+|---|---|---|
+| fmin_ghz | SLOWCOLD_FMIN | 1.9951 |
+| fmax_ghz | SLOWCOLD_FMAX | 5.7898 |
+| overlap_min_mhz | SLOWCOLD_OVERLAP | 277.6 |
+| Kvco/f, bands 0, 16, 31 | SLOWCOLD_KVCO | 0.2471, 0.2633, 0.2656 |
+| f16_mid_ghz | SLOWCOLD_F16 | 3.0689 |
+| vce_max (V) | SLOWCOLD_VCE | 1.232 |
+| lv_max (V) | SLOWCOLD_LV | 1.14 |
+| CPU time | SLOWCOLD_CPU | 421 s |
