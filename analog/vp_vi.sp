@@ -73,10 +73,10 @@ xmin5 cb5 ctr5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 * mode settles within a microsecond.
 xmdp dp dp vcc vcc sg13_hv_pmos w=6.4u l=2u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u ; 32 uA at code 0
 xmdn dn dn vcc vcc sg13_hv_pmos w=6.4u l=2u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u
-xrfp dp gp vss rppd w=0.5u l=120.9u b=39 ; 2.5 MOhm, 40 segments
-xrfn dn gn vss rppd w=0.5u l=120.9u b=39
-xcfa gp gn cap_cmim w=57.74u l=57.74u ; 2 x 5 pF, 50 us with both resistors
-xcfb gp gn cap_cmim w=57.74u l=57.74u
+xrfp dp gp vss rppd w=0.5u l=120.38u b=44 ; 2.8 MOhm, 45 segments
+xrfn dn gn vss rppd w=0.5u l=120.38u b=44
+xcfa gp gn cap_cmim w=61.1u l=61.1u ; 2 x 5.6 pF, 63 us with both resistors, 40 us or more at fast
+xcfb gp gn cap_cmim w=61.1u l=61.1u
 xmop sn gp vcc vcc sg13_hv_pmos w=6.4u l=2u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u
 xmon sp gn vcc vcc sg13_hv_pmos w=6.4u l=2u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u
 .ends vp_vi

@@ -15,14 +15,15 @@ vctrl vctrl 0 0.575
 
 * CONTROLS
 * The step source under ctr0 adds one code at 10 us in the filter runs and stays at 0 in
-* the short transients.
+* the short transients. Its 1 us edge keeps the time step long enough that the ring cannot
+* start, because a 100 ns edge let it start and stopped the run at fast.
 vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
 vband3 band3 0 0
 vband4 band4 0 {vdd}
 vctr0 ctr0 step0 0
-vstep0 step0 0 pwl(0 0 10u 0 10.1u {vdd})
+vstep0 step0 0 pwl(0 0 10u 0 11u {vdd})
 vctr1 ctr1 0 0
 vctr2 ctr2 0 0
 vctr3 ctr3 0 0
@@ -128,17 +129,17 @@ foreach code 32 56
       alter vctr$bit dc=0
     end
   end
-  tran 0.5u 410u 0 0.5u
+  tran 0.5u 510u 0 0.5u
   let split = v(sp) - v(sn)
   meas tran before find split at=9.9u
-  meas tran after find split at=410u
+  meas tran after find split at=510u
   let level = 0.632*(after - before) + before
   meas tran t63 when split=$&level cross=1 from=10u
   let level = 0.865*(after - before) + before
   meas tran t86 when split=$&level cross=1 from=10u
-  meas tran early find split at=11.05u
-  let tau_us = 1e6*(t63 - 10.05u)
-  let tau2_us = 1e6*(t86 - 10.05u)/2
+  meas tran early find split at=11.5u
+  let tau_us = 1e6*(t63 - 10.5u)
+  let tau2_us = 1e6*(t86 - 10.5u)/2
   let share_1us = (early - before)/(after - before)
   echo tau{$code}_us = $&tau_us
   echo tau2_{$code}_us = $&tau2_us
