@@ -14,16 +14,12 @@ ibvi ibvi 0 {100u*260/rsh_rppd}
 vctrl vctrl 0 0.575
 
 * CONTROLS
-* The step source under ctr0 adds one code at 10 us in the filter runs and stays at 0 in
-* the short transients. Its 1 us edge keeps the time step long enough that the ring cannot
-* start, because a 100 ns edge let it start and stopped the run at fast.
 vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
 vband3 band3 0 0
 vband4 band4 0 {vdd}
-vctr0 ctr0 step0 0
-vstep0 step0 0 pwl(0 0 10u 0 11u {vdd})
+vctr0 ctr0 0 0
 vctr1 ctr1 0 0
 vctr2 ctr2 0 0
 vctr3 ctr3 0 0
@@ -33,6 +29,9 @@ vctr5 ctr5 0 {vdd}
 * BLOCKS
 xvi vcc vdd 0 vctrl vmid ibvi ctr0 ctr1 ctr2 ctr3 ctr4 ctr5 sp sn vp_vi
 xring vcc vdd 0 vbn sp sn band0 band1 band2 band3 band4 c0p c0n c1p c1n c2p c2n c3p c3n e0p e0n e1p e1n e2p e2n e3p e3n vp_ring
+
+* DAC PROBE
+iunit xvi.dn xvi.dp dc 0 ac 1
 
 * LOADS
 xobuf vcc vdd 0 vbn c0p c0n c2p c2n 0 0 0 0 0 0 vdd 0 0 0 0 0 vdd vdd 0 ip in qp qn vp_obuf
@@ -112,12 +111,12 @@ echo ctr_step_mean_pct = $&ctr_step_mean_pct
 echo ctr_span_pct = $&ctr_span_pct
 
 * FILTER TIME CONSTANT
-* The ring is left at its operating point, and backward Euler at 0.5 us steps keeps it there,
-* so these runs follow the filter alone. The split follows v(sp) - v(sn) within nanoseconds,
-* so the time constant of that difference is the time constant of the frequency. The step
-* from 56 to 57 has unequal currents in the two diodes.
-alter ikick pulse = [ 0 0 1 1n 1n 1n 1 ]
-option method=gear maxord=1
+* A code step moves a unit of current from dp to dn, so a small-signal current between those
+* nodes stands for it. The ring is linearised at its operating point, and the split follows
+* v(sp) - v(sn) within nanoseconds, so the corner of that difference is the filter's corner.
+* From code 56 the two diodes carry unequal currents and part of a step passes at once, which
+* shows as the level that remains at 100 kHz.
+alter vctr0 dc=0
 foreach code 32 56
   let rest = $code
   foreach bit 0 1 2 3 4 5
@@ -129,21 +128,15 @@ foreach code 32 56
       alter vctr$bit dc=0
     end
   end
-  tran 0.5u 510u 0 0.5u
-  let split = v(sp) - v(sn)
-  meas tran before find split at=9.9u
-  meas tran after find split at=510u
-  let level = 0.632*(after - before) + before
-  meas tran t63 when split=$&level cross=1 from=10u
-  let level = 0.865*(after - before) + before
-  meas tran t86 when split=$&level cross=1 from=10u
-  meas tran early find split at=11.5u
-  let tau_us = 1e6*(t63 - 10.5u)
-  let tau2_us = 1e6*(t86 - 10.5u)/2
-  let share_1us = (early - before)/(after - before)
+  ac dec 40 10 100k
+  let gain = abs(v(sp) - v(sn))
+  let level = gain[0]/sqrt(2)
+  meas ac corner when gain=$&level fall=1
+  meas ac plateau find gain at=100k
+  let tau_us = 1e6/(2*pi*corner)
+  let share_fast = plateau/gain[0]
   echo tau{$code}_us = $&tau_us
-  echo tau2_{$code}_us = $&tau2_us
-  echo share{$code}_1us = $&share_1us
+  echo share{$code}_fast = $&share_fast
   destroy all
 end
 .endc
