@@ -68,7 +68,7 @@ cwsn sn 0 10f
 
 * START
 ikick c0p 0 pulse(0 0.5m 10p 50p 50p 50p 1)
-.options method=trap klu
+.options method=trap klu gmin=1e-11
 
 .control
 set num_threads=1

@@ -28,15 +28,15 @@ Neither the ring nor the kick was short:
 The bench now sets gmin to 1e-11 S, which is 10 pA at 1 V. At tt it moved the period of a short ring run by 3.5 ppm. The sparse solver was not taken because it made the bench 22% slower. The bench also names the point whose operating point failed, instead of reporting missing cycles.
 
 ## Crossings
-The bench ran at two crossings outside the three corners (`make crossings`, schematic). Every figure holds the specification's rows there.
+The bench ran at two crossings outside the three corners (`make crossings`, schematic), with the gmin above and the filtered centring DAC (doc/notes/vi-dac-filter.md), whose resistors and capacitors carry no current at any point of this bench. Every figure holds the rows of the specification there, and Kvco/f stays within 15% of 0.25/V.
 
 | Figure | Slow, −40 °C | Fast, 125 °C, vcc 2.375 V, vdd 1.14 V |
 |---|---|---|
-| fmin_ghz | SLOWCOLD_FMIN | 1.9951 |
-| fmax_ghz | SLOWCOLD_FMAX | 5.7898 |
-| overlap_min_mhz | SLOWCOLD_OVERLAP | 277.6 |
-| Kvco/f, bands 0, 16, 31 | SLOWCOLD_KVCO | 0.2471, 0.2633, 0.2656 |
-| f16_mid_ghz | SLOWCOLD_F16 | 3.0689 |
-| vce_max (V) | SLOWCOLD_VCE | 1.232 |
-| lv_max (V) | SLOWCOLD_LV | 1.14 |
-| CPU time | SLOWCOLD_CPU | 421 s |
+| fmin_ghz | 1.2906 | 1.9951 |
+| fmax_ghz | 3.9785 | 5.7898 |
+| overlap_min_mhz | 153.2 | 277.6 |
+| Kvco/f, bands 0, 16, 31 | 0.2217, 0.2324, 0.2342 | 0.2471, 0.2633, 0.2656 |
+| f16_mid_ghz | 1.9938 | 3.0689 |
+| vce_max (V) | 1.405 | 1.232 |
+| lv_max (V) | 1.14 | 1.14 |
+| CPU time | 575 s | 421 s |
