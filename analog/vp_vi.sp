@@ -8,7 +8,7 @@ xmtb sb ibvi vcc vcc sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=2
 * fixed source is 6.42 um narrower than the 200 uA and 110 uA that set the split at mid-window.
 xmfp sp ibvi vcc vcc sg13_hv_pmos w=33.58u l=2u ng=1 as=11.42p ad=11.42p ps=67.84u pd=67.84u
 xmfn sn ibvi vcc vcc sg13_hv_pmos w=15.58u l=2u ng=1 as=5.297p ad=5.297p ps=31.84u pd=31.84u
-xmdr dref ibvi vcc vcc sg13_hv_pmos w=3.21u l=2u ng=1 as=1.091p ad=1.091p ps=7.1u pd=7.1u ; DAC reference, 32 units of 0.4 uA
+xmdr dref ibvi vcc vcc sg13_hv_pmos w=3.21u l=2u ng=1 as=1.091p ad=1.091p ps=7.1u pd=7.1u ; DAC reference, 32 units of 0.5 uA
 
 * INPUT PAIR
 * Each source has its own half tail, so the degeneration carries no standing current.
