@@ -13,4 +13,4 @@ The bleed resistor adds about 3 fF to each plate, a large share for the 10 fF un
 ## Supply ramp
 The supply-ramp bench (benches/ramp.py) brings up vcc in 100 ns with the band code at reset, then vdd, and prints the worst sg13_lv terminal voltage of vp_bias, vp_vi, vp_ring and vp_lpf. We run it at fast only. Fast has the highest supplies (vcc 2.625 V, vdd 1.26 V) and the fastest edges, so the ramp couples the largest step through the bank capacitors onto the open switch plates, and every sg13_lv device that sits across vdd sees its highest voltage there.
 
-With the filtered centring DAC in vp_vi, the bench printed lv_max = 1.26 V at fast (`signoff sim signoff/volute.toml ramp --corner fast`, schematic), set by x1.xmip4 of vp_bias across vdd, in 296 s of CPU. The worst Vce during the ramp was 1.98 V at a tap follower sink (x2.xs0.xqdp), before vbn was up; the bench bounds no Vce, because the Vce bound holds in steady state.
+With the filtered centring DAC in vp_vi, the bench printed lv_max = 1.26 V at fast (`signoff sim signoff/volute.toml ramp --corner fast`, schematic), set by x1.xmip4 of vp_bias across vdd, in 296 s of CPU. The worst Vce during the ramp was 1.98 V at a tap follower sink (x2.xs0.xqdp). The bench bounds no Vce, because the Vce bound holds in steady state.
