@@ -15,7 +15,17 @@ With vp_obuf and two vp_div4 as loads at tt, a transient with 8 ps steps stopped
 Self-heating gives the split a thermal part with time constants from about 2 ns to beyond 20 ns. At band 0 and tt, a step of vctrl from 0.525 V to 0.625 V moved the period by 5.00 ps within 1 ns and by another 0.62 ps over the next 26 ns, so a Kvco read 8 ns after the step was 2.5% low and one read after 1 ns about 10% low. A point started from its own operating point at the new vctrl already carries the DC power split of that vctrl and read within 1% of the value after 27 ns. The bench therefore measures each Kvco point in its own transient.
 
 ## Run time
-With the real loads the bench evaluates about 140 npn13G2 and 210 MOS devices at each time step, about 20 ms a step while other simulations share the machine. The bench measures one cycle at each band step, after 0.2 cycles of settling, and two cycles at each Kvco point; a band step changed successive periods by less than 0.05%.
+With the real loads the bench evaluates about 140 npn13G2 and 210 MOS devices at each time step, about 25 ms a step while other simulations share the machine. The bench measures one cycle at each band step, after 0.2 cycles of settling, and two cycles at each Kvco point. A band step changed successive periods by less than 0.05%.
+
+A run takes about 17,000 time steps at tt, three quarters of them in the band sweeps. The 5 ps limit sets the step in every band slower than about 4 GHz, so the CPU time grows with the period and is largest at slow. The CPU times below were taken with /usr/bin/time around `signoff sim` while the machine ran 15 to 20 simulations on 8 cores, and the earlier version of the blocks took 486 s at tt and FAST_OLD at fast in the same conditions.
+
+| Corner | CPU time |
+|---|---|
+| tt | TT_CPU |
+| slow | 496 s |
+| fast | 533 s |
+| slow, −40 °C | 575 s |
+| fast, 125 °C, vcc 2.375 V, vdd 1.14 V | 421 s |
 
 ## A failed operating point read as a dead ring
 At fast, 125 °C, vcc 2.375 V and vdd 1.14 V the first crossing run stopped on the three Kvco points at vctrl = 0.625 V with "no full cycles", while the points at 0.525 V passed. The log shows that the ring was never simulated there. The transient operating point at 0.625 V ended in NaN from the self-heating network ("The temperature limiting function received NaN"), and dynamic gmin stepping, true gmin stepping, source stepping and the transient start all failed, so the analysis was abandoned before the kick.

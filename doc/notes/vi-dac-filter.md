@@ -29,12 +29,12 @@ The DAC bench (`signoff sim benches/dev/ring.toml ring_dac --corner CORNER`, sch
 
 | Figure | tt | fast | slow |
 |---|---|---|---|
-| Frequency at codes 0, 31, 32, 33, 63 (GHz) | 2.2109, 2.4369, 2.4490, 2.4566, 2.7381 | 2.6057, 2.8738, 2.8868, 2.8957, 3.2286 | 1.8616, 2.0620, 2.0728, 2.0795, 2.3304 |
-| Step around code 32, (f33 − f31)/2 over f32 | +0.404% a code | +0.380% a code | +0.423% a code |
-| Mean step from code 0 to 63 | +0.342% a code | +0.343% a code | +0.359% a code |
+| Frequency at codes 0, 31, 32, 33, 63 (GHz) | 2.2109, 2.4369, 2.4490, 2.4566, 2.7381 | 2.6035, 2.8720, 2.8866, 2.8955, 3.2294 | 1.8616, 2.0620, 2.0728, 2.0795, 2.3304 |
+| Step around code 32, (f33 − f31)/2 over f32 | +0.404% a code | +0.408% a code | +0.423% a code |
+| Mean step from code 0 to 63 | +0.342% a code | +0.344% a code | +0.359% a code |
 | Time constant from code 32 | 63.4 us | 50.9 us | 78.2 us |
 | Time constant from code 56 | 63.0 us | 50.6 us | 77.5 us |
-| Share of the step left at 100 kHz, from code 32 and 56 | 2.6%, 8.8% | 3.2%, 8.3% | 2.1%, 9.7% |
+| Share of the step left at 100 kHz, from code 32 and 56 | 2.6%, 8.8% | 3.2%, 8.2% | 2.1%, 9.7% |
 | CPU time | 104 s | 137 s | 112 s |
 
 A higher code raises the frequency. At tt the carry from code 31 to 32 raises it by 0.50% and the step from 32 to 33 by 0.31%, so the step around code 32 reads larger than the mean. Both are above the 0.25% a code that the DAC was sized for, and the range from code 0 to code 63 is −9.7% to +11.8% of the frequency at code 32. The model should take the mean step (0.34%) and allow for a carry of up to 0.5% at code 32.
