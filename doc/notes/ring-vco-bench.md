@@ -21,7 +21,7 @@ A run takes about 17,000 time steps at tt, three quarters of them in the band sw
 
 | Corner | CPU time |
 |---|---|
-| tt | TT_CPU |
+| tt | 475 s |
 | slow | 496 s |
 | fast | 533 s |
 | slow, −40 °C | 575 s |
@@ -50,3 +50,16 @@ The bench ran at two crossings outside the three corners (`make crossings`, sche
 | vce_max (V) | 1.405 | 1.232 |
 | lv_max (V) | 1.14 | 1.14 |
 | CPU time | 575 s | 421 s |
+
+## Figures after the DAC filter
+The filtered centring DAC (doc/notes/vi-dac-filter.md) moved the tt figures by less than 0.5%. The slow run was made before the DAC switches were sized with their bits, which moves the currents at code 32 by a fifth of a unit.
+
+| Figure | tt, before the filter | tt | slow | fast |
+|---|---|---|---|---|
+| fmin_ghz | 1.5961 | 1.5959 | 1.3481 | 1.8774 |
+| fmax_ghz | 4.8386 | 4.8353 | 4.0494 | 5.6945 |
+| overlap_min_mhz | 213.8 | 212.6 | 181.1 | 259.1 |
+| Kvco/f, bands 0, 16, 31 | 0.2440, 0.2563, 0.2573 | 0.2431, 0.2552, 0.2563 | 0.2423, 0.2566, 0.2592 | 0.2488, 0.2619, 0.2637 |
+| f16_mid_ghz | 2.4602 | 2.4592 | 2.0862 | 2.8915 |
+| vce_max (V) | 1.329 | 1.332 | 1.209 | 1.424 |
+| lv_max (V) | 1.200 | 1.200 | 1.14 | 1.26 |
