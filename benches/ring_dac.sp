@@ -68,6 +68,7 @@ cwsn sn 0 10f
 
 * START
 ikick c0p 0 pulse(0 0.5m 10p 50p 50p 50p 1)
+* gmin as in the vco bench, because a transient operating point at slow failed under KLU without it.
 .options method=trap klu gmin=1e-11
 
 .control
