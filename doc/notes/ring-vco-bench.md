@@ -17,7 +17,7 @@ Self-heating gives the split a thermal part with time constants from about 2 ns 
 ## Run time
 With the real loads the bench evaluates about 140 npn13G2 and 210 MOS devices at each time step, about 25 ms a step while other simulations share the machine. The bench measures one cycle at each band step, after 0.2 cycles of settling, and two cycles at each Kvco point. A band step changed successive periods by less than 0.05%.
 
-A run takes about 17,000 time steps at tt, three quarters of them in the band sweeps. The 5 ps limit sets the step in every band slower than about 4 GHz, so the CPU time grows with the period and is largest at slow. The CPU times below were taken with /usr/bin/time around `signoff sim` while the machine ran 15 to 20 simulations on 8 cores, and the earlier version of the blocks took 486 s at tt and FAST_OLD at fast in the same conditions.
+A run takes about 17,000 time steps at tt, three quarters of them in the band sweeps. The 5 ps limit sets the step in every band slower than about 4 GHz, so the CPU time grows with the period and is largest at slow. The CPU times below were taken with /usr/bin/time around `signoff sim` while the machine ran 15 to 20 simulations on 8 cores, and the earlier version of the blocks took 486 s at tt and 545 s at fast in the same conditions.
 
 | Corner | CPU time |
 |---|---|
@@ -52,14 +52,16 @@ The bench ran at two crossings outside the three corners (`make crossings`, sche
 | CPU time | 575 s | 421 s |
 
 ## Figures after the DAC filter
-The filtered centring DAC (doc/notes/vi-dac-filter.md) moved the tt figures by less than 0.5%. The slow run was made before the DAC switches were sized with their bits, which moves the currents at code 32 by a fifth of a unit.
+The filtered centring DAC (doc/notes/vi-dac-filter.md) lowered Kvco/f by 0.4% at tt and by 1.1% at fast, and moved the frequencies by less than 0.4%. The slow run was made before the DAC switches were sized with their bits, which moves the currents at code 32 by a fifth of a unit. Every figure still meets its row, and Kvco/f stays within 15% of 0.25/V at every corner.
 
-| Figure | tt, before the filter | tt | slow | fast |
-|---|---|---|---|---|
-| fmin_ghz | 1.5961 | 1.5959 | 1.3481 | 1.8774 |
-| fmax_ghz | 4.8386 | 4.8353 | 4.0494 | 5.6945 |
-| overlap_min_mhz | 213.8 | 212.6 | 181.1 | 259.1 |
-| Kvco/f, bands 0, 16, 31 | 0.2440, 0.2563, 0.2573 | 0.2431, 0.2552, 0.2563 | 0.2423, 0.2566, 0.2592 | 0.2488, 0.2619, 0.2637 |
-| f16_mid_ghz | 2.4602 | 2.4592 | 2.0862 | 2.8915 |
-| vce_max (V) | 1.329 | 1.332 | 1.209 | 1.424 |
-| lv_max (V) | 1.200 | 1.200 | 1.14 | 1.26 |
+| Figure | tt, before | tt | fast, before | fast | slow |
+|---|---|---|---|---|---|
+| fmin_ghz | 1.5961 | 1.5959 | 1.8805 | 1.8774 | 1.3481 |
+| fmax_ghz | 4.8386 | 4.8353 | 5.7121 | 5.6945 | 4.0494 |
+| overlap_min_mhz | 213.8 | 212.6 | 263.8 | 259.1 | 181.1 |
+| Kvco/f, band 0 | 0.2440 | 0.2431 | 0.2517 | 0.2488 | 0.2423 |
+| Kvco/f, band 16 | 0.2563 | 0.2552 | 0.2645 | 0.2619 | 0.2566 |
+| Kvco/f, band 31 | 0.2573 | 0.2563 | 0.2669 | 0.2637 | 0.2592 |
+| f16_mid_ghz | 2.4602 | 2.4592 | 2.8983 | 2.8915 | 2.0862 |
+| vce_max (V) | 1.329 | 1.332 | 1.418 | 1.424 | 1.209 |
+| lv_max (V) | 1.200 | 1.200 | 1.260 | 1.26 | 1.14 |
