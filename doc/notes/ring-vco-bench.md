@@ -33,7 +33,7 @@ At fast, 125 °C, vcc 2.375 V and vdd 1.14 V the first crossing run stopped on t
 Neither the ring nor the kick was short:
 
 - A plain `op` at the same point converged, and so did the transient operating point with the sparse solver in place of KLU, or with KLU and a gmin of 1e-11 S. A larger iteration limit, larger gmin and source step counts, rshunt, another band or a vctrl of 0.6249 V did not help.
-- From a converged operating point the ring reached its full differential swing within 1 ns of the kick (205 mV at 0.525 V and 202 mV at 0.85 V, band 0), which is under three cycles.
+- With that gmin the crossing run measured all three points at 0.625 V within the bench's window (the Kvco/f figures under Crossings). In a separate deck of the same circuit at band 0, the ring reached its full differential swing within 1 ns of the kick at 0.525 V and at 0.85 V (205 mV and 202 mV), which is under three cycles.
 
 The bench now sets gmin to 1e-11 S, which is 10 pA at 1 V. At tt it moved the period of a short ring run by 3.5 ppm. The sparse solver was not taken because it made the bench 22% slower. The bench also names the point whose operating point failed, instead of reporting missing cycles.
 

@@ -39,6 +39,6 @@ The DAC bench (`signoff sim benches/dev/ring.toml ring_dac --corner CORNER`, sch
 
 A higher code raises the frequency. At tt the carry from code 31 to 32 raises it by 0.50% and the step from 32 to 33 by 0.31%, so the step around code 32 reads larger than the mean. Both are above the 0.25% a code that the DAC was sized for, and the range from code 0 to code 63 is −9.7% to +11.8% of the frequency at code 32. The model should take the mean step (0.34%) and allow for a carry of up to 0.5% at code 32.
 
-A pole of 63 us alone leaves 2.5% at 100 kHz, so from code 32 nothing passes at once, and from code 56 about 6% does. A transient version of the bench at tt (commit e51aae4, with the earlier 1 um switches and a 1 us code edge) gave the same pole: the step from 32 to 33 reached 63% after 63.3 us and 86% after twice 63.5 us. From code 56 the 63% point came at 57.1 us, because of the share that passes at once, and at fast it would come near 46 us. At fast that transient stopped with a time step too small at the code edge, so the bench reads the corner in a small-signal run instead.
+A pole of 63 us alone leaves 2.5% at 100 kHz, so from code 32 nothing passes at once, and from code 56 about 6% does. A transient version of the bench at tt (commit e51aae4, with the earlier 1 um switches and a 1 us code edge) gave the same pole: the step from 32 to 33 reached 63% after 63.3 us and 86% after twice 63.5 us. From code 56 the 63% point came at 57.1 us, because of the share that passes at once, and the same ratio puts it near 46 us at fast. At fast that transient stopped with a time step too small at the code edge, so the bench reads the corner in a small-signal run instead.
 
 The same frequency measurement on the unfiltered DAC with 1 um switches gave 2.4411, 2.4501, 2.4577 and 2.7392 GHz at codes 31, 32, 33 and 63 at tt (its window was too short for code 0), a step of 0.339% a code around code 32. The filtered DAC gives the same frequency at code 32 within 0.05%, and the difference in the step around code 32 comes from the switch sizing.
