@@ -17,4 +17,4 @@ The highest is 1.55 times the lowest, which no centre fits within 15%. Two cause
 - The ring's own slope of log frequency with the split falls with temperature (7% lower at slow and 8% higher at fast than at tt) and is about 5% lower in band 0, where intrinsic delays weigh more than the bank.
 
 ## Fix
-The steering pairs became Nx=1 with 20 Ohm of rppd in each emitter, while the V-to-I loads stay plain diodes. The ohmic drop of the steering pair is a fixed voltage per current, against a thermal voltage that grows with temperature, so the gain of the split rises with temperature and offsets the ring's fall. The degeneration resistor of the pair was then lowered to recentre Kvco/f, and the DAC reference raised to keep 0.25% a code.
+The steering pairs became Nx=1 with 20 Ohm of rppd in each emitter, while the V-to-I loads stay plain diodes. The ohmic drop of the steering pair is a fixed voltage per current, against a thermal voltage that grows with temperature, so the gain of the split rises with temperature and offsets the ring's fall. The degeneration resistor of the pair was then lowered to recentre Kvco/f, and the DAC reference raised to keep its step near 0.25% a code. The step as measured on the circuit is 0.34% a code (doc/notes/vi-dac-filter.md).
