@@ -22,7 +22,7 @@ A run takes about 17,000 time steps at tt, three quarters of them in the band sw
 | Corner | CPU time |
 |---|---|
 | tt | 475 s |
-| slow | 496 s |
+| slow | 470 s |
 | fast | 533 s |
 | slow, −40 °C | 575 s |
 | fast, 125 °C, vcc 2.375 V, vdd 1.14 V | 421 s |
@@ -52,16 +52,16 @@ The bench ran at two crossings outside the three corners (`make crossings`, sche
 | CPU time | 575 s | 421 s |
 
 ## Figures after the DAC filter
-The filtered centring DAC (doc/notes/vi-dac-filter.md) lowered Kvco/f by 0.4% at tt and by 1.1% at fast, and moved the frequencies by less than 0.4%. The slow run was made before the DAC switches were sized with their bits, which moves the currents at code 32 by a fifth of a unit. Every figure still meets its row, and Kvco/f stays within 15% of 0.25/V at every corner.
+The filtered centring DAC (doc/notes/vi-dac-filter.md) lowered Kvco/f by 0.4% at tt and by 1.1% at fast, and moved the frequencies by less than 0.4%. Every figure still meets its row, and Kvco/f stays within 15% of 0.25/V at every corner. The crossing runs above were made before the DAC switches were sized with their bits, which moved Kvco/f at slow by about 1%.
 
 | Figure | tt, before | tt | fast, before | fast | slow |
 |---|---|---|---|---|---|
-| fmin_ghz | 1.5961 | 1.5959 | 1.8805 | 1.8774 | 1.3481 |
-| fmax_ghz | 4.8386 | 4.8353 | 5.7121 | 5.6945 | 4.0494 |
-| overlap_min_mhz | 213.8 | 212.6 | 263.8 | 259.1 | 181.1 |
-| Kvco/f, band 0 | 0.2440 | 0.2431 | 0.2517 | 0.2488 | 0.2423 |
-| Kvco/f, band 16 | 0.2563 | 0.2552 | 0.2645 | 0.2619 | 0.2566 |
-| Kvco/f, band 31 | 0.2573 | 0.2563 | 0.2669 | 0.2637 | 0.2592 |
-| f16_mid_ghz | 2.4602 | 2.4592 | 2.8983 | 2.8915 | 2.0862 |
+| fmin_ghz | 1.5961 | 1.5959 | 1.8805 | 1.8774 | 1.3522 |
+| fmax_ghz | 4.8386 | 4.8353 | 5.7121 | 5.6945 | 4.0539 |
+| overlap_min_mhz | 213.8 | 212.6 | 263.8 | 259.1 | 178.8 |
+| Kvco/f, band 0 | 0.2440 | 0.2431 | 0.2517 | 0.2488 | 0.2396 |
+| Kvco/f, band 16 | 0.2563 | 0.2552 | 0.2645 | 0.2619 | 0.2534 |
+| Kvco/f, band 31 | 0.2573 | 0.2563 | 0.2669 | 0.2637 | 0.2560 |
+| f16_mid_ghz | 2.4602 | 2.4592 | 2.8983 | 2.8915 | 2.0910 |
 | vce_max (V) | 1.329 | 1.332 | 1.418 | 1.424 | 1.209 |
 | lv_max (V) | 1.200 | 1.200 | 1.260 | 1.26 | 1.14 |
