@@ -190,7 +190,7 @@ def main():
              "",
              "* At fast, 125 C and low supply the transient operating point at vctrl = 0.625 V ended in",
              "* NaN from the self-heating network under KLU with the default gmin. A gmin of 1e-11 S,",
-             "* 10 pA at 1 V, converges there and leaves the tt figures unchanged.",
+             "* 10 pA at 1 V, converges there and moved a period at tt by 3.5 ppm.",
              ".options method=trap klu gmin=1e-11",
              ""]
 
