@@ -24,8 +24,8 @@ A run takes about 17,000 time steps at tt, three quarters of them in the band sw
 | tt | 475 s |
 | slow | 470 s |
 | fast | 533 s |
-| slow, −40 °C | 575 s |
-| fast, 125 °C, vcc 2.375 V, vdd 1.14 V | 421 s |
+| slow, −40 °C | 577 s |
+| fast, 125 °C, vcc 2.375 V, vdd 1.14 V | 454 s |
 
 ## A failed operating point read as a dead ring
 At fast, 125 °C, vcc 2.375 V and vdd 1.14 V the first crossing run stopped on the three Kvco points at vctrl = 0.625 V with "no full cycles", while the points at 0.525 V passed. The log shows that the ring was never simulated there. The transient operating point at 0.625 V ended in NaN from the self-heating network ("The temperature limiting function received NaN"), and dynamic gmin stepping, true gmin stepping, source stepping and the transient start all failed, so the analysis was abandoned before the kick.
@@ -42,17 +42,17 @@ The bench ran at two crossings outside the three corners (`make crossings`, sche
 
 | Figure | Slow, −40 °C | Fast, 125 °C, vcc 2.375 V, vdd 1.14 V |
 |---|---|---|
-| fmin_ghz | 1.2906 | 1.9951 |
-| fmax_ghz | 3.9785 | 5.7898 |
-| overlap_min_mhz | 153.2 | 277.6 |
-| Kvco/f, bands 0, 16, 31 | 0.2217, 0.2324, 0.2342 | 0.2471, 0.2633, 0.2656 |
-| f16_mid_ghz | 1.9938 | 3.0689 |
-| vce_max (V) | 1.405 | 1.232 |
+| fmin_ghz | 1.2914 | 1.9970 |
+| fmax_ghz | 3.9790 | 5.7906 |
+| overlap_min_mhz | 152.5 | 276.3 |
+| Kvco/f, bands 0, 16, 31 | 0.2206, 0.2317, 0.2332 | 0.2460, 0.2622, 0.2646 |
+| f16_mid_ghz | 1.9946 | 3.0705 |
+| vce_max (V) | 1.408 | 1.235 |
 | lv_max (V) | 1.14 | 1.14 |
-| CPU time | 575 s | 421 s |
+| CPU time | 577 s | 454 s |
 
 ## Figures after the DAC filter
-The filtered centring DAC (doc/notes/vi-dac-filter.md) lowered Kvco/f by 0.4% at tt and by 1.1% at fast, and moved the frequencies by less than 0.4%. Every figure still meets its row, and Kvco/f stays within 15% of 0.25/V at every corner. The crossing runs above were made before the DAC switches were sized with their bits, which moved Kvco/f at slow by about 1%.
+The filtered centring DAC (doc/notes/vi-dac-filter.md) lowered Kvco/f by 0.4% at tt and by 1.1% at fast, and moved the frequencies by less than 0.4%. Every figure still meets its row, and Kvco/f stays within 15% of 0.25/V at every corner.
 
 | Figure | tt, before | tt | fast, before | fast | slow |
 |---|---|---|---|---|---|
