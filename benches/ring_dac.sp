@@ -1,4 +1,4 @@
-centring DAC steps at band 16 and mid-window
+centring DAC step and filter time constant at band 16 and mid-window
 
 * SUPPLIES
 vcc vcc 0 {vcc}
@@ -29,6 +29,9 @@ vctr5 ctr5 0 {vdd}
 * BLOCKS
 xvi vcc vdd 0 vctrl vmid ibvi ctr0 ctr1 ctr2 ctr3 ctr4 ctr5 sp sn vp_vi
 xring vcc vdd 0 vbn sp sn band0 band1 band2 band3 band4 c0p c0n c1p c1n c2p c2n c3p c3n e0p e0n e1p e1n e2p e2n e3p e3n vp_ring
+
+* DAC PROBE
+iunit xvi.dn xvi.dp dc 0 ac 1
 
 * LOADS
 xobuf vcc vdd 0 vbn c0p c0n c2p c2n 0 0 0 0 0 0 vdd 0 0 0 0 0 vdd vdd 0 ip in qp qn vp_obuf
@@ -65,282 +68,77 @@ cwsn sn 0 10f
 
 * START
 ikick c0p 0 pulse(0 0.5m 10p 50p 50p 50p 1)
-.options method=trap klu
+* gmin as in the vco bench, because a transient operating point at slow failed under KLU without it.
+.options method=trap klu gmin=1e-11
 
 .control
 set num_threads=1
-set vhigh = 0
-* CODE 32
-tran 5p 3.5n 0 5p
-let vh = vdd[0]
+op
+let vh = v(vdd)
 set vhigh = "$&vh"
-meas tran ta when v(c0p)=v(c0n) cross=1 td=2n
-meas tran tb when v(c0p)=v(c0n) cross=7 td=2n
-let f = 3/(tb-ta)
-set f32 = "$&f"
 
-* CODE 31
-alter vctr0 dc=$vhigh
-alter vctr1 dc=$vhigh
-alter vctr2 dc=$vhigh
-alter vctr3 dc=$vhigh
-alter vctr4 dc=$vhigh
-alter vctr5 dc=0
-tran 5p 3.5n 0 5p
-meas tran ta when v(c0p)=v(c0n) cross=1 td=2n
-meas tran tb when v(c0p)=v(c0n) cross=7 td=2n
-let f = 3/(tb-ta)
-set f31 = "$&f"
+* FREQUENCY AT FIXED CODES
+* Each transient starts from its own operating point, which holds the filter at its DC value.
+foreach code 0 31 32 33 63
+  let rest = $code
+  foreach bit 0 1 2 3 4 5
+    let high = rest - 2*floor(rest/2)
+    let rest = floor(rest/2)
+    if high > 0.5
+      alter vctr$bit dc=$vhigh
+    else
+      alter vctr$bit dc=0
+    end
+  end
+  tran 5p 4.5n 0 5p
+  meas tran ta when v(c0p)=v(c0n) cross=1 td=2n
+  meas tran tb when v(c0p)=v(c0n) cross=7 td=2n
+  let f = 3/(tb-ta)
+  set f$code = "$&f"
+  echo code $code f_ghz = $&f
+  destroy all
+end
 
-* CODE 33
-alter vctr0 dc=$vhigh
-alter vctr1 dc=0
-alter vctr2 dc=0
-alter vctr3 dc=0
-alter vctr4 dc=0
-alter vctr5 dc=$vhigh
-tran 5p 3.5n 0 5p
-meas tran ta when v(c0p)=v(c0n) cross=1 td=2n
-meas tran tb when v(c0p)=v(c0n) cross=7 td=2n
-let f = 3/(tb-ta)
-set f33 = "$&f"
+let f0 = $f0
+let f31 = $f31
+let f32 = $f32
+let f33 = $f33
+let f63 = $f63
+let ctr_step_pct = 100*(f33 - f31)/(2*f32)
+let ctr_span_pct = 100*(f63 - f0)/f32
+let ctr_step_mean_pct = ctr_span_pct/63
+echo ctr_step_pct = $&ctr_step_pct
+echo ctr_step_mean_pct = $&ctr_step_mean_pct
+echo ctr_span_pct = $&ctr_span_pct
 
-* CODE 0
+* FILTER TIME CONSTANT
+* A code step moves a unit of current from dp to dn, so a small-signal current between those
+* nodes stands for it. The ring is linearised at its operating point, and the split follows
+* v(sp) - v(sn) within nanoseconds, so the corner of that difference is the filter's corner.
+* From code 56 the two diodes carry unequal currents and part of a step passes at once, which
+* shows as the level that remains at 100 kHz.
 alter vctr0 dc=0
-alter vctr1 dc=0
-alter vctr2 dc=0
-alter vctr3 dc=0
-alter vctr4 dc=0
-alter vctr5 dc=0
-tran 5p 3.5n 0 5p
-meas tran ta when v(c0p)=v(c0n) cross=1 td=2n
-meas tran tb when v(c0p)=v(c0n) cross=7 td=2n
-let f = 3/(tb-ta)
-set f0 = "$&f"
-
-* CODE 63
-alter vctr0 dc=$vhigh
-alter vctr1 dc=$vhigh
-alter vctr2 dc=$vhigh
-alter vctr3 dc=$vhigh
-alter vctr4 dc=$vhigh
-alter vctr5 dc=$vhigh
-tran 5p 3.5n 0 5p
-meas tran ta when v(c0p)=v(c0n) cross=1 td=2n
-meas tran tb when v(c0p)=v(c0n) cross=7 td=2n
-let f = 3/(tb-ta)
-set f63 = "$&f"
-
-* DEVICE LIMITS, last run
-let vce_max = 0
-let lv_max = 0
-let vce_max = max(vce_max, vecmax((v(c0n)-v(xring.a0))))
-let vce_max = max(vce_max, vecmax((v(c0p)-v(xring.a0))))
-let vce_max = max(vce_max, vecmax((v(c0n)-v(xring.l0))))
-let vce_max = max(vce_max, vecmax((v(c0p)-v(xring.l0))))
-let vce_max = max(vce_max, vecmax((v(xring.l0)-v(xring.u0n))))
-let vce_max = max(vce_max, vecmax((v(vcc)-v(e0p))))
-let vce_max = max(vce_max, vecmax((v(vcc)-v(e0n))))
-let vce_max = max(vce_max, vecmax((v(xring.f0n)-v(xring.d0n))))
-let vce_max = max(vce_max, vecmax((v(c1n)-v(xring.a1))))
-let vce_max = max(vce_max, vecmax((v(c1p)-v(xring.a1))))
-let vce_max = max(vce_max, vecmax((v(c1n)-v(xring.l1))))
-let vce_max = max(vce_max, vecmax((v(c1p)-v(xring.l1))))
-let vce_max = max(vce_max, vecmax((v(xring.a1)-v(xring.u1p))))
-let vce_max = max(vce_max, vecmax((v(xring.l1)-v(xring.u1n))))
-let vce_max = max(vce_max, vecmax((v(xring.t1)-v(xring.s1))))
-let vce_max = max(vce_max, vecmax((v(vcc)-v(e1p))))
-let vce_max = max(vce_max, vecmax((v(xring.f1p)-v(xring.d1p))))
-let vce_max = max(vce_max, vecmax((v(vcc)-v(e1n))))
-let vce_max = max(vce_max, vecmax((v(xring.f1n)-v(xring.d1n))))
-let vce_max = max(vce_max, vecmax((v(c2n)-v(xring.a2))))
-let vce_max = max(vce_max, vecmax((v(c2p)-v(xring.a2))))
-let vce_max = max(vce_max, vecmax((v(c2n)-v(xring.l2))))
-let vce_max = max(vce_max, vecmax((v(c2p)-v(xring.l2))))
-let vce_max = max(vce_max, vecmax((v(xring.a2)-v(xring.u2p))))
-let vce_max = max(vce_max, vecmax((v(xring.l2)-v(xring.u2n))))
-let vce_max = max(vce_max, vecmax((v(xring.t2)-v(xring.s2))))
-let vce_max = max(vce_max, vecmax((v(vcc)-v(e2p))))
-let vce_max = max(vce_max, vecmax((v(xring.f2p)-v(xring.d2p))))
-let vce_max = max(vce_max, vecmax((v(vcc)-v(e2n))))
-let vce_max = max(vce_max, vecmax((v(xring.f2n)-v(xring.d2n))))
-let vce_max = max(vce_max, vecmax((v(c3n)-v(xring.a3))))
-let vce_max = max(vce_max, vecmax((v(c3p)-v(xring.a3))))
-let vce_max = max(vce_max, vecmax((v(c3n)-v(xring.l3))))
-let vce_max = max(vce_max, vecmax((v(c3p)-v(xring.l3))))
-let vce_max = max(vce_max, vecmax((v(xring.a3)-v(xring.u3p))))
-let vce_max = max(vce_max, vecmax((v(xring.l3)-v(xring.u3n))))
-let vce_max = max(vce_max, vecmax((v(xring.t3)-v(xring.s3))))
-let vce_max = max(vce_max, vecmax((v(vcc)-v(e3p))))
-let vce_max = max(vce_max, vecmax((v(xring.f3p)-v(xring.d3p))))
-let vce_max = max(vce_max, vecmax((v(vcc)-v(e3n))))
-let vce_max = max(vce_max, vecmax((v(xring.f3n)-v(xring.d3n))))
-let vce_max = max(vce_max, vecmax((v(xvi.da)-v(xvi.ea))))
-let vce_max = max(vce_max, vecmax((v(xvi.db)-v(xvi.eb))))
-let vce_max = max(vce_max, vecmax((v(sp)-v(xvi.fa))))
-let vce_max = max(vce_max, vecmax((v(sn)-v(xvi.fb))))
-let vce_max = max(vce_max, vecmax((v(sp)-v(xvi.ec))))
-let vce_max = max(vce_max, vecmax((v(sn)-v(xvi.ec))))
-let lv_max = max(lv_max, vecmax(abs(v(band1))))
-let lv_max = max(lv_max, vecmax(abs((v(band1)-v(xring.m0n1)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m0n1))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m0p1))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m0p1)-v(band1)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m0p1)-v(xring.m0n1)))))
-let lv_max = max(lv_max, vecmax(abs(v(band2))))
-let lv_max = max(lv_max, vecmax(abs((v(band2)-v(xring.m0n2)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m0n2))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m0p2))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m0p2)-v(band2)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m0p2)-v(xring.m0n2)))))
-let lv_max = max(lv_max, vecmax(abs(v(band3))))
-let lv_max = max(lv_max, vecmax(abs((v(band3)-v(xring.m0n3)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m0n3))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m0p3))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m0p3)-v(band3)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m0p3)-v(xring.m0n3)))))
-let lv_max = max(lv_max, vecmax(abs(v(band4))))
-let lv_max = max(lv_max, vecmax(abs((v(band4)-v(xring.m0n4)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m0n4))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m0p4))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m0p4)-v(band4)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m0p4)-v(xring.m0n4)))))
-let lv_max = max(lv_max, vecmax(abs(v(band0))))
-let lv_max = max(lv_max, vecmax(abs((v(band0)-v(xring.m1n0)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1n0))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1p0))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p0)-v(band0)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p0)-v(xring.m1n0)))))
-let lv_max = max(lv_max, vecmax(abs(v(band1))))
-let lv_max = max(lv_max, vecmax(abs((v(band1)-v(xring.m1n1)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1n1))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1p1))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p1)-v(band1)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p1)-v(xring.m1n1)))))
-let lv_max = max(lv_max, vecmax(abs(v(band2))))
-let lv_max = max(lv_max, vecmax(abs((v(band2)-v(xring.m1n2)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1n2))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1p2))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p2)-v(band2)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p2)-v(xring.m1n2)))))
-let lv_max = max(lv_max, vecmax(abs(v(band3))))
-let lv_max = max(lv_max, vecmax(abs((v(band3)-v(xring.m1n3)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1n3))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1p3))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p3)-v(band3)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p3)-v(xring.m1n3)))))
-let lv_max = max(lv_max, vecmax(abs(v(band4))))
-let lv_max = max(lv_max, vecmax(abs((v(band4)-v(xring.m1n4)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1n4))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m1p4))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p4)-v(band4)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m1p4)-v(xring.m1n4)))))
-let lv_max = max(lv_max, vecmax(abs(v(band0))))
-let lv_max = max(lv_max, vecmax(abs((v(band0)-v(xring.m2n0)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2n0))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2p0))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p0)-v(band0)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p0)-v(xring.m2n0)))))
-let lv_max = max(lv_max, vecmax(abs(v(band1))))
-let lv_max = max(lv_max, vecmax(abs((v(band1)-v(xring.m2n1)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2n1))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2p1))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p1)-v(band1)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p1)-v(xring.m2n1)))))
-let lv_max = max(lv_max, vecmax(abs(v(band2))))
-let lv_max = max(lv_max, vecmax(abs((v(band2)-v(xring.m2n2)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2n2))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2p2))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p2)-v(band2)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p2)-v(xring.m2n2)))))
-let lv_max = max(lv_max, vecmax(abs(v(band3))))
-let lv_max = max(lv_max, vecmax(abs((v(band3)-v(xring.m2n3)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2n3))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2p3))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p3)-v(band3)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p3)-v(xring.m2n3)))))
-let lv_max = max(lv_max, vecmax(abs(v(band4))))
-let lv_max = max(lv_max, vecmax(abs((v(band4)-v(xring.m2n4)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2n4))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m2p4))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p4)-v(band4)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m2p4)-v(xring.m2n4)))))
-let lv_max = max(lv_max, vecmax(abs(v(band0))))
-let lv_max = max(lv_max, vecmax(abs((v(band0)-v(xring.m3n0)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3n0))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3p0))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p0)-v(band0)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p0)-v(xring.m3n0)))))
-let lv_max = max(lv_max, vecmax(abs(v(band1))))
-let lv_max = max(lv_max, vecmax(abs((v(band1)-v(xring.m3n1)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3n1))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3p1))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p1)-v(band1)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p1)-v(xring.m3n1)))))
-let lv_max = max(lv_max, vecmax(abs(v(band2))))
-let lv_max = max(lv_max, vecmax(abs((v(band2)-v(xring.m3n2)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3n2))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3p2))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p2)-v(band2)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p2)-v(xring.m3n2)))))
-let lv_max = max(lv_max, vecmax(abs(v(band3))))
-let lv_max = max(lv_max, vecmax(abs((v(band3)-v(xring.m3n3)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3n3))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3p3))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p3)-v(band3)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p3)-v(xring.m3n3)))))
-let lv_max = max(lv_max, vecmax(abs(v(band4))))
-let lv_max = max(lv_max, vecmax(abs((v(band4)-v(xring.m3n4)))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3n4))))
-let lv_max = max(lv_max, vecmax(abs(v(xring.m3p4))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p4)-v(band4)))))
-let lv_max = max(lv_max, vecmax(abs((v(xring.m3p4)-v(xring.m3n4)))))
-let lv_max = max(lv_max, vecmax(abs((v(ctr0)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb0)-v(ctr0)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb0)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs(v(ctr0))))
-let lv_max = max(lv_max, vecmax(abs(v(xvi.cb0))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb0)-v(ctr0)))))
-let lv_max = max(lv_max, vecmax(abs((v(ctr1)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb1)-v(ctr1)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb1)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs(v(ctr1))))
-let lv_max = max(lv_max, vecmax(abs(v(xvi.cb1))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb1)-v(ctr1)))))
-let lv_max = max(lv_max, vecmax(abs((v(ctr2)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb2)-v(ctr2)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb2)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs(v(ctr2))))
-let lv_max = max(lv_max, vecmax(abs(v(xvi.cb2))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb2)-v(ctr2)))))
-let lv_max = max(lv_max, vecmax(abs((v(ctr3)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb3)-v(ctr3)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb3)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs(v(ctr3))))
-let lv_max = max(lv_max, vecmax(abs(v(xvi.cb3))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb3)-v(ctr3)))))
-let lv_max = max(lv_max, vecmax(abs((v(ctr4)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb4)-v(ctr4)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb4)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs(v(ctr4))))
-let lv_max = max(lv_max, vecmax(abs(v(xvi.cb4))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb4)-v(ctr4)))))
-let lv_max = max(lv_max, vecmax(abs((v(ctr5)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb5)-v(ctr5)))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb5)-v(vdd)))))
-let lv_max = max(lv_max, vecmax(abs(v(ctr5))))
-let lv_max = max(lv_max, vecmax(abs(v(xvi.cb5))))
-let lv_max = max(lv_max, vecmax(abs((v(xvi.cb5)-v(ctr5)))))
-
-let dac_step_pct = 100*($f33-$f31)/2/$f32
-let dac_low_pct = 100*($f0/$f32-1)
-let dac_high_pct = 100*($f63/$f32-1)
-let f32_ghz = $f32/1e9
-echo f32_ghz = $&f32_ghz
-echo dac_step_pct = $&dac_step_pct
-echo dac_low_pct = $&dac_low_pct
-echo dac_high_pct = $&dac_high_pct
-echo vce_max = $&vce_max
-echo lv_max = $&lv_max
+foreach code 32 56
+  let rest = $code
+  foreach bit 0 1 2 3 4 5
+    let high = rest - 2*floor(rest/2)
+    let rest = floor(rest/2)
+    if high > 0.5
+      alter vctr$bit dc=$vhigh
+    else
+      alter vctr$bit dc=0
+    end
+  end
+  ac dec 40 10 100k
+  let gain = abs(v(sp) - v(sn))
+  let level = gain[0]/sqrt(2)
+  meas ac corner when gain=$&level fall=1
+  meas ac plateau find gain at=100k
+  let tau_us = 1e6/(2*pi*corner)
+  let share_fast = plateau/gain[0]
+  echo tau{$code}_us = $&tau_us
+  echo share{$code}_fast = $&share_fast
+  destroy all
+end
 .endc
 .end
