@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - One centring step (0.25%, 8 MHz at 3.2 GHz) moves the locked output by about 110 ps, and a filtered DAC that steps every window runs to its end before vctrl responds.
      - serious
      - The DAC output must be filtered with a time constant of at least 40 us, and the logic waits several time constants between codes.
-     - vp_vi's DAC filter (ring_dac bench) and the logic case centring_step, which bounds the feedback offset's move during one step at 3 ps (1.00 ps measured).
+     - vp_vi's DAC filter, 51 to 78 us over the corners (ring_dac bench, doc/notes/vi-dac-filter.md), and the logic case centring_step, which bounds the feedback offset's move during one step at 3 ps (1.00 ps measured).
    * - S2
      - At slow, a ring left 3% fast at mid-window is pushed to about 3.7 GHz by the acquisition transient, the divider misses counts and the loop latches at the top rail.
      - serious
@@ -115,8 +115,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - T7
      - At fast, 125 C and low supply the vco bench gave no full cycle at vctrl = 0.625 V.
      - moderate
-     - See doc/notes/ring-vco-bench.md for the cause and the change to the bench's start.
-     - ``make crossings``, recorded in doc/notes/ring-vco-bench.md.
+     - The ring was never simulated there: the transient operating point at vctrl = 0.625 V ended in NaN from the self-heating network under KLU, while a plain operating point converged. The vco bench now sets gmin = 1e-11 S, which moves a period at tt by 3.5 ppm, and names a failed operating point as such.
+     - ``make crossings``: at fast, 125 C and low supply the bench gives 2.00 to 5.79 GHz with 276 MHz of overlap, at slow and -40 C 1.29 to 3.98 GHz (doc/notes/ring-vco-bench.md).
    * - D1
      - A 16-cycle count can read a band up to 6 % fast as exactly on target, so the five-step search can end two bands away and the neighbour check cannot recover. Over 151 targets the search as planned missed the nearest band 25 times, worst 4.57 % (0.22 V of vctrl at 0.21/V).
      - moderate
