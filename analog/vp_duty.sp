@@ -51,16 +51,12 @@ xqci ei vdd ti vss npn13G2 Nx=1 ; drops vcc - vdd so the tail stays in the 1.2 V
 xmti ti nb vss vss sg13_lv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
 
 * I LEVEL SHIFT
-xqfip0 vcc cip fip vss npn13G2 Nx=1
-xqfip1 vcc cip fip vss npn13G2 Nx=1
-xqdip0 fip fip eip vss npn13G2 Nx=1
-xqdip1 fip fip eip vss npn13G2 Nx=1
+xqfip vcc cip fip vss npn13G2 Nx=2 ; after the preamplifier's gain, so one device a stage is enough
+xqdip fip fip eip vss npn13G2 Nx=2
 xrhip eip gip vss rppd w=0.5u l=97u
 xrgip gip vss vss rppd w=0.5u l=48.4u ; a third of the shifted level, inside the range of the PMOS pair at every corner
-xqfin0 vcc cin fin vss npn13G2 Nx=1
-xqfin1 vcc cin fin vss npn13G2 Nx=1
-xqdin0 fin fin ein vss npn13G2 Nx=1
-xqdin1 fin fin ein vss npn13G2 Nx=1
+xqfin vcc cin fin vss npn13G2 Nx=2
+xqdin fin fin ein vss npn13G2 Nx=2
 xrhin ein gin vss rppd w=0.5u l=97u
 xrgin gin vss vss rppd w=0.5u l=48.4u
 
@@ -121,16 +117,12 @@ xqcq eq vdd tq vss npn13G2 Nx=1 ; drops vcc - vdd so the tail stays in the 1.2 V
 xmtq tq nb vss vss sg13_lv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
 
 * Q LEVEL SHIFT
-xqfqp0 vcc cqp fqp vss npn13G2 Nx=1
-xqfqp1 vcc cqp fqp vss npn13G2 Nx=1
-xqdqp0 fqp fqp eqp vss npn13G2 Nx=1
-xqdqp1 fqp fqp eqp vss npn13G2 Nx=1
+xqfqp vcc cqp fqp vss npn13G2 Nx=2
+xqdqp fqp fqp eqp vss npn13G2 Nx=2
 xrhqp eqp gqp vss rppd w=0.5u l=97u
 xrgqp gqp vss vss rppd w=0.5u l=48.4u ; a third of the shifted level, inside the range of the PMOS pair at every corner
-xqfqn0 vcc cqn fqn vss npn13G2 Nx=1
-xqfqn1 vcc cqn fqn vss npn13G2 Nx=1
-xqdqn0 fqn fqn eqn vss npn13G2 Nx=1
-xqdqn1 fqn fqn eqn vss npn13G2 Nx=1
+xqfqn vcc cqn fqn vss npn13G2 Nx=2
+xqdqn fqn fqn eqn vss npn13G2 Nx=2
 xrhqn eqn gqn vss rppd w=0.5u l=97u
 xrgqn gqn vss vss rppd w=0.5u l=48.4u
 

@@ -62,8 +62,8 @@ xrcc vcg vss vss rppd w=0.5u l=124.3u ; trim cascode gates at 0.64 vcc
 xccg vcg vss cap_cmim w=6u l=6u
 xqdr pdr vbn edr vss npn13G2 Nx=1
 xrdr edr vss vss rppd w=2u l=0.5u ; unit current, so the trim step is a fixed share of the tails
-xmpd pdr pdr vdd vdd sg13_lv_pmos w=28u l=1u ng=28 as=5.62p ad=5.32p ps=41.24u pd=38.64u
-xmpm vtn pdr vdd vdd sg13_lv_pmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xmpd pdr pdr vdd vdd sg13_lv_pmos w=140u l=0.5u ng=70 as=21.6p ad=21p ps=165.6u pd=161u ; low Vsg, so the replica sits no deeper in saturation than the tails
+xmpm vtn pdr vdd vdd sg13_lv_pmos w=10u l=0.5u ng=5 as=1.8p ad=1.8p ps=13.8u pd=13.8u
 xmnd vtn vtn vss vss sg13_lv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
 
 * I INPUT SELECTOR

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from volute import loop as loopmodel  # noqa: E402
 from volute import measure, netlist  # noqa: E402
 from volute.bench import (BenchError, bias_start, bits, corner, limit_lines, read_limits,  # noqa: E402
-                          run_ngspice)
+                          read_operating_point, run_ngspice)
 
 F_REF = 100e6
 N = 32
@@ -56,12 +56,31 @@ def top_nodes():
             + " ".join(f"trimq{k}" for k in range(6)) + " qen byp fb low high dutyi dutyq ip in qp qn").split()
 
 
+# Consumers of the bias sinks, and the stand-in that loads a sink in a deck without its consumer
+SINK_LOADS = {"xcp": "rloadcp vdd x1.ibcp 20k", "xvmon": "rloadvm vdd x1.ibvm 40k",
+              "xduty": "rloaddt vdd x1.ibdt 40k", "xvi": "rloadvi vcc x1.ibvi 10k"}
+
+# Parts of vp_top whose operating points, each alone, start the whole deck. Each part
+# contributes the nodes of its own blocks, and the first part every other node it holds.
+START_PARTS = [
+    ("oscillator", ["xbias", "xvi", "xring", "xdiv4", "xdummy", "xc2c", "xtspc", "xobuf"]),
+    ("detector", ["xbias", "xvi", "xring", "xobuf", "xduty"]),
+    ("pump", ["xbias", "xpfd", "xcp", "xlpf", "xvmon"]),
+]
+START_NETS = {"detector": ["x1.ibdt"], "pump": ["x1.ibcp", "x1.ibvm", "x1.up", "x1.upb", "x1.dn", "x1.dnb"]}
+
+
+def instances(model):
+    return {line.split()[0].lower() for line in model.splitlines() if line[:1].lower() == "x"}
+
+
 def top_deck(env, model, name, controls, reference, body):
     """A deck around x1, an instance of name (vp_top or a part of it) whose text is model."""
     vdd = env["vdd"]
     div0, div1 = DIVIDE_BITS[N]
     model_file = env["dir"] / f"{name}.sp"
     model_file.write_text(model)
+    present = instances(model)
     lines = [
         "volute_pll loop",
         f".include {env['header']}",
@@ -74,8 +93,8 @@ def top_deck(env, model, name, controls, reference, body):
         ".option rshunt=1e9 klu method=gear reltol=1e-4 gmin=1e-10",
         "",
         "* SUPPLIES AND CONTROLS",
-        "vvcc vcc 0 dc {vcc}",
-        "vvdd vdd 0 dc {vdd}",
+        *(["vvcc vcc 0 dc {vcc}", "vvdd vdd 0 dc {vdd}"] if not controls.get("ramp") else
+          [f"vvcc vcc 0 pwl(0 0 {controls['ramp']} {{vcc}})", f"vvdd vdd 0 pwl(0 0 {controls['ramp']} {{vdd}})"]),
         *bits("band", controls["band"], 5, vdd),
         *bits("ctr", 32, 6, vdd),
         *bits("icp", controls["icp"], 4, vdd),
@@ -85,7 +104,8 @@ def top_deck(env, model, name, controls, reference, body):
         *bits("trimq", 32, 6, vdd),
         f"vqen qen 0 dc {vdd}",
         "vbyp byp 0 dc 0",
-        "vpd pd 0 dc 0",
+        (f"vpd pd 0 pwl(0 0 {controls['ramp']} {vdd})" if controls.get("ramp") else f"vpd pd 0 dc {vdd}")
+        if controls.get("pd") else "vpd pd 0 dc 0",
         # A hold pulse resets the phase detector before the loop closes, as the sequencer
         # does. It starts after the operating point, which converges more easily without it.
         f"vhold hold 0 pwl(0 0 0.1n 0 0.2n {vdd} {HOLD_RELEASE} {vdd} {HOLD_RELEASE + 0.1e-9} 0)",
@@ -102,10 +122,17 @@ def top_deck(env, model, name, controls, reference, body):
         "cqp qp 0 100f",
         "cqn qn 0 100f",
         "",
+        # A bias sink whose consumer is not in the deck saturates, and a saturated sink
+        # stopped the first time step with 'timestep too small'.
+        "* SINK STAND-INS",
+        *[load for block, load in SINK_LOADS.items() if "xbias" in present and block not in present],
+        "",
         # The ring's DC point is balanced, so 20 uA on one collector unbalances it and is
         # released at the start. A 0.5 mA pulse stopped the fast corner with 'timestep too small'.
-        "ikick x1.c0p 0 pwl(0 20u 100p 0)" if controls["kick"] and "xring" in model else "",
-        *[f"{controls['start']} v({node})={value:.6g}" for node, value in controls["bias"].items()],
+        "ikick x1.c0p 0 pwl(0 20u 100p 0)" if controls["kick"] and "xring" in present else "",
+        "",
+        "* START",
+        *[f".ic v({node})={value:.6g}" for node, value in {**controls.get("state", {}), **controls["bias"]}.items()],
         *body,
         ".end",
     ]
@@ -123,23 +150,50 @@ def reference_pwl(first_edge, stop, vdd, edge=100e-12):
     return "pwl(" + " ".join(points) + ")"
 
 
-def run_deck(env, name, model, model_name, controls, reference, body):
-    """Runs a deck with the bias started by .nodeset lines, and again by .ic lines if that fails.
+def part_state(env, name, controls, vctrl, part, keep):
+    """Node voltages of one part of vp_top in its operating point, vctrl forced."""
+    model = netlist.keep_instances(top_text(), "volute_pll", keep, f"volute_{part}")
+    path = env["dir"] / f"{name}_{part}.raw"
+    body = [
+        f"vforce x1.vctrl 0 dc {vctrl}",
+        # The feedback input has no driver in the pump part
+        "rstartfb fb 0 10k" if "xtspc" not in keep else "",
+        ".control",
+        "set num_threads=1",
+        "set filetype=ascii",
+        "tran 2p 20p 0 6p",
+        f"write {path}",
+        ".endc",
+    ]
+    run_ngspice(env, f"{name}_{part}", top_deck(env, model, f"volute_{part}", controls, "dc 0", body))
+    return read_operating_point(path)
 
-    At tt the operating point converges from .nodeset lines. At slow and fast it may not,
-    and with .ic lines it is solved around the bias held at its ramp state instead.
+
+def deck_state(env, name, controls, vctrl):
+    """Every node of vp_top, from the operating points of its parts."""
+    state, covered = {}, set()
+    for part, keep in START_PARTS:
+        nodes = part_state(env, name, controls, vctrl, part, keep)
+        own = tuple(f"x1.{block}." for block in keep if block not in covered) if covered else ("x1.",)
+        state.update({node: value for node, value in nodes.items()
+                      if node.startswith(own) or node in START_NETS.get(part, [])})
+        covered.update(keep)
+    state.pop("x1.vctrl", None)
+    return state
+
+
+def run_deck(env, name, model, model_name, controls, reference, body):
+    """Runs a deck from the bias core held at its ramp state.
+
+    With the pump and the detector in the deck as well, Newton from that start does not
+    converge at slow and fast. Every node is then held at the operating point of its own
+    part of vp_top, so that the deck's operating point is solved device by device.
     """
-    errors = []
-    for start in (".nodeset", ".ic") if controls["bias"] else (".nodeset",):
-        deck = top_deck(env, model, model_name, {**controls, "start": start}, reference, body)
-        try:
-            text = run_ngspice(env, name if start == ".nodeset" else f"{name}_ic", deck)
-        except BenchError as error:
-            errors.append(str(error))
-            continue
-        print(f"{name}: bias started by {start}", file=sys.stderr)
-        return text
-    raise BenchError("; ".join(errors))
+    present = instances(model)
+    if controls["bias"] and {"xring", "xobuf"} <= present and present & {"xcp", "xduty"}:
+        vctrl = next((float(line.split("=")[1]) for line in body if line.startswith(".ic v(x1.vctrl)=")), 0.575)
+        controls = {**controls, "state": deck_state(env, name, controls, vctrl)}
+    return run_ngspice(env, name, top_deck(env, model, model_name, controls, reference, body))
 
 
 # PRESET: BAND SEARCH AND VCTRL

@@ -59,9 +59,9 @@ def run_ngspice(env, name, deck):
 
 # DEVICE LIMITS
 
-def limit_lines(devices, require=("npn", "lv")):
+def limit_lines(devices, require=("npn", "lv"), final=False):
     """Nutmeg lines that print the worst npn13G2 Vce and sg13_lv terminal voltage after a run,
-    each with the device that sets it."""
+    each with the device that sets it; over the whole run, or at its last point if final."""
     expressions = netlist.limit_expressions(devices)
     for kind in require:
         if not expressions[kind]:
@@ -69,8 +69,8 @@ def limit_lines(devices, require=("npn", "lv")):
     lines = ["let vce = 0", "let lv = 0", "set vcedev = none", "set lvdev = none"]
     for kind, worst in (("npn", "vce"), ("lv", "lv")):
         for path, expression in expressions[kind]:
-            lines += [f"let x = vecmax({expression})", f"if x > {worst}", f"let {worst} = x",
-                      f"set {worst}dev = {path}", "end"]
+            pick = f"let y = {expression}\nlet x = y[length(y) - 1]" if final else f"let x = vecmax({expression})"
+            lines += [pick, f"if x > {worst}", f"let {worst} = x", f"set {worst}dev = {path}", "end"]
     lines.append("echo limits $&vce $&lv $vcedev $lvdev")
     return lines
 
@@ -89,15 +89,18 @@ def read_limits(text):
 
 BIAS_PORTS = "vcc vdd vss pd vbn vmid vlo vhi ibcp ibvm ibdt ibvi".split()
 
+# The bandgap core and its amplifier have a second, zero-current solution, and Newton
+# from 0 V reaches neither reliably in a large deck. Only these nodes are held, because
+# the rest of vp_bias depends on its loads and a held load node jumps when it is released.
+BIAS_CORE = "pgate core_a core_b core_r amp_mirror amp_out amp_sa amp_sb amp_tail vbg kick enable".split()
+
 
 def bias_start(env, cells, path):
-    """Node voltages of vp_bias at instance path, from a supply ramp of the block alone.
-
-    A plain operating point of a large deck with the bandgap in it does not always converge,
-    so the decks start the bias from the state that its own ramp reaches, by .nodeset or .ic.
-    """
-    inside = netlist.internal_nets(cells, "vp_bias")
-    probes = ["vbn", "vmid", "vlo", "vhi"] + [f"xbias.{net}" for net in inside]
+    """Voltages of the bias core of vp_bias at instance path, from a supply ramp of the block alone."""
+    probes = [f"xbias.{net}" for net in BIAS_CORE]
+    missing = set(BIAS_CORE) - set(netlist.internal_nets(cells, "vp_bias"))
+    if missing:
+        raise BenchError(f"vp_bias has no net {', '.join(sorted(missing))}")
     deck = "\n".join([
         "bias operating point by supply ramp",
         f".include {env['header']}",
@@ -126,9 +129,24 @@ def bias_start(env, cells, path):
             values[words[1]] = float(words[2])
     if len(values) != len(probes):
         raise BenchError("the bias ramp printed too few nodes; see bias_op.log")
+    return {f"{path}.{probe}": value for probe, value in values.items()}
+
+
+def read_operating_point(path):
+    """Node voltages of the first point of an ASCII raw file, by node name."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names = lines.index("Variables:")
+        values = lines.index("Values:")
+    except (StopIteration, ValueError):
+        raise BenchError(f"{path} is not an ASCII raw file") from None
+    variables = [line.split() for line in lines[names + 1:names + 1 + count]]
+    numbers = [line.split()[-1] for line in lines[values + 1:values + 1 + count]]
+    if len(numbers) != count or any(len(words) != 3 for words in variables):
+        raise BenchError(f"{path} holds no complete point")
     nodes = {}
-    for probe, value in values.items():
-        net = probe.split(".", 1)[1] if probe.startswith("xbias.") else probe
-        prefix = f"{path}.xbias" if probe.startswith("xbias.") else path
-        nodes[f"{prefix}.{net}"] = value
+    for (_, name, kind), number in zip(variables, numbers):
+        if kind == "voltage" and name.startswith("v(") and name.endswith(")"):
+            nodes[name[2:-1]] = float(number)
     return nodes
