@@ -14,6 +14,7 @@ from volute.bench import BenchError, corner, limit_lines, read_limits, run_ngspi
 
 RAMP = 50e-9
 SETTLE = 150e-9
+VCE_LIMIT = 1.5
 
 
 def main():
@@ -27,10 +28,24 @@ def main():
     # converge. The supplies ramp from 0 V with pd high instead, and the limits are read
     # at the end of the run, once every node has settled.
     controls = {"kick": False, "bias": {}, "band": 0, "icp": 5, "pd": True, "ramp": RAMP}
+    over = []
+    for path, expression in netlist.limit_expressions(devices)["npn"]:
+        over += [f"let y = {expression}", "let x = y[length(y) - 1]", f"if x > {VCE_LIMIT}",
+                 f"echo over {path} $&x", "end"]
     body = [".control", "set num_threads=1", f"tran 0.1n {RAMP + SETTLE} 0 2n uic",
-            *limit_lines(devices, final=True), ".endc"]
+            *limit_lines(devices, final=True), *over, ".endc"]
     text = run_ngspice(env, "pd", loop.top_deck(env, model, "volute_pll", controls, "dc 0", body))
     vce_max, lv_max = read_limits(text)
+
+    # Devices over the limit, by block
+    blocks = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "over":
+            block = words[1].split(".")[1]
+            blocks[block] = blocks.get(block, []) + [float(words[2])]
+    for block, values in sorted(blocks.items()):
+        print(f"{block}: {len(values)} npn13G2 over {VCE_LIMIT} V, worst {max(values):.3f} V", file=sys.stderr)
     print(f"pd_vce_max = {vce_max:.6g}")
     print(f"pd_lv_max = {lv_max:.6g}")
 

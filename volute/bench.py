@@ -1,6 +1,7 @@
 """Shared parts of the command benches: corner environment, ngspice runs, device limits."""
 
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -44,6 +45,7 @@ def run_ngspice(env, name, deck):
     path.write_text(deck)
     log = env["dir"] / f"{name}.log"
     started = time.monotonic()
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=env["dir"], stdout=handle,
                                 stderr=subprocess.STDOUT)
@@ -53,7 +55,9 @@ def run_ngspice(env, name, deck):
     for marker in ("Error", "ERROR", "Timestep too small", "aborted"):
         if marker in text:
             raise BenchError(f"ngspice reported '{marker}' on {name}; see {log}")
-    print(f"{name}: {time.monotonic() - started:.0f} s", file=sys.stderr)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = used.ru_utime + used.ru_stime - cpu.ru_utime - cpu.ru_stime
+    print(f"{name}: {time.monotonic() - started:.0f} s, CPU {seconds:.0f} s", file=sys.stderr)
     return text
 
 

@@ -16,7 +16,7 @@ The kit's npn13G2 has a Vbe slope of only about -1.1 mV/K at 8 uA, so the flat p
 | ibcp, ibvm, ibdt | npn mirrors of one unit split into 5 uA cells with 50 mV of emitter degeneration (2, 1 and 1 cells) |
 | ibvi | Nx=5 npn from a 20 uA Nx=1 diode, under an hv NMOS cascode biased by a replica |
 
-The vbn loop is a beta helper. The follower supplies the base current of every tail from vcc, so the reference carries exactly the mirrored 0.5 mA. An hv NMOS diode and an 830 Ohm resistor shift the reference collector down to about 0.4 V, close to the 0.3 V Vce of the tails in the CML blocks, which removes a 3.5% Early-effect error. A 5 pF cap_cmim on the helper node is the dominant pole, and the follower runs at about 100 uA from a bleed resistor. The vmid source resistance is the string below the tap (7.2 kOhm) because the string is fed by a current, and 3.75 pF on vmid gives the hold switch its first charge.
+The vbn loop is a beta helper. The follower supplies the base current of every tail from vcc, so the reference carries exactly the mirrored 0.5 mA. An hv NMOS diode and a 730 Ohm resistor shift the reference collector down to about 0.5 V, close to the 0.3 to 0.5 V Vce of the tails in the CML blocks, which removes most of a 3.5% error from the reference's higher Vce. The reference must sit no deeper in saturation than the ring tails it copies (its Vbc at most theirs), because a reference held in saturation made its tail currents depend on saturation charge and stopped whole-deck runs (doc/notes/corner-start.md). A 5 pF cap_cmim on the helper node is the dominant pole, and the follower runs at about 100 uA from a bleed resistor. The vmid source resistance is the string below the tap (7.2 kOhm) because the string is fed by a current, and 3.75 pF on vmid gives the hold switch its first charge.
 
 The core also balances with the diodes off and only R2 conducting. A weak pull-up and a sensor on vbg drive a kick device that pulls the mirror gate down (about 85 uA) until vbg passes about 0.7 V, which it only reaches with the core diodes conducting. The kick is off in operation.
 
@@ -40,8 +40,8 @@ Schematic figures from `signoff sim benches/dev/bias.toml BENCH`. Sink currents 
 | Figure (bench) | tt | slow | fast | tt, -40 C | tt, 125 C |
 |---|---|---|---|---|---|
 | vbg, V (bias_op) | 1.032 | 1.034 | 1.031 | 1.032 | 1.028 |
-| vbn, V (bias_op) | 0.898 | 0.820 | 0.946 | 0.952 | 0.811 |
-| unit tail, uA (bias_op) | 500.6 | 450.8 | 556.8 | 502.5 | 493.0 |
+| vbn, V (bias_op) | 0.897 | 0.820 | 0.946 | 0.952 | 0.811 |
+| unit tail, uA (bias_op) | 499.5 | 450.8 | 555.2 | 502.5 | 493.0 |
 | unit tail with 30 mA of tails, change % (bias_op) | -0.13 | -0.40 | -0.04 | -0.07 | -0.27 |
 | vmid, V (bias_op) | 0.5748 | 0.5763 | 0.5742 | 0.5747 | 0.5729 |
 | vlo, V (bias_op) | 0.4499 | 0.4517 | 0.4488 | 0.4496 | 0.4488 |
@@ -59,6 +59,8 @@ Schematic figures from `signoff sim benches/dev/bias.toml BENCH`. Sink currents 
 | settle within 1% after pd falls, us (bias_pd) | 1.34 | 1.55 | 1.30 | | |
 | vce_max, V (all three benches) | 1.22 | 1.22 | 1.22 | 1.15 | 1.15 |
 
+The tt and fast columns of vbn and the unit tail are from the 730 Ohm shift. The other figures and columns were made with the earlier 830 Ohm shift, and the tt and fast reruns moved none of them by more than its last digit.
+
 Settling is counted from the start of the first 10 us supply ramp. With the ramps in sequence the second ramp ends at 20 us, and the sinks follow vdd through their stand-in loads. The currents move as 1/R of rppd between corners (wcs at slow, bcs at fast), which is what keeps the swings and Icp·R fixed. vce_max is the sink collectors at the top of their compliance (1.2 V less the 50 mV of degeneration) in the operating-point runs, and 1.22 V with the pd bench's high-end probes.
 
 We also ran bias_op at the crossings. Slow at -40 C gives vmid 0.5762 V and a unit tail of 458 uA. Fast at 125 C with both supplies low gives 0.5709 V and 545 uA. With the passives against the transistors (ss with rppd and cap_cmim bcs, ff with them wcs) vmid is 0.5819 V and 0.5699 V, and the load shift is at most -0.53%.
@@ -68,11 +70,12 @@ We also ran bias_op at the crossings. Slow at -40 C gives vmid 0.5762 V and a un
 - First start-up ramp at tt and -40 C: with only a weak leak on the mirror gate as start-up, the core stayed at vbg of about 0.2 V with both diodes off. In that state both amplifier inputs sit on R2 alone and the amplifier has nothing to correct. The fix is the vbg sensor and kick described above.
 - bias_op at tt, -40 and 125 C, first cut with R2/R1 = 9: vmid rose 8% over temperature because the Vbe slope of npn13G2 is smaller than the textbook one. R2/R1 was lowered to 6.0, which moves Vbg to 1.03 V and holds vmid within 2 mV from -40 to 125 C.
 - bias_op at tt: the unit tail read 3.5% low with its collector at 0.35 V while the reference sat at 0.65 V Vce. The shift resistor now puts the reference collector near 0.4 V.
+- Whole-deck operating points at fast: with an 830 Ohm shift the reference sat at Vbc +0.44 V against +0.41 V for the ring tails, deeper in saturation than the devices it copies. The shift is now 730 Ohm, which moves the unit tail by -0.23% at tt (499.5 uA) and -0.3% at fast (555.2 uA) in bias_op.
 - bias_op at slow with the 30 mA load: the tail dropped 0.9% because the 0.5 mA PMOS was at the edge of saturation at 2.375 V. Doubling the unit PMOS width and widening the follower and shift devices brought it to -0.4%.
 - bias_op at tt: ibcp was 2.9% high when its reference leg was a half-width PMOS. Every mirror leg is now made of whole units.
 - bias_pd at tt with trap integration: after the pd edges the probe currents rang by about 0.3 uA from step to step, more than 1% of the 10 uA sink. The three benches use Gear integration, which no frequency figure depends on here.
 - bias_pd at tt: the restart after pd fell took 2.4 us with 2.4 pF on the amplifier output. With 1.2 pF it takes 1.3 us, and a 100 mV, 1 ns vcc step still settles within 0.5 us with one small undershoot (2.4 mV on vbg at fast).
-- A plain .op of the block (with a unit tail on vbn) fails to converge in four of the seven corner and temperature pairs we tried (slow, fast, tt at 125 C and ff at 125 C), and Newton ends in NaN. With `.option rshunt=1e9` it converges at all seven to the operating point that the ramp reaches. Our benches reach the operating point by a supply ramp with uic.
+- A plain .op of the block (with a unit tail on vbn) fails to converge in four of the seven corner and temperature pairs we tried (slow, fast, tt at 125 C and ff at 125 C), and Newton ends in NaN. With `.option rshunt=1e9` it converges at all seven to the operating point that the ramp reaches. Our benches reach the operating point by a supply ramp with uic. The loop decks hold only the core (the mirror gate, both core nodes, the amplifier and the kick) at its ramp state by .ic, and solve the rest of the block with its real loads (doc/notes/corner-start.md).
 
 ## Open points
 

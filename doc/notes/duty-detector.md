@@ -7,7 +7,7 @@ Each output pair is averaged by a series rppd of 40 kOhm and a 486 fF cap_cmim t
 The comparator has three stages:
 
 - A preamplifier of npn13G2 on 17.5 kOhm rppd loads to vcc, with 40 uA of tail and 0.35 V across each load at balance (gain about 13). Each side is 16 separate Nx=1 devices, because the kit gives every device an independent 10% area error regardless of Nx, and 16 devices cut the Vbe mismatch by four. An npn13G2 with its base at vdd sits between the pair and its lv NMOS tail, so that the tail stays below 1.3 V.
-- A level shift of two Vbe (an emitter follower and a diode, two devices each) into a 50 kOhm over 25 kOhm divider to vss. The divider puts the comparator inputs between 0.15 V (slow and cold) and 0.30 V (fast, hot and low supply), where a PMOS pair with its tail at vdd keeps at least 0.3 V on every device. With the preamplifier off and vcc up, the same chain holds the lv gates below 0.5 V, so no bias is needed for protection at power-up.
+- A level shift of two Vbe (an emitter follower and a diode, one Nx=2 device each) into a 50 kOhm over 25 kOhm divider to vss. The divider puts the comparator inputs between 0.15 V (slow and cold) and 0.30 V (fast, hot and low supply), where a PMOS pair with its tail at vdd keeps at least 0.3 V on every device. With the preamplifier off and vcc up, the same chain holds the lv gates below 0.5 V, so no bias is needed for protection at power-up.
 - An lv PMOS five-transistor OTA with an NMOS mirror, an NMOS common-source stage with twice the mirror width, and an inverter to dutyi. The divider costs a factor of three in gain ahead of the OTA, which still leaves its offset under 0.1 mV at the input. The stages after the preamplifier add about 0.1 mV of systematic input offset.
 
 Currents come from ibdt through an lv PMOS diode (5 uA unit): PMOS mirrors give 10 uA to each OTA tail and each second stage, and an NMOS mirror gives 40 uA to each preamplifier tail. The level shifts draw 5 to 11 uA a side from vcc.

@@ -15,7 +15,7 @@ The trim sinks a DC current from one selector load or the other. The driver limi
 - Bit k owns two lv NMOS sinks of 2^k unit fingers (1 um by 2 um), one for each side. The trim bit selects which of the two gates receives vtn, and the other gate is grounded, so no switch sits in the current path.
 - One hv NMOS cascode on each side (gate at 0.64 vcc) carries the summed current up to the 2.3 V selector node. The lv sinks stay between 0.35 and 1.15 V, and each selector node sees a single 8 um drain.
 - Code 63 moves every unit to the n side and raises the duty. The p side has one fixed unit more than the n side, so code 32 gives no offset and the step is two units.
-- The unit current comes from an npn13G2 Nx=1 with 100 Ohm of emitter rppd on vbn (a copy of the unit tail), a 14:1 lv PMOS mirror and an 8-finger NMOS diode, about 4.5 uA at tt. The step is therefore a ratio of the buffer's own tail currents. This reference costs 0.5 mA from vdd.
+- The unit current comes from an npn13G2 Nx=1 with 100 Ohm of emitter rppd on vbn (a copy of the unit tail), a 14:1 lv PMOS mirror and an 8-finger NMOS diode, about 4.5 uA at tt. The mirror's diode is wide (W/L of 280 at 0.5 um), so that the copy's collector sits near 0.6 V and its Vbc stays below that of the tails it copies. The step is therefore a ratio of the buffer's own tail currents. This reference costs 0.5 mA from vdd.
 
 ## Ports
 
@@ -74,3 +74,4 @@ The I-to-Q difference is exactly zero in these runs because both paths are the s
 - Gate outputs of the 100 MHz path overshot to 1.37 V at fast in obuf_byp, because fast edges coupled through Cgd into lightly loaded nodes. 10 fF on each node brought every lv device under 1.3 V.
 - In obuf_tran the duty drifted by 0.45% over the first 15 ns, since the thermal time constant of the npn13G2 is about 5 ns and the stand-in started from a static state with one device of each pair fully on. The stand-in now starts at the common mode, so that every device begins near its mean temperature.
 - An operating-point check with vcc at 2.625 V and vdd held at 0 V, run once outside the benches, showed 0.26 mA at tt (0.46 mA at fast and 125 C) flowing from vbn into the vdd rail, through the wells of the transmission-gate PMOS, which were tied to vdd. Their wells now sit on vbn, and the same check gives 0.2 nA. In that state the trim sink drains stay at 0.90 V (fast, -40 C) and 1.04 V (fast, 125 C), under the lv limit.
+- Whole-deck operating points at tt, slow and fast: the unit-current copy sat at 0.1 to 0.3 V Vce (Vbc +0.60 to +0.68 V), because its diode (W/L 28 at 1 um) needed about 1 V of Vsg from the 1.2 V supply. A deep-saturated copy makes the trim step follow saturation charge, and devices held in saturation were the ones that stopped whole-deck runs (doc/notes/corner-start.md). With W/L 280 at 0.5 um, and the mirror output scaled to keep 14:1, an operating point of the copy alone with vbn from vp_bias gives Vbc of 0.26, 0.25 and 0.22 V at tt, slow and fast. The obuf benches were not rerun after this change.
