@@ -50,10 +50,11 @@ def top_text():
 
 
 def top_nodes():
-    return ("vcc vdd 0 ref pd hold " + " ".join(f"band{k}" for k in range(5)) + " "
-            + " ".join(f"ctr{k}" for k in range(6)) + " " + " ".join(f"icp{k}" for k in range(4))
-            + " div0 div1 " + " ".join(f"trimi{k}" for k in range(6)) + " "
-            + " ".join(f"trimq{k}" for k in range(6)) + " qen byp fb low high dutyi dutyq ip in qp qn").split()
+    """The nets on x1, one for each port of volute_pll in its order, vss on ground."""
+    subcircuits = netlist.parse_subcircuits(top_text())
+    if "volute_pll" not in subcircuits:
+        raise BenchError("analog/vp_top.sp holds no volute_pll")
+    return ["0" if port == "vss" else port for port in subcircuits["volute_pll"][0]]
 
 
 # Consumers of the bias sinks, and the stand-in that loads a sink in a deck without its consumer
@@ -104,6 +105,7 @@ def top_deck(env, model, name, controls, reference, body):
         *bits("trimq", 32, 6, vdd),
         f"vqen qen 0 dc {vdd}",
         "vbyp byp 0 dc 0",
+        "vfreeze freeze 0 dc 0" if "freeze" in top_nodes() else "",
         (f"vpd pd 0 pwl(0 0 {controls['ramp']} {vdd})" if controls.get("ramp") else f"vpd pd 0 dc {vdd}")
         if controls.get("pd") else "vpd pd 0 dc 0",
         # A hold pulse resets the phase detector before the loop closes, as the sequencer
