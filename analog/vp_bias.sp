@@ -45,8 +45,9 @@ xcc amp_out vss cap_cmim w=28u l=28u ; dominant pole of the core loop
 
 * TAIL BIAS
 xpvbn ref_x pgate vcc vcc sg13_hv_pmos w=500u l=2u ng=1 as=170p ad=170p ps=1000.68u pd=1000.68u ; 0.5 mA
-xshift ref_x ref_x ref_s vss sg13_hv_nmos w=400u l=0.5u ng=1 as=136p ad=136p ps=800.68u pd=800.68u ; current density of the follower
-xrshift ref_s ref_y vss rppd w=2u l=5.4u b=0 ; reference collector 50 mV above the ring tails at fast, so it is never the deeper in saturation
+* The reference collector sits about 0.15 V above vbn, out of saturation. A reference held in
+* saturation, even at the ring tails' own Vbc, stopped whole-deck runs with 'timestep too small'.
+xrshift ref_x ref_y vss rppd w=2u l=10.6u b=0 ; 1.45 kOhm drops about 0.73 V of the follower's 0.88 V Vgs
 xqref ref_y vbn ref_e vss npn13G2 Nx=1
 xrref ref_e vss vss rppd w=10u l=3.58u b=0 ; 100 Ohm
 xfollow vcc ref_x vbn vss sg13_hv_nmos w=80u l=0.5u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
