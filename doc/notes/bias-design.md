@@ -16,7 +16,7 @@ The kit's npn13G2 has a Vbe slope of only about -1.1 mV/K at 8 uA, so the flat p
 | ibcp, ibvm, ibdt | npn mirrors of one unit split into 5 uA cells with 50 mV of emitter degeneration (2, 1 and 1 cells) |
 | ibvi | Nx=5 npn from a 20 uA Nx=1 diode, under an hv NMOS cascode biased by a replica |
 
-The vbn loop is a beta helper. The follower supplies the base current of every tail from vcc, so the reference carries exactly the mirrored 0.5 mA. An hv NMOS diode and a 730 Ohm resistor shift the reference collector down to about 0.5 V, close to the 0.3 to 0.5 V Vce of the tails in the CML blocks, which removes most of a 3.5% error from the reference's higher Vce. The reference must sit no deeper in saturation than the ring tails it copies (its Vbc at most theirs), because a reference held in saturation made its tail currents depend on saturation charge and stopped whole-deck runs (doc/notes/corner-start.md). A 5 pF cap_cmim on the helper node is the dominant pole, and the follower runs at about 100 uA from a bleed resistor. The vmid source resistance is the string below the tap (7.2 kOhm) because the string is fed by a current, and 3.75 pF on vmid gives the hold switch its first charge.
+The vbn loop is a beta helper. The follower supplies the base current of every tail from vcc, so the reference carries exactly the mirrored 0.5 mA. A 1.45 kOhm rppd from the helper node to the reference collector drops most of the follower's Vgs, so the collector sits about 0.15 V above vbn and the reference is forward-active (Vce near 1.05 V) at every corner. The tails in the CML blocks run at 0.3 to 0.5 V Vce, where quasi-saturation costs them 3 to 4% of current against the reference. We accept that error, because a reference held in saturation stopped whole-deck runs (doc/notes/corner-start.md), and every loop figure is measured on the tails as they are. A 5 pF cap_cmim on the helper node is the dominant pole, and the follower runs at about 100 uA from a bleed resistor. The vmid source resistance is the string below the tap (7.2 kOhm) because the string is fed by a current, and 3.75 pF on vmid gives the hold switch its first charge.
 
 The core also balances with the diodes off and only R2 conducting. A weak pull-up and a sensor on vbg drive a kick device that pulls the mirror gate down (about 85 uA) until vbg passes about 0.7 V, which it only reaches with the core diodes conducting. The kick is off in operation.
 
@@ -40,9 +40,9 @@ Schematic figures from `signoff sim benches/dev/bias.toml BENCH`. Sink currents 
 | Figure (bench) | tt | slow | fast | tt, -40 C | tt, 125 C |
 |---|---|---|---|---|---|
 | vbg, V (bias_op) | 1.032 | 1.034 | 1.031 | 1.032 | 1.028 |
-| vbn, V (bias_op) | 0.897 | 0.820 | 0.946 | 0.952 | 0.811 |
-| unit tail, uA (bias_op) | 499.5 | 450.8 | 555.2 | 502.5 | 493.0 |
-| unit tail with 30 mA of tails, change % (bias_op) | -0.13 | -0.40 | -0.04 | -0.07 | -0.27 |
+| vbn, V (bias_op) | 0.895 | 0.820 | 0.943 | 0.952 | 0.811 |
+| unit tail, uA (bias_op) | 484.4 | 450.8 | 536.0 | 502.5 | 493.0 |
+| unit tail with 30 mA of tails, change % (bias_op) | -0.15 | -0.40 | -0.04 | -0.07 | -0.27 |
 | vmid, V (bias_op) | 0.5748 | 0.5763 | 0.5742 | 0.5747 | 0.5729 |
 | vlo, V (bias_op) | 0.4499 | 0.4517 | 0.4488 | 0.4496 | 0.4488 |
 | vhi, V (bias_op) | 0.6996 | 0.7010 | 0.6995 | 0.6998 | 0.6970 |
@@ -59,7 +59,7 @@ Schematic figures from `signoff sim benches/dev/bias.toml BENCH`. Sink currents 
 | settle within 1% after pd falls, us (bias_pd) | 1.34 | 1.55 | 1.30 | | |
 | vce_max, V (all three benches) | 1.22 | 1.22 | 1.22 | 1.15 | 1.15 |
 
-The tt and fast columns of vbn and the unit tail are from the 730 Ohm shift. The other figures and columns were made with the earlier 830 Ohm shift, and the tt and fast reruns moved none of them by more than its last digit.
+The tt and fast columns of vbn and the unit tail are from the present reference (1.45 kOhm shift, no NMOS diode). The slow and temperature columns of those rows, and the other rows, were made with the earlier 830 Ohm shift behind an NMOS diode. The tt and fast reruns moved none of the other rows by more than its last digit.
 
 Settling is counted from the start of the first 10 us supply ramp. With the ramps in sequence the second ramp ends at 20 us, and the sinks follow vdd through their stand-in loads. The currents move as 1/R of rppd between corners (wcs at slow, bcs at fast), which is what keeps the swings and Icp·R fixed. vce_max is the sink collectors at the top of their compliance (1.2 V less the 50 mV of degeneration) in the operating-point runs, and 1.22 V with the pd bench's high-end probes.
 
@@ -69,8 +69,8 @@ We also ran bias_op at the crossings. Slow at -40 C gives vmid 0.5762 V and a un
 
 - First start-up ramp at tt and -40 C: with only a weak leak on the mirror gate as start-up, the core stayed at vbg of about 0.2 V with both diodes off. In that state both amplifier inputs sit on R2 alone and the amplifier has nothing to correct. The fix is the vbg sensor and kick described above.
 - bias_op at tt, -40 and 125 C, first cut with R2/R1 = 9: vmid rose 8% over temperature because the Vbe slope of npn13G2 is smaller than the textbook one. R2/R1 was lowered to 6.0, which moves Vbg to 1.03 V and holds vmid within 2 mV from -40 to 125 C.
-- bias_op at tt: the unit tail read 3.5% low with its collector at 0.35 V while the reference sat at 0.65 V Vce. The shift resistor now puts the reference collector near 0.4 V.
-- Whole-deck operating points at fast: with an 830 Ohm shift the reference sat at Vbc +0.44 V against +0.41 V for the ring tails, deeper in saturation than the devices it copies. The shift is now 730 Ohm, which moves the unit tail by -0.23% at tt (499.5 uA) and -0.3% at fast (555.2 uA) in bias_op.
+- bias_op at tt: the unit tail read 3.5% low with its collector at 0.35 V while the reference sat at 0.65 V Vce. A shift of the reference collector to about 0.4 V removed the error, and was given up for the start at slow and fast (next entries).
+- Whole-deck runs at slow and fast (doc/notes/corner-start.md): with its collector shifted down to about 0.45 V the reference sat at Vbc +0.42 to +0.44 V, as deep in saturation as the ring tails, and the oscillator part of vp_top stopped at fast with 'timestep too small' at the reference 0.19 ns into the run. A 730 Ohm shift still stopped there, and a 160 Ohm shift (Vbc near +0.1 V) ran at fast but its operating point failed at slow. With the NMOS diode removed and 1.45 kOhm in its place the reference sits at Vbc near -0.2 V, both corners run, and the unit tail reads 3.2% low at tt (484.4 uA) and 3.7% low at fast (536.0 uA) in bias_op.
 - bias_op at slow with the 30 mA load: the tail dropped 0.9% because the 0.5 mA PMOS was at the edge of saturation at 2.375 V. Doubling the unit PMOS width and widening the follower and shift devices brought it to -0.4%.
 - bias_op at tt: ibcp was 2.9% high when its reference leg was a half-width PMOS. Every mirror leg is now made of whole units.
 - bias_pd at tt with trap integration: after the pd edges the probe currents rang by about 0.3 uA from step to step, more than 1% of the 10 uA sink. The three benches use Gear integration, which no frequency figure depends on here.
