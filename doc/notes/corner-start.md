@@ -33,8 +33,13 @@ Every run below is a schematic run of the deck at band 16 with vctrl at 0.575 V,
 | whole deck, every node of the oscillator part held | slow, fast | runs 3 ns, but the operating point took 190 s of CPU (650 gmin iterations at 0.3 s each, because every held node costs a row search in each load) and in a second attempt at fast fell into true gmin stepping, stopped after 5 min |
 | whole deck, bias nodes and buffer outputs of the oscillator part held (87 nodes) | fast / slow | runs / fails |
 | whole deck, every node held from the three parts | slow, fast | the 20 ns slice runs, no gmin stepping at fast |
+| oscillator part, core held, reference collector at 0.45 V (Vbc +0.4 V) | fast | 'timestep too small' at xqref 0.19 ns into the run, band 16. The same with selft=0 on xqref, with the hold pulse held low and with 1 ns hold edges, so neither self-heating nor the hold edge is the cause |
+| the same, reference shift 730 / 360 / 160 Ohm | fast | stops / operating point fails / runs 3 ns |
+| the same, 160 Ohm | slow | operating point fails |
+| the same, 160 Ohm, vbn and the helper node also held | slow / fast | runs / stops at xqref 0.25 ns, after the held vbn is released |
+| the same, NMOS diode removed, 1.45 kOhm shift (Vbc near -0.2 V) | slow, fast | runs 3 ns |
 
-The devices that stopped runs were all held in saturation: the open sinks, xqref and, in the review's supply ramp, the detector's level shift. The duty detector's comparators are the second cause. At tt the I comparator sits at its switching point in the whole deck's operating point (oi 0.40 V, hi 0.33 V), where its gain makes the Newton step ill-conditioned, and no hold of its outputs alone rescued the deck. Held inputs from the detector part remove it.
+The devices that stopped runs were all held in saturation: the open sinks, xqref and, in an earlier supply ramp of the whole deck, the detector's level shift. The npn13G2 model has VBIC's quasi-saturation network active (rci, vo, gamm, hrcf) with a very small epi charge (qco = 1e-18), and we read the stops as Newton failing on that network once the internal base-collector junction is forward biased. This is an inference from where the runs stopped, not a test of the model. A reference at the tails' own Vbc was not enough, and only a reference out of saturation ran at both corners. The duty detector's comparators are the second cause. At tt the I comparator sits at its switching point in the whole deck's operating point (oi 0.40 V, hi 0.33 V), where its gain makes the Newton step ill-conditioned, and no hold of its outputs alone rescued the deck. Held inputs from the detector part remove it.
 
 VBIC's note 'The temperature limiting function received NaN' still appears in the part runs, which go through gmin stepping, and no longer in the whole-deck runs at fast, which do not.
 
@@ -45,7 +50,7 @@ Vbc and Vce at the operating point of the oscillator part (whole deck at tt), sc
 | Device | tt | slow | fast | Action |
 |---|---|---|---|---|
 | x1.xring.xqt0 to xqt3 (ring tails, reference for the rule) | +0.42 / 0.43 | +0.46 / 0.31 | +0.41 / 0.49 | none |
-| x1.xbias.xqref (tail reference) | +0.42 / 0.43 | below +0.35 | +0.44 / 0.46 | shift 830 to 730 Ohm, 50 mV less deep than before |
+| x1.xbias.xqref (tail reference) | +0.42 / 0.43 | below +0.35 | +0.44 / 0.46 | NMOS diode removed, 1.45 kOhm shift, Vce near 1.06 V (bias_op), Vbc near -0.2 V |
 | x1.xobuf.xqdr (trim unit-current copy) | +0.68 / 0.17 | +0.67 / 0.11 | +0.60 / 0.29 | PMOS diode W/L 28 to 280, Vbc +0.26, +0.25, +0.22 V |
 | bias sinks with no consumer in a partial deck | | +0.63 / 0.005 | +0.83 / 0.007 | stand-in loads |
 | x1.xobuf.xqti, xqtq, xqtoi, xqtoq (buffer tails) | +0.52 to +0.54 / 0.31 to 0.33 | +0.42 to +0.44 / 0.33 to 0.35 | +0.56 to +0.58 / 0.32 to 0.34 | open, see below |
