@@ -6,10 +6,10 @@ Every loop deck starts from an operating point whose hard part is fixed before N
 
 - The bias core is held by .ic at the state that a supply ramp of vp_bias alone reaches (volute.bench.bias_start). The held nodes are the mirror gate, both core nodes, the amplifier and the kick (BIAS_CORE). The rest of vp_bias is solved with its real loads, so nothing jumps when the holds are released at the first time point.
 - A deck without the consumer of a bias sink loads that sink with a resistor stand-in (SINK_LOADS in benches/loop.py).
-- The whole deck is started in two steps. The operating points of three parts of vp_top are solved first, each with the core held and vctrl forced to its preset: the oscillator part (bias, V-to-I, ring, dividers, converter, counter and buffer), the detector part (bias, V-to-I, ring, buffer and duty detector) and the pump part (bias, phase detector, pump, filter and monitor). Each part gives the nodes of its own blocks. The whole deck then holds every node (about 1200) at those values, so its operating point is solved device by device, and Newton converges without gmin stepping.
+- The whole deck is started in two steps. The operating points of three parts of vp_top are solved first, each with the core held and vctrl forced to its preset: the oscillator part (bias, V-to-I, ring, dividers, converter, counter and buffer), the detector part (bias, V-to-I, ring, buffer and duty detector) and the pump part (bias, phase detector, pump, filter and monitor). Each part gives the nodes of its own blocks. The whole deck then holds every node (about 1200) at those values, so its operating point is solved device by device. At fast Newton converges without gmin stepping. At slow dynamic gmin stepping still runs, and completes, because every node it could move is held.
 - vctrl is never taken from a part. The deck's own `.ic` on x1.vctrl keeps the preset exact.
 
-The three part runs take 3 to 5 s each. The holds are released at the first time point, and the deck then settles from the joined state.
+The three part runs take 3 to 8 s of CPU each. The holds are released at the first time point, and the deck then settles from the joined state. A held node costs a row search in every load of the operating point, so holding every node is cheap only because no gmin stepping is needed around it (650 gmin iterations with 900 held nodes took 190 s).
 
 ## Simulator settings
 
@@ -77,3 +77,18 @@ A base held low (BVCER, BVCES) lies between BVCEO and BVCBO, but the PDK gives n
 |---|---|---|---|
 | pd_vce_max, V | 1.952 (x1.xobuf.xqtq) | 1.999 | |
 | pd_lv_max, V | 1.239 | 1.283 | |
+
+## Runs at the three corners
+
+The start alone is run by `signoff sim benches/dev/start.toml start --corner C`: the bias ramp, the three part runs and the 20 ns slice of the whole deck at band 16 and vctrl 0.575 V, reference held low (schematic).
+
+| Figure (start) | tt | slow | fast |
+|---|---|---|---|
+| first feedback edge, ns | 12.06 | | 10.72 |
+| vce_max, V | 1.385 (x1.xobuf.xqsqb) | | 1.431 (x1.xdiv4.xqfpt) |
+| lv_max, V | 1.398 (x1.xtspc.xmff) | | 1.469 (x1.xtspc.xmff) |
+| CPU of the slice run, s | 271 | | 273 |
+
+The slow column of this bench was run only with the earlier reference (830 Ohm shift behind an NMOS diode) and the three parts replaced by the oscillator part alone. It ran the 20 ns slice (first edge 15.92 ns, vce_max 1.356 V, lv_max 1.297 V). The loop bench below runs the same start at slow with the present circuits.
+
+At tt the same slice with the earlier start (.nodeset on the bias block) and the earlier circuits gave vce_max 1.387 V and lv_max 1.397 V, so the start does not move the device limits at tt. lv_max is over 1.3 V at every corner in vp_tspc, which is finding T3 and not a start effect.
