@@ -6,7 +6,7 @@ Every loop deck starts from an operating point whose hard part is fixed before N
 
 - The bias core is held by .ic at the state that a supply ramp of vp_bias alone reaches (volute.bench.bias_start). The held nodes are the mirror gate, both core nodes, the amplifier and the kick (BIAS_CORE). The rest of vp_bias is solved with its real loads, so nothing jumps when the holds are released at the first time point.
 - A deck without the consumer of a bias sink loads that sink with a resistor stand-in (SINK_LOADS in benches/loop.py).
-- The whole deck is started in two steps. The operating points of three parts of vp_top are solved first, each with the core held and vctrl forced to its preset: the oscillator part (bias, V-to-I, ring, dividers, converter, counter and buffer), the detector part (bias, V-to-I, ring, buffer and duty detector) and the pump part (bias, phase detector, pump, filter and monitor). Each part gives the nodes of its own blocks. The whole deck then holds every node (about 1200) at those values, so its operating point is solved device by device. At fast Newton converges without gmin stepping. At slow dynamic gmin stepping still runs, and completes, because every node it could move is held.
+- The whole deck is started in two steps. The operating points of three parts of vp_top are solved first, each with the core held and vctrl forced to its preset: the oscillator part (bias, V-to-I, ring, dividers, converter, counter and buffer), the detector part (bias, V-to-I, ring, buffer and duty detector) and the pump part (bias, phase detector, pump, filter and monitor). Each part gives the nodes of its own blocks. The whole deck then holds every node (about 1200) at those values, so its operating point is solved device by device. At fast Newton converges without gmin stepping. At tt and slow dynamic gmin stepping still runs, and completes, because every node it could move is held.
 - vctrl is never taken from a part. The deck's own `.ic` on x1.vctrl keeps the preset exact.
 
 The three part runs take 3 to 8 s of CPU each. The holds are released at the first time point, and the deck then settles from the joined state. A held node costs a row search in every load of the operating point, so holding every node is cheap only because no gmin stepping is needed around it (650 gmin iterations with 900 held nodes took 190 s).
@@ -92,3 +92,16 @@ The start alone is run by `signoff sim benches/dev/start.toml start --corner C`:
 The slow column of this bench was run only with the earlier reference (830 Ohm shift behind an NMOS diode) and the three parts replaced by the oscillator part alone. It ran the 20 ns slice (first edge 15.92 ns, vce_max 1.356 V, lv_max 1.297 V). The loop bench below runs the same start at slow with the present circuits.
 
 At tt the same slice with the earlier start (.nodeset on the bias block) and the earlier circuits gave vce_max 1.387 V and lv_max 1.397 V, so the start does not move the device limits at tt. lv_max is over 1.3 V at every corner in vp_tspc, which is finding T3 and not a start effect.
+
+## CPU time of the whole deck
+
+The 20 ns slice at tt (band 16, vctrl 0.575 V, reference held low) was timed with ngspice's own counters before and after the changes here, on a machine shared with other runs.
+
+| Slice at tt | Operating point, s | Transient, s | Transient a simulated ns, s |
+|---|---|---|---|
+| before: .nodeset start, 82 npn13G2 in vp_duty | 13 | about 185 | 9.2 |
+| after: held start, 74 npn13G2 in vp_duty, reference out of saturation | 62 | 175.5 | 8.8 |
+
+The earlier run printed no counters, so its operating point is taken from a 0.1 ns run of the same deck (13 s) and its transient is its total CPU (207.7 s) less that and the netlist expansion (about 10 s). The held start costs about 50 s more operating point at tt (260 iterations at 0.24 s, for the row search of every held node in each load), and the three part runs about 15 s. Across a loop bench that is two whole-deck runs, about 2 min a corner.
+
+The transient gains 4%, from the 8 level-shift devices of vp_duty. Its 64 preamplifier devices were kept: the PDK gives every npn13G2 instance an independent 10% area error whatever its Nx (sg13g2_hbt_mod_mismatch.lib), so merging them into fewer, larger devices would raise the detector's offset by the square root of the merge factor, from about 0.7 mV to 1 mV and more. The detector's offset was not rerun after the level-shift change (no run slot was free), so the 0.7 mV figure in doc/notes/duty-detector.md is from the earlier level shift.
