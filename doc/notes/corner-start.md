@@ -75,8 +75,11 @@ A base held low (BVCER, BVCES) lies between BVCEO and BVCBO, but the PDK gives n
 
 | Figure (pd_vce.py) | tt | slow | fast |
 |---|---|---|---|
-| pd_vce_max, V | 1.952 (x1.xobuf.xqtq) | 1.999 | |
-| pd_lv_max, V | 1.239 | 1.283 | |
+| pd_vce_max, V | 1.952 (x1.xobuf.xqtq) | 1.999 (x1.xobuf.xqtq) | 1.962 (x1.xobuf.xqtq) |
+| pd_lv_max, V | 1.239 | 1.283 (x1.xtspc.xmga) | 1.325 (x1.xpfd.xmui1) |
+| CPU, s | 80 (whole bench) | 79 (whole bench) | 76 (ngspice run) |
+
+Every CML block misses the bound in power-down. At fast the bench lists 16 npn13G2 over 1.5 V in vp_ring (worst 1.957 V), 2 each in vp_div4 and its dummy (1.949 V), 2 in vp_obuf (1.962 V) and 2 in vp_duty (1.702 V). These are the tails, whose collectors follow the pair emitters up to about one small Vbe below vcc once no current flows. The power-down lv figure at fast (1.325 V in vp_pfd) is over 1.3 V as well. The bench takes 76 to 80 s of CPU a corner, over its one-minute aim, and a shorter ramp (20 ns and 80 ns more) did not make it cheaper.
 
 ## Runs at the three corners
 
