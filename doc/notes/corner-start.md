@@ -9,7 +9,7 @@ Every loop deck starts from an operating point whose hard part is fixed before N
 - The whole deck is started in two steps. The operating points of three parts of vp_top are solved first, each with the core held and vctrl forced to its preset: the oscillator part (bias, V-to-I, ring, dividers, converter, counter and buffer), the detector part (bias, V-to-I, ring, buffer and duty detector) and the pump part (bias, phase detector, pump, filter and monitor). Each part gives the nodes of its own blocks. The whole deck then holds every node (about 1200) at those values, so its operating point is solved device by device. At fast Newton converges without gmin stepping. At tt and slow dynamic gmin stepping still runs, and completes, because every node it could move is held.
 - vctrl is never taken from a part. The deck's own `.ic` on x1.vctrl keeps the preset exact.
 
-The three part runs take 3 to 8 s of CPU each. The holds are released at the first time point, and the deck then settles from the joined state. A held node costs a row search in every load of the operating point, so holding every node is cheap only because no gmin stepping is needed around it (650 gmin iterations with 900 held nodes took 190 s).
+The three part runs take 3 to 8 s of CPU each. The holds are released at the first time point, and the deck then settles from the joined state. A held node costs a row search in every load of the operating point, so holding every node stays affordable only while the operating point needs few iterations (260 at tt). With only the oscillator part held, 650 gmin iterations with 900 held nodes took 190 s.
 
 ## Simulator settings
 
@@ -45,7 +45,7 @@ VBIC's note 'The temperature limiting function received NaN' still appears in th
 
 ## Devices in saturation
 
-Vbc and Vce at the operating point of the oscillator part (whole deck at tt), schematic, before the changes below.
+Vbc / Vce in volts, from the whole deck's operating point at tt and the oscillator part's at slow and fast, schematic, before the changes in the last column.
 
 | Device | tt | slow | fast | Action |
 |---|---|---|---|---|
@@ -68,10 +68,10 @@ With pd high, vp_bias pulls vbn and every sink base to vss, so every npn13G2 tai
 
 The PDK's only collector-to-emitter rating is the open-base one:
 
-- SG13G2 Process Specification (Rev. 1.2), section 3.1 npn13g2: NPN13G2_BVCEO 1.4 V minimum, 1.6 V target, measured as in Attachment A item A.p (extrapolated from the VCE(IC) characteristic at 0.3 to 0.75 mA/um2 with the base driven). NPN13G2_BVCBO is 3.8 V minimum, 4.8 V target (A.q, emitter open, 0.1 uA).
+- SG13G2 Process Specification (Rev. 1.2), section 3.1 npn13g2: NPN13G2_BVCEO 1.4 V minimum, 1.6 V target, open base, measured as in Attachment A item A.p (extrapolated from the VCE(IC) characteristic between 0.3 and 0.75 mA/um2 of emitter area). NPN13G2_BVCBO is 3.8 V minimum, 4.8 V target (A.q, emitter open, 0.1 uA).
 - The HBT model card (sg13g2_hbt_mod.lib, npn13G2) states a maximum collector-to-emitter voltage of 1.6 V and sets vce_max = 1.6 for the simulator's safe-operating-area check, for every base condition.
 
-A base held low (BVCER, BVCES) lies between BVCEO and BVCBO, but the PDK gives no figure for it. We therefore hold the power-down state to the same bound as operation, 1.5 V, which is under the model card's 1.6 V and leaves the process minimum of 1.4 V as the only margin not covered.
+A base held low (BVCER, BVCES) lies between BVCEO and BVCBO, but the PDK gives no figure for it. We therefore hold the power-down state to the same bound as operation, 1.5 V. That is under the model card's 1.6 V but above the process minimum of 1.4 V for an open base, and a base held low can only add to that margin.
 
 | Figure (pd_vce.py) | tt | slow | fast |
 |---|---|---|---|
@@ -107,4 +107,4 @@ The 20 ns slice at tt (band 16, vctrl 0.575 V, reference held low) was timed wit
 
 The earlier run printed no counters, so its operating point is taken from a 0.1 ns run of the same deck (13 s) and its transient is its total CPU (207.7 s) less that and the netlist expansion (about 10 s). The held start costs about 50 s more operating point at tt (260 iterations at 0.24 s, for the row search of every held node in each load), and the three part runs about 15 s. Across a loop bench that is two whole-deck runs, about 2 min a corner.
 
-The transient gains 4%, from the 8 level-shift devices of vp_duty. Its 64 preamplifier devices were kept: the PDK gives every npn13G2 instance an independent 10% area error whatever its Nx (sg13g2_hbt_mod_mismatch.lib), so merging them into fewer, larger devices would raise the detector's offset by the square root of the merge factor, from about 0.7 mV to 1 mV and more. The detector's offset was not rerun after the level-shift change (no run slot was free), so the 0.7 mV figure in doc/notes/duty-detector.md is from the earlier level shift.
+The transient is 4% cheaper, which is within what a shared machine varies. The level-shift change removes 8 of the deck's 239 npn13G2. Its 64 preamplifier devices were kept: the PDK gives every npn13G2 instance an independent 10% area error whatever its Nx (sg13g2_hbt_mod_mismatch.lib), so merging them into fewer, larger devices would raise the detector's offset by the square root of the merge factor, from about 0.7 mV to 1 mV and more. The detector's offset was not rerun after the level-shift change (no run slot was free), so the 0.7 mV figure in doc/notes/duty-detector.md is from the earlier level shift.
