@@ -107,4 +107,4 @@ The 20 ns slice at tt (band 16, vctrl 0.575 V, reference held low) was timed wit
 
 The earlier run printed no counters, so its operating point is taken from a 0.1 ns run of the same deck (13 s) and its transient is its total CPU (207.7 s) less that and the netlist expansion (about 10 s). The held start costs about 50 s more operating point at tt (260 iterations at 0.24 s, for the row search of every held node in each load), and the three part runs about 15 s. Across a loop bench that is two whole-deck runs, about 2 min a corner.
 
-The transient is 4% cheaper, which is within what a shared machine varies. The level-shift change takes the deck from 239 to 231 npn13G2. Its 64 preamplifier devices were kept: the PDK gives every npn13G2 instance an independent 10% area error whatever its Nx (sg13g2_hbt_mod_mismatch.lib), so merging them into fewer, larger devices would raise the detector's offset by the square root of the merge factor, from about 0.7 mV to 1 mV and more. The detector's offset was not rerun after the level-shift change (no run slot was free), so the 0.7 mV figure in doc/notes/duty-detector.md is from the earlier level shift.
+The transient is 4% cheaper, which is within what a shared machine varies. The level-shift change takes the deck from 239 to 231 npn13G2. Its 64 preamplifier devices were kept: the PDK gives every npn13G2 instance an independent 10% area error whatever its Nx (sg13g2_hbt_mod_mismatch.lib), so merging them into fewer, larger devices would raise the detector's offset by the square root of the merge factor, from about 0.7 mV to 1 mV and more. After the level-shift change duty_sweep at tt still flips at -0.02% of duty (about 0.1 mV of systematic offset). Its mismatch samples were not rerun, so the 0.7 mV standard deviation in doc/notes/duty-detector.md is from the earlier level shift.
