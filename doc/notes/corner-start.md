@@ -96,6 +96,40 @@ The slow column of this bench was run only with the earlier reference (830 Ohm s
 
 At tt the same slice with the earlier start (.nodeset on the bias block) and the earlier circuits gave vce_max 1.387 V and lv_max 1.397 V, so the start does not move the device limits at tt. lv_max is over 1.3 V at every corner in vp_tspc, which is finding T3 and not a start effect.
 
+## Loop bench at slow and fast
+
+`signoff sim signoff/volute.toml loop --corner slow` ran to the end with the present circuits (schematic, 2640 s of CPU in all). The loop locks at slow.
+
+| Figure (loop, slow) | Value | Run |
+|---|---|---|
+| band, vctrl_preset, V | 3, 0.5511 | preset |
+| kvco_over_f, 1/V | 0.2418 | preset |
+| pump_code | 5 | |
+| rail_band, rail_f_ghz, rail_count_error | 2, 3.829, 0.0042 | preset |
+| vce_max, V | 1.354 (x1.xobuf.xqsqb) | slice |
+| lv_max, V | 1.307 (x1.xtspc.xmff) | slice |
+| locked | 1 | settle and check |
+| lock_time_ns | 310 | settle |
+| phase_error_ps (signed) | 33.25 (+33.25) | settle |
+| sim_span_ns, sim_points | 1305, 72884 | settle |
+| spur_dbc, ripple_mv | -69.16, 0.090 | settle |
+| check_count_ok, check_correction_ok | 1, 1 | check |
+| check_offset_first_ps, check_offset_last_ps | -202.2, 21.85 | check |
+| power_mw | 57.64 | check |
+| check_span_ns | 109.5 | check |
+
+| Run (slow) | Wall, s | CPU, s |
+|---|---|---|
+| bias_op | 4 | 2 |
+| preset | 1291 | 861 |
+| slice (parts 8, 7 and 3) | 298 | 261 |
+| settle | 669 | 645 |
+| check (parts 8, 6 and 3) | 848 | 836 |
+
+The static phase error (33.3 ps against 25 ps) and lv_max (1.307 V against 1.3 V in vp_tspc) miss their rows at slow, which are findings T1 and T3. The bench prints no step_error_pct, so model_agreement was not measured.
+
+The loop bench at fast was started with the present circuits and stopped in its preset after two points (2.854 GHz in band 16 and 3.712 GHz in band 8, both at 0.575 V), because the whole bench would not have ended before this work closed. The same preset had stopped at band 16 before the reference was taken out of saturation. The start bench above is the fast run of the whole deck, and the loop bench at fast is still to be run.
+
 ## CPU time of the whole deck
 
 The 20 ns slice at tt (band 16, vctrl 0.575 V, reference held low) was timed with ngspice's own counters before and after the changes here, on a machine shared with other runs.

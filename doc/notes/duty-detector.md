@@ -40,7 +40,7 @@ Schematic figures from `signoff sim benches/dev/obuf.toml duty_sweep --corner C`
 
 The figures above were made with two Nx=1 devices for each follower and diode of the level shift. Each pair is now one Nx=2 device, which cuts the block from 82 to 74 npn13G2 and lowers the shifted level by about 36 mV (12 mV at the comparator inputs). The PDK gives every npn13G2 instance an independent 10% area error whatever its Nx (sg13g2_hbt_mod_mismatch.lib), so one Nx=2 device matches like one Nx=1 device. Behind the preamplifier's gain of about 13 the level shift adds about 0.4 mV of standard deviation instead of 0.3 mV. The preamplifier pairs keep their 16 devices a side for the same reason, because fewer, larger devices would raise the offset by the square root of the merge factor.
 
-With the merged level shift, duty_sweep at tt flips at -0.0195% of duty for I and for Q, with 119.3 uA from vcc, 50.3 uA from vdd, vce_max 1.267 V and lv_max 1.20 V, the same as before to the resolution of the bisection. At fast it flips at -0.0195% with vce_max 1.311 V and lv_max 1.26 V, also unchanged. The mismatch samples were not rerun.
+With the merged level shift, duty_sweep at tt flips at -0.0195% of duty for I and for Q, with 119.3 uA from vcc, 50.3 uA from vdd, vce_max 1.267 V and lv_max 1.20 V, the same as before to the resolution of the bisection. At fast it flips at -0.0195% with vce_max 1.311 V and lv_max 1.26 V, and at slow at -0.0039% with vce_max 1.231 V and lv_max 1.14 V, also unchanged. The mismatch samples were not rerun.
 
 These runs carry no mismatch, so the offset above is systematic. Eight mismatch samples of duty_sweep at tt (run with a temporary samples row in the development configuration) gave flip errors of -0.22 to +0.19% for I and -0.27 to +0.15% for Q, a standard deviation of 0.15% of duty, about 0.7 mV. That is under the 1 mV target as a standard deviation but not at three standard deviations (about 0.45% of duty), and it adds directly to the duty after trim in the quadrature bench's mismatch run.
 
