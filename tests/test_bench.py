@@ -1,0 +1,26 @@
+import pytest
+
+from volute.bench import BenchError, read_operating_point
+
+RAW = open("tests/cases/operating_point.raw").read()
+
+
+def test_first_point_by_node(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(RAW)
+    nodes = read_operating_point(path)
+    assert nodes == {"x1.vbn": 0.8975, "q.x1.xq1.qnpn13g2#collci": 0.42}
+
+
+def test_truncated_raw_fails(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(RAW.split("Values:")[0] + "Values:\n 0\t0.0\n\t8.975e-01\n")
+    with pytest.raises(BenchError):
+        read_operating_point(path)
+
+
+def test_not_a_raw_file_fails(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text("ngspice log\nno variables here\n")
+    with pytest.raises(BenchError):
+        read_operating_point(path)
