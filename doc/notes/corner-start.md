@@ -64,7 +64,7 @@ Vbc / Vce in volts, from the whole deck's operating point at tt and the oscillat
 
 ## Power-down
 
-With pd high, vp_bias pulls vbn and every sink base to vss, so every npn13G2 tail is off with its base held low, while its collector follows the pair above it towards vcc. benches/pd_vce.py ramps both supplies from 0 V in 50 ns with pd high, runs 150 ns more, and prints the worst npn13G2 Vce and sg13_lv terminal voltage at the end of the run (pd_vce_max, pd_lv_max). The deck's plain operating point with pd high does not converge, because most nodes float.
+With pd high, vp_bias pulls vbn and every sink base to vss, so every npn13G2 tail is off with its base held low, while its collector follows the pair above it towards vcc. benches/pd_vce.py (`signoff sim benches/dev/pd.toml pd --corner C`) ramps both supplies from 0 V in 50 ns with pd high, runs 150 ns more, and prints the worst npn13G2 Vce and sg13_lv terminal voltage at the end of the run (pd_vce_max, pd_lv_max). The deck's plain operating point with pd high does not converge, because most nodes float.
 
 The PDK's only collector-to-emitter rating is the open-base one:
 
