@@ -7,7 +7,7 @@ Each output pair is averaged by a series rppd of 40 kOhm and a 486 fF cap_cmim t
 The comparator has three stages:
 
 - A preamplifier of npn13G2 on 17.5 kOhm rppd loads to vcc, with 40 uA of tail and 0.35 V across each load at balance (gain about 13). Each side is 16 separate Nx=1 devices, because the kit gives every device an independent 10% area error regardless of Nx, and 16 devices cut the Vbe mismatch by four. An npn13G2 with its base at vdd sits between the pair and its lv NMOS tail, so that the tail stays below 1.3 V.
-- A level shift of two Vbe (an emitter follower and a diode, two devices each) into a 50 kOhm over 25 kOhm divider to vss. The divider puts the comparator inputs between 0.15 V (slow and cold) and 0.30 V (fast, hot and low supply), where a PMOS pair with its tail at vdd keeps at least 0.3 V on every device. With the preamplifier off and vcc up, the same chain holds the lv gates below 0.5 V, so no bias is needed for protection at power-up.
+- A level shift of two Vbe (an emitter follower and a diode, one Nx=2 device each) into a 50 kOhm over 25 kOhm divider to vss. The divider puts the comparator inputs between 0.15 V (slow and cold) and 0.30 V (fast, hot and low supply), where a PMOS pair with its tail at vdd keeps at least 0.3 V on every device. With the preamplifier off and vcc up, the same chain holds the lv gates below 0.5 V, so no bias is needed for protection at power-up.
 - An lv PMOS five-transistor OTA with an NMOS mirror, an NMOS common-source stage with twice the mirror width, and an inverter to dutyi. The divider costs a factor of three in gain ahead of the OTA, which still leaves its offset under 0.1 mV at the input. The stages after the preamplifier add about 0.1 mV of systematic input offset.
 
 Currents come from ibdt through an lv PMOS diode (5 uA unit): PMOS mirrors give 10 uA to each OTA tail and each second stage, and an NMOS mirror gives 40 uA to each preamplifier tail. The level shifts draw 5 to 11 uA a side from vcc.
@@ -37,6 +37,10 @@ Schematic figures from `signoff sim benches/dev/obuf.toml duty_sweep --corner C`
 | vdd current, uA (duty_sweep) | 50 | 63 | 51 | 50 | 54 |
 | vce_max, V (duty_sweep) | 1.27 | 1.23 | 1.31 | 1.18 | 1.23 |
 | lv_max, V (duty_sweep) | 1.20 | 1.14 | 1.26 | 1.14 | 1.14 |
+
+The figures above were made with two Nx=1 devices for each follower and diode of the level shift. Each pair is now one Nx=2 device, which cuts the block from 82 to 74 npn13G2 and lowers the shifted level by about 36 mV (12 mV at the comparator inputs). The PDK gives every npn13G2 instance an independent 10% area error whatever its Nx (sg13g2_hbt_mod_mismatch.lib), so one Nx=2 device matches like one Nx=1 device. Behind the preamplifier's gain of about 13 the level shift adds about 0.4 mV of standard deviation instead of 0.3 mV. The preamplifier pairs keep their 16 devices a side for the same reason, because fewer, larger devices would raise the offset by the square root of the merge factor.
+
+With the merged level shift, duty_sweep at tt flips at -0.0195% of duty for I and for Q, with 119.3 uA from vcc, 50.3 uA from vdd, vce_max 1.267 V and lv_max 1.20 V, the same as before to the resolution of the bisection. At fast it flips at -0.0195% with vce_max 1.311 V and lv_max 1.26 V, and at slow at -0.0039% with vce_max 1.231 V and lv_max 1.14 V, also unchanged. The mismatch samples were not rerun.
 
 These runs carry no mismatch, so the offset above is systematic. Eight mismatch samples of duty_sweep at tt (run with a temporary samples row in the development configuration) gave flip errors of -0.22 to +0.19% for I and -0.27 to +0.15% for Q, a standard deviation of 0.15% of duty, about 0.7 mV. That is under the 1 mV target as a standard deviation but not at three standard deviations (about 0.45% of duty), and it adds directly to the duty after trim in the quadrature bench's mismatch run.
 
