@@ -115,78 +115,111 @@ set c2cnodes = ( $c2cnodes clk xc2c.b2 vddc vddc )
 set c2cnodes = ( $c2cnodes xc2c.dum xc2c.a2 ground ground )
 set c2cnodes = ( $c2cnodes xc2c.dum xc2c.a2 vddc vddc )
 set tspcnodes = ( )
+set tspcnodes = ( $tspcnodes xtspc.div1b div1 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.div1b div1 vddt vddt )
 set tspcnodes = ( $tspcnodes xtspc.sel div0 ground ground )
 set tspcnodes = ( $tspcnodes xtspc.sel div1 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.dsa div0 vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.sel div1 xtspc.dsa vddt )
-set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.q3 xtspc.dfa ground )
-set tspcnodes = ( $tspcnodes xtspc.d1 div1 xtspc.dfa ground )
-set tspcnodes = ( $tspcnodes xtspc.dfa xtspc.q4 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.dfa xtspc.sel ground ground )
-set tspcnodes = ( $tspcnodes xtspc.dfe xtspc.q3 vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.d1 div1 xtspc.dfe vddt )
-set tspcnodes = ( $tspcnodes xtspc.dfg xtspc.q4 vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.sel xtspc.dfg vddt )
-set tspcnodes = ( $tspcnodes xtspc.d1a xtspc.d1 vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.x1 clk xtspc.d1a vddt )
-set tspcnodes = ( $tspcnodes xtspc.x1 xtspc.d1 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.y1 clk vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.y1 xtspc.x1 xtspc.d1e ground )
-set tspcnodes = ( $tspcnodes xtspc.d1e clk ground ground )
-set tspcnodes = ( $tspcnodes xtspc.q1b xtspc.y1 vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.q1b xtspc.y1 xtspc.d1h ground )
-set tspcnodes = ( $tspcnodes xtspc.d1h clk ground ground )
-set tspcnodes = ( $tspcnodes xtspc.d1a xtspc.x1 vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.y1 xtspc.q1b vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.d1e xtspc.y1 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.selx div0 vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.sel div1 xtspc.selx vddt )
+set tspcnodes = ( $tspcnodes xtspc.nsel xtspc.sel ground ground )
+set tspcnodes = ( $tspcnodes xtspc.nsel xtspc.sel vddt vddt )
+set tspcnodes = ( $tspcnodes vddt vddt xtspc.zt ground )
+set tspcnodes = ( $tspcnodes xtspc.zt vddt ground ground )
+set tspcnodes = ( $tspcnodes xtspc.ckb xtspc.clkf ground ground )
+set tspcnodes = ( $tspcnodes xtspc.ckb xtspc.clkf vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.clkf vddt xtspc.ck ground )
+set tspcnodes = ( $tspcnodes xtspc.clkf ground xtspc.ck vddt )
+set tspcnodes = ( $tspcnodes xtspc.t3 xtspc.q3b vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.t3 xtspc.div1b vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.t3 xtspc.q3b xtspc.t3x ground )
+set tspcnodes = ( $tspcnodes xtspc.t3x xtspc.div1b ground ground )
+set tspcnodes = ( $tspcnodes xtspc.t4 xtspc.q4b vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.t4 xtspc.nsel vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.t4 xtspc.q4b xtspc.t4x ground )
+set tspcnodes = ( $tspcnodes xtspc.t4x xtspc.nsel ground ground )
+set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.t4 vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.t3 vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.t4 xtspc.d1x ground )
+set tspcnodes = ( $tspcnodes xtspc.d1x xtspc.t3 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.d1x xtspc.t3 xtspc.zt vddt )
+set tspcnodes = ( $tspcnodes xtspc.c13 xtspc.q3b vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.c13 xtspc.q1b vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.c13 xtspc.q3b xtspc.c13x ground )
+set tspcnodes = ( $tspcnodes xtspc.c13x xtspc.q1b ground ground )
+set tspcnodes = ( $tspcnodes xtspc.c13x xtspc.q1b xtspc.zt vddt )
+set tspcnodes = ( $tspcnodes xtspc.d3b xtspc.c13 vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.d3b xtspc.q2 vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.d3b xtspc.c13 xtspc.d3bx ground )
+set tspcnodes = ( $tspcnodes xtspc.d3bx xtspc.q2 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.d3bx xtspc.q2b xtspc.d3b ground )
+set tspcnodes = ( $tspcnodes xtspc.d3 xtspc.d3b ground ground )
+set tspcnodes = ( $tspcnodes xtspc.d3 xtspc.d3b vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.ckb xtspc.m1 ground )
+set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.ck xtspc.m1 vddt )
+set tspcnodes = ( $tspcnodes xtspc.mb1 xtspc.m1 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.mb1 xtspc.m1 vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.mf1 xtspc.mb1 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.mf1 xtspc.mb1 vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.mf1 xtspc.ck xtspc.m1 ground )
+set tspcnodes = ( $tspcnodes xtspc.mf1 xtspc.ckb xtspc.m1 vddt )
+set tspcnodes = ( $tspcnodes xtspc.mb1 xtspc.ck xtspc.q1b ground )
+set tspcnodes = ( $tspcnodes xtspc.mb1 xtspc.ckb xtspc.q1b vddt )
 set tspcnodes = ( $tspcnodes xtspc.q1 xtspc.q1b ground ground )
 set tspcnodes = ( $tspcnodes xtspc.q1 xtspc.q1b vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.d2a xtspc.q1b vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.x2 clk xtspc.d2a vddt )
-set tspcnodes = ( $tspcnodes xtspc.x2 xtspc.q1b ground ground )
-set tspcnodes = ( $tspcnodes xtspc.y2 clk vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.y2 xtspc.x2 xtspc.d2e ground )
-set tspcnodes = ( $tspcnodes xtspc.d2e clk ground ground )
-set tspcnodes = ( $tspcnodes xtspc.q2 xtspc.y2 vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.q2 xtspc.y2 xtspc.d2h ground )
-set tspcnodes = ( $tspcnodes xtspc.d2h clk ground ground )
-set tspcnodes = ( $tspcnodes xtspc.d2a xtspc.x2 vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.y2 xtspc.q2 vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.d2e xtspc.y2 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.d3 xtspc.q2 xtspc.dga ground )
-set tspcnodes = ( $tspcnodes xtspc.dga xtspc.q1 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.dga xtspc.q3 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.d3 xtspc.q2 vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.dge xtspc.q1 vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.d3 xtspc.q3 xtspc.dge vddt )
-set tspcnodes = ( $tspcnodes xtspc.d3a xtspc.d3 vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.x3 clk xtspc.d3a vddt )
-set tspcnodes = ( $tspcnodes xtspc.x3 xtspc.d3 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.y3 clk vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.y3 xtspc.x3 xtspc.d3e ground )
-set tspcnodes = ( $tspcnodes xtspc.d3e clk ground ground )
-set tspcnodes = ( $tspcnodes xtspc.q3 xtspc.y3 vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.q3 xtspc.y3 xtspc.d3h ground )
-set tspcnodes = ( $tspcnodes xtspc.d3h clk ground ground )
-set tspcnodes = ( $tspcnodes xtspc.d3a xtspc.x3 vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.y3 xtspc.q3 vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.d3e xtspc.y3 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.q3b xtspc.q3 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.q3b xtspc.q3 vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.d4a xtspc.q3b vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.x4 clk xtspc.d4a vddt )
-set tspcnodes = ( $tspcnodes xtspc.x4 xtspc.q3b ground ground )
-set tspcnodes = ( $tspcnodes xtspc.y4 clk vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.y4 xtspc.x4 xtspc.d4e ground )
-set tspcnodes = ( $tspcnodes xtspc.d4e clk ground ground )
-set tspcnodes = ( $tspcnodes xtspc.q4 xtspc.y4 vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.q4 xtspc.y4 xtspc.d4h ground )
-set tspcnodes = ( $tspcnodes xtspc.d4h clk ground ground )
-set tspcnodes = ( $tspcnodes xtspc.d4a xtspc.x4 vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.y4 xtspc.q4 vddt vddt )
-set tspcnodes = ( $tspcnodes xtspc.d4e xtspc.y4 ground ground )
-set tspcnodes = ( $tspcnodes fb xtspc.q1b ground ground )
-set tspcnodes = ( $tspcnodes fb xtspc.q1b vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.sf1 xtspc.q1 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.sf1 xtspc.q1 vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.sf1 xtspc.ckb xtspc.q1b ground )
+set tspcnodes = ( $tspcnodes xtspc.sf1 xtspc.ck xtspc.q1b vddt )
+set tspcnodes = ( $tspcnodes xtspc.q1 xtspc.ckb xtspc.m2 ground )
+set tspcnodes = ( $tspcnodes xtspc.q1 xtspc.ck xtspc.m2 vddt )
+set tspcnodes = ( $tspcnodes xtspc.mb2 xtspc.m2 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.mb2 xtspc.m2 vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.mf2 xtspc.mb2 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.mf2 xtspc.mb2 vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.mf2 xtspc.ck xtspc.m2 ground )
+set tspcnodes = ( $tspcnodes xtspc.mf2 xtspc.ckb xtspc.m2 vddt )
+set tspcnodes = ( $tspcnodes xtspc.mb2 xtspc.ck xtspc.q2b ground )
+set tspcnodes = ( $tspcnodes xtspc.mb2 xtspc.ckb xtspc.q2b vddt )
+set tspcnodes = ( $tspcnodes xtspc.q2 xtspc.q2b ground ground )
+set tspcnodes = ( $tspcnodes xtspc.q2 xtspc.q2b vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.sf2 xtspc.q2 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.sf2 xtspc.q2 vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.sf2 xtspc.ckb xtspc.q2b ground )
+set tspcnodes = ( $tspcnodes xtspc.sf2 xtspc.ck xtspc.q2b vddt )
+set tspcnodes = ( $tspcnodes xtspc.d3 xtspc.ckb xtspc.m3 ground )
+set tspcnodes = ( $tspcnodes xtspc.d3 xtspc.ck xtspc.m3 vddt )
+set tspcnodes = ( $tspcnodes xtspc.mb3 xtspc.m3 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.mb3 xtspc.m3 vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.mf3 xtspc.mb3 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.mf3 xtspc.mb3 vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.mf3 xtspc.ck xtspc.m3 ground )
+set tspcnodes = ( $tspcnodes xtspc.mf3 xtspc.ckb xtspc.m3 vddt )
+set tspcnodes = ( $tspcnodes xtspc.mb3 xtspc.ck xtspc.q3b ground )
+set tspcnodes = ( $tspcnodes xtspc.mb3 xtspc.ckb xtspc.q3b vddt )
+set tspcnodes = ( $tspcnodes xtspc.q3 xtspc.q3b ground ground )
+set tspcnodes = ( $tspcnodes xtspc.q3 xtspc.q3b vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.sf3 xtspc.q3 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.sf3 xtspc.q3 vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.sf3 xtspc.ckb xtspc.q3b ground )
+set tspcnodes = ( $tspcnodes xtspc.sf3 xtspc.ck xtspc.q3b vddt )
+set tspcnodes = ( $tspcnodes xtspc.q3 xtspc.ckb xtspc.m4 ground )
+set tspcnodes = ( $tspcnodes xtspc.q3 xtspc.ck xtspc.m4 vddt )
+set tspcnodes = ( $tspcnodes xtspc.mb4 xtspc.m4 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.mb4 xtspc.m4 vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.mf4 xtspc.mb4 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.mf4 xtspc.mb4 vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.mf4 xtspc.ck xtspc.m4 ground )
+set tspcnodes = ( $tspcnodes xtspc.mf4 xtspc.ckb xtspc.m4 vddt )
+set tspcnodes = ( $tspcnodes xtspc.mb4 xtspc.ck xtspc.q4b ground )
+set tspcnodes = ( $tspcnodes xtspc.mb4 xtspc.ckb xtspc.q4b vddt )
+set tspcnodes = ( $tspcnodes xtspc.q4 xtspc.q4b ground ground )
+set tspcnodes = ( $tspcnodes xtspc.q4 xtspc.q4b vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.sf4 xtspc.q4 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.sf4 xtspc.q4 vddt vddt )
+set tspcnodes = ( $tspcnodes xtspc.sf4 xtspc.ckb xtspc.q4b ground )
+set tspcnodes = ( $tspcnodes xtspc.sf4 xtspc.ck xtspc.q4b vddt )
+set tspcnodes = ( $tspcnodes fb xtspc.q1 ground ground )
+set tspcnodes = ( $tspcnodes fb xtspc.q1 vddt vddt )
 set vce_all = 0
 set lv_c2c_all = 0
 set lv_tspc_all = 0

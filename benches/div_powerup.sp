@@ -88,89 +88,130 @@ set npnnodes = ( $npnnodes xdiv.s2t xdiv.s2e )
 set npnnodes = ( $npnnodes vcc xc2c.fp )
 set npnnodes = ( $npnnodes vcc xc2c.fn )
 set c2cnodes = ( )
-set c2cnodes = ( $c2cnodes xc2c.a xc2c.sp xc2c.ns ground )
-set c2cnodes = ( $c2cnodes xc2c.o xc2c.sn xc2c.ns ground )
-set c2cnodes = ( $c2cnodes xc2c.a xc2c.sp xc2c.ps vdd )
-set c2cnodes = ( $c2cnodes xc2c.o xc2c.sn xc2c.ps vdd )
-set c2cnodes = ( $c2cnodes xc2c.ns xc2c.a ground ground )
-set c2cnodes = ( $c2cnodes xc2c.ps xc2c.a vdd vdd )
-set c2cnodes = ( $c2cnodes xc2c.o1 xc2c.o ground ground )
-set c2cnodes = ( $c2cnodes xc2c.o1 xc2c.o vdd vdd )
-set c2cnodes = ( $c2cnodes clk xc2c.o1 ground ground )
-set c2cnodes = ( $c2cnodes clk xc2c.o1 vdd vdd )
+set c2cnodes = ( $c2cnodes xc2c.vb xc2c.vb ground ground )
+set c2cnodes = ( $c2cnodes xc2c.vb xc2c.vb vdd vdd )
+set c2cnodes = ( $c2cnodes xc2c.a1 xc2c.gp vdd vdd )
+set c2cnodes = ( $c2cnodes xc2c.a1 xc2c.gp ground ground )
+set c2cnodes = ( $c2cnodes xc2c.b1 xc2c.gn vdd vdd )
+set c2cnodes = ( $c2cnodes xc2c.b1 xc2c.gn ground ground )
+set c2cnodes = ( $c2cnodes xc2c.a2 xc2c.a1 vdd vdd )
+set c2cnodes = ( $c2cnodes xc2c.a2 xc2c.a1 ground ground )
+set c2cnodes = ( $c2cnodes xc2c.b2 xc2c.b1 vdd vdd )
+set c2cnodes = ( $c2cnodes xc2c.b2 xc2c.b1 ground ground )
+set c2cnodes = ( $c2cnodes xc2c.a2 xc2c.b2 vdd vdd )
+set c2cnodes = ( $c2cnodes xc2c.a2 xc2c.b2 ground ground )
+set c2cnodes = ( $c2cnodes xc2c.b2 xc2c.a2 vdd vdd )
+set c2cnodes = ( $c2cnodes xc2c.b2 xc2c.a2 ground ground )
+set c2cnodes = ( $c2cnodes clk xc2c.b2 ground ground )
+set c2cnodes = ( $c2cnodes clk xc2c.b2 vdd vdd )
+set c2cnodes = ( $c2cnodes xc2c.dum xc2c.a2 ground ground )
+set c2cnodes = ( $c2cnodes xc2c.dum xc2c.a2 vdd vdd )
 set tspcnodes = ( )
+set tspcnodes = ( $tspcnodes xtspc.div1b div1 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.div1b div1 vdd vdd )
 set tspcnodes = ( $tspcnodes xtspc.sel div0 ground ground )
 set tspcnodes = ( $tspcnodes xtspc.sel div1 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.dsa div0 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.sel div1 xtspc.dsa vdd )
-set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.q3 xtspc.dfa ground )
-set tspcnodes = ( $tspcnodes xtspc.d1 div1 xtspc.dfa ground )
-set tspcnodes = ( $tspcnodes xtspc.dfa xtspc.q4 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.dfa xtspc.sel ground ground )
-set tspcnodes = ( $tspcnodes xtspc.dfe xtspc.q3 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.d1 div1 xtspc.dfe vdd )
-set tspcnodes = ( $tspcnodes xtspc.dfg xtspc.q4 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.sel xtspc.dfg vdd )
-set tspcnodes = ( $tspcnodes xtspc.d1a xtspc.d1 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.x1 clk xtspc.d1a vdd )
-set tspcnodes = ( $tspcnodes xtspc.x1 xtspc.d1 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.y1 clk vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.y1 xtspc.x1 xtspc.d1e ground )
-set tspcnodes = ( $tspcnodes xtspc.d1e clk ground ground )
-set tspcnodes = ( $tspcnodes xtspc.q1b xtspc.y1 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.q1b xtspc.y1 xtspc.d1h ground )
-set tspcnodes = ( $tspcnodes xtspc.d1h clk ground ground )
-set tspcnodes = ( $tspcnodes xtspc.d1a xtspc.x1 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.y1 xtspc.q1b vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.d1e xtspc.y1 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.selx div0 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.sel div1 xtspc.selx vdd )
+set tspcnodes = ( $tspcnodes xtspc.nsel xtspc.sel ground ground )
+set tspcnodes = ( $tspcnodes xtspc.nsel xtspc.sel vdd vdd )
+set tspcnodes = ( $tspcnodes vdd vdd xtspc.zt ground )
+set tspcnodes = ( $tspcnodes xtspc.zt vdd ground ground )
+set tspcnodes = ( $tspcnodes xtspc.ckb xtspc.clkf ground ground )
+set tspcnodes = ( $tspcnodes xtspc.ckb xtspc.clkf vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.clkf vdd xtspc.ck ground )
+set tspcnodes = ( $tspcnodes xtspc.clkf ground xtspc.ck vdd )
+set tspcnodes = ( $tspcnodes xtspc.t3 xtspc.q3b vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.t3 xtspc.div1b vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.t3 xtspc.q3b xtspc.t3x ground )
+set tspcnodes = ( $tspcnodes xtspc.t3x xtspc.div1b ground ground )
+set tspcnodes = ( $tspcnodes xtspc.t4 xtspc.q4b vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.t4 xtspc.nsel vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.t4 xtspc.q4b xtspc.t4x ground )
+set tspcnodes = ( $tspcnodes xtspc.t4x xtspc.nsel ground ground )
+set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.t4 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.t3 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.t4 xtspc.d1x ground )
+set tspcnodes = ( $tspcnodes xtspc.d1x xtspc.t3 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.d1x xtspc.t3 xtspc.zt vdd )
+set tspcnodes = ( $tspcnodes xtspc.c13 xtspc.q3b vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.c13 xtspc.q1b vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.c13 xtspc.q3b xtspc.c13x ground )
+set tspcnodes = ( $tspcnodes xtspc.c13x xtspc.q1b ground ground )
+set tspcnodes = ( $tspcnodes xtspc.c13x xtspc.q1b xtspc.zt vdd )
+set tspcnodes = ( $tspcnodes xtspc.d3b xtspc.c13 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.d3b xtspc.q2 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.d3b xtspc.c13 xtspc.d3bx ground )
+set tspcnodes = ( $tspcnodes xtspc.d3bx xtspc.q2 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.d3bx xtspc.q2b xtspc.d3b ground )
+set tspcnodes = ( $tspcnodes xtspc.d3 xtspc.d3b ground ground )
+set tspcnodes = ( $tspcnodes xtspc.d3 xtspc.d3b vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.ckb xtspc.m1 ground )
+set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.ck xtspc.m1 vdd )
+set tspcnodes = ( $tspcnodes xtspc.mb1 xtspc.m1 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.mb1 xtspc.m1 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.mf1 xtspc.mb1 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.mf1 xtspc.mb1 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.mf1 xtspc.ck xtspc.m1 ground )
+set tspcnodes = ( $tspcnodes xtspc.mf1 xtspc.ckb xtspc.m1 vdd )
+set tspcnodes = ( $tspcnodes xtspc.mb1 xtspc.ck xtspc.q1b ground )
+set tspcnodes = ( $tspcnodes xtspc.mb1 xtspc.ckb xtspc.q1b vdd )
 set tspcnodes = ( $tspcnodes xtspc.q1 xtspc.q1b ground ground )
 set tspcnodes = ( $tspcnodes xtspc.q1 xtspc.q1b vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.d2a xtspc.q1b vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.x2 clk xtspc.d2a vdd )
-set tspcnodes = ( $tspcnodes xtspc.x2 xtspc.q1b ground ground )
-set tspcnodes = ( $tspcnodes xtspc.y2 clk vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.y2 xtspc.x2 xtspc.d2e ground )
-set tspcnodes = ( $tspcnodes xtspc.d2e clk ground ground )
-set tspcnodes = ( $tspcnodes xtspc.q2 xtspc.y2 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.q2 xtspc.y2 xtspc.d2h ground )
-set tspcnodes = ( $tspcnodes xtspc.d2h clk ground ground )
-set tspcnodes = ( $tspcnodes xtspc.d2a xtspc.x2 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.y2 xtspc.q2 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.d2e xtspc.y2 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.d3 xtspc.q2 xtspc.dga ground )
-set tspcnodes = ( $tspcnodes xtspc.dga xtspc.q1 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.dga xtspc.q3 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.d3 xtspc.q2 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.dge xtspc.q1 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.d3 xtspc.q3 xtspc.dge vdd )
-set tspcnodes = ( $tspcnodes xtspc.d3a xtspc.d3 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.x3 clk xtspc.d3a vdd )
-set tspcnodes = ( $tspcnodes xtspc.x3 xtspc.d3 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.y3 clk vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.y3 xtspc.x3 xtspc.d3e ground )
-set tspcnodes = ( $tspcnodes xtspc.d3e clk ground ground )
-set tspcnodes = ( $tspcnodes xtspc.q3 xtspc.y3 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.q3 xtspc.y3 xtspc.d3h ground )
-set tspcnodes = ( $tspcnodes xtspc.d3h clk ground ground )
-set tspcnodes = ( $tspcnodes xtspc.d3a xtspc.x3 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.y3 xtspc.q3 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.d3e xtspc.y3 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.q3b xtspc.q3 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.q3b xtspc.q3 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.d4a xtspc.q3b vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.x4 clk xtspc.d4a vdd )
-set tspcnodes = ( $tspcnodes xtspc.x4 xtspc.q3b ground ground )
-set tspcnodes = ( $tspcnodes xtspc.y4 clk vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.y4 xtspc.x4 xtspc.d4e ground )
-set tspcnodes = ( $tspcnodes xtspc.d4e clk ground ground )
-set tspcnodes = ( $tspcnodes xtspc.q4 xtspc.y4 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.q4 xtspc.y4 xtspc.d4h ground )
-set tspcnodes = ( $tspcnodes xtspc.d4h clk ground ground )
-set tspcnodes = ( $tspcnodes xtspc.d4a xtspc.x4 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.y4 xtspc.q4 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.d4e xtspc.y4 ground ground )
-set tspcnodes = ( $tspcnodes fb xtspc.q1b ground ground )
-set tspcnodes = ( $tspcnodes fb xtspc.q1b vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.sf1 xtspc.q1 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.sf1 xtspc.q1 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.sf1 xtspc.ckb xtspc.q1b ground )
+set tspcnodes = ( $tspcnodes xtspc.sf1 xtspc.ck xtspc.q1b vdd )
+set tspcnodes = ( $tspcnodes xtspc.q1 xtspc.ckb xtspc.m2 ground )
+set tspcnodes = ( $tspcnodes xtspc.q1 xtspc.ck xtspc.m2 vdd )
+set tspcnodes = ( $tspcnodes xtspc.mb2 xtspc.m2 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.mb2 xtspc.m2 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.mf2 xtspc.mb2 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.mf2 xtspc.mb2 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.mf2 xtspc.ck xtspc.m2 ground )
+set tspcnodes = ( $tspcnodes xtspc.mf2 xtspc.ckb xtspc.m2 vdd )
+set tspcnodes = ( $tspcnodes xtspc.mb2 xtspc.ck xtspc.q2b ground )
+set tspcnodes = ( $tspcnodes xtspc.mb2 xtspc.ckb xtspc.q2b vdd )
+set tspcnodes = ( $tspcnodes xtspc.q2 xtspc.q2b ground ground )
+set tspcnodes = ( $tspcnodes xtspc.q2 xtspc.q2b vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.sf2 xtspc.q2 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.sf2 xtspc.q2 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.sf2 xtspc.ckb xtspc.q2b ground )
+set tspcnodes = ( $tspcnodes xtspc.sf2 xtspc.ck xtspc.q2b vdd )
+set tspcnodes = ( $tspcnodes xtspc.d3 xtspc.ckb xtspc.m3 ground )
+set tspcnodes = ( $tspcnodes xtspc.d3 xtspc.ck xtspc.m3 vdd )
+set tspcnodes = ( $tspcnodes xtspc.mb3 xtspc.m3 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.mb3 xtspc.m3 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.mf3 xtspc.mb3 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.mf3 xtspc.mb3 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.mf3 xtspc.ck xtspc.m3 ground )
+set tspcnodes = ( $tspcnodes xtspc.mf3 xtspc.ckb xtspc.m3 vdd )
+set tspcnodes = ( $tspcnodes xtspc.mb3 xtspc.ck xtspc.q3b ground )
+set tspcnodes = ( $tspcnodes xtspc.mb3 xtspc.ckb xtspc.q3b vdd )
+set tspcnodes = ( $tspcnodes xtspc.q3 xtspc.q3b ground ground )
+set tspcnodes = ( $tspcnodes xtspc.q3 xtspc.q3b vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.sf3 xtspc.q3 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.sf3 xtspc.q3 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.sf3 xtspc.ckb xtspc.q3b ground )
+set tspcnodes = ( $tspcnodes xtspc.sf3 xtspc.ck xtspc.q3b vdd )
+set tspcnodes = ( $tspcnodes xtspc.q3 xtspc.ckb xtspc.m4 ground )
+set tspcnodes = ( $tspcnodes xtspc.q3 xtspc.ck xtspc.m4 vdd )
+set tspcnodes = ( $tspcnodes xtspc.mb4 xtspc.m4 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.mb4 xtspc.m4 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.mf4 xtspc.mb4 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.mf4 xtspc.mb4 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.mf4 xtspc.ck xtspc.m4 ground )
+set tspcnodes = ( $tspcnodes xtspc.mf4 xtspc.ckb xtspc.m4 vdd )
+set tspcnodes = ( $tspcnodes xtspc.mb4 xtspc.ck xtspc.q4b ground )
+set tspcnodes = ( $tspcnodes xtspc.mb4 xtspc.ckb xtspc.q4b vdd )
+set tspcnodes = ( $tspcnodes xtspc.q4 xtspc.q4b ground ground )
+set tspcnodes = ( $tspcnodes xtspc.q4 xtspc.q4b vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.sf4 xtspc.q4 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.sf4 xtspc.q4 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.sf4 xtspc.ckb xtspc.q4b ground )
+set tspcnodes = ( $tspcnodes xtspc.sf4 xtspc.ck xtspc.q4b vdd )
+set tspcnodes = ( $tspcnodes fb xtspc.q1 ground ground )
+set tspcnodes = ( $tspcnodes fb xtspc.q1 vdd vdd )
 set lv_c2c_all = 0
 set lv_tspc_all = 0
 set vce_all = 0
