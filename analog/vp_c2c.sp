@@ -32,11 +32,14 @@ xmxa a2 b2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmxb a2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmxc b2 a2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmxd b2 a2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xca2 a2 vss cap_cmim w=2.2u l=2.2u
+xcb2 b2 vss cap_cmim w=2.2u l=2.2u
 
 * OUTPUT
 xmon out b2 vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmop out b2 vdd vdd sg13_lv_pmos w=11u l=0.13u as=3.74p ad=3.74p ps=22.68u pd=22.68u
 xmdn dum a2 vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmdp dum a2 vdd vdd sg13_lv_pmos w=11u l=0.13u as=3.74p ad=3.74p ps=22.68u pd=22.68u
+xcdum dum vss cap_cmim w=4u l=4u ; the clock wire and the counter input, so dum swings as out does
 
 .ends vp_c2c

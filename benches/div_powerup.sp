@@ -146,70 +146,70 @@ set tspcnodes = ( $tspcnodes xtspc.d3bx xtspc.q2 ground ground )
 set tspcnodes = ( $tspcnodes xtspc.d3bx xtspc.q2b xtspc.d3b ground )
 set tspcnodes = ( $tspcnodes xtspc.d3 xtspc.d3b ground ground )
 set tspcnodes = ( $tspcnodes xtspc.d3 xtspc.d3b vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.ckb xtspc.m1 ground )
-set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.ck xtspc.m1 vdd )
-set tspcnodes = ( $tspcnodes xtspc.mb1 xtspc.m1 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.mb1 xtspc.m1 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.mf1 xtspc.mb1 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.mf1 xtspc.mb1 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.mf1 xtspc.ck xtspc.m1 ground )
-set tspcnodes = ( $tspcnodes xtspc.mf1 xtspc.ckb xtspc.m1 vdd )
-set tspcnodes = ( $tspcnodes xtspc.mb1 xtspc.ck xtspc.q1b ground )
-set tspcnodes = ( $tspcnodes xtspc.mb1 xtspc.ckb xtspc.q1b vdd )
+set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.ckb xtspc.xflop1.m ground )
+set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.ck xtspc.xflop1.m vdd )
+set tspcnodes = ( $tspcnodes xtspc.xflop1.mb xtspc.xflop1.m ground ground )
+set tspcnodes = ( $tspcnodes xtspc.xflop1.mb xtspc.xflop1.m vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.xflop1.mf xtspc.xflop1.mb ground ground )
+set tspcnodes = ( $tspcnodes xtspc.xflop1.mf xtspc.xflop1.mb vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.xflop1.mf xtspc.ck xtspc.xflop1.m ground )
+set tspcnodes = ( $tspcnodes xtspc.xflop1.mf xtspc.ckb xtspc.xflop1.m vdd )
+set tspcnodes = ( $tspcnodes xtspc.xflop1.mb xtspc.ck xtspc.q1b ground )
+set tspcnodes = ( $tspcnodes xtspc.xflop1.mb xtspc.ckb xtspc.q1b vdd )
 set tspcnodes = ( $tspcnodes xtspc.q1 xtspc.q1b ground ground )
 set tspcnodes = ( $tspcnodes xtspc.q1 xtspc.q1b vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.sf1 xtspc.q1 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.sf1 xtspc.q1 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.sf1 xtspc.ckb xtspc.q1b ground )
-set tspcnodes = ( $tspcnodes xtspc.sf1 xtspc.ck xtspc.q1b vdd )
-set tspcnodes = ( $tspcnodes xtspc.q1 xtspc.ckb xtspc.m2 ground )
-set tspcnodes = ( $tspcnodes xtspc.q1 xtspc.ck xtspc.m2 vdd )
-set tspcnodes = ( $tspcnodes xtspc.mb2 xtspc.m2 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.mb2 xtspc.m2 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.mf2 xtspc.mb2 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.mf2 xtspc.mb2 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.mf2 xtspc.ck xtspc.m2 ground )
-set tspcnodes = ( $tspcnodes xtspc.mf2 xtspc.ckb xtspc.m2 vdd )
-set tspcnodes = ( $tspcnodes xtspc.mb2 xtspc.ck xtspc.q2b ground )
-set tspcnodes = ( $tspcnodes xtspc.mb2 xtspc.ckb xtspc.q2b vdd )
+set tspcnodes = ( $tspcnodes xtspc.xflop1.sf xtspc.q1 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.xflop1.sf xtspc.q1 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.xflop1.sf xtspc.ckb xtspc.q1b ground )
+set tspcnodes = ( $tspcnodes xtspc.xflop1.sf xtspc.ck xtspc.q1b vdd )
+set tspcnodes = ( $tspcnodes xtspc.q1 xtspc.ckb xtspc.xflop2.m ground )
+set tspcnodes = ( $tspcnodes xtspc.q1 xtspc.ck xtspc.xflop2.m vdd )
+set tspcnodes = ( $tspcnodes xtspc.xflop2.mb xtspc.xflop2.m ground ground )
+set tspcnodes = ( $tspcnodes xtspc.xflop2.mb xtspc.xflop2.m vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.xflop2.mf xtspc.xflop2.mb ground ground )
+set tspcnodes = ( $tspcnodes xtspc.xflop2.mf xtspc.xflop2.mb vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.xflop2.mf xtspc.ck xtspc.xflop2.m ground )
+set tspcnodes = ( $tspcnodes xtspc.xflop2.mf xtspc.ckb xtspc.xflop2.m vdd )
+set tspcnodes = ( $tspcnodes xtspc.xflop2.mb xtspc.ck xtspc.q2b ground )
+set tspcnodes = ( $tspcnodes xtspc.xflop2.mb xtspc.ckb xtspc.q2b vdd )
 set tspcnodes = ( $tspcnodes xtspc.q2 xtspc.q2b ground ground )
 set tspcnodes = ( $tspcnodes xtspc.q2 xtspc.q2b vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.sf2 xtspc.q2 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.sf2 xtspc.q2 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.sf2 xtspc.ckb xtspc.q2b ground )
-set tspcnodes = ( $tspcnodes xtspc.sf2 xtspc.ck xtspc.q2b vdd )
-set tspcnodes = ( $tspcnodes xtspc.d3 xtspc.ckb xtspc.m3 ground )
-set tspcnodes = ( $tspcnodes xtspc.d3 xtspc.ck xtspc.m3 vdd )
-set tspcnodes = ( $tspcnodes xtspc.mb3 xtspc.m3 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.mb3 xtspc.m3 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.mf3 xtspc.mb3 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.mf3 xtspc.mb3 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.mf3 xtspc.ck xtspc.m3 ground )
-set tspcnodes = ( $tspcnodes xtspc.mf3 xtspc.ckb xtspc.m3 vdd )
-set tspcnodes = ( $tspcnodes xtspc.mb3 xtspc.ck xtspc.q3b ground )
-set tspcnodes = ( $tspcnodes xtspc.mb3 xtspc.ckb xtspc.q3b vdd )
+set tspcnodes = ( $tspcnodes xtspc.xflop2.sf xtspc.q2 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.xflop2.sf xtspc.q2 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.xflop2.sf xtspc.ckb xtspc.q2b ground )
+set tspcnodes = ( $tspcnodes xtspc.xflop2.sf xtspc.ck xtspc.q2b vdd )
+set tspcnodes = ( $tspcnodes xtspc.d3 xtspc.ckb xtspc.xflop3.m ground )
+set tspcnodes = ( $tspcnodes xtspc.d3 xtspc.ck xtspc.xflop3.m vdd )
+set tspcnodes = ( $tspcnodes xtspc.xflop3.mb xtspc.xflop3.m ground ground )
+set tspcnodes = ( $tspcnodes xtspc.xflop3.mb xtspc.xflop3.m vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.xflop3.mf xtspc.xflop3.mb ground ground )
+set tspcnodes = ( $tspcnodes xtspc.xflop3.mf xtspc.xflop3.mb vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.xflop3.mf xtspc.ck xtspc.xflop3.m ground )
+set tspcnodes = ( $tspcnodes xtspc.xflop3.mf xtspc.ckb xtspc.xflop3.m vdd )
+set tspcnodes = ( $tspcnodes xtspc.xflop3.mb xtspc.ck xtspc.q3b ground )
+set tspcnodes = ( $tspcnodes xtspc.xflop3.mb xtspc.ckb xtspc.q3b vdd )
 set tspcnodes = ( $tspcnodes xtspc.q3 xtspc.q3b ground ground )
 set tspcnodes = ( $tspcnodes xtspc.q3 xtspc.q3b vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.sf3 xtspc.q3 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.sf3 xtspc.q3 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.sf3 xtspc.ckb xtspc.q3b ground )
-set tspcnodes = ( $tspcnodes xtspc.sf3 xtspc.ck xtspc.q3b vdd )
-set tspcnodes = ( $tspcnodes xtspc.q3 xtspc.ckb xtspc.m4 ground )
-set tspcnodes = ( $tspcnodes xtspc.q3 xtspc.ck xtspc.m4 vdd )
-set tspcnodes = ( $tspcnodes xtspc.mb4 xtspc.m4 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.mb4 xtspc.m4 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.mf4 xtspc.mb4 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.mf4 xtspc.mb4 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.mf4 xtspc.ck xtspc.m4 ground )
-set tspcnodes = ( $tspcnodes xtspc.mf4 xtspc.ckb xtspc.m4 vdd )
-set tspcnodes = ( $tspcnodes xtspc.mb4 xtspc.ck xtspc.q4b ground )
-set tspcnodes = ( $tspcnodes xtspc.mb4 xtspc.ckb xtspc.q4b vdd )
+set tspcnodes = ( $tspcnodes xtspc.xflop3.sf xtspc.q3 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.xflop3.sf xtspc.q3 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.xflop3.sf xtspc.ckb xtspc.q3b ground )
+set tspcnodes = ( $tspcnodes xtspc.xflop3.sf xtspc.ck xtspc.q3b vdd )
+set tspcnodes = ( $tspcnodes xtspc.q3 xtspc.ckb xtspc.xflop4.m ground )
+set tspcnodes = ( $tspcnodes xtspc.q3 xtspc.ck xtspc.xflop4.m vdd )
+set tspcnodes = ( $tspcnodes xtspc.xflop4.mb xtspc.xflop4.m ground ground )
+set tspcnodes = ( $tspcnodes xtspc.xflop4.mb xtspc.xflop4.m vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.xflop4.mf xtspc.xflop4.mb ground ground )
+set tspcnodes = ( $tspcnodes xtspc.xflop4.mf xtspc.xflop4.mb vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.xflop4.mf xtspc.ck xtspc.xflop4.m ground )
+set tspcnodes = ( $tspcnodes xtspc.xflop4.mf xtspc.ckb xtspc.xflop4.m vdd )
+set tspcnodes = ( $tspcnodes xtspc.xflop4.mb xtspc.ck xtspc.q4b ground )
+set tspcnodes = ( $tspcnodes xtspc.xflop4.mb xtspc.ckb xtspc.q4b vdd )
 set tspcnodes = ( $tspcnodes xtspc.q4 xtspc.q4b ground ground )
 set tspcnodes = ( $tspcnodes xtspc.q4 xtspc.q4b vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.sf4 xtspc.q4 ground ground )
-set tspcnodes = ( $tspcnodes xtspc.sf4 xtspc.q4 vdd vdd )
-set tspcnodes = ( $tspcnodes xtspc.sf4 xtspc.ckb xtspc.q4b ground )
-set tspcnodes = ( $tspcnodes xtspc.sf4 xtspc.ck xtspc.q4b vdd )
+set tspcnodes = ( $tspcnodes xtspc.xflop4.sf xtspc.q4 ground ground )
+set tspcnodes = ( $tspcnodes xtspc.xflop4.sf xtspc.q4 vdd vdd )
+set tspcnodes = ( $tspcnodes xtspc.xflop4.sf xtspc.ckb xtspc.q4b ground )
+set tspcnodes = ( $tspcnodes xtspc.xflop4.sf xtspc.ck xtspc.q4b vdd )
 set tspcnodes = ( $tspcnodes fb xtspc.q1 ground ground )
 set tspcnodes = ( $tspcnodes fb xtspc.q1 vdd vdd )
 set lv_c2c_all = 0
