@@ -133,10 +133,12 @@ set tspcnodes = ( $tspcnodes xtspc.t3 xtspc.q3b vddt vddt )
 set tspcnodes = ( $tspcnodes xtspc.t3 xtspc.div1b vddt vddt )
 set tspcnodes = ( $tspcnodes xtspc.t3 xtspc.q3b xtspc.t3x ground )
 set tspcnodes = ( $tspcnodes xtspc.t3x xtspc.div1b ground ground )
+set tspcnodes = ( $tspcnodes xtspc.t3x xtspc.div1b xtspc.zt vddt )
 set tspcnodes = ( $tspcnodes xtspc.t4 xtspc.q4b vddt vddt )
 set tspcnodes = ( $tspcnodes xtspc.t4 xtspc.nsel vddt vddt )
 set tspcnodes = ( $tspcnodes xtspc.t4 xtspc.q4b xtspc.t4x ground )
 set tspcnodes = ( $tspcnodes xtspc.t4x xtspc.nsel ground ground )
+set tspcnodes = ( $tspcnodes xtspc.t4x xtspc.nsel xtspc.zt vddt )
 set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.t4 vddt vddt )
 set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.t3 vddt vddt )
 set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.t4 xtspc.d1x ground )

@@ -30,9 +30,9 @@ xmlc l2 l1 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98
 xmld l2 l1 vddt vddt sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * START STATE
-* Every run starts from these levels with uic. Both latches of flop k hold sk. The clock starts
-* low, so the masters follow the logic at once and the slaves keep the state until the first
-* rising edge.
+* The operating point of every run holds both latches of flop k at sk and solves the rest of the
+* counter around them. The clock starts low, so the masters follow the logic at once and the
+* slaves keep the state until the first rising edge.
 .ic v(xtspc.xflop1.m)={s1*vdd} v(xtspc.xflop1.mb)={vdd-s1*vdd} v(xtspc.xflop1.mf)={s1*vdd}
 .ic v(xtspc.q1b)={vdd-s1*vdd} v(xtspc.q1)={s1*vdd} v(xtspc.xflop1.sf)={vdd-s1*vdd}
 .ic v(xtspc.xflop2.m)={s2*vdd} v(xtspc.xflop2.mb)={vdd-s2*vdd} v(xtspc.xflop2.mf)={s2*vdd}
@@ -66,10 +66,12 @@ set tspcnodes = ( $tspcnodes xtspc.t3 xtspc.q3b vddt vddt )
 set tspcnodes = ( $tspcnodes xtspc.t3 xtspc.div1b vddt vddt )
 set tspcnodes = ( $tspcnodes xtspc.t3 xtspc.q3b xtspc.t3x ground )
 set tspcnodes = ( $tspcnodes xtspc.t3x xtspc.div1b ground ground )
+set tspcnodes = ( $tspcnodes xtspc.t3x xtspc.div1b xtspc.zt vddt )
 set tspcnodes = ( $tspcnodes xtspc.t4 xtspc.q4b vddt vddt )
 set tspcnodes = ( $tspcnodes xtspc.t4 xtspc.nsel vddt vddt )
 set tspcnodes = ( $tspcnodes xtspc.t4 xtspc.q4b xtspc.t4x ground )
 set tspcnodes = ( $tspcnodes xtspc.t4x xtspc.nsel ground ground )
+set tspcnodes = ( $tspcnodes xtspc.t4x xtspc.nsel xtspc.zt vddt )
 set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.t4 vddt vddt )
 set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.t3 vddt vddt )
 set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.t4 xtspc.d1x ground )
@@ -189,7 +191,7 @@ foreach ratio 24 28 32
     let tstart = 0.2e-9+5*tck
     let tstop = tstart+(3*n+0.5)*tck
     let tstep = tck/50
-    tran $&tstep $&tstop 0 $&tstep uic
+    tran $&tstep $&tstop 0 $&tstep
     let vth = vecmax(v(vddt))/2
     let e1 = -1
     meas tran e1 when v(fb)=$&vth rise=1 td=$&tstart
@@ -266,9 +268,9 @@ foreach ratio 24 28 32
       reset
       let tck = 1/$f
       let n = $ratio/4
-      let tstop = 5e-9+(4*n+0.5)*tck
+      let tstop = 5e-9+(5*n+1)*tck
       let tstep = tck/50
-      tran $&tstep $&tstop 0 $&tstep uic
+      tran $&tstep $&tstop 0 $&tstep
       let vth = vecmax(v(vddt))/2
       let e1 = -1
       meas tran e1 when v(fb)=$&vth rise=1 td=5n

@@ -125,10 +125,12 @@ set tspcnodes = ( $tspcnodes xtspc.t3 xtspc.q3b vdd vdd )
 set tspcnodes = ( $tspcnodes xtspc.t3 xtspc.div1b vdd vdd )
 set tspcnodes = ( $tspcnodes xtspc.t3 xtspc.q3b xtspc.t3x ground )
 set tspcnodes = ( $tspcnodes xtspc.t3x xtspc.div1b ground ground )
+set tspcnodes = ( $tspcnodes xtspc.t3x xtspc.div1b xtspc.zt vdd )
 set tspcnodes = ( $tspcnodes xtspc.t4 xtspc.q4b vdd vdd )
 set tspcnodes = ( $tspcnodes xtspc.t4 xtspc.nsel vdd vdd )
 set tspcnodes = ( $tspcnodes xtspc.t4 xtspc.q4b xtspc.t4x ground )
 set tspcnodes = ( $tspcnodes xtspc.t4x xtspc.nsel ground ground )
+set tspcnodes = ( $tspcnodes xtspc.t4x xtspc.nsel xtspc.zt vdd )
 set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.t4 vdd vdd )
 set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.t3 vdd vdd )
 set tspcnodes = ( $tspcnodes xtspc.d1 xtspc.t4 xtspc.d1x ground )
