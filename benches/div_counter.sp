@@ -30,16 +30,13 @@ xmlc l2 l1 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98
 xmld l2 l1 vddt vddt sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * START STATE
-* The operating point of every run holds both latches of flop k at sk and solves the rest of the
-* counter around them. The clock starts low, so the masters follow the logic at once and the
-* slaves keep the state until the first rising edge.
-.ic v(xtspc.xflop1.m)={s1*vdd} v(xtspc.xflop1.mb)={vdd-s1*vdd} v(xtspc.xflop1.mf)={s1*vdd}
+* The operating point of every run holds the slave of flop k at sk and solves the rest of the
+* counter around it. The clock starts low, so the slaves keep the state until the first rising
+* edge. The masters are left to the logic, because one held against its own input gate jumps at
+* the start of the run and kicks its neighbours past the rails.
 .ic v(xtspc.q1b)={vdd-s1*vdd} v(xtspc.q1)={s1*vdd} v(xtspc.xflop1.sf)={vdd-s1*vdd}
-.ic v(xtspc.xflop2.m)={s2*vdd} v(xtspc.xflop2.mb)={vdd-s2*vdd} v(xtspc.xflop2.mf)={s2*vdd}
 .ic v(xtspc.q2b)={vdd-s2*vdd} v(xtspc.q2)={s2*vdd} v(xtspc.xflop2.sf)={vdd-s2*vdd}
-.ic v(xtspc.xflop3.m)={s3*vdd} v(xtspc.xflop3.mb)={vdd-s3*vdd} v(xtspc.xflop3.mf)={s3*vdd}
 .ic v(xtspc.q3b)={vdd-s3*vdd} v(xtspc.q3)={s3*vdd} v(xtspc.xflop3.sf)={vdd-s3*vdd}
-.ic v(xtspc.xflop4.m)={s4*vdd} v(xtspc.xflop4.mb)={vdd-s4*vdd} v(xtspc.xflop4.mf)={s4*vdd}
 .ic v(xtspc.q4b)={vdd-s4*vdd} v(xtspc.q4)={s4*vdd} v(xtspc.xflop4.sf)={vdd-s4*vdd}
 
 .control

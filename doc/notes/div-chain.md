@@ -1,6 +1,6 @@
 # Divider chain
 
-The feedback path takes the ring's stage-1 emitter-follower tap, divides it by 4 in two CML stages from vcc, converts it to a 1.2 V CMOS clock and divides that by 6, 7 or 8 in a TSPC counter whose rising edge goes to the PFD. The three blocks are vp_div4, vp_c2c and vp_tspc.
+The feedback path takes the ring's stage-1 emitter-follower tap, divides it by 4 in two CML stages from vcc, converts it to a 1.2 V CMOS clock and divides that by 6, 7 or 8 in a counter whose rising edge goes to the PFD. The three blocks are vp_div4, vp_c2c and vp_tspc. The counter keeps the name vp_tspc, although it is now built from static flops.
 
 ## vp_div4
 
@@ -9,21 +9,45 @@ The feedback path takes the ring's stage-1 emitter-follower tap, divides it by 4
 - The first stage's clock pairs take ckp and ckn at EF levels. The data and hold pairs take collector levels, so no pair with EF bases has its loads at vcc.
 - The first-stage slave drives two emitter followers with 0.5 mA sinks. Each sink has 500 Ohm of rppd in series, which holds its Vce below 1.5 V at the fast corner. The followers clock the second stage at EF levels.
 - outp and outn are the second-stage slave collectors, at collector levels.
-- The block takes six vbn units: two in each stage and two in the followers. With the testbench's bias stand-in that is 3.2 mA at tt.
+- The block takes six vbn units: two in each stage and two in the followers.
 
 ## vp_c2c
 
-- Each input drives an npn13G2 follower into a chain of five 2 kOhm rppd to vss, tapped at 0.4 of the follower level. The tap sits near 0.6 V, and no gate behind it can see more than 0.4 of (vcc − Vbe), which is below 0.8 V with the tails on or off and at any supply ramp slower than a few nanoseconds.
-- A 73 fF cap_cmim across the upper 6 kOhm restores most of the swing at the clock frequency.
-- A complementary self-biased amplifier (NMOS 6 µm, PMOS 12 µm, both pairs and both tails) converts the two taps to one rail-to-rail node, and two inverters drive the counter. The second inverter's PMOS is 8 µm to centre the duty cycle.
-- vbn is not used, because the rppd chains set the follower current.
+- Each input drives an npn13G2 follower with a 10 kOhm rppd pull-down. A 6.3 µm cap_cmim couples each follower to a gate node that rppd holds at the trip level of a diode-connected inverter replica, so no sg13_lv gate sees the vcc level.
+- Two inverters (PMOS 4 µm, NMOS 2 µm) on each side square the signal, and a small cross-coupled pair between the second inverters holds the two sides in antiphase.
+- The output inverter (NMOS 3 µm, PMOS 11 µm) drives the counter's clock. A dummy inverter of the same size loads the other side.
+- The dummy carries a 24 fF cap_cmim, close to the clock wire and the counter's input, and each second-inverter output carries 7.3 fF. Without them the unloaded dummy overshot vdd and set the converter's worst terminal voltage (see Problems met).
 
 ## vp_tspc
 
-- Four nine-transistor TSPC flops form a Johnson ring. The feedback gate d1 = !((q3 | div1) & (q4 | sel)), with sel = !(div0 | div1), closes the ring after q3 for 6, after q4 for 8, and on q3 and q4 together for 7.
-- The third flop takes q2 & (q1 | q3). This leaves the counting cycle unchanged and sends every other state into it within 5 clocks, so the counter needs no reset.
-- fb is driven by one inverter from the first flop's output, so every rising edge of fb comes from the same flop and the same clock edge.
-- Each flop has the clocked NMOS at vss in its output stack and three weak keepers (0.15 µm by 0.5 µm) on its stack and precharge nodes.
+The counter is a four-flop Johnson ring. Its feedback is d1 = !((q3 | div1) & (q4 | sel)) with sel = !(div0 | div1), which closes the ring after q3 for ÷6, after q4 for ÷8, and on q3 and q4 together for ÷7. The third flop takes q2 & (q1 | q3) instead of q2. This leaves the counting cycle unchanged and sends every other state into it, so the counter needs no reset.
+
+| div1, div0 | Ratio | Feedback closed after |
+|---|---|---|
+| 0, 0 | 6 | q3 |
+| 0, 1 | 7 | q3 and q4 |
+| 1, 0 | 8 | q4 |
+
+Each flop is a static master-slave pair of transmission-gate latches on ck and ckb, written once as vp_tspc_flop and placed four times. Every node is driven in both clock phases, so no node floats between edges.
+
+- Every gate output carries a cap_cmim (2 to 4 fF) that slows its edges. The kick that an edge couples into a neighbouring node grows with the edge rate, and at the fast corner a node may leave the rails by only 40 mV.
+- The clock enters through 6 kOhm of rppd with 10 fF on the input, which sets the edge rate of ck and ckb. ck passes an always-on transmission gate, so that its edges line up with those of ckb.
+- Stack nodes whose bottom input can sit low are tied through a small PMOS to zt, a level about one threshold below vdd. They then never float, and never sit at a rail where the next edge would push them past it.
+- In the third-stage NAND the node between the NMOS is instead tied to the output through an NMOS gated by q2b, which switches one inverter ahead of q2.
+- The feedback and third-stage gates that set the counter's speed at the slow corner use mostly 0.3 µm devices. The gate that forms q1 | q3 is not on a timing path and uses 0.15 µm devices with a 3.9 fF load, because its output is kicked by the next gate's edges.
+
+The counter holds 31 cap_cmim (58 µm², about 94 fF). vp_c2c gained 3 cap_cmim (26 µm², about 40 fF).
+
+### Output stage
+
+fb is driven by one plain inverter from the first flop's output q1, so every rising edge of fb comes from the same flop and the same clock edge. A copy of this stage can stand in for the counter wherever fb must have the product's edge.
+
+| Device | Size | Input |
+|---|---|---|
+| NMOS | w = 0.6 µm, l = 0.13 µm | q1 |
+| PMOS | w = 1.2 µm, l = 0.13 µm | q1 |
+
+q1 is the output of a 0.3/0.6 µm inverter with a 2.1 fF cap_cmim. fb is loaded by the PFD's input and 10 fF of wire.
 
 ## Ports
 
@@ -33,42 +57,32 @@ The feedback path takes the ring's stage-1 emitter-follower tap, divides it by 4
 | vp_c2c | vcc vdd vss vbn inp inn out |
 | vp_tspc | vdd vss clk div0 div1 fb |
 
+## Testbenches
+
+All three are schematic testbenches, run with `signoff sim benches/dev/div.toml BENCH --corner CORNER`.
+
+- **chain** (benches/div_chain.sp) drives vp_div4 from an npn13G2 follower with a 3.7 kOhm rppd pull-down, fed through 50 Ohm by a 250 mV sine at collector levels. It loads the chain with 10 fF on every signal net, 15 fF on the counter clock, and two minimum inverters with 10 fF on fb. For each ratio it walks the list 1.8, 2.0 ... 4.6 GHz up from the bottom and down from the top, and stops each walk at the first frequency where four consecutive periods of fb are each N input periods within a quarter of an input period. A figure of 4.6 GHz or 1.8 GHz is therefore the end of the list, not a limit of the chain. Duty, currents and the fb edge figures come from a 3.2 GHz run at N = 32. vce_max and lv_max are the worst over every run.
+- **powerup** (benches/div_powerup.sp) ramps vcc, vdd and the bias reference in 20 ns each, in three orders (vcc first, vdd first, all at once), with the ring tap stopped and the ratio at 6. Its vce_max is taken after everything has settled.
+- **counter** (benches/div_counter.sp) clocks vp_tspc alone through 50 Ohm and a copy of the converter's last two inverters. It starts from each of the 16 flop states at each ratio, held in the operating point, clocks at 1.15 GHz (4.6 GHz at the ring), and counts the start states after which the next two fb periods are not N/4 clocks (entry_fail). From state 0 it then walks the clock up through 0.8, 1.0, 1.1 ... 1.6 GHz at each ratio and stops at the first rate where four fb periods are not each N/4 clocks. The 800 MHz run at N = 32 gives the supply current.
+
+lv_max is the worst voltage between any two terminals of any sg13_lv device of the converter and the counter, and vce_max the worst npn13G2 collector-to-emitter voltage.
+
 ## Results
 
-Schematic figures from benches/div_chain.sp and benches/div_powerup.sp, run with `signoff sim benches/dev/div.toml`.
-
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| f24_min_ghz, f24_max_ghz | 1.8, 4.6 | 1.8, 4.6 | 1.8, 4.6 |
-| f28_min_ghz, f28_max_ghz | 1.8, 4.6 | 1.8, 4.6 | 1.8, 4.6 |
-| f32_min_ghz, f32_max_ghz | 1.8, 4.6 | 1.8, 4.6 | 1.8, 4.6 |
-| duty_pct (converter output, 800 MHz) | 49.9 | 50.3 | 50.3 |
-| fb_spread_ps (fb rising edges against the N-period grid) | 0.15 | 0.18 | 0.12 |
-| fb_low_max_mv, fb_high_droop_mv | 2.2, 1.9 | 2.4, 1.6 | 2.3, 1.9 |
-| i_div4_vcc_ma | 3.16 | 2.82 | 3.55 |
-| i_c2c_vcc_ma, i_c2c_vdd_ma | 0.32, 0.15 | 0.28, 0.12 | 0.37, 0.21 |
-| i_tspc_vdd_ma | 0.057 | 0.041 | 0.079 |
-| i_vcc_ma, i_vdd_ma | 3.48, 0.20 | 3.10, 0.16 | 3.92, 0.28 |
-| vce_max (chain) | 1.34 | 1.30 | 1.40 |
-| lv_c2c_max, lv_tspc_max (chain) | 1.23, 1.44 | 1.17, 1.35 | 1.29, 1.51 |
-| vce_max (power-up) | 1.27 | 1.21 | 1.34 |
-| lv_c2c_max, lv_tspc_max (power-up) | 1.23, 1.43 | 1.15, 1.33 | 1.27, 1.51 |
-
-lv_max, printed by both testbenches, is the larger of the two lv figures.
-
-The chain testbench drives vp_div4 from an npn13G2 follower with a 3.7 kOhm rppd pull-down, fed through 50 Ohm by a 250 mV sine at collector levels. It loads the chain with 10 fF on every signal net, 15 fF on the counter clock, and two minimum inverters with 10 fF on fb. For each ratio it walks the list 1.8, 2.0 ... 4.6 GHz up from the bottom and down from the top, and stops each walk at the first frequency where four consecutive periods of fb are each N input periods within a quarter of an input period. A figure of 4.6 GHz or 1.8 GHz is therefore the end of the list, not a limit of the chain. Duty, currents and the fb edge figures come from a 3.2 GHz run at N = 32. vce_max and lv_max are the worst over every run. One corner takes 9 to 14 minutes.
-
-The power-up testbench ramps vcc, vdd and the bias reference in 20 ns each, in three orders (vcc first, vdd first, all at once), with the ring tap stopped. Its vce_max is taken after everything has settled.
+RESULTS_TABLE
 
 ## Problems met
 
+- **Overshoot in the TSPC counter.** The first counter, four nine-transistor TSPC flops, left its rails at every corner. lv_max was 1.51 V at fast, 1.44 V at tt and 1.35 V at slow in the chain testbench, and 1.40 V at tt in the whole deck (loop slice run). Each case was a switching edge kicking a node that was floating or held only by a keeper. The worst were the stacked PMOS node of the feedback gate, kicked past vdd by a q3 or q4 edge while a fixed input held its branch off, a flop's precharge node kicked by the clock edge, and the third-stage NMOS stack node at the first clock edge of a power-up. Keepers, a different stack order and slower clock edges gained tens of millivolts each, far less than needed, because every dynamic node of a TSPC flop is kicked by the clock. We replaced the flops with static transmission-gate flops, added a cap_cmim to every gate output and tied every stack node (counter testbench, fast, 1.15 GHz: 1.51 V for the TSPC counter against 1.29 V).
+- **Static counter too slow at the slow corner.** With 0.15 µm devices in every gate, the static counter missed counts at 1.2 GHz at slow. The feedback gate and the third-stage gate each took about 185 ps, and the master's feedback inverter had not settled when the clock rose. The gates on the two timing paths now use 0.3 µm devices, and the counter counts to 1.2 GHz at slow with 1.15 GHz needed.
+- **Kick back into the gate input.** With the wider third-stage NAND, its rising output coupled through the channel of its upper NMOS into that NMOS's gate (q1 | q3) and lifted it 42 mV above vdd at fast. The upper NMOS and the gate that forms q1 | q3 went back to 0.15 µm, the PMOS on q2 went back to 0.15 µm to slow the rising edge, and the node's cap grew from 2.1 to 3.9 fF. Reordering that NAND (q2 on top) was tried and rejected, because its stack node then fell to −75 mV when q1 | q3 fell before the PMOS tie turned on.
+- **Stack nodes in start states.** From some start states q1b and q3b fall together, and the stack node of the q1 | q3 gate fell to −40 mV at fast. Its cap grew from 2.1 to 7.3 fF. The feedback NANDs' stack nodes had no tie, and at ratio 6 the node under q4b was left near 0 V and kicked below it (1.39 V across the device). Both now have the PMOS tie to zt.
+- **Unloaded converter dummy.** The dummy output inverter of vp_c2c had no load, and its output overshot vdd until lv_max of the converter reached 1.302 V at fast (counter testbench at 4.2 GHz). It now carries the clock's load, and the second-inverter outputs carry 7.3 fF each.
 - **Timestep aborts.** The chain testbench at tt aborted at 2 GHz with "timestep too small" on an npn13G2 whenever the step limit was 6 ps or more. The same deck ran with self-heating off (selft=0). The testbenches now hold the step at 4 ps, and the power-up testbench at 10 ps, where 100 ps had failed.
-- **Operating point NaN.** Several settings of the chain testbench stopped in the operating point with NaN on every node, after "The temperature limiting function received NaN". Changing a device width or a divide ratio was enough to trigger it. We fixed it in the testbenches: the operating point starts with gmin stepping (noopiter), every node has 1 GOhm to ground (rshunt), the vbn diode is fed from a resistor instead of an ideal current, and the stand-in transistors run without self-heating. The transistors of the three blocks keep self-heating.
-- **Converter too slow.** With a 2/4 µm amplifier and a 15 fF speed-up capacitor, the converter's output reached only 0.7 V at 1.1 GHz at slow, and the counter stopped at 4.4 GHz input (chain testbench, slow, N = 32). The 6/12 µm amplifier and 73 fF capacitor give a full swing to 1.3 GHz at slow.
-- **First stage counting twice.** With 1 mA latches and 250 Ohm loads, the first stage toggled twice on one crossing of the sine clock below 2.4 GHz at tt. This appeared only after an unrelated change moved the operating point, so the chain counted from 1.8 GHz in one run and from 2.4 GHz in the next. At 0.5 mA and 500 Ohm the divider counts from 1.4 to 6.0 GHz at tt, to 6.2 GHz at slow and to 7.0 GHz at fast, and it counted from 1.4 to 2.2 GHz at three start phases of the clock at tt and fast. These were runs of vp_div4 and vp_c2c behind the chain testbench's stand-ins, made while designing and not kept as a testbench.
-- **Overshoot in the counter.** The counter's dynamic nodes left the rails by up to 0.25 V at the fast corner (chain testbench), and lv_max was 1.54 V. The worst was the node between the two stacked PMOS of each flop's first stage: a data edge during the high clock phase lifted it to 1.5 V and held it there, also in the power-up testbench when the first clock edge arrived. The keepers removed that case. Moving the clocked NMOS to vss in the output stack removed the clock kick on the flop outputs. Slower clock edges (45 ps to 82 ps) gained 16 mV and the other stack order in the first stage about 30 mV. What remains is listed below.
+- **Operating point NaN.** Several settings of the chain testbench stopped in the operating point with NaN on every node, after "The temperature limiting function received NaN". Changing a device width or a divide ratio was enough to trigger it. The chain testbench therefore ramps every source from 0 V, the power-up testbench starts with gmin stepping (noopiter) and 1 GOhm from every node to ground (rshunt), the vbn diode is fed from a resistor instead of an ideal current, and the stand-in transistors run without self-heating. The transistors of the three blocks keep self-heating.
+- **Converter too slow.** With a 2/4 µm amplifier and a 15 fF speed-up capacitor, the converter's output reached only 0.7 V at 1.1 GHz at slow, and the counter stopped at 4.4 GHz input (chain testbench, slow, N = 32). That was an earlier converter with a resistor-chain level shift, since replaced by the AC-coupled one.
+- **First stage counting twice.** With 1 mA latches and 250 Ohm loads, the first stage toggled twice on one crossing of the sine clock below 2.4 GHz at tt. At 0.5 mA and 500 Ohm the divider counts from 1.4 to 6.0 GHz at tt, to 6.2 GHz at slow and to 7.0 GHz at fast. These were runs of vp_div4 and vp_c2c behind the chain testbench's stand-ins, made while designing and not kept as a testbench.
 
 ## Open
 
-- lv_max of vp_tspc is 1.51 V at fast, 1.44 V at tt and 1.35 V at slow, above the 1.3 V limit at every corner. In the chain testbench the worst pairs are the stacked PMOS node of the feedback gate against its output (a fixed input holds one branch off, and a q3 or q4 edge kicks the floating node past vdd) and a flop's precharge node against vdd. In the power-up testbench it is the stacked NMOS node of the third-stage gate against its output, at the first clock edge once the bias comes up. All are kicks into floating nodes at a switching edge, and none is a level from the vcc domain. Keepers on these gate nodes, as on the flops, are the next step.
-- vp_c2c stays at 1.29 V at fast, 6 mV inside the limit, set by the output inverter's own overshoot.
+OPEN_LIST
