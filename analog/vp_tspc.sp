@@ -6,10 +6,10 @@ xminp d ck m vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.2
 xmmbn mb m vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmmbp mb m vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xcmb mb vss cap_cmim w=1.14u l=1.14u
-xmmfn mf mb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; feedback only, loses to the input gate
+xmmfn mf mb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, loads mb lightly
 xmmfp mf mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcmf mf vss cap_cmim w=1.53u l=1.53u
-xmholdn mf ck m vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmholdn mf ck m vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, only holds m between edges
 xmholdp mf ckb m vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * SLAVE
@@ -21,7 +21,7 @@ xcq q vss cap_cmim w=1.14u l=1.14u
 xmsfn sf q vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsfp sf q vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcsf sf vss cap_cmim w=1.53u l=1.53u
-xmkeepn sf ckb qb vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmkeepn sf ckb qb vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, only holds qb between edges
 xmkeepp sf ck qb vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends vp_tspc_flop
@@ -50,7 +50,7 @@ xczt zt vss cap_cmim w=1.29u l=1.29u
 * The clock enters through rppd, which slows the edge that reaches the first inverter. ck
 * passes through a transmission gate so that its edges line up with those of ckb.
 xcclk clk vss cap_cmim w=2.58u l=2.58u
-xrclk clk clkf vss rppd w=0.5u l=11.54u
+xrclk clk clkf vss rppd w=0.5u l=11.54u ; 6 kOhm, sets the edge rate of ck and ckb
 xmckbn ckb clkf vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmckbp ckb clkf vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xcckb ckb vss cap_cmim w=1.63u l=1.63u
@@ -61,7 +61,7 @@ xcck ck vss cap_cmim w=1.63u l=1.63u
 * FEEDBACK
 * d1 = !((q3 | div1) & (q4 | sel)) closes the ring after q3 for 6, after q4 for 8, and on q3
 * and q4 together for 7.
-xmt3p1 t3 q3b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmt3p1 t3 q3b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 0.3 um for 1.15 GHz at slow
 xmt3p2 t3 div1b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmt3n1 t3 q3b t3x vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmt3n2 t3x div1b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -84,16 +84,17 @@ xcd1x d1x vss cap_cmim w=1.14u l=1.14u
 * THIRD STAGE
 * The third flop takes q2 & (q1 | q3), so that a counter that powers up outside its cycle falls
 * back into it. d3bx is tied to d3b through an NMOS gated by q2b, which switches one inverter
-* ahead of q2.
+* ahead of q2. The q1 | q3 gate is on no timing path. It keeps minimum devices and a larger
+* cap, because d3b's rising edge kicks c13 through the upper NMOS of d3b.
 xmc13p1 c13 q3b vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmc13p2 c13 q1b vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmc13n1 c13 q3b c13x vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmc13n2 c13x q1b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmc13t c13x q1b zt vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xcc13 c13 vss cap_cmim w=1.6u l=1.6u
-xcc13x c13x vss cap_cmim w=2.2u l=2.2u
+xcc13x c13x vss cap_cmim w=2.2u l=2.2u ; holds c13x inside the rails in every start state
 xmd3bp1 d3b c13 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmd3bp2 d3b q2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd3bp2 d3b q2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, slows the edge that kicks c13
 xmd3bn1 d3b c13 d3bx vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmd3bn2 d3bx q2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmd3bt d3bx q2b d3b vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
