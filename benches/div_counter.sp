@@ -198,7 +198,7 @@ foreach ratio 24 28 32
     meas tran e3 when v(fb)=$&vth rise=3 td=$&tstart
     let miss = (abs(e2-e1-n*tck) gt 0.25*tck)+(abs(e3-e2-n*tck) gt 0.25*tck)+(e1 lt 0)+(e3 lt 0)
     if miss > 0
-      echo "start state $state at N = $ratio does not enter the cycle"
+      echo "start state $state at ratio $ratio does not enter the cycle"
       let count = $entry_fail+1
       set entry_fail = "$&count"
     end
