@@ -75,42 +75,43 @@ Chain testbench:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| f24_min_ghz, f24_max_ghz | CHAIN_TT_F24 | 1.8, 4.6 | 1.8, 4.6 |
-| f28_min_ghz, f28_max_ghz | CHAIN_TT_F28 | 1.8, 4.6 | 1.8, 4.6 |
-| f32_min_ghz, f32_max_ghz | CHAIN_TT_F32 | 1.8, 4.6 | 1.8, 4.6 |
-| duty_pct (converter output, 800 MHz) | CHAIN_TT_DUTY | 49.2 | 50.1 |
-| fb_spread_ps (fb rising edges against the N-period grid) | CHAIN_TT_SPREAD | 1.59 | 0.51 |
-| fb_low_max_mv, fb_high_droop_mv | CHAIN_TT_FBLEVEL | 0.18, 0.34 | 0.23, 0.39 |
-| i_div4_vcc_ma | CHAIN_TT_IDIV | 2.81 | 3.55 |
-| i_c2c_vcc_ma, i_c2c_vdd_ma | CHAIN_TT_IC2C | 0.27, 0.26 | 0.36, 0.38 |
-| i_tspc_vdd_ma | CHAIN_TT_ITSPC | 0.030 | 0.037 |
-| vce_max | CHAIN_TT_VCE | 1.31 | 1.42 |
-| lv_c2c_max, lv_tspc_max | CHAIN_TT_LV | 1.171, 1.180 | 1.298, 1.293 |
-| CPU time, s | CHAIN_TT_CPU | 916 | 1028 |
+| f24_min_ghz, f24_max_ghz | 1.8, 4.6 | 1.8, 4.6 | 1.8, 4.6 |
+| f28_min_ghz, f28_max_ghz | 1.8, 4.6 | 1.8, 4.6 | 1.8, 4.6 |
+| f32_min_ghz, f32_max_ghz | 1.8, 4.6 | 1.8, 4.6 | 1.8, 4.6 |
+| duty_pct (converter output, 800 MHz) | 49.8 | 49.2 | 50.1 |
+| fb_spread_ps (fb rising edges against the N-period grid) | 1.66 | 1.59 | 0.51 |
+| fb_low_max_mv, fb_high_droop_mv | 0.20, 0.38 | 0.18, 0.34 | 0.23, 0.39 |
+| i_div4_vcc_ma | 3.14 | 2.81 | 3.55 |
+| i_c2c_vcc_ma, i_c2c_vdd_ma | 0.31, 0.30 | 0.27, 0.26 | 0.36, 0.38 |
+| i_tspc_vdd_ma | 0.033 | 0.030 | 0.037 |
+| vce_max | 1.35 | 1.31 | 1.42 |
+| lv_c2c_max, lv_tspc_max | 1.236, 1.234 | 1.171, 1.180 | 1.298, 1.293 |
+| CPU time, s | 899 | 916 | 1028 |
 
 Power-up testbench:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| vce_max (settled) | PU_TT_VCE | 1.21 | 1.36 |
-| lv_c2c_max, lv_tspc_max | PU_TT_LV | 1.148, 1.164 | 1.261, 1.284 |
-| CPU time, s | PU_TT_CPU | 528 | 419 |
+| vce_max (settled) | 1.27 | 1.21 | 1.36 |
+| lv_c2c_max, lv_tspc_max | 1.210, 1.226 | 1.148, 1.164 | 1.261, 1.284 |
+| CPU time, s | 365 | 528 | 419 |
+
+The counter draws 33 µA at tt in the chain testbench, against 57 µA for the TSPC counter that it replaces.
 
 lv_max, printed by both testbenches, is the larger of the two lv figures. It is at or below 1.3 V in both testbenches at every corner, with the least margin in the converter at fast (1.5 mV).
 
-Counter testbench, fast:
+Counter testbench:
 
-| Figure | fast |
-|---|---|
-| entry_fail | 0 |
-| f24_clock_max_ghz, f28_clock_max_ghz, f32_clock_max_ghz | 1.6, 1.6, 1.6 (the end of the list) |
-| i_tspc_vdd_ua (800 MHz, N = 32) | 37.5 |
-| lv_max | 1.34 |
-| CPU time, s | 853 |
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| entry_fail | not run | 0 | not run |
+| f24_clock_max_ghz, f28_clock_max_ghz, f32_clock_max_ghz | not run | 1.2, 1.2, 1.3 | not run |
+| i_tspc_vdd_ua (800 MHz, N = 32) | not run | 30.7 | not run |
+| lv_max | not run | 1.183 | not run |
+| CPU time, s | not run | 535 | not run |
 
-This run held the masters as well as the slaves in its start states. A master held against its own input gate jumps when the run starts, and the 1.34 V is that jump (flop 1's mb reached 1.306 V at N = 28 from state 0 and 1.282 V once the master was left free, in a shortened copy of the testbench). The testbench now holds only the slaves, and it has not been run in full since. It has not been run at tt or slow.
+The counter at tt and fast has been run only in the testbench's first form (see Problems met). The counter counts every ratio to 1.2 GHz at slow, where 1.15 GHz (4.6 GHz at the ring) is needed. A clock-rate figure of 1.6 GHz is the end of the list.
 
-While designing we clocked the counter alone from an ideal pulse through the converter's last two inverters (a deck not kept as a testbench). At slow it counted every ratio at 1.2 GHz and missed counts at N = 24 and 28 at 1.25 GHz. The required rate is 1.15 GHz (4.6 GHz at the ring), and the chain testbench counts to 4.6 GHz at slow.
 
 ## Problems met
 
@@ -118,7 +119,7 @@ While designing we clocked the counter alone from an ideal pulse through the con
 - **Static counter too slow at the slow corner.** With 0.15 µm devices in every gate, the static counter missed counts at 1.2 GHz at slow (counter clocked alone, in a deck not kept as a testbench). The feedback gate and the third-stage gate each took about 185 ps, and the master's feedback inverter had not settled when the clock rose. The gates on the two timing paths now use 0.3 µm devices, and the counter counts to 1.2 GHz at slow with 1.15 GHz needed.
 - **Kick back into the gate input.** With the wider third-stage NAND, its rising output coupled through the channel of its upper NMOS into that NMOS's gate (q1 | q3) and lifted it 42 mV above vdd at fast. The upper NMOS and the gate that forms q1 | q3 went back to 0.15 µm, the PMOS on q2 went back to 0.15 µm to slow the rising edge, and the node's cap grew from 2.1 to 4.1 fF. Reordering that NAND (q2 on top) was tried and rejected, because its stack node then fell to −75 mV when q1 | q3 fell before the PMOS tie turned on.
 - **Stack nodes in start states.** The first start-state runs began with uic, so every node outside the flops started at 0 V. From one state the stack node of the q1 | q3 gate fell to −40 mV at fast, and at ratio 6 the stack node of the q4 | sel gate, which had no tie, was left at 0 V and kicked below it when nsel settled (1.39 V across the device). A supply ramp can leave these nodes at 0 V in the same way. The q1 | q3 stack node's cap grew from 2.1 to 7.6 fF, and both feedback NANDs' stack nodes now have the PMOS tie to zt. The testbench now starts from an operating point.
-- **Held master in the counter testbench.** The first form of the counter testbench held both latches of every flop in its operating point. The master, held against its own input gate, jumped when the run started and took lv_max to 1.34 V at fast. The testbench now holds only the slaves.
+- **Held master in the counter testbench.** The first form of the counter testbench held both latches of every flop in its operating point. The master, held against its own input gate, jumped when the run started and took lv_max to 1.34 V at fast (853 s of CPU). In a shortened copy of the testbench, flop 1's mb reached 1.306 V at N = 28 from state 0, and 1.282 V once the master was left free. The testbench now holds only the slaves.
 - **Unloaded converter dummy.** The dummy output inverter of vp_c2c had no load, and its output overshot vdd until lv_max of the converter reached 1.302 V at fast (the first form of the counter testbench, which ran the chain at 4.2 GHz in each ratio). It now carries the clock's load, and the second-inverter outputs carry 7.3 fF each.
 - **Timestep aborts.** The chain testbench at tt aborted at 2 GHz with "timestep too small" on an npn13G2 whenever the step limit was 6 ps or more. The same deck ran with self-heating off (selft=0). The testbenches now hold the step at 4 ps, and the power-up testbench at 10 ps, where 100 ps had failed.
 - **Operating point NaN.** Several settings of the chain testbench stopped in the operating point with NaN on every node, after "The temperature limiting function received NaN". Changing a device width or a divide ratio was enough to trigger it. The chain testbench therefore ramps every source from 0 V, the power-up testbench starts with gmin stepping (noopiter) and 1 GOhm from every node to ground (rshunt), the vbn diode is fed from a resistor instead of an ideal current, and the stand-in transistors run without self-heating. The transistors of the three blocks keep self-heating.
@@ -129,5 +130,4 @@ While designing we clocked the counter alone from an ideal pulse through the con
 
 - The margins to the 1.3 V limit are small at fast: 1.5 mV in the converter and 6.7 mV in the counter (chain testbench). Both are set by edges coupling into the next node (the converter's second inverters and dummy, and the counter's gate outputs). Any added wire load in a layout helps. A faster clock edge from a changed converter does not, and needs the chain testbench at fast again.
 - The whole deck's figure (loop_lv_max, 1.40 V at tt in the TSPC feedback gate) has not been rerun with the static counter. The loop bench's slice run gives it.
-- The counter testbench has run at fast only, and in its earlier form (see Results).
 - The crossings (slow and cold, fast and hot at low supply, passives against transistors) have not been run for the divider chain.
