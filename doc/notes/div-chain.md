@@ -115,12 +115,12 @@ The counter at tt and fast has been run only in the testbench's first form (see 
 
 ## Problems met
 
-- **Overshoot in the TSPC counter.** The first counter, four nine-transistor TSPC flops, left its rails at every corner. lv_max was 1.51 V at fast, 1.44 V at tt and 1.35 V at slow in the chain testbench, and 1.40 V at tt in the whole deck (loop slice run). Each case was a switching edge kicking a node that was floating or held only by a keeper. The worst were the stacked PMOS node of the feedback gate, kicked past vdd by a q3 or q4 edge while a fixed input held its branch off, a flop's precharge node kicked by the clock edge, and the third-stage NMOS stack node at the first clock edge of a power-up. Keepers, a different stack order and slower clock edges gained tens of millivolts each, far less than needed, because every dynamic node of a TSPC flop is kicked by the clock. We replaced the flops with static transmission-gate flops, added a cap_cmim to every gate output and tied every stack node. The chain testbench at fast now gives 1.293 V for the counter.
+- **Overshoot in the TSPC counter.** The first counter, four nine-transistor TSPC flops, left its rails at every corner. lv_max was 1.51 V at fast, 1.44 V at tt and 1.35 V at slow in the chain testbench, and 1.40 V at tt in the whole deck (loop slice run). Each case was a switching edge kicking a node that was floating or held only by a keeper. The worst were the stacked PMOS node of the feedback gate, kicked past vdd by a q3 or q4 edge while a fixed input held its branch off, a flop's precharge node kicked by the clock edge, and the third-stage NMOS stack node at the first clock edge of a power-up. Keepers removed single cases, and slower clock edges and the other stack order gained 16 and 30 mV, far less than needed, because every dynamic node of a TSPC flop is kicked by the clock. We replaced the flops with static transmission-gate flops, added a cap_cmim to every gate output and tied every stack node. The chain testbench at fast now gives 1.293 V for the counter.
 - **Static counter too slow at the slow corner.** With 0.15 µm devices in every gate, the static counter missed counts at 1.2 GHz at slow (counter clocked alone, in a deck not kept as a testbench). The feedback gate and the third-stage gate each took about 185 ps, and the master's feedback inverter had not settled when the clock rose. The gates on the two timing paths now use 0.3 µm devices, and the counter counts to 1.2 GHz at slow with 1.15 GHz needed.
 - **Kick back into the gate input.** With the wider third-stage NAND, its rising output coupled through the channel of its upper NMOS into that NMOS's gate (q1 | q3) and lifted it 42 mV above vdd at fast. The upper NMOS and the gate that forms q1 | q3 went back to 0.15 µm, the PMOS on q2 went back to 0.15 µm to slow the rising edge, and the node's cap grew from 2.1 to 4.1 fF. Reordering that NAND (q2 on top) was tried and rejected, because its stack node then fell to −75 mV when q1 | q3 fell before the PMOS tie turned on.
-- **Stack nodes in start states.** The first start-state runs began with uic, so every node outside the flops started at 0 V. From one state the stack node of the q1 | q3 gate fell to −40 mV at fast, and at ratio 6 the stack node of the q4 | sel gate, which had no tie, was left at 0 V and kicked below it when nsel settled (1.39 V across the device). A supply ramp can leave these nodes at 0 V in the same way. The q1 | q3 stack node's cap grew from 2.1 to 7.6 fF, and both feedback NANDs' stack nodes now have the PMOS tie to zt. The testbench now starts from an operating point.
+- **Stack nodes in start states.** The first start-state runs began with uic, so every node outside the flops started at 0 V. From one state the stack node of the q1 | q3 gate fell to −40 mV at fast, and at ratio 6 the stack node of the q4 | sel gate, which had no tie, was left at 0 V and kicked below it when nsel settled (1.39 V across the device). A supply ramp can leave such a node at 0 V as well. The q1 | q3 stack node's cap grew from 2.1 to 7.6 fF, and both feedback NANDs' stack nodes now have the PMOS tie to zt. The testbench now starts from an operating point.
 - **Held master in the counter testbench.** The first form of the counter testbench held both latches of every flop in its operating point. The master, held against its own input gate, jumped when the run started and took lv_max to 1.34 V at fast (853 s of CPU). In a shortened copy of the testbench, flop 1's mb reached 1.306 V at N = 28 from state 0, and 1.282 V once the master was left free. The testbench now holds only the slaves.
-- **Unloaded converter dummy.** The dummy output inverter of vp_c2c had no load, and its output overshot vdd until lv_max of the converter reached 1.302 V at fast (the first form of the counter testbench, which ran the chain at 4.2 GHz in each ratio). It now carries the clock's load, and the second-inverter outputs carry 7.3 fF each.
+- **Unloaded converter dummy.** The dummy output inverter of vp_c2c had no load, and its output overshot vdd until lv_max of the converter reached 1.302 V at fast (the first form of the counter testbench, which ran the chain at 4.2 GHz in each ratio). It now carries the clock's load, and the second-inverter outputs carry 7.6 fF each.
 - **Timestep aborts.** The chain testbench at tt aborted at 2 GHz with "timestep too small" on an npn13G2 whenever the step limit was 6 ps or more. The same deck ran with self-heating off (selft=0). The testbenches now hold the step at 4 ps, and the power-up testbench at 10 ps, where 100 ps had failed.
 - **Operating point NaN.** Several settings of the chain testbench stopped in the operating point with NaN on every node, after "The temperature limiting function received NaN". Changing a device width or a divide ratio was enough to trigger it. The chain testbench therefore ramps every source from 0 V, the power-up testbench starts with gmin stepping (noopiter) and 1 GOhm from every node to ground (rshunt), the vbn diode is fed from a resistor instead of an ideal current, and the stand-in transistors run without self-heating. The transistors of the three blocks keep self-heating.
 - **Converter too slow.** With a 2/4 µm amplifier and a 15 fF speed-up capacitor, the converter's output reached only 0.7 V at 1.1 GHz at slow, and the counter stopped at 4.4 GHz input (chain testbench, slow, N = 32). That was an earlier converter with a resistor-chain level shift, since replaced by the AC-coupled one.
@@ -128,6 +128,6 @@ The counter at tt and fast has been run only in the testbench's first form (see 
 
 ## Open
 
-- The margins to the 1.3 V limit are small at fast: 1.5 mV in the converter and 6.7 mV in the counter (chain testbench). Both are set by edges coupling into the next node (the converter's second inverters and dummy, and the counter's gate outputs). Any added wire load in a layout helps. A faster clock edge from a changed converter does not, and needs the chain testbench at fast again.
+- The margins to the 1.3 V limit are small at fast: 1.5 mV in the converter and 6.7 mV in the counter (chain testbench). Both are set by edges coupling into the next node (the converter's second inverters and dummy, and the counter's gate outputs). Any change that makes an edge faster, such as a lighter load on the converter, needs the chain testbench at fast again.
 - The whole deck's figure (loop_lv_max, 1.40 V at tt in the TSPC feedback gate) has not been rerun with the static counter. The loop bench's slice run gives it.
 - The crossings (slow and cold, fast and hot at low supply, passives against transistors) have not been run for the divider chain.
