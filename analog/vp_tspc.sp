@@ -119,7 +119,7 @@ xcq4b q4b vss cap_cmim w=1.14u l=1.14u
 
 * OUTPUT
 * fb follows the first flop alone, so its rising edge keeps one delay from the clock edge.
-xmfbn fb q1 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmfbn fb q1 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; the PFD input and 10 fF of wire
 xmfbp fb q1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 .ends vp_tspc
