@@ -2,6 +2,8 @@
 """Transistor loop run: preset band and vctrl, then lock of vp_top from a reference step."""
 
 import argparse
+import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +12,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from volute import loop as loopmodel  # noqa: E402
 from volute import measure, netlist  # noqa: E402
 from volute.bench import (BenchError, bias_start, bits, corner, limit_lines, read_limits,  # noqa: E402
                           run_ngspice)
@@ -25,9 +26,8 @@ WINDOW = 0.3e-6
 LOCK_BAND = 5e-12
 MAX_STEP = 6e-12      # 50 steps a cycle at 3.3 GHz
 SLICE = 20e-9
-HOLD_RELEASE = 2e-9
+PUMP_CODE = 5         # the ICP register's reset value, which the sequencer applies
 CHECK_CYCLES = 10
-FILTER = dict(r=10e3, c1=28e-12, c2=0.9e-12)
 
 BLOCKS = ["vp_bias", "vp_pfd", "vp_cp", "vp_lpf", "vp_vmon", "vp_vi", "vp_ring",
           "vp_div4", "vp_c2c", "vp_tspc", "vp_obuf", "vp_duty"]
@@ -43,23 +43,80 @@ def cells_text(env, standins):
     return text
 
 
+# PORTS
+
+SUPPLIES = {"vcc", "vdd", "vss"}
+OUTPUTS = {"fb", "wide", "low", "high", "dutyi", "dutyq", "ip", "in", "qp", "qn"}
+LOOP_CLOSE = 2e-9
+
+
+def top_ports():
+    """Ports of volute_pll in the order of its .subckt line."""
+    subcircuits = netlist.parse_subcircuits(top_text())
+    if "volute_pll" not in subcircuits:
+        raise BenchError("analog/vp_top.sp holds no subcircuit volute_pll")
+    return subcircuits["volute_pll"][0]
+
+
+def top_nodes():
+    return ["0" if port == "vss" else port for port in top_ports()]
+
+
+def input_levels(controls, vdd):
+    """DC level of every control input, codes as in the register map."""
+    levels = {"pd": 0, "hold": 0, "qen": vdd, "byp": 0}
+    for bus, width, code in (("band", 5, controls["band"]), ("ctr", 6, 32), ("icp", 4, controls["icp"]),
+                             ("trimi", 6, 32), ("trimq", 6, 32)):
+        levels.update({f"{bus}{k}": vdd * ((code >> k) & 1) for k in range(width)})
+    div0, div1 = DIVIDE_BITS[N]
+    levels.update(div0=vdd * div0, div1=vdd * div1)
+    return levels
+
+
+def input_sources(controls, vdd):
+    """A source on every input port of volute_pll; a port the bench does not know stops it."""
+    sources = {port: f"dc {level}" for port, level in input_levels(controls, vdd).items()}
+    # freeze holds the PFD in reset through the operating point and is released over 1 ns,
+    # because a 100 ps edge on hold stopped the fast deck in vp_bias.
+    sources["freeze"] = f"pwl(0 {vdd} {LOOP_CLOSE} {vdd} {LOOP_CLOSE + 1e-9} 0)"
+    lines = []
+    for port in top_ports():
+        if port in SUPPLIES or port in OUTPUTS or port == "ref":
+            continue
+        if port not in sources:
+            raise BenchError(f"port {port} of volute_pll has no source in the loop bench")
+        lines.append(f"v{port} {port} 0 {sources[port]}")
+    return lines
+
+
+def loop_start():
+    """Time after which the PFD acts on feedback edges."""
+    return LOOP_CLOSE + 1e-9 if "freeze" in top_ports() else 0.0
+
+
+# Storage nodes of vp_pfd in the state that its reset leaves, as fractions of vdd
+PFD_RESET = {"upn": 1, "dnn": 1, "upx": 0, "dnx": 0, "rst": 0}
+
+
+def pfd_reset(cells, vdd, standins):
+    """.ic lines that start the PFD in reset where no freeze port can hold it there."""
+    if "freeze" in top_ports() or "vp_pfd" in standins:
+        return []
+    missing = set(PFD_RESET) - set(netlist.internal_nets(cells, "vp_pfd"))
+    if missing:
+        raise BenchError(f"vp_pfd has no node {', '.join(sorted(missing))} to start in reset")
+    return [".ic " + " ".join(f"v(x1.xpfd.{net})={level * vdd:.6g}" for net, level in PFD_RESET.items())]
+
+
 # DECK
 
 def top_text():
     return (ROOT / "analog" / "vp_top.sp").read_text()
 
 
-def top_nodes():
-    return ("vcc vdd 0 ref pd hold " + " ".join(f"band{k}" for k in range(5)) + " "
-            + " ".join(f"ctr{k}" for k in range(6)) + " " + " ".join(f"icp{k}" for k in range(4))
-            + " div0 div1 " + " ".join(f"trimi{k}" for k in range(6)) + " "
-            + " ".join(f"trimq{k}" for k in range(6)) + " qen byp fb low high dutyi dutyq ip in qp qn").split()
-
-
 def top_deck(env, model, name, controls, reference, body):
     """A deck around x1, an instance of name (vp_top or a part of it) whose text is model."""
     vdd = env["vdd"]
-    div0, div1 = DIVIDE_BITS[N]
     model_file = env["dir"] / f"{name}.sp"
     model_file.write_text(model)
     lines = [
@@ -76,19 +133,7 @@ def top_deck(env, model, name, controls, reference, body):
         "* SUPPLIES AND CONTROLS",
         "vvcc vcc 0 dc {vcc}",
         "vvdd vdd 0 dc {vdd}",
-        *bits("band", controls["band"], 5, vdd),
-        *bits("ctr", 32, 6, vdd),
-        *bits("icp", controls["icp"], 4, vdd),
-        f"vdiv0 div0 0 dc {vdd * div0}",
-        f"vdiv1 div1 0 dc {vdd * div1}",
-        *bits("trimi", 32, 6, vdd),
-        *bits("trimq", 32, 6, vdd),
-        f"vqen qen 0 dc {vdd}",
-        "vbyp byp 0 dc 0",
-        "vpd pd 0 dc 0",
-        # A hold pulse resets the phase detector before the loop closes, as the sequencer
-        # does. It starts after the operating point, which converges more easily without it.
-        f"vhold hold 0 pwl(0 0 0.1n 0 0.2n {vdd} {HOLD_RELEASE} {vdd} {HOLD_RELEASE + 0.1e-9} 0)",
+        *input_sources(controls, vdd),
         "",
         "* REFERENCE THROUGH 50 OHM",
         f"vrefsource refsource 0 {reference}",
@@ -145,15 +190,18 @@ def run_deck(env, name, model, model_name, controls, reference, body):
 # PRESET: BAND SEARCH AND VCTRL
 
 PRESET_KEEP = ["xbias", "xvi", "xring", "xdiv4", "xdummy", "xc2c", "xtspc", "xobuf"]
-KVCO_POINTS = (0.50, 0.65)
+MID = 0.575
+KVCO_POINT = 0.50
 POINT_SPAN = 16e-9
 POINT_WAIT = 10e-9    # the bias settles from its start state within 8 ns at slow
 
 
-def preset(env, base):
-    """Successive-approximation band search at mid-window, then vctrl for the target.
+def preset(env, base, fitted=None):
+    """Band and vctrl for the target, and the count with the next faster band at vctrl = vdd.
 
-    Runs the oscillator, its loads and the divider chain of vp_top with vctrl forced.
+    Runs the oscillator, its loads and the divider chain of vp_top with vctrl forced. With
+    fitted (band, vctrl, kvco_over_f and f_mid from the corner's fit) only the rail point
+    is run; otherwise a successive-approximation band search at mid-window comes first.
     """
     vdd = env["vdd"]
     measure_line = ("let tap = v(x1.e1p) - v(x1.e1n)\n"
@@ -170,25 +218,35 @@ def preset(env, base):
                 "let freq = 10/tper", f"echo {tag} $&trial {vctrl} $&freq"]
 
     # Vectors belong to the plot of the last run, so state across runs is kept in variables
-    body = [
-        "vforce x1.vctrl 0 dc 0.575",
-        ".control",
-        "set num_threads=1",
+    search = [
         "set code = 0",
         "set bit = 16",
         "repeat 5",
         "let trial = $code + $bit",
-        *point("point", 0.575),
+        *point("point", MID),
+        "set passed = 0",
         f"if freq > {TARGET}",
         "set code = $&trial",
+        "set passed = 1",
         "end",
         "let half = floor($bit/2)",
         "set bit = $&half",
         "end",
         "let trial = $code",
-        *[line for vctrl in KVCO_POINTS for line in point("point", vctrl)],
+        *point("point", KVCO_POINT),
+        # A last trial that failed was band code + 1 at mid-window already
+        "if $passed = 1",
         "let trial = $code + 1",
-        *point("point", 0.575),
+        "if trial < 32",
+        *point("point", MID),
+        "end",
+        "end",
+    ]
+    body = [
+        f"vforce x1.vctrl 0 dc {MID}",
+        ".control",
+        "set num_threads=1",
+        *(search if fitted is None else [f"set code = {fitted['band']}"]),
         # The next faster band with vctrl at the rail, where the divider must still count
         "let trial = $code - 1",
         "if trial < 0",
@@ -199,7 +257,7 @@ def preset(env, base):
                + "\nlet ratio = tfb/(tper/10)\necho ratio $&ratio"),
         ".endc",
     ]
-    controls = {**base, "band": 0, "icp": 5}
+    controls = {**base, "band": 0, "icp": PUMP_CODE}
     model = netlist.keep_instances(top_text(), "volute_pll", PRESET_KEEP, "volute_osc")
     text = run_deck(env, "preset", model, "volute_osc", controls, "dc 0", body)
 
@@ -214,35 +272,58 @@ def preset(env, base):
             rail["rail_count_error"] = abs(float(words[1]) - N)
     if any(f <= 0 for f in points.values()) or rail.get("rail_f_ghz", 1) <= 0:
         raise BenchError("a preset point measured no oscillation; see preset.log")
-    code = max((band for (band, vctrl), f in points.items() if vctrl == 0.575 and f > TARGET), default=None)
-    if code is None or len(rail) != 3 or any((code, v) not in points for v in KVCO_POINTS):
+    if len(rail) != 3:
+        raise BenchError("the rail point printed no count; see preset.log")
+    if fitted is not None:
+        return {**fitted, **rail}
+
+    code = max((band for (band, vctrl), f in points.items() if vctrl == MID and f > TARGET), default=None)
+    if code is None or (code, KVCO_POINT) not in points:
         raise BenchError("the band search printed too few points; see preset.log")
 
-    # Kvco/f from the found band; pick the band whose vctrl for the target lies nearest mid-window
-    volts = np.array(KVCO_POINTS)
-    kvco_over_f = float(np.diff(np.log([points[(code, v)] for v in KVCO_POINTS]))[0] / np.diff(volts)[0])
+    # Kvco/f of the found band; pick the band whose vctrl for the target lies nearest mid-window
+    kvco_over_f = float(np.log(points[(code, MID)] / points[(code, KVCO_POINT)]) / (MID - KVCO_POINT))
     choices = []
     for band in (code, code + 1):
-        if (band, 0.575) in points:
-            vctrl = 0.575 + np.log(TARGET / points[(band, 0.575)]) / kvco_over_f
-            choices.append((abs(vctrl - 0.575), band, float(vctrl)))
+        if (band, MID) in points:
+            vctrl = MID + np.log(TARGET / points[(band, MID)]) / kvco_over_f
+            choices.append((abs(vctrl - MID), band, float(vctrl)))
     _, band, vctrl = min(choices)
-    return {"band": band, "vctrl": vctrl, "kvco_over_f": kvco_over_f,
-            "f_mid": points[(band, 0.575)], **rail}
+    return {"band": band, "vctrl": vctrl, "kvco_over_f": kvco_over_f, "f_mid": points[(band, MID)], **rail}
 
 
 # SLICE: FIRST FEEDBACK EDGE AND DEVICE LIMITS
 
 def slice_run(env, controls, vctrl, complete=True):
-    """The whole transistor deck with the reference held low, for SLICE seconds."""
+    """The whole transistor deck with the reference held low, up to 1 ns after the first
+    feedback edge that the PFD acts on, or SLICE seconds at most."""
     model = top_text()
     cells = (env["dir"] / "cells.sp").read_text()
     devices = netlist.flatten(cells + model, "volute_pll", "x1", top_nodes())
+    low, high = 0.3 * env["vdd"], 0.7 * env["vdd"]
+    start = loop_start()
+
+    # Each stop ends the transient there, and resume carries it on to the next one
+    stops = [f"stop when time > {start}", f"tran 2p {SLICE} 0 {MAX_STEP}"] if start > 0 else []
+    stops += [
+        "delete all" if start > 0 else "",
+        f"stop when v(fb) < {low}",
+        "resume" if start > 0 else f"tran 2p {SLICE} 0 {MAX_STEP}",
+        "delete all",
+        f"stop when v(fb) > {high}",
+        "resume",
+        "delete all",
+        "let edge = time[length(time) - 1]",
+        "let finish = edge + 1n",
+        "stop when time > $&finish",
+        "resume",
+    ]
     body = [
         f".ic v(x1.vctrl)={vctrl}",
+        *controls["reset"],
         ".control",
         "set num_threads=1",
-        f"tran 2p {SLICE} 0 {MAX_STEP}",
+        *[line for line in stops if line],
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {env['dir'] / 'slice.txt'} v(fb) v(x1.vctrl) i(vvcc) i(vvdd)",
@@ -252,11 +333,12 @@ def slice_run(env, controls, vctrl, complete=True):
     text = run_deck(env, "slice", model, "volute_pll", controls, "dc 0", body)
     vce_max, lv_max = read_limits(text)
     data = measure.read_wrdata(env["dir"] / "slice.txt")
-    edges = measure.crossings(data["time"], data["v(fb)"], env["vdd"] / 2, "rise")
-    edges = edges[edges > HOLD_RELEASE + 1e-9]
+    edges = measure.crossings(data["time"], data["v(fb)"], env["vdd"] / 2, "rise", hysteresis=high - low)
+    edges = edges[edges > start]
     if edges.size == 0:
         raise BenchError("no feedback edge in the slice after the loop closes")
-    return {"first_edge": float(edges[0]), "vce_max": vce_max, "lv_max": lv_max}
+    return {"first_edge": float(edges[0]), "slice_span_ns": data["time"][-1] * 1e9,
+            "vce_max": vce_max, "lv_max": lv_max}
 
 
 # WHOLE TRANSISTOR RUN
@@ -266,6 +348,7 @@ def full_run(env, controls, vctrl, first_edge):
     stop = first_edge + SETTLE + WINDOW
     body = [
         f".ic v(x1.vctrl)={vctrl}",
+        *controls["reset"],
         ".save v(ref) v(fb) v(ip) v(in) v(x1.vctrl) i(vvcc) i(vvdd)",
         ".control",
         "set num_threads=1",
@@ -290,14 +373,19 @@ def full_run(env, controls, vctrl, first_edge):
     return results
 
 
+def reference_offsets(env, data):
+    """Reference edge times and the feedback offset at each of them."""
+    ref = measure.crossings(data["time"], data["v(ref)"], env["vdd"] / 2, "rise")
+    fb = measure.crossings(data["time"], data["v(fb)"], env["vdd"] / 2, "rise")
+    if ref.size < 20 or fb.size < 20:
+        raise BenchError(f"only {ref.size} reference and {fb.size} feedback edges")
+    return ref, measure.edge_offsets(ref, fb)
+
+
 def settling(env, data):
     """Lock, lock time and static phase error from the reference and feedback edges."""
     t = data["time"]
-    ref = measure.crossings(t, data["v(ref)"], env["vdd"] / 2, "rise")
-    fb = measure.crossings(t, data["v(fb)"], env["vdd"] / 2, "rise")
-    if ref.size < 20 or fb.size < 20:
-        raise BenchError(f"only {ref.size} reference and {fb.size} feedback edges")
-    offsets = measure.edge_offsets(ref, fb)
+    ref, offsets = reference_offsets(env, data)
     window_start = t[-1] - WINDOW
     final = float(np.mean(offsets[ref >= window_start]))
 
@@ -329,32 +417,65 @@ def power(env, data, start):
 
 SETTLE_KEEP = ["xbias", "xpfd", "xcp", "xlpf", "xvmon"]
 FEEDBACK_START = 5e-9
+SETTLE_STEP = 20e-12
+
+
+def feedback_stage(cells, vdd, standins):
+    """The devices of vp_tspc that drive fb, copied with their gates on fbgate.
+
+    The settle run drives fb through them, so the PFD sees the edge and source impedance
+    of the counter's own output stage and fb keeps its wire load.
+    """
+    if "vp_tspc" in standins:
+        return [f"bfeedback fbdrive 0 v = {vdd} - v(fbgate)", "rfeedback fbdrive fb 200"]
+    ports, instances = netlist.parse_subcircuits(cells)["vp_tspc"]
+    local = {"vss": "0", "vdd": "vdd", "fb": "fb"}
+    stage, gates = [], set()
+    for words in instances:
+        nodes = [word for word in words[1:] if "=" not in word]
+        if nodes[-1].lower().startswith("sg13_lv") and nodes[0].lower() == "fb":
+            gates.add(nodes[1].lower())
+            mapped = [local.get(node.lower(), "fbgate" if node.lower() == nodes[1].lower() else None)
+                      for node in nodes[:-1]]
+            if None in mapped:
+                raise BenchError(f"vp_tspc's fb driver {words[0]} reaches a node other than its gate and supplies")
+            sizes = [word for word in words[1:] if "=" in word]
+            stage.append(" ".join([f"xcopy{words[0][1:]}", *mapped, nodes[-1], *sizes]))
+    if len(gates) != 1 or len(stage) < 2:
+        raise BenchError("vp_tspc's fb is not driven by one inverter that the settle run can copy")
+    return stage
 
 
 def settle_run(env, controls, found):
     """Transistor pump and phase detector, with the oscillator and dividers as a fitted model.
 
     The model runs at the feedback rate, f(vctrl)/N, with f(vctrl) = f_mid exp(k (vctrl - 0.575))
-    fitted to the preset's points at this corner, so the run needs no 3.2 GHz steps.
+    fitted at this corner, so the run needs no 3.2 GHz steps. Its last stage is a copy of the
+    counter's output stage.
     """
+    vdd = env["vdd"]
     f_fb = found["f_mid"] / N
     stop = FEEDBACK_START + SETTLE + WINDOW
-    phase = 1.5 * np.pi - 2 * np.pi * f_fb * FEEDBACK_START   # first rising feedback edge at FEEDBACK_START
+    phase = 1.5 * np.pi - 2 * np.pi * f_fb * FEEDBACK_START   # x rises through zero at FEEDBACK_START
     body = [
         "* OSCILLATOR AND DIVIDERS, FITTED MODEL",
-        f"bomega omega 0 v = {f_fb / 1e8:.9g}*exp({found['kvco_over_f']:.6g}*(v(x1.vctrl) - 0.575))",
+        f"bomega omega 0 v = {f_fb / 1e8:.9g}*exp({found['kvco_over_f']:.6g}*(v(x1.vctrl) - {MID}))",
         "cx x 0 1p",
         "cy y 0 1p",
         "rx x 0 1g",
         "ry y 0 1g",
         f"bx 0 x i = {2 * np.pi:.9f}*1e-4*v(omega)*(-v(y) + 0.2*v(x)*(1 - v(x)*v(x) - v(y)*v(y)))",
         f"by 0 y i = {2 * np.pi:.9f}*1e-4*v(omega)*(v(x) + 0.2*v(y)*(1 - v(x)*v(x) - v(y)*v(y)))",
-        f"bfeedback fbdrive 0 v = {env['vdd'] / 2}*(1 + tanh(70*v(x)))",
-        "rfeedback fbdrive fb 200",
+        f"bgate fbgate 0 v = {vdd / 2}*(1 - tanh(70*v(x)))",
+        "",
+        "* COUNTER OUTPUT STAGE",
+        *controls["feedback"],
+        "",
         f".ic v(x)={np.cos(phase):.9f} v(y)={np.sin(phase):.9f} v(x1.vctrl)={found['vctrl']}",
+        *controls["reset"],
         ".control",
         "set num_threads=1",
-        f"tran 5p {stop} 0 20p",
+        f"tran 5p {stop} 0 {SETTLE_STEP}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {env['dir'] / 'settle.txt'} v(ref) v(fb) v(x1.vctrl)",
@@ -373,7 +494,7 @@ def settle_run(env, controls, found):
     beta = found["kvco_over_f"] * TARGET * ripple / F_REF
     results["spur_dbc"] = 20 * np.log10(max(beta, 1e-15) / 2)
     results["ripple_mv"] = ripple * 1e3
-    return results
+    return results, reference_offsets(env, data)[1]
 
 
 def check_run(env, controls, vctrl, first_edge):
@@ -385,6 +506,7 @@ def check_run(env, controls, vctrl, first_edge):
     stop = first_edge + STEP + CHECK_CYCLES / F_REF
     body = [
         f".ic v(x1.vctrl)={vctrl}",
+        *controls["reset"],
         ".save v(ref) v(fb) v(ip) v(in) v(x1.vctrl) i(vvcc) i(vvdd)",
         ".control",
         "set num_threads=1",
@@ -418,6 +540,86 @@ def check_run(env, controls, vctrl, first_edge):
     }
 
 
+# MODEL COMPARISON
+
+SETTLE_EDGES = round(SETTLE * F_REF)
+WINDOW_EDGES = round(WINDOW * F_REF)
+
+
+def model_offsets(env, parameters, band, vctrl):
+    """Feedback offset at each reference edge of model/tb_step.sv in Icarus, from the preset."""
+    sources = sorted((ROOT / "model").glob("*.sv")) + sorted((ROOT / "rtl").glob("*.sv"))
+    executable = env["dir"] / "tb_step.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "tb_step", "-o", str(executable), *map(str, sources)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog could not build tb_step: {compiled.stderr.strip()}")
+    arguments = [f"+params={parameters}", f"+band={band}", f"+vctrl={vctrl:.6f}", f"+icp={PUMP_CODE}",
+                 f"+n={N}", f"+step={STEP:.6g}", f"+stop={SETTLE + WINDOW + 2 / F_REF:.6g}"]
+    run = subprocess.run(["vvp", "-n", str(executable), *arguments], capture_output=True, text=True,
+                         cwd=env["dir"])
+    (env["dir"] / "tb_step.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"tb_step exited with {run.returncode}; see tb_step.log")
+    return read_model_offsets(run.stdout)
+
+
+def read_model_offsets(text):
+    """Offsets from tb_step's 'offset T_REF OFFSET' lines, which must end with 'done'."""
+    offsets, done = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["offset"]:
+            if len(words) != 3 or done:
+                raise BenchError(f"tb_step printed a malformed line: {line.strip()}")
+            try:
+                offsets.append(float(words[2]))
+            except ValueError:
+                raise BenchError(f"tb_step printed a malformed line: {line.strip()}") from None
+        elif words[:1] == ["done"]:
+            done = True
+    if not done:
+        raise BenchError("tb_step did not finish (no 'done' line)")
+    return np.array(offsets)
+
+
+def step_response(offsets):
+    """Offsets less their lock value, in units of the first distance from it.
+
+    The lock value is the mean over WINDOW_EDGES edges after SETTLE_EDGES.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < SETTLE_EDGES + WINDOW_EDGES:
+        raise BenchError(f"{offsets.size} reference edges, {SETTLE_EDGES + WINDOW_EDGES} needed")
+    final = np.mean(offsets[SETTLE_EDGES:SETTLE_EDGES + WINDOW_EDGES])
+    distance = offsets[0] - final
+    if abs(distance) < 0.1 * STEP:
+        raise BenchError(f"the first offset is only {distance * 1e12:.1f} ps from lock")
+    return (offsets[:SETTLE_EDGES] - final) / distance
+
+
+def step_error_pct(transistor, model):
+    """Largest difference of the model's step response from the transistors', in percent."""
+    return float(100 * np.max(np.abs(step_response(model) - step_response(transistor))))
+
+
+# CPU TIME
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def timed(results, name, function, *arguments):
+    """Calls function and records the CPU seconds of the runs it started."""
+    before = child_cpu()
+    value = function(*arguments)
+    results[f"cpu_{name}_s"] = child_cpu() - before
+    return value
+
+
+# MAIN
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--standin", default="", help="blocks to replace by bench stand-ins, comma-separated, or all")
@@ -429,29 +631,41 @@ def main():
         raise BenchError(f"no such block: {', '.join(sorted(unknown))}")
 
     env = corner()
-    (env["dir"] / "cells.sp").write_text(cells_text(env, standins))
+    cells = cells_text(env, standins)
+    (env["dir"] / "cells.sp").write_text(cells)
+    cpu = {}
     base = {"kick": "vp_ring" not in standins,
-            "bias": {} if "vp_bias" in standins else bias_start(env, (env["dir"] / "cells.sp").read_text(), "x1")}
+            "bias": {} if "vp_bias" in standins else timed(cpu, "bias", bias_start, env, cells, "x1"),
+            "reset": pfd_reset(cells, env["vdd"], standins),
+            "feedback": feedback_stage(cells, env["vdd"], standins)}
 
-    found = preset(env, base)
-    code = loopmodel.choose_pump_code(found["kvco_over_f"], F_REF, **FILTER)
-    controls = {**base, "band": found["band"], "icp": code}
+    parameters, fitted = None, None
+    found = timed(cpu, "preset", preset, env, base, fitted)
+    controls = {**base, "band": found["band"], "icp": PUMP_CODE}
     results = {"band": found["band"], "vctrl_preset": found["vctrl"], "kvco_over_f": found["kvco_over_f"],
-               "pump_code": code, "rail_band": found["rail_band"], "rail_f_ghz": found["rail_f_ghz"],
+               "pump_code": PUMP_CODE, "rail_band": found["rail_band"], "rail_f_ghz": found["rail_f_ghz"],
                "rail_count_error": found["rail_count_error"]}
 
-    sliced = slice_run(env, controls, found["vctrl"], complete=not standins)
-    results.update(vce_max=sliced["vce_max"], lv_max=sliced["lv_max"])
+    sliced = timed(cpu, "slice", slice_run, env, controls, found["vctrl"], not standins)
+    results.update(vce_max=sliced["vce_max"], lv_max=sliced["lv_max"], slice_span_ns=sliced["slice_span_ns"])
 
     if arguments.full:
-        results.update(full_run(env, controls, found["vctrl"], sliced["first_edge"]))
+        results.update(timed(cpu, "loop", full_run, env, controls, found["vctrl"], sliced["first_edge"]))
     else:
-        settled = settle_run(env, controls, found)
-        checked = check_run(env, controls, found["vctrl"], sliced["first_edge"])
+        settled, offsets = timed(cpu, "settle", settle_run, env, controls, found)
         results.update(settled)
+        if parameters is None:
+            print("loop bench: no model comparison, because the corner's model parameters are not fitted",
+                  file=sys.stderr)
+        else:
+            model = timed(cpu, "model", model_offsets, env, parameters, found["band"], found["vctrl"])
+            results["step_error_pct"] = step_error_pct(offsets, model)
+        checked = timed(cpu, "check", check_run, env, controls, found["vctrl"], sliced["first_edge"])
         results.update(checked)
         results["locked"] = int(settled["locked"] and checked["check_count_ok"] and checked["check_correction_ok"])
 
+    results.update(cpu)
+    results["cpu_total_s"] = sum(cpu.values())
     for name, value in results.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
