@@ -2,6 +2,7 @@
 """Transistor loop run: preset band and vctrl, then lock of vp_top from a reference step."""
 
 import argparse
+import importlib.util
 import resource
 import subprocess
 import sys
@@ -289,7 +290,8 @@ def preset(env, base, fitted=None):
             vctrl = MID + np.log(TARGET / points[(band, MID)]) / kvco_over_f
             choices.append((abs(vctrl - MID), band, float(vctrl)))
     _, band, vctrl = min(choices)
-    return {"band": band, "vctrl": vctrl, "kvco_over_f": kvco_over_f, "f_mid": points[(band, MID)], **rail}
+    return {"band": band, "vctrl": vctrl, "kvco_over_f": kvco_over_f, "f_mid": points[(band, MID)], "vmid": MID,
+            **rail}
 
 
 # SLICE: FIRST FEEDBACK EDGE AND DEVICE LIMITS
@@ -449,7 +451,7 @@ def feedback_stage(cells, vdd, standins):
 def settle_run(env, controls, found):
     """Transistor pump and phase detector, with the oscillator and dividers as a fitted model.
 
-    The model runs at the feedback rate, f(vctrl)/N, with f(vctrl) = f_mid exp(k (vctrl - 0.575))
+    The model runs at the feedback rate, f(vctrl)/N, with f(vctrl) = f_mid exp(k (vctrl - vmid))
     fitted at this corner, so the run needs no 3.2 GHz steps. Its last stage is a copy of the
     counter's output stage.
     """
@@ -459,7 +461,7 @@ def settle_run(env, controls, found):
     phase = 1.5 * np.pi - 2 * np.pi * f_fb * FEEDBACK_START   # x rises through zero at FEEDBACK_START
     body = [
         "* OSCILLATOR AND DIVIDERS, FITTED MODEL",
-        f"bomega omega 0 v = {f_fb / 1e8:.9g}*exp({found['kvco_over_f']:.6g}*(v(x1.vctrl) - {MID}))",
+        f"bomega omega 0 v = {f_fb / 1e8:.9g}*exp({found['kvco_over_f']:.6g}*(v(x1.vctrl) - {found['vmid']:.6g}))",
         "cx x 0 1p",
         "cy y 0 1p",
         "rx x 0 1g",
@@ -540,6 +542,39 @@ def check_run(env, controls, vctrl, first_edge):
     }
 
 
+# FIT AND BALANCE
+
+def available(module):
+    """Whether the project holds volute/module.py; a missing one is reported, never passed."""
+    if importlib.util.find_spec(f"volute.{module}") is None:
+        print(f"loop bench: volute/{module}.py is not in the project", file=sys.stderr)
+        return False
+    return True
+
+
+def fitted_preset(env):
+    """The corner's model parameters from the block measurements of volute/fit.py, written to
+    loop.params, and the band and vctrl that they give for the target."""
+    from volute import fit, params
+
+    parameters = fit.measure(env)
+    header = (f"corner {env['name']}, loop bench run in {env['dir']}",
+              "written by benches/loop.py from volute/fit.py")
+    path = params.write(env["dir"] / "loop.params", parameters, header + parameters.comments)
+    f_mid = [parameters.f_mid(band) for band in range(params.BANDS)]
+    kvco = [parameters.kvco_over_f(band) for band in range(params.BANDS)]
+    band, vctrl = fit.chosen_band(f_mid, kvco, TARGET, parameters.vmid)
+    return path, {"band": band, "vctrl": vctrl, "kvco_over_f": kvco[band], "f_mid": f_mid[band],
+                  "vmid": parameters.vmid}
+
+
+def balance_offset(env, vctrl):
+    """Zero-charge offset of PFD and pump with vctrl held, fb from the counter's output stage."""
+    from volute import balance
+
+    return balance.zero_charge_offset(env, env["dir"] / "cells.sp", vctrl, PUMP_CODE)
+
+
 # MODEL COMPARISON
 
 SETTLE_EDGES = round(SETTLE * F_REF)
@@ -584,9 +619,10 @@ def read_model_offsets(text):
 
 
 def step_response(offsets):
-    """Offsets less their lock value, in units of the first distance from it.
+    """Offsets less their lock value, in units of the size of the first distance from it.
 
-    The lock value is the mean over WINDOW_EDGES edges after SETTLE_EDGES.
+    The lock value is the mean over WINDOW_EDGES edges after SETTLE_EDGES. The sign is kept,
+    so a step applied the wrong way round counts as a difference of 200 %.
     """
     offsets = np.asarray(offsets, dtype=float)
     if offsets.size < SETTLE_EDGES + WINDOW_EDGES:
@@ -595,7 +631,7 @@ def step_response(offsets):
     distance = offsets[0] - final
     if abs(distance) < 0.1 * STEP:
         raise BenchError(f"the first offset is only {distance * 1e12:.1f} ps from lock")
-    return (offsets[:SETTLE_EDGES] - final) / distance
+    return (offsets[:SETTLE_EDGES] - final) / abs(distance)
 
 
 def step_error_pct(transistor, model):
@@ -639,7 +675,7 @@ def main():
             "reset": pfd_reset(cells, env["vdd"], standins),
             "feedback": feedback_stage(cells, env["vdd"], standins)}
 
-    parameters, fitted = None, None
+    parameters, fitted = timed(cpu, "fit", fitted_preset, env) if available("fit") else (None, None)
     found = timed(cpu, "preset", preset, env, base, fitted)
     controls = {**base, "band": found["band"], "icp": PUMP_CODE}
     results = {"band": found["band"], "vctrl_preset": found["vctrl"], "kvco_over_f": found["kvco_over_f"],
@@ -653,10 +689,13 @@ def main():
         results.update(timed(cpu, "loop", full_run, env, controls, found["vctrl"], sliced["first_edge"]))
     else:
         settled, offsets = timed(cpu, "settle", settle_run, env, controls, found)
-        results.update(settled)
-        if parameters is None:
-            print("loop bench: no model comparison, because the corner's model parameters are not fitted",
-                  file=sys.stderr)
+        for name, value in settled.items():
+            results[name] = value
+            if name == "phase_error_ps" and available("balance"):
+                results["balance_ps"] = timed(cpu, "balance", balance_offset, env, found["vctrl"]) * 1e12
+        if parameters is None or not (ROOT / "model" / "tb_step.sv").is_file():
+            print("loop bench: no model comparison, because the corner's parameters or model/tb_step.sv "
+                  "are missing", file=sys.stderr)
         else:
             model = timed(cpu, "model", model_offsets, env, parameters, found["band"], found["vctrl"])
             results["step_error_pct"] = step_error_pct(offsets, model)

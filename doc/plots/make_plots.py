@@ -50,7 +50,8 @@ def tuning_curves():
 
 def lock_transient():
     """The settle run of the two-run method: transistor PFD, pump, filter and monitor,
-    with the oscillator and dividers as the model fitted at the same corner."""
+    with the oscillator and dividers as the model fitted at the same corner. The real-number
+    model's offsets are drawn beside it where the same run compared them."""
     path = find("volute*loop/spec/loop/tt/settle.txt")
     data = measure.read_wrdata(path)
     t = data["time"]
@@ -63,11 +64,19 @@ def lock_transient():
     top.plot(t * 1e6, data["v(x1.vctrl)"], color="tab:blue", linewidth=0.6)
     top.set_ylabel("vctrl (V)")
     top.grid(alpha=0.3)
-    bottom.plot(ref * 1e6, offsets * 1e12, ".-", color="tab:red", markersize=2, linewidth=0.6)
+    bottom.plot(ref * 1e6, offsets * 1e12, ".-", color="tab:red", markersize=2, linewidth=0.6,
+                label="settle run (transistor PFD and pump)")
+    model_log = path.parent / "tb_step.log"
+    if model_log.is_file():
+        model = [line.split() for line in model_log.read_text().splitlines() if line.startswith("offset ")]
+        count = min(len(model), ref.size)
+        bottom.plot(ref[:count] * 1e6, [float(words[2]) * 1e12 for words in model[:count]], "-",
+                    color="tab:gray", linewidth=0.8, label="real-number model (tb_step)")
+        bottom.legend(fontsize=8, loc="lower right")
     bottom.set_ylabel("feedback - reference (ps)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
-    top.set_title("Lock from a 0.2 ns reference step, N = 32, tt\n"
+    top.set_title("Lock from a 0.2 ns reference step, N = 32, tt, PFD started in reset\n"
                   "settle run: transistor PFD, pump and filter, fitted oscillator (schematic)", fontsize=9)
     figure.tight_layout()
     figure.savefig(HERE / "lock_tt.png")

@@ -1,27 +1,43 @@
 # Transistor loop bench
 
-benches/loop.py runs the loop of vp_top at one corner in four ngspice runs.
+benches/loop.py runs the loop of vp_top at one corner with N = 32, pump code 5 (the ICP register's reset value, which the sequencer applies) and ctr = 32. The loop starts from preset codes and vctrl, with the PFD in reset and the reference 0.2 ns late.
 
 | Run | Deck | What it gives |
 |---|---|---|
-| preset | bias, V-to-I, ring, its loads and the divider chain, vctrl forced | band by a five-step search at vctrl = 0.575 V, Kvco/f from 0.50 and 0.65 V, the vctrl for 3.2 GHz, and the count with the next faster band at vctrl = vdd |
-| slice | the whole transistor deck, reference held low, 20 ns | the first feedback edge after the hold pulse, worst npn13G2 Vce and sg13_lv terminal voltage |
-| settle | transistor bias, PFD, pump, filter and monitor, with the oscillator and dividers as a model fitted to the preset | lock, lock time, static phase error and the vctrl ripple at 100 MHz |
+| fit | the lean block benches of volute/fit.py | the corner's model parameters (loop.params), and from them the band and vctrl for 3.2 GHz |
+| preset | bias, V-to-I, ring, its loads and the divider chain, vctrl forced | the count with the next faster band at vctrl = vdd (rail_count_error); without a fit, also the band search and Kvco/f |
+| slice | the whole transistor deck, reference held low | the first feedback edge that the PFD acts on, worst npn13G2 Vce and sg13_lv terminal voltage |
+| settle | transistor bias, PFD, pump, filter and monitor, with the oscillator and dividers as a model fitted at the corner | lock, lock time, static phase error, the vctrl ripple at 100 MHz and the spur from it |
+| balance | PFD and pump with vctrl held at the preset (volute/balance.py) | balance_ps, the zero-charge offset printed beside phase_error_ps |
+| model | model/tb_step.sv in Icarus from the same preset and step | step_error_pct |
 | check | the whole transistor deck for ten reference cycles from the preset, reference 0.2 ns late | 32 output cycles in every feedback period, vctrl falling and the offset shrinking, supply power |
 
-The settle run's oscillator is a quadrature B-source oscillator at f_mid/32 exp(k (vctrl − 0.575)), so the run takes 20 ps steps instead of 6 ps. The reference spur is computed from the ripple through the fitted Kvco. `make tt-full` runs the same loop as one whole transistor run instead, which takes hours (doc/notes/loop-runtime.md).
+The bench takes the port list of volute_pll from the .subckt line of analog/vp_top.sp and puts a source on every input port. A port it does not know stops the bench.
+
+## Starting the loop
+
+The PFD must start in reset without moving vctrl, so that the settle and check runs show the reference step alone. Where volute_pll has a freeze port, freeze is held high through the operating point and released from 2 to 3 ns, and the first feedback edge after that starts the step. Without it, the storage nodes of vp_pfd (upn, dnn, upx, dnx and rst) are set by .ic to the state that a reset leaves, and the first feedback edge of the run starts the step. hold stays low throughout, so vctrl is never connected to vmid.
+
+The slice stops 1 ns after the first feedback edge (ngspice `stop when` breakpoints), with 20 ns at most. The check run starts from the same deck and puts the first reference edge 0.2 ns after that feedback edge.
+
+## Settle run
+
+The oscillator and dividers are a quadrature B-source oscillator at f_mid/32 exp(k (vctrl − vmid)), with f_mid, k and vmid from the fit (or from the preset's own points where the project has no fit). Its output drives the gate of a copy of the devices of vp_tspc that drive fb, so the PFD sees the edge of the counter's own output stage, and fb keeps its wire estimate and the PFD input as load. The reference spur is computed from the vctrl ripple through the fitted Kvco.
+
+## Model comparison
+
+The model run (model/tb_step.sv) gets the parameter file that the fit wrote in the same bench run, the preset's band and vctrl, pump code 5, N = 32 and the same 0.2 ns reference step, and prints the feedback offset at every reference edge. The settle run gives the same offsets at its reference edges.
+
+For each run the offsets are taken from its own lock value, the mean of the offsets at reference edges 100 to 129 (1.0 to 1.3 us after the step), and divided by the size of the first offset's distance from that value. step_error_pct is the largest difference of the model's normalised offset from the settle run's over reference edges 0 to 99, in percent. The sign is kept, so a step of the wrong sense counts as 200 %.
+
+The static offsets of the two runs differ (the model's PFD delays against the transistor phase error), and the settle run's first offset is a little short of 0.2 ns because of the output stage's delay. Both are taken out by the lock value and the normalisation, so the figure compares the shape and speed of the response alone.
 
 ## Problems met
 
-- **Pump ran before the loop closed.** The PFD flip-flops powered up in an arbitrary state, and in the first runs UP stayed asserted until the first reference edge, which pulled vctrl 80 mV high before lock started. The deck now pulses hold from 0.1 to 2 ns, as the sequencer will, which resets the PFD and parks the pump.
-- **Bandgap operating point.** The operating point of the whole deck did not converge with vp_bias in it (the first transistor deck at tt). With `.option rshunt=1e9` and .nodeset lines for every node of vp_bias, taken from a supply ramp of vp_bias alone (volute.bench.bias_start), it converges at tt but not at slow and fast, also with .nodeset lines on every node of the deck. With .ic lines in their place, the operating point is solved around the bias held at its ramp state and converges at slow and fast, but at tt the whole deck then failed on the duty detector. Each run therefore starts from .nodeset lines and, when that fails, again from .ic lines, and the log says which start served. From .ic lines vbn dips by up to 30 mV and settles within 8 ns at slow, so the preset measures each point after 10 ns.
-- **Time step too small.** The whole deck stopped with "timestep too small" at an npn13G2 of vp_bias (xqref or xq1) after a fraction of a nanosecond to a few nanoseconds, at tt and slow with trapezoidal steps and at fast with gear steps, while nothing in the waveforms before the stop moved. Gear at reltol = 1e-4 let the tt and slow cases through but not fast band 16. There a 3 ps step limit, the sparse solver in place of KLU, or gmin = 1e-10 each let a 4 ns run through. The decks integrate with gear at reltol = 1e-4 and gmin = 1e-10 with KLU. A gmin of 1e-10 S leaks 50 pA from vctrl, which moves the static phase error by less than 0.01 ps. The whole fast preset still stops in band 16 and in the rail point at 133 ps (see Open).
-- **Pump with a replica servo.** A pump whose sink bias is servoed by a replica to match the source gave 2.4% worst UP to DN error at fast (cp_currents), better than the unit-finger pump. Its operating point did not converge in the settle deck at tt once the bias was held by .ic lines, with singular-matrix warnings at the output switch, so the unit-finger pump is the one in analog/.
-- **Ring start.** An .ic on the ring's collectors made the operating point fail at tt. A 200 ps, 0.5 mA current pulse into one collector started the ring at tt, but at fast the run stopped with "timestep too small" during the pulse. The deck now unbalances the ring by 20 uA into one collector in the operating point and releases it over 100 ps, and the ring reaches full swing within 2 ns.
-- **Pump ratio error.** A first pump with binary-weighted mirrors of unequal finger width gave up to 5% error between UP and DN at the window ends (cp_currents at tt). Every pump mirror is now built from one unit finger, so the code weights are ratios of finger counts.
+- **Pump ran before the loop closed.** The PFD flip-flops powered up in an arbitrary state, and UP stayed asserted until the first reference edge, which pulled vctrl 80 mV high. The deck then pulsed hold for 2 ns, which also connected vctrl to vmid and kicked it from 0.48 to 0.556 V, so the settle run showed the step and a frequency kick together (offset from −160 to −220 ps before it turned). The PFD now starts in reset as described above and hold stays low.
+- **Feedback edge.** The settle run made fb from tanh(70 x) through 200 Ohm, an edge that no block makes, and the PFD's balance depends on the fb edge. fb now comes from a copy of the counter's output stage.
+- **Bandgap operating point.** The operating point of the whole deck did not converge with vp_bias in it. With `.option rshunt=1e9` and .nodeset lines for every node of vp_bias, taken from a supply ramp of vp_bias alone (volute.bench.bias_start), it converges at tt. Each run starts from .nodeset lines and, when that fails, again from .ic lines, and the log says which start served. From .ic lines vbn dips by up to 30 mV and settles within 8 ns at slow, so the preset measures each point after 10 ns.
+- **Time step too small.** The whole deck stopped with "timestep too small" at an npn13G2 of vp_bias after a fraction of a nanosecond to a few nanoseconds, with trapezoidal steps at tt and slow and with gear at fast. The decks integrate with gear at reltol = 1e-4 and gmin = 1e-10 with KLU. A gmin of 1e-10 S leaks 50 pA from vctrl, which moves the static phase error by less than 0.01 ps.
+- **Ring start.** An .ic on the ring's collectors made the operating point fail at tt, and a 0.5 mA kick stopped the fast deck. The deck unbalances the ring by 20 uA into one collector in the operating point and releases it over 100 ps, and the ring reaches full swing within 2 ns.
+- **Pump ratio error.** A first pump with binary-weighted mirrors of unequal finger width gave up to 5% error between UP and DN at the window ends. Every pump mirror is now built from one unit finger.
 - **Stand-in ring time step.** The behavioural stand-in ring stopped with "timestep too small" at its sharp tanh edges. Its edges were softened to a 20 ps transition, which is outside the product.
-
-## Open
-
-- **Slow and fast corners.** At slow the preset runs from .ic lines, but the whole deck's operating point (slice run) converges from neither start, with singular-matrix warnings on x1.ibcp, vp_bias dt_e and vp_duty gip. At fast the preset from .ic lines stops with "timestep too small" at vp_bias xqref in band 16 and in the rail point. A 3 ps step limit let the band-16 case run for 4 ns, but a whole fast run at that step takes about twice as long and was not completed. The loop is therefore measured at tt only. A two-stage start, in which the operating point of the deck with an ideal bias sets .ic lines on every node, is the next step.
-- **Static phase error.** The settle run at tt ends 30.8 ps from lock (feedback later than reference), against 25 ps. In lock the PFD pulses are about 155 ps wide. The pump's DN current is 1.7% above UP at vctrl = 0.48 V (cp_currents at tt), which accounts for about 3 ps. The rest is not yet separated between the switches' charge, the different thresholds at which the PMOS and NMOS output switches see the PFD edges, and the dummy node's offset (5.7 mV from vctrl at tt).
