@@ -225,23 +225,15 @@ def preset(env, base, fitted=None):
         "repeat 5",
         "let trial = $code + $bit",
         *point("point", MID),
-        "set passed = 0",
         f"if freq > {TARGET}",
         "set code = $&trial",
-        "set passed = 1",
         "end",
         "let half = floor($bit/2)",
         "set bit = $&half",
         "end",
+        # Band code + 1 was the trial at the lowest zero bit of code, so it is measured already
         "let trial = $code",
         *point("point", KVCO_POINT),
-        # A last trial that failed was band code + 1 at mid-window already
-        "if $passed = 1",
-        "let trial = $code + 1",
-        "if trial < 32",
-        *point("point", MID),
-        "end",
-        "end",
     ]
     body = [
         f"vforce x1.vctrl 0 dc {MID}",
