@@ -550,8 +550,8 @@ def fitted_preset(env):
     from volute import fit, params
 
     parameters = fit.measure(env)
-    header = (f"corner {env['name']}, loop bench run in {env['dir']}",
-              "written by benches/loop.py from volute/fit.py")
+    header = (f"corner {env['name']}: signoff sim signoff/volute.toml loop --corner {env['name']}",
+              "generator benches/loop.py (volute/fit.py)")
     path = params.write(env["dir"] / "loop.params", parameters, header + parameters.comments)
     f_mid = [parameters.f_mid(band) for band in range(params.BANDS)]
     kvco = [parameters.kvco_over_f(band) for band in range(params.BANDS)]
@@ -667,7 +667,9 @@ def main():
             "reset": pfd_reset(cells, env["vdd"], standins),
             "feedback": feedback_stage(cells, env["vdd"], standins)}
 
-    parameters, fitted = timed(cpu, "fit", fitted_preset, env) if available("fit") else (None, None)
+    parameters, fitted = None, None
+    if not standins and available("fit"):
+        parameters, fitted = timed(cpu, "fit", fitted_preset, env)
     found = timed(cpu, "preset", preset, env, base, fitted)
     controls = {**base, "band": found["band"], "icp": PUMP_CODE}
     results = {"band": found["band"], "vctrl_preset": found["vctrl"], "kvco_over_f": found["kvco_over_f"],
@@ -683,7 +685,7 @@ def main():
         settled, offsets = timed(cpu, "settle", settle_run, env, controls, found)
         for name, value in settled.items():
             results[name] = value
-            if name == "phase_error_ps" and available("balance"):
+            if name == "phase_error_ps" and not standins and available("balance"):
                 results["balance_ps"] = timed(cpu, "balance", balance_offset, env, found["vctrl"]) * 1e12
         if parameters is None or not (ROOT / "model" / "tb_step.sv").is_file():
             print("loop bench: no model comparison, because the corner's parameters or model/tb_step.sv "
