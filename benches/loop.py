@@ -2,6 +2,7 @@
 """Transistor loop run: preset band and vctrl, then lock of vp_top from a reference step."""
 
 import argparse
+import functools
 import importlib.util
 import resource
 import subprocess
@@ -111,6 +112,7 @@ def pfd_reset(cells, vdd, standins):
 
 # DECK
 
+@functools.cache
 def top_text():
     return (ROOT / "analog" / "vp_top.sp").read_text()
 
