@@ -298,28 +298,13 @@ def slice_run(env, controls, vctrl, complete=True):
     devices = netlist.flatten(cells + model, "volute_pll", "x1", top_nodes())
     low, high = 0.3 * env["vdd"], 0.7 * env["vdd"]
     start = loop_start()
-
-    # Each stop ends the transient there, and resume carries it on to the next one
-    stops = [f"stop when time > {start}", f"tran 2p {SLICE} 0 {MAX_STEP}"] if start > 0 else []
-    stops += [
-        "delete all" if start > 0 else "",
-        f"stop when v(fb) < {low}",
-        "resume" if start > 0 else f"tran 2p {SLICE} 0 {MAX_STEP}",
-        "delete all",
-        f"stop when v(fb) > {high}",
-        "resume",
-        "delete all",
-        "let edge = time[length(time) - 1]",
-        "let finish = edge + 1n",
-        "stop when time > $&finish",
-        "resume",
-    ]
+    stops = first_edge_stops(start, low, high, f"tran 2p {SLICE} 0 {MAX_STEP}")
     body = [
         f".ic v(x1.vctrl)={vctrl}",
         *controls["reset"],
         ".control",
         "set num_threads=1",
-        *[line for line in stops if line],
+        *stops,
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {env['dir'] / 'slice.txt'} v(fb) v(x1.vctrl) i(vvcc) i(vvdd)",
@@ -329,12 +314,38 @@ def slice_run(env, controls, vctrl, complete=True):
     text = run_deck(env, "slice", model, "volute_pll", controls, "dc 0", body)
     vce_max, lv_max = read_limits(text)
     data = measure.read_wrdata(env["dir"] / "slice.txt")
+    return {"first_edge": first_feedback_edge(env, data, start), "slice_span_ns": data["time"][-1] * 1e9,
+            "vce_max": vce_max, "lv_max": lv_max}
+
+
+def first_edge_stops(start, low, high, transient):
+    """Nutmeg lines that run transient until 1 ns after the first rising fb edge after start.
+
+    Each stop ends the transient there, and resume carries it on to the next one.
+    """
+    lines = [f"stop when time > {start}", transient, "delete all"] if start > 0 else []
+    lines += [
+        f"stop when v(fb) < {low}",
+        "resume" if start > 0 else transient,
+        "delete all",
+        f"stop when v(fb) > {high}",
+        "resume",
+        "delete all",
+        "let edge = time[length(time) - 1]",
+        "let finish = edge + 1n",
+        "stop when time > $&finish",
+        "resume",
+    ]
+    return lines
+
+
+def first_feedback_edge(env, data, start):
+    low, high = 0.3 * env["vdd"], 0.7 * env["vdd"]
     edges = measure.crossings(data["time"], data["v(fb)"], env["vdd"] / 2, "rise", hysteresis=high - low)
     edges = edges[edges > start]
     if edges.size == 0:
-        raise BenchError("no feedback edge in the slice after the loop closes")
-    return {"first_edge": float(edges[0]), "slice_span_ns": data["time"][-1] * 1e9,
-            "vce_max": vce_max, "lv_max": lv_max}
+        raise BenchError("no feedback edge after the loop closes")
+    return float(edges[0])
 
 
 # WHOLE TRANSISTOR RUN
@@ -447,13 +458,15 @@ def settle_run(env, controls, found):
 
     The model runs at the feedback rate, f(vctrl)/N, with f(vctrl) = f_mid exp(k (vctrl - vmid))
     fitted at this corner, so the run needs no 3.2 GHz steps. Its last stage is a copy of the
-    counter's output stage.
+    counter's output stage. A first short run finds the feedback edge that the reference step
+    is placed after, as the slice does for the check run.
     """
     vdd = env["vdd"]
     f_fb = found["f_mid"] / N
+    f_start = f_fb * np.exp(found["kvco_over_f"] * (found["vctrl"] - found["vmid"]))
     stop = FEEDBACK_START + SETTLE + WINDOW
-    phase = 1.5 * np.pi - 2 * np.pi * f_fb * FEEDBACK_START   # x rises through zero at FEEDBACK_START
-    body = [
+    phase = 1.5 * np.pi - 2 * np.pi * f_start * FEEDBACK_START   # x rises through zero at FEEDBACK_START
+    deck = [
         "* OSCILLATOR AND DIVIDERS, FITTED MODEL",
         f"bomega omega 0 v = {f_fb / 1e8:.9g}*exp({found['kvco_over_f']:.6g}*(v(x1.vctrl) - {found['vmid']:.6g}))",
         "cx x 0 1p",
@@ -471,15 +484,22 @@ def settle_run(env, controls, found):
         *controls["reset"],
         ".control",
         "set num_threads=1",
-        f"tran 5p {stop} 0 {SETTLE_STEP}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {env['dir'] / 'settle.txt'} v(ref) v(fb) v(x1.vctrl)",
-        ".endc",
     ]
     model = netlist.keep_instances(top_text(), "volute_pll", SETTLE_KEEP, "volute_pump")
-    reference = reference_pwl(FEEDBACK_START + STEP, stop, env["vdd"])
-    run_deck(env, "settle", model, "volute_pump", {**controls, "kick": False}, reference, body)
+    controls = {**controls, "kick": False}
+
+    # FIRST FEEDBACK EDGE
+    start = max(loop_start(), FEEDBACK_START - 1e-9)
+    stops = first_edge_stops(start, 0.3 * vdd, 0.7 * vdd, f"tran 5p {FEEDBACK_START + 5e-9} 0 {SETTLE_STEP}")
+    body = [*deck, *stops, "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {env['dir'] / 'settle_edge.txt'} v(fb)", ".endc"]
+    run_deck(env, "settle_edge", model, "volute_pump", controls, "dc 0", body)
+    edge = first_feedback_edge(env, measure.read_wrdata(env["dir"] / "settle_edge.txt"), start)
+
+    # STEP AND SETTLING
+    body = [*deck, f"tran 5p {stop} 0 {SETTLE_STEP}", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {env['dir'] / 'settle.txt'} v(ref) v(fb) v(x1.vctrl)", ".endc"]
+    run_deck(env, "settle", model, "volute_pump", controls, reference_pwl(edge + STEP, stop, vdd), body)
     data = measure.read_wrdata(env["dir"] / "settle.txt")
     results = settling(env, data)
 
