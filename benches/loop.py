@@ -241,7 +241,8 @@ def preset(env, base, fitted=None):
         f"vforce x1.vctrl 0 dc {MID}",
         ".control",
         "set num_threads=1",
-        *(search if fitted is None else [f"set code = {fitted['band']}"]),
+        *(search if fitted is None else [f"let trial = {fitted['band']}", *point("point", f"{fitted['vctrl']:.6f}"),
+                                         f"set code = {fitted['band']}"]),
         # The next faster band with vctrl at the rail, where the divider must still count
         "let trial = $code - 1",
         "if trial < 0",
@@ -270,7 +271,7 @@ def preset(env, base, fitted=None):
     if len(rail) != 3:
         raise BenchError("the rail point printed no count; see preset.log")
     if fitted is not None:
-        return {**fitted, **rail}
+        return {**whole_deck_preset(fitted, points), **rail}
 
     code = max((band for (band, vctrl), f in points.items() if vctrl == MID and f > TARGET), default=None)
     if code is None or (code, KVCO_POINT) not in points:
@@ -286,6 +287,21 @@ def preset(env, base, fitted=None):
     _, band, vctrl = min(choices)
     return {"band": band, "vctrl": vctrl, "kvco_over_f": kvco_over_f, "f_mid": points[(band, MID)], "vmid": MID,
             **rail}
+
+
+def whole_deck_preset(fitted, points):
+    """The fitted preset moved onto the ring of the whole deck, from one point at the fitted vctrl.
+
+    The fit's lean ring deck and the oscillator part of vp_top differ by several tenths of a
+    percent, which the check run would see as a frequency step of tens of ps a reference cycle.
+    """
+    f_point = [f for (band, _), f in points.items() if band == fitted["band"]]
+    if len(f_point) != 1:
+        raise BenchError("the preset printed no point at the fitted band and vctrl; see preset.log")
+    k = fitted["kvco_over_f"]
+    return {**fitted, "vctrl": fitted["vctrl"] + np.log(TARGET / f_point[0]) / k,
+            "f_mid": f_point[0] * np.exp(-k * (fitted["vctrl"] - fitted["vmid"])),
+            "vctrl_fit": fitted["vctrl"], "fit_error_pct": 100 * (TARGET / f_point[0] - 1)}
 
 
 # SLICE: FIRST FEEDBACK EDGE AND DEVICE LIMITS
@@ -695,6 +711,7 @@ def main():
     found = timed(cpu, "preset", preset, env, base, fitted)
     controls = {**base, "band": found["band"], "icp": PUMP_CODE}
     results = {"band": found["band"], "vctrl_preset": found["vctrl"], "kvco_over_f": found["kvco_over_f"],
+               **{name: found[name] for name in ("vctrl_fit", "fit_error_pct") if name in found},
                "pump_code": PUMP_CODE, "rail_band": found["rail_band"], "rail_f_ghz": found["rail_f_ghz"],
                "rail_count_error": found["rail_count_error"]}
 
@@ -713,7 +730,7 @@ def main():
             print("loop bench: no model comparison, because the corner's parameters or model/tb_step.sv "
                   "are missing", file=sys.stderr)
         else:
-            model = timed(cpu, "model", model_offsets, env, parameters, found["band"], found["vctrl"])
+            model = timed(cpu, "model", model_offsets, env, parameters, found["band"], found["vctrl_fit"])
             results["step_error_pct"] = step_error_pct(offsets, model)
         checked = timed(cpu, "check", check_run, env, controls, found["vctrl"], sliced["first_edge"])
         results.update(checked)
