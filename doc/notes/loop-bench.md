@@ -5,7 +5,7 @@ benches/loop.py runs the loop of vp_top at one corner with N = 32, pump code 5 (
 | Run | Deck | What it gives |
 |---|---|---|
 | fit | the lean block benches of volute/fit.py | the corner's model parameters (loop.params), and from them the band and vctrl for 3.2 GHz |
-| preset | bias, V-to-I, ring, its loads and the divider chain, vctrl forced | the count with the next faster band at vctrl = vdd (rail_count_error); without a fit, also the band search and Kvco/f |
+| preset | bias, V-to-I, ring, its loads and the divider chain, vctrl forced | the ring's frequency at the fitted band and vctrl, and the count with the next faster band at vctrl = vdd (rail_count_error); without a fit, the band search and Kvco/f in place of the first point |
 | slice | the whole transistor deck, reference held low | the first feedback edge that the PFD acts on, worst npn13G2 Vce and sg13_lv terminal voltage |
 | settle | transistor bias, PFD, pump, filter and monitor, with the oscillator and dividers as a model fitted at the corner | lock, lock time, static phase error, the vctrl ripple at 100 MHz and the spur from it |
 | balance | PFD and pump with vctrl held at the preset (volute/balance.py) | balance_ps, the zero-charge offset printed beside phase_error_ps |
@@ -20,9 +20,13 @@ The PFD must start in reset without moving vctrl, so that the settle and check r
 
 The slice stops 1 ns after the first feedback edge (ngspice `stop when` breakpoints), with 20 ns at most. The check run starts from the same deck and puts the first reference edge 0.2 ns after that feedback edge.
 
+## Preset
+
+The fit measures the ring in its own lean decks, and the oscillator part of vp_top runs a little slower (0.86 % at tt, fit_error_pct). The check run would see that as a frequency step of about 90 ps a reference cycle, larger than the 0.2 ns step over ten cycles. The preset therefore measures the fitted band at the fitted vctrl on the oscillator part of vp_top and moves vctrl by ln(3.2 GHz / f) / (Kvco/f). The settle run's oscillator model is scaled to the same point, so both runs start at 3.2 GHz. The model run keeps the fit's own vctrl (vctrl_fit), at which the model runs at 3.2 GHz.
+
 ## Settle run
 
-The oscillator and dividers are a quadrature B-source oscillator at f_mid/32 exp(k (vctrl − vmid)), with f_mid, k and vmid from the fit (or from the preset's own points where the project has no fit). Its output drives the gate of a copy of the devices of vp_tspc that drive fb, so the PFD sees the edge of the counter's own output stage, and fb keeps its wire estimate and the PFD input as load. The reference spur is computed from the vctrl ripple through the fitted Kvco.
+The oscillator and dividers are a quadrature B-source oscillator at f_mid/32 exp(k (vctrl − vmid)), with f_mid, k and vmid from the preset. Its output drives the gate of a copy of the devices of vp_tspc that drive fb, so the PFD sees the edge of the counter's own output stage, and fb keeps its wire estimate and the PFD input as load. A short first run of the same deck finds the first feedback edge after the output stage, and the reference is placed 0.2 ns after it. The reference spur is computed from the vctrl ripple through the fitted Kvco.
 
 ## Model comparison
 

@@ -1,23 +1,47 @@
 # Loop run time
 
-The transistor loop must run from the preset codes with a 0.2 ns reference step until the phase error has settled, or, where that takes more than 30 minutes a corner, in the two runs of benches/loop.py. We timed a 20 ns slice of the whole transistor deck (the slice run of benches/loop.py, reference held low) before choosing.
+The transistor loop must run from the preset codes with a 0.2 ns reference step until the phase error has settled, or, where that takes more than 30 minutes a corner, in the two runs of benches/loop.py. A whole transistor run to lock (about 1.3 us at 7.6 to 9.5 s of CPU a simulated ns at tt) takes over three hours a corner, so CI uses the two-run method and `make tt-full` records the whole run outside CI.
 
-| Corner | Slice of 20 ns | Per simulated ns | Whole run of 1.3 us, projected |
+## Budget
+
+CI has 150 CPU minutes for every bench and corner. The loop bench runs at tt, slow and fast, so it must stay within 25 CPU minutes a corner, every ngspice and Icarus run included. The bench prints the CPU seconds of each of its parts (cpu_fit_s, cpu_preset_s, cpu_slice_s, cpu_settle_s, cpu_balance_s, cpu_model_s, cpu_check_s and cpu_total_s), taken from the resource usage of the runs it started.
+
+## What was cut
+
+| Lever | Effect |
+|---|---|
+| Band and Kvco/f from the fit of volute/fit.py | the preset's band search (five points, one Kvco/f point) goes, and the preset runs one point at the fitted band and vctrl and the rail point |
+| Band code + 1 is always a trial of the search | without a fit, the search no longer measures it again |
+| Kvco/f from the mid-window point and one more | one point less without a fit |
+| Slice stopped 1 ns after the first feedback edge | the slice ran 20 ns before |
+| PFD reset by freeze or .ic | no hold pulse and no vctrl kick, so lock comes sooner, although the settle run keeps its fixed 1.3 us |
+
+The ten reference cycles of the check run on the whole transistor deck are required and stay. The settle run keeps its 20 ps step limit, because a 50 ps limit moved the lock time (below).
+
+## Settle run step limit
+
+The settle run was repeated at tt with the preset of the earlier tt run (band 7, vctrl 0.48 V, Kvco/f 0.25/V) and two step limits, from the bench's own settle function, with the PFD started by .ic and fb from the counter's output stage. The oscillator then started with a phase error that was found afterwards, so the step that these runs saw was about 40 ps instead of 0.2 ns.
+
+| Step limit | CPU | Static phase error | Lock time | Largest offset difference |
+|---|---|---|---|---|
+| 20 ps | 638 s | 15.50 ps | 210 ns | |
+| 50 ps | 474 s | 15.57 ps | 360 ns | 8.2 ps |
+
+The static phase error held, but the offset overshot 7 ps further with 50 ps steps and the lock time moved by 150 ns, so the limit stays at 20 ps.
+
+## Runs
+
+The machine was shared by eight benches during these runs, so CPU seconds are higher than on an idle machine (the same settle run took 498 s in the first loop's CI and 638 s here).
+
+| Run | Simulated | tt, first loop | tt, this bench |
 |---|---|---|---|
-| tt | 189 s | 9.5 s | 3.4 h |
-| slow | not timed | | |
-| fast | not timed | | |
+| fit (lean block benches) | | | |
+| preset | 174 ns | 725 s | |
+| slice | 20 ns | 189 s | |
+| settle | 1.3 us | 498 s | |
+| balance | | | |
+| model (Icarus) | | | |
+| check | 110 ns | 862 s | |
+| all | | 38 min | |
 
-The tt slice ran with 6 ps steps at most (50 steps a cycle at 3.3 GHz), gear at reltol = 1e-4 and gmin = 1e-10, while two other loop runs shared the machine. The whole run needs the settling time (0.4 to 0.6 us in the settle run) plus the 0.3 us window in which lock, static phase error and spur are read, so about 1.3 us. At slow the whole deck's operating point did not converge from either start, and at fast the preset stopped before the slice, so no slice was timed there (doc/notes/loop-bench.md).
-
-At more than three hours a corner the whole run is far beyond 30 minutes, so CI uses the two-run method:
-
-| Run | Simulated | Time at tt |
-|---|---|---|
-| preset (oscillator part of the deck, ten points) | 174 ns | 725 s |
-| slice | 20 ns | 189 s |
-| settle (fitted oscillator, 20 ps steps) | 1.3 us | 498 s |
-| check (whole deck, ten reference cycles) | 110 ns | 862 s |
-| all four | | 38 min |
-
-These times are from `signoff sim signoff/volute.toml loop --corner tt` with the slow and fast loop runs beside it. The two-run method at tt takes longer than 30 minutes too, mostly in the preset and the ten check cycles, which the method requires on the whole deck. `make tt-full` runs the whole transistor loop in one run for the record. It is not part of CI.
+Before the fit was merged, the preset with the band search took 895 s of CPU at tt (five search points, one Kvco/f point, one repeated point and the rail point), which is why the fit replaces it.
