@@ -4,6 +4,7 @@ The entry point is measure(env), with env from volute.bench.corner(); it returns
 params.Parameters that params.write() turns into the parameter file.
 """
 
+import os
 import re
 import resource
 import subprocess
@@ -15,7 +16,7 @@ import numpy as np
 
 from volute import loop, netlist, params
 from volute import measure as waveform
-from volute.bench import ROOT, BenchError
+from volute.bench import ROOT, BenchError, bias_start
 
 F_REF = 100e6
 RATIOS = (24, 28, 32)
@@ -213,6 +214,30 @@ class Cells:
         self.header = env["header"]
         self.netlist = env["netlist"]
         self.subcircuits = netlist.parse_subcircuits(Path(env["netlist"]).read_text())
+        self.vmid = None
+
+    def start_bias(self, env):
+        """vmid of vp_bias from a supply ramp of the block alone."""
+        text = Path(env["netlist"]).read_text()
+        (Path(env["dir"]) / "cells.sp").write_text(text)
+        self.vmid = bias_start(env, text, "top")["top.vmid"]
+
+    def standin(self, env, pump=False):
+        """Bench stand-in for vp_bias in the CML and pump decks, as in the vco bench.
+
+        With vp_bias in the ring, phase detector or divider deck the operating point ends in
+        NaN at slow and at fast, with .nodeset lines from its own supply ramp too. The bias
+        makes every current a bandgap voltage over rppd, so the stand-in follows the corner's
+        sheet resistance and the rppd temperature coefficient, and vmid is the block's own.
+        """
+        delta = float(os.environ.get("SIGNOFF_TEMP", "27")) - 27
+        scale = f"260/rsh_rppd/{1 + 170e-6 * delta + 0.4e-6 * delta ** 2:.5f}"
+        return [f"ibn vcc vbn {{0.5m*{scale}}}",
+                "xqbn vbn vbn ebn 0 npn13G2 Nx=1",
+                "xrbn ebn 0 0 rppd w=3u l=0.89u",
+                f"vmid vmid 0 {self.vmid:.6g}",
+                f"ibvi ibvi 0 {{100u*{scale}}}",
+                *([f"iibcp ibcp 0 {{10u*{scale}}}"] if pump else [])]
 
     def instance(self, cell, name, connections, spare=None):
         """An instance line of cell; ports named in spare may be absent from the block."""
@@ -265,10 +290,8 @@ def ring_deck(cells, env, title, vctrl, points, f_fastest, f_first):
     lines = cells.includes(title) + [
         "vcc vcc 0 {vcc}",
         "vdd vdd 0 {vdd}",
-        cells.instance("vp_bias", "xbias", dict(vcc="vcc", vdd="vdd", vss="0", pd="0", vbn="vbn", vmid="vmid",
-                                                vlo="vlo", vhi="vhi", ibcp="vdd", ibvm="vdd", ibdt="vdd",
-                                                ibvi="ibvi")),
-        "vctrl vctrl vmid dc 0" if vctrl is None else f"vctrl vctrl 0 dc {vctrl}",
+        *cells.standin(env),
+        f"vctrl vctrl 0 dc {cells.vmid if vctrl is None else vctrl:.6g}",
         *bits("ctr", points[0][1], 6, vdd),
     ]
     for k in range(5):
@@ -398,8 +421,9 @@ def ring_run(cells, env, name, vctrl, points, f_fastest, f_first):
 
 SLOT = 0.2e-6
 AVERAGE = 50e-9
-PUMP_START = 0.1e-6
-PFD_START = 5e-9
+RAMP = 10e-6
+PUMP_START = 25e-6            # the bias block's ramp settles by then
+PFD_START = 2e-9
 PFD_CYCLES = 1                  # with edges together, then as many with ref leading
 PFD_LEAD = 2e-9
 PFD_TMAX = 10e-12
@@ -451,7 +475,11 @@ def pump_run(cells, env, vctrl):
     def levels(function):
         return [vdd if function(code, side) else 0 for code, side in slots]
 
-    lines = cells.includes(f"pump currents at vctrl = {vctrl:.3f} V") + supplies(env) + [
+    # The supplies ramp from 0 V as in the bias block's own ramp, because the plain operating
+    # point of vp_bias ends in NaN at slow at some vctrl.
+    lines = cells.includes(f"pump currents at vctrl = {vctrl:.3f} V") + [
+        f"vcc vcc 0 pwl(0 0 {RAMP:.3e} {env['vcc']})",
+        f"vdd vdd 0 pwl(0 0 {RAMP:.3e} {vdd})",
         bias_line(cells, "xbias"),
         "rvi vcc ibvi 10k",
         *[f"vicp{k} icp{k} 0 {held_pwl(levels(lambda code, side: (code >> k) & 1), PUMP_START, SLOT)}"
@@ -467,7 +495,7 @@ def pump_run(cells, env, vctrl):
         ".control",
         "set num_threads=1",
         "save i(vout)",
-        f"tran 1n {stop:.6e} 0 20n",
+        f"tran 1n {stop:.6e} 0 20n uic",
     ]
     for index, (code, side) in enumerate(slots):
         end = PUMP_START + (index + 1) * SLOT
@@ -488,7 +516,7 @@ def pump_run(cells, env, vctrl):
     return icp
 
 
-def pfd_run(cells, env, vctrl, current):
+def pfd_run(cells, env, vctrl):
     """Reset pulse width with ref and fb together, and the delay from a leading ref edge to
     half of the pump's UP current."""
     vdd = env["vdd"]
@@ -499,15 +527,16 @@ def pfd_run(cells, env, vctrl, current):
     code = [vdd if (PUMP_CODE >> k) & 1 else 0 for k in range(4)]
     # fb comes through an inverter, so its source has the opposite sense
     lines = cells.includes(f"phase detector and pump at vctrl = {vctrl:.3f} V") + supplies(env) + [
-        bias_line(cells, "xbias"),
-        "rvi vcc ibvi 10k",
+        *cells.standin(env, pump=True),
         f"vrefsource refsource 0 {clock_pwl(PFD_START, cycles, vdd, 0)}",
         "rref refsource ref 50",
         f"vfbsource fbsource 0 {clock_pwl(PFD_START, cycles, 0, vdd, [0.0] * PFD_CYCLES + [PFD_LEAD] * PFD_CYCLES)}",
         "rfb fbsource fbin 50",
         "xfn fb fbin 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
         "xfp fb fbin vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
-        cells.instance("vp_pfd", "xpfd", dict(vdd="vdd", vss="0", ref="ref", fb="fb", hold="0", up="up",
+        "* hold resets the PFD until just before the first edges, because its operating point may leave UP set.",
+        f"vhold hold 0 pwl(0 {vdd} {PFD_START - 1e-9:.4e} {vdd} {PFD_START - 0.9e-9:.4e} 0)",
+        cells.instance("vp_pfd", "xpfd", dict(vdd="vdd", vss="0", ref="ref", fb="fb", hold="hold", up="up",
                                               upb="upb", dn="dn", dnb="dnb"),
                        spare={"freeze": "0", "wide": "wide", "refout": "refout"}),
         *[f"vcode{k} code{k} 0 dc {level}" for k, level in enumerate(code)],
@@ -526,8 +555,11 @@ def pfd_run(cells, env, vctrl, current):
         "let ti = 0",
         f"meas tran tr when v(ref)={half} rise=1 td={lead - 1e-9:.6e}",
         # The pump's current first swings the wrong way by charge injection, so the delay is
-        # taken to the first rising crossing of half the DC current.
-        f"meas tran ti when i(vout)={current / 2:.6e} rise=1 td={lead - 0.1e-9:.6e}",
+        # taken to the first rising crossing of half the current that UP settles to.
+        "let ion = 0",
+        f"meas tran ion avg i(vout) from={lead + PFD_LEAD - 0.5e-9:.6e} to={lead + PFD_LEAD - 0.1e-9:.6e}",
+        "let ihalf = ion/2",
+        f"meas tran ti when i(vout)=$&ihalf rise=1 td={lead - 0.1e-9:.6e}",
         "echo pfdtimes $&w $&tr $&ti",
         ".endc",
         ".end",
@@ -607,8 +639,7 @@ def divider_run(cells, env, f_ring, tap_levels, ratio=32):
     lines = cells.includes(f"divider chain delay at {f_ring / 1e9:.3f} GHz") + [
         "vcc vcc 0 {vcc}",
         "vdd vdd 0 {vdd}",
-        bias_line(cells, "xbias", ibcp="vdd"),
-        "rvi vcc ibvi 10k",
+        *cells.standin(env),
         f"vtapp tapp 0 sin({middle:.4f} {amplitude:.4f} {f_ring:.6e} 0 0 0)",
         f"vtapn tapn 0 sin({middle:.4f} {amplitude:.4f} {f_ring:.6e} 0 0 180)",
         f"rtapp tapp e1p {TAP_SOURCE}",
@@ -754,6 +785,8 @@ def measure(env, timings=None):
     """
     timings = {} if timings is None else timings
     cells = Cells(env)
+    with Part(timings, "bias start"):
+        cells.start_bias(env)
 
     with Part(timings, "ring"):
         ring = ring_points(cells, env)
@@ -765,7 +798,7 @@ def measure(env, timings=None):
     with Part(timings, "pump"):
         icp = pump_run(cells, env, vctrl32)
     with Part(timings, "phase detector"):
-        pfd_reset, delay_pfd = pfd_run(cells, env, vctrl32, icp[PUMP_CODE][0])
+        pfd_reset, delay_pfd = pfd_run(cells, env, vctrl32)
     with Part(timings, "filter"):
         lpf = filter_run(cells, env, vctrl32)
     with Part(timings, "divider"):
@@ -776,7 +809,8 @@ def measure(env, timings=None):
 
     comments = (
         f"band frequencies measured at vmid in bands {listed(ring['measured'])}",
-        f"band frequencies fitted (period quadratic in the bank bits' share) in bands {listed(ring['fitted'])}",
+        f"band frequencies fitted (period linear in the bank bits plus a band-squared term) in bands "
+        f"{listed(ring['fitted'])}",
         f"Kvco/f measured from vmid to vmid + {KVCO_SPAN} V in bands {listed(ring['slopes'])}",
         f"Kvco/f interpolated in band number in bands {listed(ring['interpolated'])}",
         f"ctr_step measured from ctr {CTR_CENTRE} to {CTR_TRIAL} without the ring's thermal settling",
