@@ -99,9 +99,12 @@ BIAS_PORTS = "vcc vdd vss pd vbn vmid vlo vhi ibcp ibvm ibdt ibvi".split()
 BIAS_CORE = "pgate core_a core_b core_r amp_mirror amp_out amp_sa amp_sb amp_tail vbg kick enable".split()
 
 
-def bias_start(env, cells, path):
-    """Voltages of the bias core of vp_bias at instance path, from a supply ramp of the block alone."""
-    probes = [f"xbias.{net}" for net in BIAS_CORE]
+def bias_start(env, cells, path, ports=()):
+    """Voltages of the bias core of vp_bias at instance path, from a supply ramp of the block alone.
+
+    ports adds the named outputs of vp_bias (vmid), as path.port.
+    """
+    probes = [f"xbias.{net}" for net in BIAS_CORE] + list(ports)
     missing = set(BIAS_CORE) - set(netlist.internal_nets(cells, "vp_bias"))
     if missing:
         raise BenchError(f"vp_bias has no net {', '.join(sorted(missing))}")

@@ -216,7 +216,7 @@ class Cells:
         """vmid of vp_bias from a supply ramp of the block alone."""
         text = Path(env["netlist"]).read_text()
         (Path(env["dir"]) / "cells.sp").write_text(text)
-        self.vmid = bias_start(env, text, "top")["top.vmid"]
+        self.vmid = bias_start(env, text, "top", ports=("vmid",))["top.vmid"]
 
     def standin(self, env, pump=False):
         """Bench stand-in for vp_bias in the CML and pump decks, as in the vco bench.

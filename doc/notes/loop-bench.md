@@ -45,3 +45,12 @@ The static offsets of the two runs differ (the model's PFD delays against the tr
 - **Ring start.** An .ic on the ring's collectors made the operating point fail at tt, and a 0.5 mA kick stopped the fast deck. The deck unbalances the ring by 20 uA into one collector in the operating point and releases it over 100 ps, and the ring reaches full swing within 2 ns.
 - **Pump ratio error.** A first pump with binary-weighted mirrors of unequal finger width gave up to 5% error between UP and DN at the window ends. Every pump mirror is now built from one unit finger.
 - **Stand-in ring time step.** The behavioural stand-in ring stopped with "timestep too small" at its sharp tanh edges. Its edges were softened to a 20 ps transition, which is outside the product.
+
+## Slow and fast corners
+
+The loop bench does not yet run at slow and fast. The fit's first ring deck (ring_mid, with vp_bias) stops in its operating point at both corners with "Transient op failed, timestep too small" at x1.xbias.xq1, after source stepping failed. This is the bias start of finding T2, which the bias block's rework must remove before the loop can be measured there.
+
+| Attempt | Corner | Command | What stopped it | CPU |
+|---|---|---|---|---|
+| 1 | slow | `signoff sim signoff/volute.toml loop --corner slow --out build/runs/slow2` | fit, ring_mid: operating point, timestep too small at xbias.xq1 | 23 s |
+| 2 | fast | `signoff sim signoff/volute.toml loop --corner fast --out build/runs/fast1` | the same, at xbias.xq1 | 22 s |
