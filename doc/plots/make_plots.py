@@ -16,14 +16,15 @@ sys.path.insert(0, str(ROOT))
 
 from volute import measure  # noqa: E402
 
-RUNS = ROOT / "build" / "signoff"
+RUNS = [ROOT / "build" / "signoff", ROOT / "build" / "runs"]   # signoff sim, and signoff sim --out build/runs/NAME
 HERE = Path(__file__).resolve().parent
 
 
 def find(pattern):
-    matches = sorted(RUNS.glob(pattern), key=lambda path: path.stat().st_mtime)
+    matches = sorted((path for runs in RUNS for path in runs.glob(pattern) if "standin" not in str(path)),
+                     key=lambda path: path.stat().st_mtime)
     if not matches:
-        raise SystemExit(f"no run output matches build/signoff/{pattern}; run the bench first")
+        raise SystemExit(f"no run output matches {pattern} under build/signoff or build/runs; run the bench first")
     return matches[-1]
 
 
@@ -52,7 +53,7 @@ def lock_transient():
     """The settle run of the two-run method: transistor PFD, pump, filter and monitor,
     with the oscillator and dividers as the model fitted at the same corner. The real-number
     model's offsets are drawn beside it where the same run compared them."""
-    path = find("volute*loop/spec/loop/tt/settle.txt")
+    path = find("*/spec/loop/tt/settle.txt")
     data = measure.read_wrdata(path)
     t = data["time"]
     vdd_half = 0.5 * np.max(data["v(ref)"])
