@@ -36,10 +36,34 @@ For each run the offsets are taken from its own lock value, the mean of the offs
 
 The static offsets of the two runs differ (the model's PFD delays against the transistor phase error), and the settle run's first offset is a little short of 0.2 ns because of the output stage's delay. Both are taken out by the lock value and the normalisation, so the figure compares the shape and speed of the response alone.
 
+## Results at tt
+
+From `signoff sim signoff/volute.toml loop --corner tt` on the schematic, with the PFD held by freeze (branch state after the PFD receivers, the fit and the model were merged, before the bias start rework and the counter rework). The settle figures are from the settle run, the count, correction and power from the check run, and the device limits from the slice.
+
+| Figure | Value | Run |
+|---|---|---|
+| band, vctrl_fit, vctrl_preset | 8, 0.658 V, 0.692 V | fit, preset |
+| fit_error_pct (fit's ring against the whole deck's) | 0.86 % | preset |
+| rail_count_error (band 7 at vctrl = vdd, 3.91 GHz) | 0.0088 | preset |
+| locked | 1 | settle and check |
+| lock_time_ns | 520 | settle |
+| phase_error_ps (feedback later than reference) | 18.4 | settle |
+| balance_ps | 19.0 | balance |
+| spur_dbc | −70.1 | settle |
+| step_error_pct | 10.4 | settle and model |
+| check count and correction | 1 and 1, offset −201 ps to +13 ps | check |
+| power_mw | 68.8 | check |
+| vce_max | 1.39 V (x1.xobuf.xqsqb) | slice |
+| lv_max | 1.40 V (x1.xtspc.xmff, missed) | slice |
+
+The static phase error fell from 30.8 ps to 18.4 ps once fb came from the counter's output stage and the PFD started in reset. It lies within 0.6 ps of the held-vctrl balance of PFD and pump, so the settle run's offset is the PFD and pump's own zero-charge point. The model settles to +7 ps, and its normalised response stays within 10.4 % of the transistors' (doc/plots/lock_tt.png).
+
 ## Problems met
 
 - **Pump ran before the loop closed.** The PFD flip-flops powered up in an arbitrary state, and UP stayed asserted until the first reference edge, which pulled vctrl 80 mV high. The deck then pulsed hold for 2 ns, which also connected vctrl to vmid and kicked it from 0.48 to 0.556 V, so the settle run showed the step and a frequency kick together (offset from −160 to −220 ps before it turned). The PFD now starts in reset as described above and hold stays low.
 - **Feedback edge.** The settle run made fb from tanh(70 x) through 200 Ohm, an edge that no block makes, and the PFD's balance depends on the fb edge. fb now comes from a copy of the counter's output stage.
+- **Settle run's start phase.** The model oscillator's start phase was computed from f_mid/32, the frequency at vmid, instead of the frequency at the preset vctrl. Its first edge came 120 ps late at tt, and with the output stage's 57 ps the step was about 40 ps instead of 0.2 ns. The phase now uses the preset vctrl, and the reference is placed after the first feedback edge that a short first run finds.
+- **Fitted preset off frequency.** With the fit's band and vctrl the oscillator part of vp_top ran 0.86 % slow at tt, which the check run would read as 86 ps a reference cycle. The preset corrects vctrl from one point on the whole deck's ring (see Preset).
 - **Bandgap operating point.** The operating point of the whole deck did not converge with vp_bias in it. With `.option rshunt=1e9` and .nodeset lines for every node of vp_bias, taken from a supply ramp of vp_bias alone (volute.bench.bias_start), it converges at tt. Each run starts from .nodeset lines and, when that fails, again from .ic lines, and the log says which start served. From .ic lines vbn dips by up to 30 mV and settles within 8 ns at slow, so the preset measures each point after 10 ns.
 - **Time step too small.** The whole deck stopped with "timestep too small" at an npn13G2 of vp_bias after a fraction of a nanosecond to a few nanoseconds, with trapezoidal steps at tt and slow and with gear at fast. The decks integrate with gear at reltol = 1e-4 and gmin = 1e-10 with KLU. A gmin of 1e-10 S leaks 50 pA from vctrl, which moves the static phase error by less than 0.01 ps.
 - **Ring start.** An .ic on the ring's collectors made the operating point fail at tt, and a 0.5 mA kick stopped the fast deck. The deck unbalances the ring by 20 uA into one collector in the operating point and releases it over 100 ps, and the ring reaches full swing within 2 ns.
