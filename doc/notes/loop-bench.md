@@ -72,9 +72,12 @@ The static phase error fell from 30.8 ps to 18.4 ps once fb came from the counte
 
 ## Slow and fast corners
 
-The loop bench does not yet run at slow and fast. The fit's first ring deck (ring_mid, with vp_bias) stops in its operating point at both corners with "Transient op failed, timestep too small" at x1.xbias.xq1, after source stepping failed. This is the bias start of finding T2, which the bias block's rework must remove before the loop can be measured there.
+Before the bias start rework was merged, the fit's first ring deck (ring_mid, with vp_bias) stopped in its operating point at slow and at fast with "Transient op failed, timestep too small" at xbias.xq1 after source stepping failed (finding T2). With the rework (every node of the whole deck started from the operating points of its parts) and the fit's decks on the bias stand-in, the slow run passes the fit, the preset and the slice.
 
-| Attempt | Corner | Command | What stopped it | CPU |
+| Attempt | Corner | Command | Result | CPU |
 |---|---|---|---|---|
 | 1 | slow | `signoff sim signoff/volute.toml loop --corner slow --out build/runs/slow2` | fit, ring_mid: operating point, timestep too small at xbias.xq1 | 23 s |
 | 2 | fast | `signoff sim signoff/volute.toml loop --corner fast --out build/runs/fast1` | the same, at xbias.xq1 | 22 s |
+| 3 | slow | `signoff sim signoff/volute.toml loop --corner slow --out build/runs/slow3` | fit, preset and slice complete (below) | |
+
+Attempt 3 at slow gave band 4 at vctrl_fit = 0.667 V, where the whole deck's ring ran at 3.149 GHz (fit_error_pct 1.6 %), the rail count 31.996 (band 3 at vctrl = 1.14 V, 3.74 GHz, rail_count_error 0.004), vce_max 1.355 V (x1.xobuf.xqsqb) and lv_max 1.307 V (x1.xpfd.xmfp2, just over 1.3 V). The slice stopped at 7.7 ns. The fast corner was not run again with the rework.
