@@ -609,6 +609,8 @@ def check_run(env, controls, vctrl, first_edge):
     t = data["time"]
     ref = measure.crossings(t, data["v(ref)"], env["vdd"] / 2, "rise")
     fb = measure.crossings(t, data["v(fb)"], env["vdd"] / 2, "rise")
+    # Feedback edges before the one that the slice found come while the ring starts and the PFD is held
+    fb = fb[fb > first_edge - 0.5 / F_REF]
     output = measure.crossings(t, data["v(ip)"] - data["v(in)"], 0.0, "rise")
     if fb.size < CHECK_CYCLES:
         raise BenchError(f"only {fb.size} feedback edges in the check run")
