@@ -38,23 +38,25 @@ The static offsets of the two runs differ (the model's PFD delays against the tr
 
 ## Results at tt
 
-From `signoff sim signoff/volute.toml loop --corner tt` on the schematic, with the PFD held by freeze (branch state after the PFD receivers, the fit and the model were merged, before the bias start rework and the counter rework). The settle figures are from the settle run, the count, correction and power from the check run, and the device limits from the slice.
+Two runs of `signoff sim signoff/volute.toml loop --corner tt` on the schematic, with the PFD held by freeze. Run A had the PFD receivers, the fit and the model merged. Run B (`--out build/runs/tt5`) had, in addition, the whole-deck start from the operating points of its parts, the static counter, the resized duty detector and the filtered centring DAC. The settle figures are from the settle run, the count, correction and power from the check run, and the device limits from the slice.
 
-| Figure | Value | Run |
-|---|---|---|
-| band, vctrl_fit, vctrl_preset | 8, 0.658 V, 0.692 V | fit, preset |
-| fit_error_pct (fit's ring against the whole deck's) | 0.86 % | preset |
-| rail_count_error (band 7 at vctrl = vdd, 3.91 GHz) | 0.0088 | preset |
-| locked | 1 | settle and check |
-| lock_time_ns | 520 | settle |
-| phase_error_ps (feedback later than reference) | 18.4 | settle |
-| balance_ps | 19.0 | balance |
-| spur_dbc | −70.1 | settle |
-| step_error_pct | 10.4 | settle and model |
-| check count and correction | 1 and 1, offset −201 ps to +13 ps | check |
-| power_mw | 68.8 | check |
-| vce_max | 1.39 V (x1.xobuf.xqsqb) | slice |
-| lv_max | 1.40 V (x1.xtspc.xmff, missed) | slice |
+| Figure | Run A | Run B | Bench run |
+|---|---|---|---|
+| band, vctrl_fit, vctrl_preset | 8, 0.658 V, 0.692 V | 8, 0.635 V, 0.707 V | fit, preset |
+| fit_error_pct (fit's ring against the whole deck's) | 0.86 % | 1.89 % | preset |
+| rail_count_error (band 7 at vctrl = vdd) | 0.0088 (3.91 GHz) | 0.0074 (3.88 GHz) | preset |
+| locked | 1 | 1 (see below) | settle and check |
+| lock_time_ns | 520 | 510 | settle |
+| phase_error_ps (feedback later than reference) | 18.4 | 18.4 | settle |
+| balance_ps | 19.0 | 19.1 | balance |
+| spur_dbc | −70.1 | −69.9 | settle |
+| step_error_pct | 10.4 | 10.2 | settle and model |
+| check count and correction | 1 and 1, offset −201 to +13 ps | 1 and 1, offset −201 to +25 ps | check |
+| power_mw | 68.8 | 68.8 | check |
+| vce_max | 1.39 V (x1.xobuf.xqsqb) | 1.39 V (x1.xobuf.xqsqb) | slice |
+| lv_max | 1.40 V (x1.xtspc.xmff, missed) | 1.38 V (x1.xpfd.xmfp2, missed) | slice |
+
+Run B printed locked = 0 and check_count_ok = 0. Its counter gave a feedback edge at 1.9 ns, while the ring was starting and freeze held the PFD, and the check run counted 24 output cycles from that edge to the first one that the PFD acts on (9.4 ns). Every later period held 32. The check run now counts from the slice's first edge only, and the same check.txt read again by the corrected function gives check_count_ok = 1 and check_correction_ok = 1, so locked = 1. This was not rerun as a whole.
 
 The static phase error fell from 30.8 ps to 18.4 ps once fb came from the counter's output stage and the PFD started in reset. It lies within 0.6 ps of the held-vctrl balance of PFD and pump, so the settle run's offset is the PFD and pump's own zero-charge point. The model settles to +7 ps, and its normalised response stays within 10.4 % of the transistors' (doc/plots/lock_tt.png).
 

@@ -33,20 +33,22 @@ The static phase error held, but the offset overshot 7 ps further with 50 ps ste
 
 The machine was shared by eight workstreams during these runs, with 10 to 15 ngspice runs at once on 8 cores, so CPU seconds are higher than on an idle machine (the same settle run took 498 s in the first loop's CI and 638 to 822 s here).
 
-| Run | Simulated | tt, first loop | tt, this bench |
-|---|---|---|---|
-| bias ramp | 25 us (bias alone) | | 2 s |
-| fit (lean block benches) | | | 159 s |
-| preset | 174 ns before, 46 ns now | 725 s | 283 s |
-| slice | 20 ns before, 11.1 ns now | 189 s | 154 s |
-| settle, first edge and step | 1.3 us | 498 s | 822 s |
-| balance | | | 73 s |
-| model (Icarus) | 1.32 us | | 0.2 s |
-| check | 110 ns | 862 s | 1077 s |
-| all | | 2274 s (38 min) | 2570 s (43 min) |
+| Run | Simulated | tt, first loop | tt, run A | tt, run B |
+|---|---|---|---|---|
+| bias ramp | 25 us (bias alone) | | 2 s | 2 s |
+| fit (lean block benches) | | | 159 s | 137 s |
+| preset | 174 ns before, 46 ns now | 725 s | 283 s | 299 s |
+| slice (with the part operating points in run B) | 20 ns before, 10 to 11 ns now | 189 s | 154 s | 252 s |
+| settle, first edge and step | 1.3 us | 498 s | 822 s | 805 s |
+| balance | | | 73 s | 89 s |
+| model (Icarus) | 1.32 us | | 0.2 s | 0.2 s |
+| check (with the part operating points in run B) | 110 ns | 862 s | 1077 s | 1024 s |
+| all | | 2274 s (38 min) | 2570 s (43 min) | 2609 s (43 min) |
 
-The tt figures of this bench are from `signoff sim signoff/volute.toml loop --corner tt` (wall time 52 min, /usr/bin/time user time 2570 s). Before the fit was merged, the preset with the band search took 895 s of CPU at tt (five search points, one Kvco/f point, one repeated point and the rail point), which is why the fit replaces it.
+Run A is `signoff sim signoff/volute.toml loop --corner tt` before the bias start rework was merged (wall time 52 min), and run B the same command with `--out build/runs/tt5` after it. Before the fit was merged, the preset with the band search took 895 s of CPU at tt (five search points, one Kvco/f point, one repeated point and the rail point), which is why the fit replaces it.
+
+At slow (`--out build/runs/slow3`, run B's state) the fit, preset, slice, settle and balance took 250 s (preset), 209 s (slice), 725 s (settle) and 66 s (balance) of CPU.
 
 ## Still over budget
 
-The bench takes 43 CPU minutes at tt on the shared machine, against 25. The check run (42 %) and the settle run (32 %) are the two large items. The check run's ten cycles are required, so its cost falls only with a cheaper whole deck. The settle run's 1.3 us span and 20 ps step limit are set by the lock time at the low-bandwidth corner and by the accuracy check above. The next levers are the default reltol in the decks (the settle deck is small enough to check its effect on the phase error in one run) and a settle span that ends a fixed number of cycles after lock.
+The bench takes 43 CPU minutes at tt on the shared machine, against 25, in both runs. The check run (42 %) and the settle run (32 %) are the two large items. The check run's ten cycles are required, so its cost falls only with a cheaper whole deck. The settle run's 1.3 us span and 20 ps step limit are set by the lock time at the low-bandwidth corner and by the accuracy check above. The next levers are the default reltol in the decks (the settle deck is small enough to check its effect on the phase error in one run) and a settle span that ends a fixed number of cycles after lock.
