@@ -22,7 +22,7 @@ The slice stops 1 ns after the first feedback edge (ngspice `stop when` breakpoi
 
 ## Preset
 
-The fit measures the ring in its own lean decks, and the oscillator part of vp_top runs a little slower (0.86 % at tt, fit_error_pct). The check run would see that as a frequency step of about 90 ps a reference cycle, larger than the 0.2 ns step over ten cycles. The preset therefore measures the fitted band at the fitted vctrl on the oscillator part of vp_top and moves vctrl by ln(3.2 GHz / f) / (Kvco/f). The settle run's oscillator model is scaled to the same point, so both runs start at 3.2 GHz. The model run keeps the fit's own vctrl (vctrl_fit), at which the model runs at 3.2 GHz.
+The fit measures the ring in its own lean decks, and the oscillator part of vp_top runs a little slower (fit_error_pct, 0.86 % and 1.89 % in the two tt runs and 1.6 % at slow). The check run would see that as a frequency step of about 90 ps a reference cycle, larger than the 0.2 ns step over ten cycles. The preset therefore measures the fitted band at the fitted vctrl on the oscillator part of vp_top and moves vctrl by ln(3.2 GHz / f) / (Kvco/f). The settle run's oscillator model is scaled to the same point, so both runs start at 3.2 GHz. The model run keeps the fit's own vctrl (vctrl_fit), at which the model runs at 3.2 GHz.
 
 ## Settle run
 
@@ -58,15 +58,15 @@ Two runs of `signoff sim signoff/volute.toml loop --corner tt` on the schematic,
 
 Run B printed locked = 0 and check_count_ok = 0. Its counter gave a feedback edge at 1.9 ns, while the ring was starting and freeze held the PFD, and the check run counted 24 output cycles from that edge to the first one that the PFD acts on (9.4 ns). Every later period held 32. The check run now counts from the slice's first edge only, and the same check.txt read again by the corrected function gives check_count_ok = 1 and check_correction_ok = 1, so locked = 1. This was not rerun as a whole.
 
-The static phase error fell from 30.8 ps to 18.4 ps once fb came from the counter's output stage and the PFD started in reset. It lies within 0.6 ps of the held-vctrl balance of PFD and pump, so the settle run's offset is the PFD and pump's own zero-charge point. The model settles to +7 ps, and its normalised response stays within 10.4 % of the transistors' (doc/plots/lock_tt.png).
+The static phase error fell from 30.8 ps to 18.4 ps once fb came from the counter's output stage and the PFD started in reset. It lies within 0.7 ps of the held-vctrl balance of PFD and pump in both runs, so the settle run's offset is the PFD and pump's own zero-charge point. The model settles to +7 ps, and its normalised response stays within 10.4 % of the transistors' (doc/plots/lock_tt.png, from run B).
 
 ## Problems met
 
 - **Pump ran before the loop closed.** The PFD flip-flops powered up in an arbitrary state, and UP stayed asserted until the first reference edge, which pulled vctrl 80 mV high. The deck then pulsed hold for 2 ns, which also connected vctrl to vmid and kicked it from 0.48 to 0.556 V, so the settle run showed the step and a frequency kick together (offset from −160 to −220 ps before it turned). The PFD now starts in reset as described above and hold stays low.
 - **Feedback edge.** The settle run made fb from tanh(70 x) through 200 Ohm, an edge that no block makes, and the PFD's balance depends on the fb edge. fb now comes from a copy of the counter's output stage.
-- **Settle run's start phase.** The model oscillator's start phase was computed from f_mid/32, the frequency at vmid, instead of the frequency at the preset vctrl. Its first edge came 120 ps late at tt, and with the output stage's 57 ps the step was about 40 ps instead of 0.2 ns. The phase now uses the preset vctrl, and the reference is placed after the first feedback edge that a short first run finds.
+- **Settle run's start phase.** The model oscillator's start phase was computed from f_mid/32, the frequency at vmid, instead of the frequency at the preset vctrl. Its first edge came 120 ps late at tt, and with the output stage's 57 ps the reference came only 24 ps after the first feedback edge instead of 0.2 ns. The phase now uses the preset vctrl, and the reference is placed after the first feedback edge that a short first run finds.
 - **Fitted preset off frequency.** With the fit's band and vctrl the oscillator part of vp_top ran 0.86 % slow at tt, which the check run would read as 86 ps a reference cycle. The preset corrects vctrl from one point on the whole deck's ring (see Preset).
-- **Bandgap operating point.** The operating point of the whole deck did not converge with vp_bias in it. With `.option rshunt=1e9` and .nodeset lines for every node of vp_bias, taken from a supply ramp of vp_bias alone (volute.bench.bias_start), it converges at tt. Each run starts from .nodeset lines and, when that fails, again from .ic lines, and the log says which start served. From .ic lines vbn dips by up to 30 mV and settles within 8 ns at slow, so the preset measures each point after 10 ns.
+- **Bandgap operating point.** The operating point of the whole deck did not converge with vp_bias in it. The decks first started vp_bias from .nodeset lines taken from a supply ramp of the block alone, and from .ic lines when that failed, which served at tt only. The whole deck now starts every node from the operating points of its parts (doc/notes/corner-start.md), and the preset still measures each point after 10 ns of bias settling.
 - **Time step too small.** The whole deck stopped with "timestep too small" at an npn13G2 of vp_bias after a fraction of a nanosecond to a few nanoseconds, with trapezoidal steps at tt and slow and with gear at fast. The decks integrate with gear at reltol = 1e-4 and gmin = 1e-10 with KLU. A gmin of 1e-10 S leaks 50 pA from vctrl, which moves the static phase error by less than 0.01 ps.
 - **Ring start.** An .ic on the ring's collectors made the operating point fail at tt, and a 0.5 mA kick stopped the fast deck. The deck unbalances the ring by 20 uA into one collector in the operating point and releases it over 100 ps, and the ring reaches full swing within 2 ns.
 - **Pump ratio error.** A first pump with binary-weighted mirrors of unequal finger width gave up to 5% error between UP and DN at the window ends. Every pump mirror is now built from one unit finger.

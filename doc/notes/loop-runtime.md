@@ -20,7 +20,7 @@ The ten reference cycles of the check run on the whole transistor deck are requi
 
 ## Settle run step limit
 
-The settle run was repeated at tt with the preset of the earlier tt run (band 7, vctrl 0.48 V, Kvco/f 0.25/V) and two step limits, from the bench's own settle function, with the PFD started by .ic and fb from the counter's output stage. The oscillator then started with a phase error that was found afterwards, so the step that these runs saw was about 40 ps instead of 0.2 ns.
+The settle run was repeated at tt with the preset of the earlier tt run (band 7, vctrl 0.48 V, Kvco/f 0.25/V) and two step limits, from the bench's own settle function, with the PFD started by .ic and fb from the counter's output stage. The oscillator then started with a phase error that was found afterwards, so the reference came only 24 ps after the first feedback edge and the offset moved by about 40 ps to lock, instead of 0.2 ns.
 
 | Step limit | CPU | Static phase error | Lock time | Largest offset difference |
 |---|---|---|---|---|
