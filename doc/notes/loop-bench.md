@@ -82,17 +82,20 @@ Before the bias start rework was merged, the fit's first ring deck (ring_mid, wi
 | 2 | fast | `signoff sim signoff/volute.toml loop --corner fast --out build/runs/fast1` | the same, at xbias.xq1 | 22 s |
 | 3 | slow | `signoff sim signoff/volute.toml loop --corner slow --out build/runs/slow3` | fit, preset and slice complete (below) | |
 
-Attempt 3 at slow gave band 4 at vctrl_fit = 0.667 V, where the whole deck's ring ran at 3.149 GHz (fit_error_pct 1.6 %), the rail count 31.996 (band 3 at vctrl = 1.14 V, 3.74 GHz, rail_count_error 0.004), vce_max 1.355 V (x1.xobuf.xqsqb) and lv_max 1.307 V (x1.xpfd.xmfp2, just over 1.3 V). The slice stopped at 7.7 ns. The settle run then locked, and its figures, read from its settle.txt and the model's tb_step.log with the bench's own functions while the check run was still going, are:
+Attempt 3 at slow gave band 4 at vctrl_fit = 0.667 V, where the whole deck's ring ran at 3.149 GHz (fit_error_pct 1.6 %), the rail count 31.996 (band 3 at vctrl = 1.14 V, 3.74 GHz, rail_count_error 0.004), vce_max 1.355 V (x1.xobuf.xqsqb) and lv_max 1.307 V (x1.xpfd.xmfp2, just over 1.3 V). The slice stopped at 7.7 ns. The whole run then completed:
 
 | Figure | slow |
 |---|---|
 | vctrl_preset | 0.732 V |
-| locked (settle run) | 1 |
+| locked | 1 |
 | lock_time_ns | 390 |
 | phase_error_ps (feedback later) | 10.1 |
-| vctrl ripple at 100 MHz | 0.088 mV |
+| balance_ps | 10.5 |
+| spur_dbc | −69.2 |
 | step_error_pct | 36.8 (missed) |
+| check count and correction | 1 and 1, offset −201 to +27 ps |
+| power_mw | 59.0 |
 
 At slow the transistor loop settles much faster than the model. Its offset overshoots to +38 ps after 60 ns, while the model's crosses zero after 100 ns and peaks at +27 ps after 220 ns. Both runs take the same Kvco/f (0.247/V in band 4), but the model runs at the fit's own vctrl (0.667 V), where the fit measured the pump, and the transistors at 0.732 V. The pump current and the PFD's delays at the whole deck's vctrl are the first suspects. The next step is a held-vctrl pump measurement at 0.732 V at slow, compared with the fit's 62.7 and 63.4 uA at 0.667 V.
 
-The slow check run was not finished when the work stopped, and the fast corner was not run again with the rework.
+The fast corner was not run again with the rework.
