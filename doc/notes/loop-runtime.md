@@ -47,7 +47,7 @@ The machine was shared by eight workstreams during these runs, with 10 to 15 ngs
 
 Run A is `signoff sim signoff/volute.toml loop --corner tt` before the bias start rework was merged (wall time 52 min), and run B the same command with `--out build/runs/tt5` after it. Before the fit was merged, the preset with the band search took 895 s of CPU at tt (five search points, one Kvco/f point, one repeated point and the rail point), which is why the fit replaces it.
 
-At slow (`--out build/runs/slow3`, run B's state) the whole bench took 2225 s of CPU: fit 157 s, preset 250 s, slice 209 s, settle 725 s, balance 66 s and check 788 s.
+At slow (`--out build/runs/slow3`, run B's state) the whole bench took 2225 s of CPU: fit 157 s, preset 250 s, slice 230 s, settle 731 s, balance 66 s and check 788 s.
 
 ## Still over budget
 
