@@ -1,8 +1,10 @@
+from pathlib import Path
+
 import pytest
 
 from volute.bench import BenchError, read_operating_point
 
-RAW = open("tests/cases/operating_point.raw").read()
+RAW = (Path(__file__).parent / "cases" / "operating_point.raw").read_text()
 
 
 def test_first_point_by_node(tmp_path):
