@@ -1,13 +1,14 @@
 * bench-only stand-in, not part of the IP
-.subckt vp_pfd vdd vss ref fb hold up upb dn dnb
-abridge_in [ref fb hold] [dref dfb dhold] standin_adc
+.subckt vp_pfd vdd vss ref fb hold freeze up upb dn dnb wide refout
+abridge_in [ref fb hold freeze] [dref dfb dhold dfreeze] standin_adc
 ahigh one standin_high
 alow zero standin_low
 aup one dref zero reset dup dupb standin_dff
 adn one dfb zero reset ddn ddnb standin_dff
 aboth [dup ddn] both standin_and
-aclear [both dhold] reset standin_or
-abridge_out [dup dupb ddn ddnb] [up upb dn dnb] standin_dac
+aclear [both dhold dfreeze] reset standin_or
+* The stand-in has no pulse-width detector, so wide stays low
+abridge_out [dup dupb ddn ddnb dref zero] [up upb dn dnb refout wide] standin_dac
 .model standin_adc adc_bridge(in_low=0.55 in_high=0.65)
 .model standin_high d_pullup
 .model standin_low d_pulldown
