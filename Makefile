@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 
-.PHONY: check test signoff tt slow fast tt-full vco ramp plots standin-loop crossings
+.PHONY: check test signoff tt slow fast tt-full vco ramp model logic synth pd plots standin-loop crossings
 
 check: test signoff
 
@@ -27,6 +27,21 @@ vco:
 
 ramp:
 	signoff sim signoff/volute.toml ramp --corner fast
+
+# Block measurements, fit and loop model at three corners
+model:
+	for corner in tt slow fast; do signoff sim signoff/volute.toml model --corner $$corner; done
+
+# Self-checking cases of the logic around the real-number model, and the reset test
+logic:
+	signoff sim signoff/volute.toml logic --corner tt
+
+# Generic synthesis of the logic, with its cell count
+synth:
+	yosys -q -p 'read_slang rtl/*.sv --top vp_logic; synth -top vp_logic; stat'
+
+pd:
+	for corner in tt slow fast; do signoff sim signoff/volute.toml pd --corner $$corner; done
 
 # Loop closed on bench-only stand-ins of every block (no transistors)
 standin-loop:

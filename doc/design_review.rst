@@ -91,12 +91,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The whole deck did not start at slow (operating point) and at fast ('timestep too small' at vp_bias xqref). xqref and other npn13G2 sat in saturation.
      - serious
      - xqref taken out of saturation, bias core held at its ramp state during the operating point, the whole deck started from the operating points of three of its parts, bias sinks loaded in partial decks. No simulator setting was added (doc/notes/corner-start.md).
-     - The row lock at slow and fast, and the loop's device-limit rows there.
+     - The row lock at slow and fast, and the loop's device-limit rows there. The start bench (benches/dev/start.toml) runs the 20 ns slice at tt and fast, and the loop bench locks at slow (doc/notes/corner-start.md, doc/notes/loop-bench.md).
    * - T3
      - The counter's floating stack nodes reached 1.40 V across an sg13_lv device at tt and 1.51 V at fast.
      - moderate
      - Static master-slave flops with every node driven in both clock phases, stack nodes tied, edge-rate limiting capacitors (doc/notes/div-chain.md).
-     - loop_lv_max at every corner, and the chain and power-up benches of benches/dev/div.toml.
+     - loop_lv_max at every corner, and the chain, power-up and counter benches of benches/dev/div.toml at tt, slow and fast: the counter stays at 1.293 V or below and the converter at 1.298 V (fast), every ratio counting over 1.8 to 4.6 GHz of ring frequency (doc/notes/div-chain.md).
    * - T4
      - Noise of a sizeable fraction of the step between samples crossed the level several times an edge and multiplied the RMS period jitter.
      - moderate

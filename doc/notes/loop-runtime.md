@@ -31,7 +31,7 @@ The static phase error held, but the offset overshot 7 ps further with 50 ps ste
 
 ## Runs
 
-The machine was shared by eight workstreams during these runs, with 10 to 15 ngspice runs at once on 8 cores, so CPU seconds are higher than on an idle machine (the same settle run took 498 s in the first loop's CI and 638 to 822 s here).
+The machine ran 10 to 15 other simulations on its 8 cores during these runs, so CPU seconds are higher than on an idle machine (the same settle run took 498 s in the first loop's CI and 638 to 822 s here).
 
 | Run | Simulated | tt, first loop | tt, run A | tt, run B |
 |---|---|---|---|---|
