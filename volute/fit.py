@@ -742,23 +742,23 @@ def ring_points(cells, env):
             break
         points = [(band, CTR_CENTRE) for band in missing]
         if trial is None:
-            # The centring step is taken at the end of the first of these runs, near 3.2 GHz,
-            # after CTR_SETTLE. The ring's slower thermal settling is not waited for.
             _, trial = search_path(table, 32 * F_REF)
-            points = [point for point in points if point[0] != trial] + [(trial, CTR_CENTRE), (trial, CTR_TRIAL)]
+            points = [point for point in points if point[0] != trial] + [(trial, CTR_CENTRE)]
         found, _, _ = ring_run(cells, env, f"ring_mid{round}", None, points,
                                1.05 * max(table[band] for band, _ in points), table[points[0][0]])
         measured.update({band: f for (band, ctr), f in found.items() if ctr == CTR_CENTRE})
-        if (trial, CTR_TRIAL) in found:
-            ctr_step = (found[(trial, CTR_TRIAL)] / found[(trial, CTR_CENTRE)] - 1) / (CTR_TRIAL - CTR_CENTRE)
     else:
         table, _ = band_table(measured)
         if searched_bands(table) - set(measured):
             raise BenchError(f"the band searches still end on unmeasured bands after {SEARCH_ROUNDS} rounds")
-    if trial is None:
-        found, _, _ = ring_run(cells, env, "ring_ctr", None, [(0, CTR_CENTRE), (0, CTR_TRIAL)],
-                               F_FASTEST, measured[0])
-        ctr_step = (found[(0, CTR_TRIAL)] / found[(0, CTR_CENTRE)] - 1) / (CTR_TRIAL - CTR_CENTRE)
+    # The centring DAC's output is filtered over tens of microseconds, so a code changed within a
+    # run has not moved the ring yet. The trial code gets a run of its own, whose operating point
+    # holds the filter at that code, near 3.2 GHz where the search ends.
+    if trial is None or trial not in measured:
+        trial = 0
+    found, _, _ = ring_run(cells, env, "ring_ctr", None, [(trial, CTR_TRIAL)], 1.1 * measured[trial],
+                           measured[trial])
+    ctr_step = (found[(trial, CTR_TRIAL)] / measured[trial] - 1) / (CTR_TRIAL - CTR_CENTRE)
     f_mid, fitted = band_table(measured)
 
     # Kvco/f is measured in the chosen bands, picked here by frequency alone because the
@@ -810,7 +810,7 @@ def measure(env, timings=None):
         f"{listed(ring['fitted'])}",
         f"Kvco/f measured from vmid to vmid + {KVCO_SPAN} V in bands {listed(ring['slopes'])}",
         f"Kvco/f interpolated in band number in bands {listed(ring['interpolated'])}",
-        f"ctr_step measured from ctr {CTR_CENTRE} to {CTR_TRIAL} without the ring's thermal settling",
+        f"ctr_step from ctr {CTR_TRIAL} in a run of its own against ctr {CTR_CENTRE}, with the DAC filter settled",
         "pump currents at vctrl = {:.3f} V (the N = 32 lock point), with vp_bias".format(vctrl32),
         "ring, phase detector and divider on the vco bench's stand-in of vp_bias",
         "window and monitor as designed, vmid from the bias block",
