@@ -81,7 +81,7 @@ Before the bias start rework was merged, the fit's first ring deck (ring_mid, wi
 | 1 | slow | `signoff sim signoff/volute.toml loop --corner slow --out build/runs/slow2` | fit, ring_mid: operating point, timestep too small at xbias.xq1 | 23 s |
 | 2 | fast | `signoff sim signoff/volute.toml loop --corner fast --out build/runs/fast1` | the same, at xbias.xq1 | 22 s |
 | 3 | slow | `signoff sim signoff/volute.toml loop --corner slow --out build/runs/slow3` | fit, preset and slice complete (below) | |
-| 4 | fast | `signoff sim signoff/volute.toml loop --corner fast` at commit 8000037, every rework merged | fit complete; the preset's first point (band 12, vctrl 0.546 V) stopped 0.17 ns into its transient with 'Timestep too small' at x1.xbias.xqref, while the rail point of the same run (band 11, vctrl 1.26 V) ran and counted 31.991 | 380 s |
+| 4 | fast | `signoff sim signoff/volute.toml loop --corner fast` at commit 8000037, every rework merged | fit complete; the preset's first point (band 12, vctrl 0.546 V) stopped 0.17 ns into its transient with 'Timestep too small' at x1.xbias.xqref, while the rail point of the same run (band 11, vctrl 1.26 V) ran and counted 31.991 | 323 s |
 
 At fast the bias core is held by .ic through the preset's operating point and released at the first time step, and the reference transistor xqref, now out of saturation (doc/notes/corner-start.md), stops the step there. The start bench of the same reworked deck runs the 20 ns slice at fast at band 16 and vctrl 0.575 V, so the stop depends on the point, as the corner-start note found for small circuit changes. The next step is the same start for the preset as for the whole deck (every node held at its part's operating point).
 
