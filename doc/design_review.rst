@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The settle run's static phase error of 30.8 ps at tt was set by the PFD's input edges. fb from a 2/4 um inverter moved the PFD's zero-charge point by 16 ps and a 30 fF load by 34 ps, and the settle run drove fb from an edge that no block makes.
      - serious
      - Identical receivers in front of both PFD inputs, equal 10 fF wire loads on ref and fb, the output buffer fed from the PFD's own reference tap, and the settle run's fb driven through a copy of the counter's output stage and its load.
-     - static_phase_error at every corner, with balance_ps (the held-vctrl zero-charge offset of PFD and pump, volute/balance.py) printed beside it by the loop bench. The balance bench (benches/dev/pump.toml) moved by 6.8 to 14.7 ps across the three fb drivers, down from 33 to 71 ps (doc/notes/pfd-inputs.md).
+     - static_phase_error at every corner, with balance_ps (the held-vctrl zero-charge offset of PFD and pump, volute/balance.py) printed beside it by the loop bench: 16.7 ps against 16.7 ps at tt and 8.5 ps against 8.8 ps at slow in the CI run; fast is not measured yet (signoff/pending). The balance bench (benches/dev/pump.toml) moved by 6.8 to 14.7 ps across the three fb drivers, down from 33 to 71 ps (doc/notes/pfd-inputs.md).
    * - T2
      - The whole deck did not start at slow (operating point) and at fast ('timestep too small' at vp_bias xqref). xqref and other npn13G2 sat in saturation.
      - serious
@@ -106,12 +106,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - CI took 187 CPU minutes and 55 to 62 minutes on 8 cores, more than a 2-core machine can finish in 120 minutes.
      - serious
      - A CPU budget of 150 minutes for the whole of CI, the bias started without long waits, a lean preset that reuses the fit's ring points, a slice that stops after the first feedback edge, fewer and larger devices in the duty detector.
-     - doc/notes/ci-time.md, from the CI run, bench by bench and corner by corner.
+     - doc/notes/ci-time.md, from the CI run, bench by bench and corner by corner: 116 CPU minutes and 33.8 minutes of wall time on 8 cores, the wall time over its aim (signoff/pending).
    * - T6
      - The loop run's hold pulse connected vctrl to vmid for 2 ns and kicked it from 0.48 to 0.556 V, so the settle run mixed the step with a frequency kick.
      - moderate
      - A freeze input holds the PFD in reset without the vmid switch. The loop run starts with freeze released and hold low.
-     - model_agreement at every corner, and the lock plot (doc/plots/lock_tt.png), which shows the step alone.
+     - model_agreement at every corner (10.2 % at tt, 36.4 % at slow, missed and pending), and the lock plot (doc/plots/lock_tt.png), which shows the step alone.
    * - T7
      - At fast, 125 C and low supply the vco bench gave no full cycle at vctrl = 0.625 V.
      - moderate

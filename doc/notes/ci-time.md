@@ -6,7 +6,7 @@ The wall time misses the 30-minute aim by about 4 minutes. It is set by the loop
 
 ## Bench by bench
 
-Each bench runs single-threaded, and the machine never ran more than 8 at once, so the wall time of each run folder (first file written to last) stands for its CPU time. The loop bench also prints its own CPU time from the resource usage of the runs it starts (cpu_total_s), which agrees within 0.3 %. The sum of the folders, 6944 s, is within 15 s of the measured total, which includes the tests.
+Each bench runs single-threaded. The sum of the run folders' wall times (first file written to last), 6944 s, is within 15 s of the measured CPU total, which includes the tests, so no run waited for a core and each folder's wall time stands for its CPU time. The loop bench also prints its own CPU time from the resource usage of the runs it starts (cpu_total_s), which agrees within 0.3 %.
 
 | Bench | tt | slow | fast | Sum |
 |---|---|---|---|---|
