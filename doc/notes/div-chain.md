@@ -98,19 +98,19 @@ Power-up testbench:
 
 The counter draws 33 µA at tt in the chain testbench, against 57 µA for the TSPC counter that it replaces.
 
-lv_max, printed by both testbenches, is the larger of the two lv figures. It is at or below 1.3 V in both testbenches at every corner, with the least margin in the converter at fast (1.5 mV).
+lv_max, printed by both testbenches, is the larger of the two lv figures. It is at or below 1.3 V in both testbenches at every corner, with the least margin in the converter at fast (1.5 mV). The counter testbench gives 1.297 V at fast, over every start state and clock rates to 1.6 GHz.
 
 Counter testbench:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| entry_fail | not run | 0 | not run |
-| f24_clock_max_ghz, f28_clock_max_ghz, f32_clock_max_ghz | not run | 1.2, 1.2, 1.3 | not run |
-| i_tspc_vdd_ua (800 MHz, N = 32) | not run | 30.7 | not run |
-| lv_max | not run | 1.183 | not run |
-| CPU time, s | not run | 535 | not run |
+| entry_fail | 0 | 0 | 0 |
+| f24_clock_max_ghz, f28_clock_max_ghz, f32_clock_max_ghz | 1.6, 1.6, 1.6 | 1.2, 1.2, 1.3 | 1.6, 1.6, 1.6 |
+| i_tspc_vdd_ua (800 MHz, N = 32) | 33.4 | 30.7 | 37.5 |
+| lv_max | 1.247 | 1.183 | 1.297 |
+| CPU time, s | 641 | 535 | 676 |
 
-The counter at tt and fast has been run only in the testbench's first form (see Problems met). The counter counts every ratio to 1.2 GHz at slow, where 1.15 GHz (4.6 GHz at the ring) is needed. A clock-rate figure of 1.6 GHz is the end of the list.
+The counter counts every ratio to 1.2 GHz at slow, where 1.15 GHz (4.6 GHz at the ring) is needed. A clock-rate figure of 1.6 GHz is the end of the list.
 
 
 ## Problems met
