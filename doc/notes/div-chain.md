@@ -112,7 +112,6 @@ Counter testbench:
 
 The counter counts every ratio to 1.2 GHz at slow, where 1.15 GHz (4.6 GHz at the ring) is needed. A clock-rate figure of 1.6 GHz is the end of the list.
 
-
 ## Problems met
 
 - **Overshoot in the TSPC counter.** The first counter, four nine-transistor TSPC flops, left its rails at every corner. lv_max was 1.51 V at fast, 1.44 V at tt and 1.35 V at slow in the chain testbench, and 1.40 V at tt in the whole deck (loop slice run). Each case was a switching edge kicking a node that was floating or held only by a keeper. The worst were the stacked PMOS node of the feedback gate, kicked past vdd by a q3 or q4 edge while a fixed input held its branch off, a flop's precharge node kicked by the clock edge, and the third-stage NMOS stack node at the first clock edge of a power-up. Keepers removed single cases, and slower clock edges and the other stack order gained 16 and 30 mV, far less than needed, because every dynamic node of a TSPC flop is kicked by the clock. We replaced the flops with static transmission-gate flops, added a cap_cmim to every gate output and tied every stack node. The chain testbench at fast now gives 1.293 V for the counter.
