@@ -82,8 +82,9 @@ Before the bias start rework was merged, the fit's first ring deck (ring_mid, wi
 | 2 | fast | `signoff sim signoff/volute.toml loop --corner fast --out build/runs/fast1` | the same, at xbias.xq1 | 22 s |
 | 3 | slow | `signoff sim signoff/volute.toml loop --corner slow --out build/runs/slow3` | fit, preset and slice complete (below) | |
 | 4 | fast | `signoff sim signoff/volute.toml loop --corner fast` at commit 8000037, every rework merged | fit complete; the preset's first point (band 12, vctrl 0.546 V) stopped 0.17 ns into its transient with 'Timestep too small' at x1.xbias.xqref, while the rail point of the same run (band 11, vctrl 1.26 V) ran and counted 31.991 | 323 s |
+| 5 | fast | the same at commit 47f82d3 with the preset's transients at 3 ps steps instead of 6 ps (a copy of benches/loop.py, not committed) | the preset ran: band 12 at vctrl 0.546 V gave 3.216 GHz, and the rail point (band 11 at 1.26 V, 4.16 GHz) counted 31.991. The slice, started from the three parts' operating points, then stopped 0.24 ns into its transient with 'Timestep too small' at x1.xduty.xqdqn, a device of the duty detector | 554 s |
 
-At fast the bias core is held by .ic through the preset's operating point and released at the first time step, and the reference transistor xqref, now out of saturation (doc/notes/corner-start.md), stops the step there. The start bench of the same reworked deck runs the 20 ns slice at fast at band 16 and vctrl 0.575 V, so the stop depends on the point, as the corner-start note found for small circuit changes. The next step is the same start for the preset as for the whole deck (every node held at its part's operating point).
+At fast the bias core is held by .ic through the preset's operating point and released at the first time step, and the reference transistor xqref, now out of saturation (doc/notes/corner-start.md), stops the step there. The start bench of the same reworked deck runs the 20 ns slice at fast at band 16 and vctrl 0.575 V, so the stop depends on the point, as the corner-start note found for small circuit changes. Attempt 5 shows that a finer step carries the preset through, and that the slice at this band and vctrl then stops in the duty detector, the second device that the corner-start note found held near saturation. The whole deck's start at fast is therefore still fragile at the loop's own operating point, and the next step is the duty detector's bias (doc/notes/corner-start.md), then the preset at 3 ps steps. The 3 ps preset was not committed, because it moves the tt and slow figures that CI has not rerun.
 
 Attempt 3 at slow gave band 4 at vctrl_fit = 0.667 V, where the whole deck's ring ran at 3.149 GHz (fit_error_pct 1.6 %), the rail count 31.996 (band 3 at vctrl = 1.14 V, 3.74 GHz, rail_count_error 0.004), vce_max 1.355 V (x1.xobuf.xqsqb) and lv_max 1.307 V (x1.xpfd.xmfp2, just over 1.3 V). The slice stopped at 7.7 ns. The whole run then completed:
 
