@@ -24,7 +24,6 @@ PUMP_CODE = 5                   # register reset value, applied by the sequencer
 CTR_CENTRE = 32
 CTR_TRIAL = 40
 KVCO_SPAN = 0.1                 # V above vmid for the second Kvco point
-CTR_SETTLE = 0.5e-9
 FIT_BANDS = (0, 1, 2, 4, 8, 16, 31)
 SEARCH_ROUNDS = 3
 F_FASTEST = 6e9               # bound for the first run's time step
@@ -278,9 +277,12 @@ RETRIES = 6
 def ring_deck(cells, env, title, vctrl, points, f_fastest, f_first):
     """The ring with its V-to-I, bias, output buffer and divider loads, stepped through points.
 
-    One transient from a kick, stopped after each (band, ctr) point to step the bank or the
-    centring code and resumed. vctrl is a voltage, or None to tie it to the bias block's vmid.
+    One transient from a kick, stopped after each (band, ctr) point to step the bank and resumed.
+    vctrl is a voltage, or None to tie it to the bias block's vmid. Every point of a run has
+    one centring code, because the DAC's filter would hold a code changed within the run.
     """
+    if len({ctr for _, ctr in points}) != 1:
+        raise BenchError("the points of one ring run must share their centring code")
     vdd = env["vdd"]
     ring_nets = "c0p c0n c1p c1n c2p c2n c3p c3n e0p e0n e1p e1n e2p e2n e3p e3n".split()
     lines = cells.includes(title) + [
@@ -339,10 +341,6 @@ def ring_deck(cells, env, title, vctrl, points, f_fastest, f_first):
         else:
             lines += [f"alter vband{bit} dc={vdd if (band >> bit) & 1 else 0}" for bit in range(5)
                       if ((band ^ previous[0]) >> bit) & 1]
-            lines += [f"alter vctr{bit} dc={vdd if (ctr >> bit) & 1 else 0}" for bit in range(6)
-                      if ((ctr ^ previous[1]) >> bit) & 1]
-            if ctr != previous[1]:
-                settle = f"{CTR_SETTLE:.3e}"
         if previous is None:
             lines += [f"let ts = {START_CYCLES}*$period",
                       "let te = ts + 1.1*$period",
