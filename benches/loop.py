@@ -2,8 +2,10 @@
 """Transistor loop run: preset band and vctrl, then lock of vp_top from a reference step."""
 
 import argparse
+import concurrent.futures
 import functools
 import importlib.util
+import multiprocessing
 import resource
 import subprocess
 import sys
@@ -556,7 +558,7 @@ def settle_run(env, controls, found):
         ".control",
         "set num_threads=1",
     ]
-    model = netlist.keep_instances(top_text(), "volute_pll", SETTLE_KEEP, "volute_pump")
+    model = netlist.keep_instances(top_text(), "volute_pll", SETTLE_KEEP, "volute_settle")
     controls = {**controls, "kick": False}
 
     # FIRST FEEDBACK EDGE
@@ -564,13 +566,13 @@ def settle_run(env, controls, found):
     stops = first_edge_stops(start, 0.3 * vdd, 0.7 * vdd, f"tran 5p {FEEDBACK_START + 5e-9} 0 {SETTLE_STEP}")
     body = [*deck, *stops, "set wr_singlescale", "set wr_vecnames",
             f"wrdata {env['dir'] / 'settle_edge.txt'} v(fb)", ".endc"]
-    run_deck(env, "settle_edge", model, "volute_pump", controls, "dc 0", body)
+    run_deck(env, "settle_edge", model, "volute_settle", controls, "dc 0", body)
     edge = first_feedback_edge(env, measure.read_wrdata(env["dir"] / "settle_edge.txt"), start)
 
     # STEP AND SETTLING
     body = [*deck, f"tran 5p {stop} 0 {SETTLE_STEP}", "set wr_singlescale", "set wr_vecnames",
             f"wrdata {env['dir'] / 'settle.txt'} v(ref) v(fb) v(x1.vctrl)", ".endc"]
-    run_deck(env, "settle", model, "volute_pump", controls, reference_pwl(edge + STEP, stop, vdd), body)
+    run_deck(env, "settle", model, "volute_settle", controls, reference_pwl(edge + STEP, stop, vdd), body)
     data = measure.read_wrdata(env["dir"] / "settle.txt")
     results = settling(env, data)
 
@@ -743,6 +745,34 @@ def timed(results, name, function, *arguments):
 
 # MAIN
 
+def closed_loop_branch(env, controls, vctrl, complete):
+    """Slice and check runs on the whole transistor deck, in the bench's own folder."""
+    cpu = {}
+    sliced = timed(cpu, "slice", slice_run, env, controls, vctrl, complete)
+    checked = timed(cpu, "check", check_run, env, controls, vctrl, sliced["first_edge"])
+    return sliced, checked, cpu
+
+
+def two_run_branch(env, controls, found, parameters, standins):
+    """Settle, balance and model runs, which need only the preset, in a folder of their own."""
+    folder = env["dir"] / "settle"
+    folder.mkdir(exist_ok=True)
+    (folder / "cells.sp").write_text((env["dir"] / "cells.sp").read_text())
+    env = {**env, "dir": folder}
+    cpu, results = {}, {}
+    settled, offsets = timed(cpu, "settle", settle_run, env, controls, found)
+    results.update(settled)
+    if not standins and available("balance"):
+        results["balance_ps"] = timed(cpu, "balance", balance_offset, env, found["vctrl"]) * 1e12
+    if parameters is None or not (ROOT / "model" / "tb_step.sv").is_file():
+        print("loop bench: no model comparison, because the corner's parameters or model/tb_step.sv "
+              "are missing", file=sys.stderr)
+    else:
+        model = timed(cpu, "model", model_offsets, env, parameters, found["band"], found["vctrl_fit"])
+        results["step_error_pct"] = step_error_pct(offsets, model)
+    return results, cpu
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--standin", default="", help="blocks to replace by bench stand-ins, comma-separated, or all")
@@ -772,26 +802,25 @@ def main():
                "pump_code": PUMP_CODE, "rail_band": found["rail_band"], "rail_f_ghz": found["rail_f_ghz"],
                "rail_count_error": found["rail_count_error"]}
 
-    sliced = timed(cpu, "slice", slice_run, env, controls, found["vctrl"], not standins)
-    results.update(vce_max=sliced["vce_max"], lv_max=sliced["lv_max"], slice_span_ns=sliced["slice_span_ns"])
-
     if arguments.full:
+        sliced = timed(cpu, "slice", slice_run, env, controls, found["vctrl"], not standins)
+        results.update(vce_max=sliced["vce_max"], lv_max=sliced["lv_max"], slice_span_ns=sliced["slice_span_ns"])
         results.update(timed(cpu, "loop", full_run, env, controls, found["vctrl"], sliced["first_edge"]))
     else:
-        settled, offsets = timed(cpu, "settle", settle_run, env, controls, found)
-        for name, value in settled.items():
-            results[name] = value
-            if name == "phase_error_ps" and not standins and available("balance"):
-                results["balance_ps"] = timed(cpu, "balance", balance_offset, env, found["vctrl"]) * 1e12
-        if parameters is None or not (ROOT / "model" / "tb_step.sv").is_file():
-            print("loop bench: no model comparison, because the corner's parameters or model/tb_step.sv "
-                  "are missing", file=sys.stderr)
-        else:
-            model = timed(cpu, "model", model_offsets, env, parameters, found["band"], found["vctrl_fit"])
-            results["step_error_pct"] = step_error_pct(offsets, model)
-        checked = timed(cpu, "check", check_run, env, controls, found["vctrl"], sliced["first_edge"])
+        # The two branches share no file, and each runs one ngspice at a time, so the bench
+        # takes two cores from here on and its CPU time is unchanged.
+        context = multiprocessing.get_context("fork")
+        with concurrent.futures.ProcessPoolExecutor(max_workers=2, mp_context=context) as pool:
+            closed = pool.submit(closed_loop_branch, env, controls, found["vctrl"], not standins)
+            two_run = pool.submit(two_run_branch, env, controls, found, parameters, standins)
+            sliced, checked, closed_cpu = closed.result()
+            settled, two_run_cpu = two_run.result()
+        results.update(vce_max=sliced["vce_max"], lv_max=sliced["lv_max"], slice_span_ns=sliced["slice_span_ns"])
+        results.update(settled)
         results.update(checked)
         results["locked"] = int(settled["locked"] and checked["check_count_ok"] and checked["check_correction_ok"])
+        cpu.update(closed_cpu)
+        cpu.update(two_run_cpu)
 
     results.update(cpu)
     results["cpu_total_s"] = sum(cpu.values())

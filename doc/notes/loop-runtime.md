@@ -52,3 +52,9 @@ At slow (`--out build/runs/slow3`, run B's state) the whole bench took 2225 s of
 ## Still over budget
 
 The bench takes 43 CPU minutes at tt on the shared machine, against 25, in both runs. The check run (42 %) and the settle run (32 %) are the two large items. The check run's ten cycles are required, so its cost falls only with a cheaper whole deck. The settle run's 1.3 us span and 20 ps step limit are set by the lock time at the low-bandwidth corner and by the accuracy check above. The next levers are the default reltol in the decks (the settle deck is small enough to check its effect on the phase error in one run) and a settle span that ends a fixed number of cycles after lock.
+
+## Two branches after the preset
+
+The slice and check runs need the slice's first feedback edge, and the settle, balance and model runs need only the preset. After the preset the bench therefore runs the two chains side by side, each in its own process and run folder (the settle chain in settle/ under the bench's folder, with its own copy of cells.sp), and each starts one ngspice at a time. The CPU time is unchanged, and the wall time is the fit, the preset and the longer chain (slice and check).
+
+`signoff sim signoff/volute.toml loop --corner tt --out build/runs/tt_par` on the schematic, with four other ngspice runs on the machine, printed the same figures as the CI run of commit 7ead8f9 (locked 1, 16.67 ps, balance 16.70 ps, −69.99 dBc, step_error 10.19 %, 66.89 mW, lv_max 1.419 V) and took 15 min 14 s of wall time and 1313 s of CPU (fit 78 s, preset 123 s, slice 118 s, check 590 s, settle 362 s, balance 41 s). The CPU seconds are lower than in CI, where every core was busy, and the bench's share in CI is taken from the CI run itself (doc/notes/ci-time.md).
