@@ -58,3 +58,15 @@ The bench takes 43 CPU minutes at tt on the shared machine, against 25, in both 
 The slice and check runs need the slice's first feedback edge, and the settle, balance and model runs need only the preset. After the preset the bench therefore runs the two chains side by side, each in its own process and run folder (the settle chain in settle/ under the bench's folder, with its own copy of cells.sp), and each starts one ngspice at a time. The CPU time is unchanged, and the wall time is the fit, the preset and the longer chain (slice and check).
 
 `signoff sim signoff/volute.toml loop --corner tt --out build/runs/tt_par` on the schematic, with four other ngspice runs on the machine, printed the same figures as the CI run of commit 7ead8f9 (locked 1, 16.67 ps, balance 16.70 ps, −69.99 dBc, step_error 10.19 %, 66.89 mW, lv_max 1.419 V) and took 15 min 14 s of wall time and 1313 s of CPU (fit 78 s, preset 123 s, slice 118 s, check 590 s, settle 362 s, balance 41 s). The CPU seconds are lower than in CI, where every core was busy, and the bench's share in CI is taken from the CI run itself (doc/notes/ci-time.md).
+
+## Settle run tolerance
+
+The settle deck of that tt run was run again by ngspice alone with reltol raised from 1e-4, on the same machine, and its edges read by the bench's own settling function.
+
+| reltol | CPU | Static phase error | Lock time | Largest offset difference from 1e-4 |
+|---|---|---|---|---|
+| 1e-4 (bench) | 362 s | 16.67 ps | 510 ns | |
+| 3e-4 | 301 s | 16.03 ps | 520 ns | 3.3 ps |
+| 1e-3 | 267 s | 19.15 ps | 500 ns | 4.6 ps |
+
+A tolerance of 1e-3 moves the static phase error by 2.5 ps, a tenth of its limit, to save 95 s a corner, and 3e-4 saves 61 s for a 0.6 ps move. The settle deck keeps 1e-4, because the saving is a few percent of the bench and the phase error is the figure that the run is for.
