@@ -6,6 +6,7 @@ import concurrent.futures
 import functools
 import importlib.util
 import multiprocessing
+import re
 import resource
 import subprocess
 import sys
@@ -32,6 +33,7 @@ MAX_STEP = 6e-12      # 50 steps a cycle at 3.3 GHz
 SLICE = 20e-9
 PUMP_CODE = 5         # the ICP register's reset value, which the sequencer applies
 CHECK_CYCLES = 10
+REFERENCE_EDGE = 100e-12
 
 BLOCKS = ["vp_bias", "vp_pfd", "vp_cp", "vp_lpf", "vp_vmon", "vp_vi", "vp_ring",
           "vp_div4", "vp_c2c", "vp_tspc", "vp_obuf", "vp_duty"]
@@ -586,33 +588,71 @@ def settle_run(env, controls, found):
     return results, reference_offsets(env, data)[1]
 
 
-def check_run(env, controls, vctrl, first_edge):
+def check_run(env, controls, vctrl, complete=True):
     """Ten reference cycles on the whole transistor deck, started in lock with the reference step.
 
-    The loop must count N output cycles a reference period and correct in the right sense:
-    the reference lags, so vctrl must fall and the offset shrink.
+    The run holds the reference low until the first feedback edge that the PFD acts on, then
+    places the reference 0.2 ns after it. The loop must count N output cycles a reference period
+    and correct in the right sense: the reference lags, so vctrl must fall and the offset shrink.
+    The device limits are read over the whole run.
     """
-    stop = first_edge + STEP + CHECK_CYCLES / F_REF
+    vdd = env["vdd"]
+    model = top_text()
+    cells = (env["dir"] / "cells.sp").read_text()
+    devices = netlist.flatten(cells + model, "volute_pll", "x1", top_nodes())
+    limits = limit_lines(devices, require=("npn", "lv") if complete else ())
+    signals = ["v(ref)", "v(fb)", "v(ip)", "v(in)", "v(x1.vctrl)", "i(vvcc)", "i(vvdd)"]
+    terminals = sorted(set(re.findall(r"v\([^)]+\)", "\n".join(limits))) - set(signals))
+    low, high = 0.3 * vdd, 0.7 * vdd
+    start = loop_start()
+    span = SLICE + STEP + (CHECK_CYCLES + 0.5) / F_REF
+    edge = STEP - REFERENCE_EDGE / 2
     body = [
         f".ic v(x1.vctrl)={vctrl}",
         *controls.get("reset", []),
-        ".save v(ref) v(fb) v(ip) v(in) v(x1.vctrl) i(vvcc) i(vvdd)",
+        ".save " + " ".join(signals),
+        *[".save " + " ".join(terminals[k:k + 20]) for k in range(0, len(terminals), 20)],
         ".control",
         "set num_threads=1",
-        f"tran 2p {stop} 0 {MAX_STEP}",
+        *([f"stop when time > {start}", f"tran 2p {span} 0 {MAX_STEP}", "delete all"] if start > 0 else []),
+        f"stop when v(fb) < {low}",
+        "resume" if start > 0 else f"tran 2p {span} 0 {MAX_STEP}",
+        "delete all",
+        f"stop when v(fb) > {high}",
+        "resume",
+        "delete all",
+        # The reference's first edge is placed from the feedback edge just found
+        f"meas tran firstedge when v(fb)={vdd / 2} rise=last",
+        f"let delay = firstedge + {edge}",
+        f"let finish = delay + {REFERENCE_EDGE / 2 + CHECK_CYCLES / F_REF}",
+        f"alter @vrefsource[pulse] = [ 0 {vdd} $&delay {REFERENCE_EDGE} {REFERENCE_EDGE} "
+        f"{0.5 / F_REF - REFERENCE_EDGE} {1 / F_REF} ]",
+        "stop when time > $&finish",
+        "resume",
+        "echo first_feedback_edge $&firstedge",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {env['dir'] / 'check.txt'} v(ref) v(fb) v(ip) v(in) v(x1.vctrl) i(vvcc) i(vvdd)",
+        f"wrdata {env['dir'] / 'check.txt'} " + " ".join(signals),
+        *limits,
         ".endc",
     ]
-    reference = reference_pwl(first_edge + STEP, stop, env["vdd"])
-    run_deck(env, "check", top_text(), "volute_pll", controls, reference, body)
+    # The pulse's delay is set by alter once the first feedback edge is known
+    reference = f"pulse(0 {vdd} 1 {REFERENCE_EDGE} {REFERENCE_EDGE} {0.5 / F_REF - REFERENCE_EDGE} {1 / F_REF})"
+    text = run_deck(env, "check", model, "volute_pll", controls, reference, body)
+    vce_max, lv_max = read_limits(text)
+    echoed = [line.split() for line in text.splitlines() if line.startswith("first_feedback_edge ")]
+    if len(echoed) != 1 or len(echoed[0]) != 2:
+        raise BenchError("the check run printed no first feedback edge; see check.log")
+    first_edge = float(echoed[0][1])
+
     data = measure.read_wrdata(env["dir"] / "check.txt")
     t = data["time"]
-    ref = measure.crossings(t, data["v(ref)"], env["vdd"] / 2, "rise")
-    fb = measure.crossings(t, data["v(fb)"], env["vdd"] / 2, "rise")
-    # Feedback edges before the one that the slice found come while the ring starts and the PFD is held
+    ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
+    # Feedback edges before the first one found come while the ring starts and the PFD is held
     fb = fb[fb > first_edge - 0.5 / F_REF]
+    if ref.size == 0 or abs(ref[0] - first_edge - STEP) > 5e-12:
+        raise BenchError("the check run's reference does not start 0.2 ns after the first feedback edge")
     output = measure.crossings(t, data["v(ip)"] - data["v(in)"], 0.0, "rise")
     if fb.size < CHECK_CYCLES:
         raise BenchError(f"only {fb.size} feedback edges in the check run")
@@ -622,6 +662,9 @@ def check_run(env, controls, vctrl, first_edge):
     vctrl_end = float(np.interp(ref[-1], t, data["v(x1.vctrl)"]))
     corrects = vctrl_end < vctrl_start and abs(offsets[-1]) < abs(offsets[0])
     return {
+        "vce_max": vce_max,
+        "lv_max": lv_max,
+        "first_edge_ns": first_edge * 1e9,
         "check_count_ok": int(all(count == N for count in counts)),
         "check_correction_ok": int(corrects),
         "check_offset_first_ps": offsets[0] * 1e12,
@@ -746,11 +789,10 @@ def timed(results, name, function, *arguments):
 # MAIN
 
 def closed_loop_branch(env, controls, vctrl, complete):
-    """Slice and check runs on the whole transistor deck, in the bench's own folder."""
+    """The check run on the whole transistor deck, in the bench's own folder."""
     cpu = {}
-    sliced = timed(cpu, "slice", slice_run, env, controls, vctrl, complete)
-    checked = timed(cpu, "check", check_run, env, controls, vctrl, sliced["first_edge"])
-    return sliced, checked, cpu
+    checked = timed(cpu, "check", check_run, env, controls, vctrl, complete)
+    return checked, cpu
 
 
 def two_run_branch(env, controls, found, parameters, standins):
@@ -813,9 +855,8 @@ def main():
         with concurrent.futures.ProcessPoolExecutor(max_workers=2, mp_context=context) as pool:
             closed = pool.submit(closed_loop_branch, env, controls, found["vctrl"], not standins)
             two_run = pool.submit(two_run_branch, env, controls, found, parameters, standins)
-            sliced, checked, closed_cpu = closed.result()
+            checked, closed_cpu = closed.result()
             settled, two_run_cpu = two_run.result()
-        results.update(vce_max=sliced["vce_max"], lv_max=sliced["lv_max"], slice_span_ns=sliced["slice_span_ns"])
         results.update(settled)
         results.update(checked)
         results["locked"] = int(settled["locked"] and checked["check_count_ok"] and checked["check_correction_ok"])
