@@ -27,6 +27,8 @@ SETTLE = 1.0e-6
 WINDOW = 0.3e-6
 LOCK_BAND = 5e-12
 MAX_STEP = 6e-12      # 50 steps a cycle at 3.3 GHz
+START_STEP = 6e-12    # breakpoint spacing while the ring starts
+START_SPAN = 1e-9
 SLICE = 20e-9
 PUMP_CODE = 5         # the ICP register's reset value, which the sequencer applies
 CHECK_CYCLES = 10
@@ -178,7 +180,10 @@ def top_deck(env, model, name, controls, reference, body):
         "",
         # The ring's DC point is balanced, so 20 uA on one collector unbalances it and is
         # released at the start. A 0.5 mA pulse stopped the fast corner with 'timestep too small'.
-        "ikick x1.c0p 0 pwl(0 20u 100p 0)" if controls["kick"] and "xring" in present else "",
+        # While the ring first reaches full swing, 6 ps steps stopped the fast deck in its first
+        # 0.25 ns, so the steps are kept shorter over the first ns.
+        *(["ikick x1.c0p 0 pwl(0 20u 100p 0)", *start_clock()] if controls["kick"] and "xring" in present
+          else []),
         "",
         "* START",
         *[f".ic v({node})={value:.6g}" for node, value in {**controls.get("state", {}), **controls["bias"]}.items()],
@@ -186,6 +191,23 @@ def top_deck(env, model, name, controls, reference, body):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def start_clock():
+    """A source with a breakpoint every START_STEP up to START_SPAN and none after it.
+
+    ngspice cannot change the step limit within a run. It cuts the step to a tenth of the
+    breakpoint spacing after each breakpoint, so the steps stay near 1 ps (3 ps at most)
+    over the start, and MAX_STEP holds afterwards.
+    """
+    times = np.arange(0, START_SPAN + START_STEP / 2, START_STEP)
+    if times.size < 2:
+        return []
+    points = [f"{time:.4e} {1e-3 * (k % 2):g}" for k, time in enumerate(times)]
+    lines = ["vstartclock startclock 0 pwl(" + " ".join(points[:8])]
+    lines += ["+ " + " ".join(points[k:k + 8]) for k in range(8, len(points), 8)]
+    lines[-1] += ")"
+    return [*lines, "rstartclock startclock 0 1k"]
 
 
 def reference_pwl(first_edge, stop, vdd, edge=100e-12):

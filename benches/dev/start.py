@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The whole transistor deck's start alone: bias ramp, oscillator state and the slice run."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -17,10 +18,15 @@ VCTRL = 0.575
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--band", type=int, default=BAND)
+    parser.add_argument("--vctrl", type=float, default=VCTRL)
+    arguments = parser.parse_args()
+
     env = corner()
     (env["dir"] / "cells.sp").write_text(loop.cells_text(env, []))
     base = {"kick": True, "bias": bias_start(env, (env["dir"] / "cells.sp").read_text(), "x1")}
-    sliced = loop.slice_run(env, {**base, "band": BAND, "icp": 5}, VCTRL)
+    sliced = loop.slice_run(env, {**base, "band": arguments.band, "icp": 5}, arguments.vctrl)
     for name, value in sliced.items():
         print(f"{name} = {value:.6g}")
 
