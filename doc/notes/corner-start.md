@@ -13,7 +13,19 @@ The three part runs take 3 to 8 s of CPU each. The holds are released at the fir
 
 ## Simulator settings
 
-No setting was added. The decks keep `.option rshunt=1e9 klu method=gear reltol=1e-4 gmin=1e-10` from the first transistor loop (doc/notes/loop-bench.md gives the reason for each and the effect of gmin on the static phase error). Self-heating stays on in every device. The .ic holds act only during the operating point.
+The decks keep `.option rshunt=1e9 klu method=gear reltol=1e-4 gmin=1e-10` from the first transistor loop (doc/notes/loop-bench.md gives the reason for each and the effect of gmin on the static phase error). Self-heating stays on in every device. The .ic holds act only during the operating point.
+
+Every deck with the ring also carries a source with a breakpoint every 6 ps over its first ns (start_clock in benches/loop.py). With 6 ps steps the fast decks stopped in their first 0.25 ns while the ring first reached full swing, and the breakpoints keep the step near 1 ps there (doc/notes/loop-bench.md, attempts 6 to 9). The start bench at tt and slow was run with them and with a copy of the bench that sets START_SPAN to 0 (schematic, band 16, vctrl 0.575 V):
+
+| Figure (start) | tt, 6 ps | tt, breakpoints | slow, 6 ps | slow, breakpoints |
+|---|---|---|---|---|
+| first feedback edge, ns | 12.43 | 12.02 | 12.37 | 11.88 |
+| vce_max, V | 1.3850 (x1.xobuf.xqsib) | 1.3849 (x1.xobuf.xqsqb) | 1.3539 (x1.xobuf.xqsib) | 1.3538 (x1.xobuf.xqsib) |
+| lv_max, V | 1.4189 (x1.xpfd.xmfp2) | 1.4189 (x1.xpfd.xmfp2) | 1.3405 (x1.xpfd.xmfp2) | 1.3426 (x1.xpfd.xmfp2) |
+| CPU of the slice run, s | 129 | 122 | 107 | 125 |
+| run folder (build/runs/) | start_tt_nofix | start_tt2 | start_slow_nofix | start_slow1 |
+
+The device limits move by at most 2 mV. The first feedback edge comes 0.4 to 0.5 ns earlier with the breakpoints, which we read as gear damping, at 6 ps steps, the growth of the ring and the divider latches from their balanced points. That edge only places the check run's reference, 0.2 ns after the edge that the slice found with the same start, so it moves no loop figure. The settle, balance and model runs have no ring and no breakpoints. The loop benches at tt and slow were not rerun with the breakpoints.
 
 ## What failed and why
 
@@ -92,7 +104,9 @@ The start alone is run by `signoff sim benches/dev/start.toml start --corner C`:
 | lv_max, V | 1.398 (x1.xtspc.xmff) | | 1.469 (x1.xtspc.xmff) |
 | CPU of the slice run, s | 271 | | 273 |
 
-The slow column of this bench was run only with the earlier reference (830 Ohm shift behind an NMOS diode) and the three parts replaced by the oscillator part alone. It ran the 20 ns slice (first edge 15.92 ns, vce_max 1.356 V, lv_max 1.297 V). The loop bench below runs the same start at slow with the present circuits.
+These runs came before the start breakpoints and on earlier circuits (lv_max there was set in vp_tspc, now in the PFD's fb receiver). The present figures at tt and slow are under Simulator settings, and the loop bench's own slice at fast (band 12) is in doc/notes/loop-bench.md. The slow column of this table was run only with the earlier reference (830 Ohm shift behind an NMOS diode) and the three parts replaced by the oscillator part alone. It ran the 20 ns slice (first edge 15.92 ns, vce_max 1.356 V, lv_max 1.297 V).
+
+The bench takes `--band` and `--vctrl` to run the slice at another point, as the loop bench at fast needed (band 12).
 
 At tt the same slice with the earlier start (.nodeset on the bias block) and the earlier circuits gave vce_max 1.387 V and lv_max 1.397 V, so the start does not move the device limits at tt. lv_max is over 1.3 V at every corner in vp_tspc, which is finding T3 and not a start effect.
 
@@ -128,7 +142,7 @@ At tt the same slice with the earlier start (.nodeset on the bias block) and the
 
 The static phase error (33.3 ps against 25 ps) and lv_max (1.307 V against 1.3 V in vp_tspc) miss their rows at slow, which are findings T1 and T3. The bench prints no step_error_pct, so model_agreement was not measured.
 
-The loop bench at fast was started with the present circuits and stopped in its preset after two points (2.854 GHz in band 16 and 3.712 GHz in band 8, both at 0.575 V), because the whole bench would not have ended before this work closed. The same preset had stopped at band 16 before the reference was taken out of saturation. The start bench above is the fast run of the whole deck, and the loop bench at fast is still to be run.
+The loop bench at fast was started with the present circuits and stopped in its preset after two points (2.854 GHz in band 16 and 3.712 GHz in band 8, both at 0.575 V), because the whole bench would not have ended before this work closed. The same preset had stopped at band 16 before the reference was taken out of saturation. With the start breakpoints the loop bench at fast ran to the end and locks (doc/notes/loop-bench.md, attempt 9).
 
 ## CPU time of the whole deck
 

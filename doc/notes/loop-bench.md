@@ -20,6 +20,8 @@ The PFD must start in reset without moving vctrl, so that the settle and check r
 
 The slice stops 1 ns after the first feedback edge (ngspice `stop when` breakpoints), with 20 ns at most. The check run starts from the same deck and puts the first reference edge 0.2 ns after that feedback edge.
 
+Every deck with the ring has a breakpoint every 6 ps over its first ns, which keeps the step near 1 ps while the ring and the latches leave their balanced points (see The stop at fast). MAX_STEP (6 ps) holds afterwards.
+
 ## Preset
 
 The fit measures the ring in its own lean decks, and the oscillator part of vp_top runs a little slower (fit_error_pct, 0.86 % and 1.89 % in the two tt runs and 1.6 % at slow). The check run would see that as a frequency step of about 90 ps a reference cycle, larger than the 0.2 ns step over ten cycles. The preset therefore measures the fitted band at the fitted vctrl on the oscillator part of vp_top and moves vctrl by ln(3.2 GHz / f) / (Kvco/f). The settle run's oscillator model is scaled to the same point, so both runs start at 3.2 GHz. The model run keeps the fit's own vctrl (vctrl_fit), at which the model runs at 3.2 GHz.
@@ -69,6 +71,7 @@ The static phase error fell from 30.8 ps to 18.4 ps once fb came from the counte
 - **Bandgap operating point.** The operating point of the whole deck did not converge with vp_bias in it. The decks first started vp_bias from .nodeset lines taken from a supply ramp of the block alone, and from .ic lines when that failed, which served at tt only. The whole deck now starts every node from the operating points of its parts (doc/notes/corner-start.md), and the preset still measures each point after 10 ns of bias settling.
 - **Time step too small.** The whole deck stopped with "timestep too small" at an npn13G2 of vp_bias after a fraction of a nanosecond to a few nanoseconds, with trapezoidal steps at tt and slow and with gear at fast. The decks integrate with gear at reltol = 1e-4 and gmin = 1e-10 with KLU. A gmin of 1e-10 S leaks 50 pA from vctrl, which moves the static phase error by less than 0.01 ps.
 - **Ring start.** An .ic on the ring's collectors made the operating point fail at tt, and a 0.5 mA kick stopped the fast deck. The deck unbalances the ring by 20 uA into one collector in the operating point and releases it over 100 ps, and the ring reaches full swing within 2 ns.
+- **Step size at the ring's start.** At fast the whole deck and the oscillator part stopped 0.14 to 0.24 ns into their transients while the ring first reached full swing, at 6 ps steps (see Slow and fast corners). Every deck with the ring now has breakpoints every 6 ps over its first ns, which keep the step near 1 ps there.
 - **Pump ratio error.** A first pump with binary-weighted mirrors of unequal finger width gave up to 5% error between UP and DN at the window ends. Every pump mirror is now built from one unit finger.
 - **Stand-in ring time step.** The behavioural stand-in ring stopped with "timestep too small" at its sharp tanh edges. Its edges were softened to a 20 ps transition, which is outside the product.
 
@@ -83,8 +86,67 @@ Before the bias start rework was merged, the fit's first ring deck (ring_mid, wi
 | 3 | slow | `signoff sim signoff/volute.toml loop --corner slow --out build/runs/slow3` | fit, preset and slice complete (below) | |
 | 4 | fast | `signoff sim signoff/volute.toml loop --corner fast` at commit 8000037, every rework merged | fit complete; the preset's first point (band 12, vctrl 0.546 V) stopped 0.17 ns into its transient with 'Timestep too small' at x1.xbias.xqref, while the rail point of the same run (band 11, vctrl 1.26 V) ran and counted 31.991 | 323 s |
 | 5 | fast | the same at commit 47f82d3 with the preset's transients at 3 ps steps instead of 6 ps (a copy of benches/loop.py, not committed) | the preset ran: band 12 at vctrl 0.546 V gave 3.216 GHz, and the rail point (band 11 at 1.26 V, 4.16 GHz) counted 31.991. The slice, started from the three parts' operating points, then stopped 0.24 ns into its transient with 'Timestep too small' at x1.xduty.xqdqn, a device of the duty detector | 554 s |
+| 6 | fast | `signoff sim build/start12.toml start --corner fast`, a copy of benches/dev/start.toml whose command adds `--band 12 --vctrl V`, for V = 0.546, 0.5276 and 0.535 at commit f1a0f08 | 0.546 and 0.5276 V ran the slice (first edge 8.23 and 8.26 ns). 0.535 V stopped 0.241 ns into the transient at x1.xduty.xqdqn, as in attempt 5 | 200 s |
+| 7 | fast | 3 ns of the whole deck at 14 points (bands 11, 12, 13 and 16, vctrl 0.50 to 0.60 V) with the loop decks' start, 6 ps steps, from a script under build/ that calls run_deck | 4 points stopped 0.14 to 0.24 ns into the transient, every one at x1.xduty.xqdqn after 'The temperature limiting function received NaN'. The preset alone (band 12, vctrl 0.546 V) stopped 0.21 ns into its first point at x1.xbias.xqref, as in attempt 4 | 380 s |
+| 8 | fast | the same with breakpoints every 6 ps over the first ns (start_clock in benches/loop.py): the 4 points that stopped, 13 more, and the preset alone. Before that, breakpoints every 3 ps on the 4 points and 5 of the others | all 17 points ran 3 ns, and all 9 at 3 ps spacing. The preset ran: band 12 at 0.546 V gave 3.206 GHz, and the rail point (band 11 at 1.26 V, 4.13 GHz) counted 31.993 | 1460 s |
+| 9 | fast | `signoff sim signoff/volute.toml loop --corner fast --out build/runs/fast6` at commit 6ebd58d | complete, locked = 1 (below) | 1692 s |
 
-At fast the bias core is held by .ic through the preset's operating point and released at the first time step, and the reference transistor xqref, now out of saturation (doc/notes/corner-start.md), stops the step there. The start bench of the same reworked deck runs the 20 ns slice at fast at band 16 and vctrl 0.575 V, so the stop depends on the point, as the corner-start note found for small circuit changes. Attempt 5 shows that a finer step carries the preset through, and that the slice at this band and vctrl then stops in the duty detector, the second device that the corner-start note found held near saturation. The whole deck's start at fast is therefore still fragile at the loop's own operating point, and the next step is the duty detector's bias (doc/notes/corner-start.md), then the preset at 3 ps steps. The 3 ps preset was not committed, because it moves the tt and slow figures that CI has not rerun.
+### The stop at fast
+
+Every stop came 0.14 to 0.24 ns into a transient, while the ring, kicked out of its balanced operating point, first reached full swing. In that time the differential output of the buffer went from 0.4 mV to 0.26 V, and the buffer, the divider latches and the converter left their balanced points with the ring. The accepted steps before each stop were 6 ps, the limit. ngspice then printed 'The temperature limiting function received NaN' and cut the step to 7.5e-24 s without converging. The device named was xqdqn (a diode-connected level-shift device of the duty detector at 4.6 uA) in the whole deck and xqref in the oscillator part, and which points stopped followed no pattern in band or vctrl.
+
+We read this as one Newton failure at a 6 ps step that leaves a NaN in the temperature node of a self-heating npn13G2. VBIC takes its temperature rise from the last iterate at a new time point as well, so every shorter retry starts from the NaN and fails. This is an inference from the logs and the variants below, not a trace of the iterations. The variants were run on the slice deck of attempt 6 that stopped at 0.535 V, with its transient shortened:
+
+| Variant (fast, band 12, vctrl 0.535 V) | Span run | Result |
+|---|---|---|
+| as the bench (gear, 6 ps) | 0.3 ns | stops at 0.241 ns, x1.xduty.xqdqn |
+| selft=0 on xqdqn alone (diagnosis only) | 3 ns | runs |
+| trapezoidal integration, 6 ps | 0.3 ns | runs past the stop |
+| 3 ps steps throughout | 3 ns | runs |
+| breakpoints every 3 ps over the first ns | 3 ns | runs |
+| breakpoints every 6 ps over the first ns | 1.5 ns | runs, 746 steps in the first ns (1.1 ps median, 3.1 ps at most) and 6 ps afterwards |
+
+We therefore take the step at the ring's start as the cause, not a device held in saturation. The same devices run at 6 ps through 20 ns slices and ten-cycle check runs, and xqref had already been taken out of saturation before attempt 4. A shorter step over the start alone removed every stop in attempt 8. ngspice cannot change the step limit within a run, so every deck with the ring now carries a source with a breakpoint every 6 ps up to 1 ns (START_STEP and START_SPAN in benches/loop.py). ngspice cuts the step to a tenth of the spacing after each breakpoint, so the steps stay near 1 ps over the start and MAX_STEP holds afterwards. The 3 ns runs of attempts 7 and 8 took 19 to 32 s of analysis at 6 ps steps, 26 to 43 s with breakpoints every 6 ps and 38 to 59 s with breakpoints every 3 ps, so the 6 ps spacing adds about 10 s to every run with the ring. The breakpoints' effect on the tt and slow figures is in doc/notes/corner-start.md.
+
+### Loop bench at fast
+
+Attempt 9 ran every part (schematic, `signoff sim signoff/volute.toml loop --corner fast --out build/runs/fast6`). The loop locks at fast.
+
+| Figure (fast) | Value | Run |
+|---|---|---|
+| band, vctrl_fit, vctrl_preset | 12, 0.5464 V, 0.5391 V | fit, preset |
+| kvco_over_f | 0.2851 /V | fit |
+| fit_error_pct | −0.21 % | preset |
+| rail_band, rail_f_ghz, rail_count_error | 11, 4.132, 0.0069 | preset |
+| vce_max | 1.431 V (x1.xdiv4.xqfpt) | slice |
+| lv_max | 1.386 V (x1.xpfd.xmka1, missed) | slice |
+| slice_span_ns | 9.30 | slice |
+| locked | 1 | settle and check |
+| lock_time_ns | 480 | settle |
+| phase_error_ps (signed) | 17.39 (+17.39) | settle |
+| balance_ps | 18.95 | balance |
+| spur_dbc, ripple_mv | −71.0, 0.062 | settle |
+| step_error_pct | 4.67 | settle and model |
+| check_count_ok, check_correction_ok | 1, 1 | check |
+| check_offset_first_ps, check_offset_last_ps | −201.3, −3.8 | check |
+| power_mw | 77.04 | check |
+| check_span_ns | 108.5 | check |
+
+| Part (fast) | CPU, s |
+|---|---|
+| bias | 1.6 |
+| fit | 92.0 |
+| preset | 220.5 |
+| slice (parts 4, 5 and 2) | 121.8 |
+| settle | 437.6 |
+| balance | 36.9 |
+| model (Icarus) | 0.2 |
+| check (parts 3, 3 and 1) | 780.9 |
+| total | 1691.5 |
+
+Every row of the loop bench is met at fast except loop_lv_max, which is finding T3 (1.386 V across x1.xpfd.xmka1 against 1.3 V). The static phase error lies 1.6 ps below the held-vctrl balance of PFD and pump, and the model follows the transistor step response within 4.7 %.
+
+### Slow
 
 Attempt 3 at slow gave band 4 at vctrl_fit = 0.667 V, where the whole deck's ring ran at 3.149 GHz (fit_error_pct 1.6 %), the rail count 31.996 (band 3 at vctrl = 1.14 V, 3.74 GHz, rail_count_error 0.004), vce_max 1.355 V (x1.xobuf.xqsqb) and lv_max 1.307 V (x1.xpfd.xmfp2, just over 1.3 V). The slice stopped at 7.7 ns. The whole run then completed:
 
@@ -101,5 +163,3 @@ Attempt 3 at slow gave band 4 at vctrl_fit = 0.667 V, where the whole deck's rin
 | power_mw | 59.0 |
 
 At slow the transistor loop settles much faster than the model. Its offset overshoots to +38 ps after 60 ns, while the model's crosses zero after 100 ns and peaks at +27 ps after 220 ns. Both runs take the same Kvco/f (0.247/V in band 4), but the model runs at the fit's own vctrl (0.667 V), where the fit measured the pump, and the transistors at 0.732 V. The pump current and the PFD's delays at the whole deck's vctrl are the first suspects. The next step is a held-vctrl pump measurement at 0.732 V at slow, compared with the fit's 62.7 and 63.4 uA at 0.667 V.
-
-The fast corner was not run again with the rework.
