@@ -69,3 +69,23 @@ def test_model_output_is_read():
 def test_garbled_model_output_fails(text):
     with pytest.raises(bench.BenchError):
         bench.read_model_offsets(text)
+
+
+# START BREAKPOINTS
+
+def start_times(lines):
+    text = " ".join(line.lstrip("+") for line in lines if not line.startswith("r"))
+    words = text[text.index("pwl(") + 4:text.rindex(")")].split()
+    return np.array([float(word) for word in words[0::2]])
+
+
+def test_start_breakpoints_cover_the_first_span_only():
+    times = start_times(bench.start_clock())
+    assert np.allclose(np.diff(times), bench.START_STEP)
+    assert times[0] == 0.0
+    assert abs(times[-1] - bench.START_SPAN) < bench.START_STEP
+
+
+def test_no_start_span_gives_no_source(monkeypatch):
+    monkeypatch.setattr(bench, "START_SPAN", 0.0)
+    assert bench.start_clock() == []
