@@ -194,7 +194,7 @@ def top_deck(env, model, name, controls, reference, body):
 
 
 def start_clock():
-    """A source with a breakpoint every START_STEP up to START_SPAN and none after it.
+    """A source with a breakpoint every START_STEP over the first START_SPAN and none after it.
 
     ngspice cannot change the step limit within a run. It cuts the step to a tenth of the
     breakpoint spacing after each breakpoint, so the steps stay near 1 ps (3 ps at most)
