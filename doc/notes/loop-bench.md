@@ -6,11 +6,10 @@ benches/loop.py runs the loop of vp_top at one corner with N = 32, pump code 5 (
 |---|---|---|
 | fit | the lean block benches of volute/fit.py | the corner's model parameters (loop.params), and from them the band and vctrl for 3.2 GHz |
 | preset | bias, V-to-I, ring, its loads and the divider chain, vctrl forced | the ring's frequency at the fitted band and vctrl, and the count with the next faster band at vctrl = vdd (rail_count_error); without a fit, the band search and Kvco/f in place of the first point |
-| slice | the whole transistor deck, reference held low | the first feedback edge that the PFD acts on, worst npn13G2 Vce and sg13_lv terminal voltage |
 | settle | transistor bias, PFD, pump, filter and monitor, with the oscillator and dividers as a model fitted at the corner | lock, lock time, static phase error, the vctrl ripple at 100 MHz and the spur from it |
 | balance | PFD and pump with vctrl held at the preset (volute/balance.py) | balance_ps, the zero-charge offset printed beside phase_error_ps |
 | model | model/tb_step.sv in Icarus from the same preset and step | step_error_pct |
-| check | the whole transistor deck for ten reference cycles from the preset, reference 0.2 ns late | 32 output cycles in every feedback period, vctrl falling and the offset shrinking, supply power |
+| check | the whole transistor deck from the preset, reference held low until the first feedback edge that the PFD acts on and then 0.2 ns late for ten reference cycles | 32 output cycles in every feedback period, vctrl falling and the offset shrinking, supply power, worst npn13G2 Vce and sg13_lv terminal voltage over the run |
 
 The bench takes the port list of volute_pll from the .subckt line of analog/vp_top.sp and puts a source on every input port. A port it does not know stops the bench.
 
@@ -18,7 +17,7 @@ The bench takes the port list of volute_pll from the .subckt line of analog/vp_t
 
 The PFD must start in reset without moving vctrl, so that the settle and check runs show the reference step alone. Where volute_pll has a freeze port, freeze is held high through the operating point and released from 2 to 3 ns, and the first feedback edge after that starts the step. Without it, the storage nodes of vp_pfd (upn, dnn, upx, dnx and rst) are set by .ic to the state that a reset leaves, and the first feedback edge of the run starts the step. hold stays low throughout, so vctrl is never connected to vmid.
 
-The slice stops 1 ns after the first feedback edge (ngspice `stop when` breakpoints), with 20 ns at most. The check run starts from the same deck and puts the first reference edge 0.2 ns after that feedback edge.
+The check run holds the reference source low and stops at the first feedback edge after the loop closes (ngspice `stop when` breakpoints). It reads that edge's time, sets the delay of the reference's pulse source by `alter` so that the first reference edge comes 0.2 ns later, and resumes for ten reference cycles. Until the bench was reorganised for CI time, a separate slice run of the same deck found that edge and read the device limits over the first 10 ns, and the check run then simulated the same start again. The device limits are now read over the whole check run, which covers the start and ten cycles in lock. The settle, balance and model runs need only the preset, so they run beside the check run in a second process (doc/notes/loop-runtime.md).
 
 Every deck with the ring has a breakpoint every 6 ps over its first ns, which keeps the step near 1 ps while the ring and the latches leave their balanced points (see The stop at fast). MAX_STEP (6 ps) holds afterwards.
 
