@@ -158,7 +158,7 @@ def top_deck(env, model, name, controls, reference, body):
         "* The bandgap's operating point needs a shunt path to converge. Trapezoidal steps, gear",
         "* at the default tolerance and gear with KLU at the default gmin each stopped the deck",
         "* with 'timestep too small' at an npn13G2 of vp_bias.",
-        ".option rshunt=1e9 klu method=gear reltol=1e-4 gmin=1e-10",
+        f".option rshunt=1e9 klu method=gear reltol={controls.get('reltol', 1e-4):g} gmin=1e-10",
         "",
         "* SUPPLIES AND CONTROLS",
         *(["vvcc vcc 0 dc {vcc}", "vvdd vdd 0 dc {vdd}"] if not controls.get("ramp") else
@@ -522,6 +522,7 @@ def power(env, data, start):
 SETTLE_KEEP = ["xbias", "xpfd", "xcp", "xlpf", "xvmon"]
 FEEDBACK_START = 5e-9
 SETTLE_STEP = 20e-12
+SETTLE_RELTOL = 3e-4
 
 
 def feedback_stage(cells, vdd, standins):
@@ -583,7 +584,8 @@ def settle_run(env, controls, found):
         "set num_threads=1",
     ]
     model = netlist.keep_instances(top_text(), "volute_pll", SETTLE_KEEP, "volute_settle")
-    controls = {**controls, "kick": False}
+    # 3e-4 saves a sixth of the run and moved the static phase error by 0.6 ps at tt
+    controls = {**controls, "kick": False, "reltol": SETTLE_RELTOL}
 
     # FIRST FEEDBACK EDGE
     start = max(loop_start(), FEEDBACK_START - 1e-9)

@@ -69,4 +69,4 @@ The settle deck of that tt run was run again by ngspice alone with reltol raised
 | 3e-4 | 301 s | 16.03 ps | 520 ns | 3.3 ps |
 | 1e-3 | 267 s | 19.15 ps | 500 ns | 4.6 ps |
 
-A tolerance of 1e-3 moves the static phase error by 2.5 ps, a tenth of its limit, to save 95 s a corner, and 3e-4 saves 61 s for a 0.6 ps move. The settle deck keeps 1e-4, because the saving is a few percent of the bench and the phase error is the figure that the run is for.
+A tolerance of 1e-3 moves the static phase error by 2.5 ps, a tenth of its limit, to save 95 s a corner, and 3e-4 saves 61 s for a 0.6 ps move. With the fast corner running, the loop bench costs about 1300 to 1550 s of CPU a corner on a quiet machine, and CI inflates that by a third or more, so the whole of CI comes near its 150 minutes. The settle deck therefore runs at 3e-4 (SETTLE_RELTOL in benches/loop.py), and the other loop decks keep 1e-4. The settle figures at every corner are read at this tolerance from then on.
