@@ -89,9 +89,9 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - static_phase_error at every corner, with balance_ps (the held-vctrl zero-charge offset of PFD and pump, volute/balance.py) printed beside it by the loop bench: 16.7 ps against 16.7 ps at tt and 8.5 ps against 8.8 ps at slow in the CI run; fast is not measured yet (signoff/pending). The balance bench (benches/dev/pump.toml) moved by 6.8 to 14.7 ps across the three fb drivers, down from 33 to 71 ps (doc/notes/pfd-inputs.md).
    * - T2
      - The whole deck did not start at slow (operating point) and at fast ('timestep too small' at vp_bias xqref). xqref and other npn13G2 sat in saturation.
-     - serious, open at fast
-     - xqref taken out of saturation, bias core held at its ramp state during the operating point, the whole deck started from the operating points of three of its parts, bias sinks loaded in partial decks. No simulator setting was added (doc/notes/corner-start.md).
-     - The row lock at slow and fast, and the loop's device-limit rows there. The start bench (benches/dev/start.toml) runs the 20 ns slice at tt and fast, and the loop bench locks at tt and slow. At fast the loop bench still stops, in its preset at xqref and, with 3 ps steps, in the slice at a duty-detector device, so lock at fast stands in signoff/pending (doc/notes/corner-start.md, doc/notes/loop-bench.md).
+     - serious
+     - xqref taken out of saturation, bias core held at its ramp state during the operating point, the whole deck started from the operating points of three of its parts, bias sinks loaded in partial decks. Every deck with the ring carries a breakpoint every 6 ps over its first nanosecond, because at fast a 6 ps step while the ring and the latches leave their balanced points stopped the deck (read from the logs as a NaN left in a self-heating npn13G2). No simulator option was added (doc/notes/corner-start.md, doc/notes/loop-bench.md).
+     - The row lock and the loop's rows at tt, slow and fast. The loop bench locks at all three corners (runs in doc/notes/loop-bench.md and the CI run in the README), and the start bench (benches/dev/start.toml) runs the whole deck's first 20 ns at any band and vctrl.
    * - T3
      - The counter's floating stack nodes reached 1.40 V across an sg13_lv device at tt and 1.51 V at fast.
      - moderate
