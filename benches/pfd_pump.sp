@@ -297,11 +297,11 @@ print freeze_up_max freeze_dn_max wide_threshold_ns wide_release_ns wide_lock_ma
 
 * TERMINAL VOLTAGES
 * Pairs of the phase detector and monitor devices. The pump's devices are bounded by the loop bench.
-set lva = ( ref1 vss ref1 vdd ref1 xpfd1.refa vss vdd fb1 vss fb1 vdd fb1 xpfd1.fba vss vdd xpfd1.refd vdd xpfd1.rst xpfd1.upp vdd xpfd1.rst vdd vss vss xpfd1.upn vdd xpfd1.refd xpfd1.upn vss xpfd1.refd vss xpfd1.ups xpfd1.dnp vdd xpfd1.dnx xpfd1.dnp vdd xpfd1.dnp vss xpfd1.dnn vdd xpfd1.dnn xpfd1.dnn vss xpfd1.dns vss xpfd1.dns xpfd1.upa vdd vss xpfd1.upx vss vdd xpfd1.dna vdd vss xpfd1.dnx vss vdd hold vss hold vdd hold xpfd1.pa vdd xpfd1.dnn xpfd1.pa vdd xpfd1.dnn xpfd1.dnn vdd xpfd1.pc xpfd1.pb xpfd1.pb xpfd1.holdn xpfd1.rst xpfd1.nh xpfd1.nh vss xpfd1.dnn xpfd1.dnn xpfd1.holdn xpfd1.upe1 vss vdd xpfd1.upe1 vss vdd xpfd1.upd vss vdd xpfd1.upa xpfd1.upm vss xpfd1.upa vss xpfd1.upd vdd xpfd1.upd xpfd1.upk vss vdd vdd xpfd1.upk vss vdd xpfd1.upc vss vdd xpfd1.upc up1 up1 up1 upb1 upb1 upb1 up1 xpfd1.dne1 vss vdd xpfd1.dne1 vss vdd xpfd1.dnd vss vdd xpfd1.dna xpfd1.dnm vss xpfd1.dna vss xpfd1.dnd vdd xpfd1.dnd xpfd1.dnk vss vdd vdd xpfd1.dnk vss xpfd1.dnc vss vdd xpfd1.dnc dn1 dn1 dn1 dnb1 dnb1 dnb1 dn1 ibcp1 c1 c1 c1 ibcp1 c0 c0 c0 pump1 pump1 dn1 pump1 hold pump1 hold vmid1 vdd ibvm1 ibvm1 vdd vss ibvm1 vdd vc1 xmon1.la vdd vc1 vc1 vlo1 xmon1.lb vdd vlo1 vdd vss vss xmon1.la xmon1.la vss xmon1.lb vss vdd xmon1.lc vdd xmon1.lo vss vdd low1 low1 low1 xmon1.ht vss vc1 xmon1.ha vss vc1 vc1 vhi1 xmon1.hb vss vhi1 vhi1 vdd vdd xmon1.ha xmon1.ha vdd xmon1.hb vdd vss xmon1.hc vss high1 high1 high1 ref2 vss ref2 vdd ref2 xpfd2.refa vss vdd fb2 vss fb2 vdd fb2 xpfd2.fba vss vdd xpfd2.refd vdd xpfd2.rst xpfd2.upp vdd xpfd2.rst vdd vss vss xpfd2.upn vdd xpfd2.refd xpfd2.upn vss xpfd2.refd vss xpfd2.ups xpfd2.dnp vdd xpfd2.dnx xpfd2.dnp vdd xpfd2.dnp vss xpfd2.dnn vdd xpfd2.dnn xpfd2.dnn vss xpfd2.dns vss xpfd2.dns xpfd2.upa vdd vss xpfd2.upx vss vdd xpfd2.dna vdd vss xpfd2.dnx vss vdd hold vss vdd xpfd2.pa vdd xpfd2.dnn xpfd2.pa vdd xpfd2.dnn xpfd2.dnn vdd xpfd2.pc xpfd2.pb xpfd2.pb xpfd2.holdn xpfd2.rst xpfd2.nh xpfd2.nh vss xpfd2.dnn xpfd2.dnn xpfd2.holdn xpfd2.upe1 vss vdd xpfd2.upe1 vss vdd xpfd2.upd vss vdd xpfd2.upa xpfd2.upm vss xpfd2.upa vss xpfd2.upd vdd xpfd2.upd xpfd2.upk vss vdd vdd xpfd2.upk vss xpfd2.upc vss vdd xpfd2.upc up2 up2 up2 upb2 upb2 upb2 up2 xpfd2.dne1 vss vdd xpfd2.dne1 vss vdd xpfd2.dnd vss vdd xpfd2.dna xpfd2.dnm vss xpfd2.dna vss xpfd2.dnd vdd xpfd2.dnd xpfd2.dnk vss vdd vdd xpfd2.dnk vss xpfd2.dnc vss vdd xpfd2.dnc dn2 dn2 dn2 dnb2 dnb2 dnb2 dn2 ibcp2 c1 ibcp2 c0 pump2 pump2 dn2 pump2 hold pump2 hold vmid2 vdd ibvm2 ibvm2 vdd vss ibvm2 vdd vc2 xmon2.la vdd vc2 vc2 vlo2 xmon2.lb vdd vlo2 vdd vss vss xmon2.la xmon2.la vss xmon2.lb vss vdd xmon2.lc vdd xmon2.lo vss vdd low2 low2 low2 xmon2.ht vss vc2 xmon2.ha vss vc2 vc2 vhi2 xmon2.hb vss vhi2 vhi2 vdd vdd xmon2.ha xmon2.ha vdd xmon2.hb vdd vss xmon2.hc vss high2 high2 high2 ref3 vss ref3 vdd ref3 xpfd3.refa vss vdd fb3 vss fb3 vdd fb3 xpfd3.fba vss vdd xpfd3.refd vdd xpfd3.rst xpfd3.upp vdd xpfd3.rst vdd vss vss xpfd3.upn vdd xpfd3.refd xpfd3.upn vss xpfd3.refd vss xpfd3.ups xpfd3.dnp vdd xpfd3.dnx xpfd3.dnp vdd xpfd3.dnp vss xpfd3.dnn vdd xpfd3.dnn xpfd3.dnn vss xpfd3.dns vss xpfd3.dns xpfd3.upa vdd vss xpfd3.upx vss vdd xpfd3.dna vdd vss xpfd3.dnx vss vdd hold vss vdd xpfd3.pa vdd xpfd3.dnn xpfd3.pa vdd xpfd3.dnn xpfd3.dnn vdd xpfd3.pc xpfd3.pb xpfd3.pb xpfd3.holdn xpfd3.rst xpfd3.nh xpfd3.nh vss xpfd3.dnn xpfd3.dnn xpfd3.holdn xpfd3.upe1 vss vdd xpfd3.upe1 vss vdd xpfd3.upd vss vdd xpfd3.upa xpfd3.upm vss xpfd3.upa vss xpfd3.upd vdd xpfd3.upd xpfd3.upk vss vdd vdd xpfd3.upk vss xpfd3.upc vss vdd xpfd3.upc up3 up3 up3 upb3 upb3 upb3 up3 xpfd3.dne1 vss vdd xpfd3.dne1 vss vdd xpfd3.dnd vss vdd xpfd3.dna xpfd3.dnm vss xpfd3.dna vss xpfd3.dnd vdd xpfd3.dnd xpfd3.dnk vss vdd vdd xpfd3.dnk vss xpfd3.dnc vss vdd xpfd3.dnc dn3 dn3 dn3 dnb3 dnb3 dnb3 dn3 ibcp3 c1 ibcp3 c0 pump3 pump3 dn3 pump3 hold pump3 hold vmid3 vdd ibvm3 ibvm3 vdd vss ibvm3 vdd vc3 xmon3.la vdd vc3 vc3 vlo3 xmon3.lb vdd vlo3 vdd vss vss xmon3.la xmon3.la vss xmon3.lb vss vdd xmon3.lc vdd xmon3.lo vss vdd low3 low3 low3 xmon3.ht vss vc3 xmon3.ha vss vc3 vc3 vhi3 xmon3.hb vss vhi3 vhi3 vdd vdd xmon3.ha xmon3.ha vdd xmon3.hb vdd vss xmon3.hc vss high3 high3 high3 )
-set lvb = ( xpfd1.refa xpfd1.refa vss xpfd1.refa vdd xpfd1.refd xpfd1.refd xpfd1.refd xpfd1.fba xpfd1.fba vss xpfd1.fba vdd xpfd1.fbd xpfd1.fbd xpfd1.fbd xpfd1.upp xpfd1.upp xpfd1.upx xpfd1.upx xpfd1.upx xpfd1.upp xpfd1.rst xpfd1.upx xpfd1.rst xpfd1.upx xpfd1.upn xpfd1.upn xpfd1.ups xpfd1.upn xpfd1.ups xpfd1.ups xpfd1.upx xpfd1.fbd xpfd1.dnp xpfd1.rst xpfd1.dnx xpfd1.dnx xpfd1.rst xpfd1.dnx xpfd1.dnx xpfd1.dnn xpfd1.fbd xpfd1.dns xpfd1.dnn xpfd1.fbd xpfd1.dns xpfd1.dnx xpfd1.upn xpfd1.upa xpfd1.upa xpfd1.upy xpfd1.upy xpfd1.upy xpfd1.dnn xpfd1.dna xpfd1.dna xpfd1.dny xpfd1.dny xpfd1.dny xpfd1.holdn xpfd1.holdn vss xpfd1.holdn vdd xpfd1.upn xpfd1.pa xpfd1.pc xpfd1.pc xpfd1.pc xpfd1.pa xpfd1.pb xpfd1.pb xpfd1.upn xpfd1.pc xpfd1.upn xpfd1.rst xpfd1.upn xpfd1.rst xpfd1.upn xpfd1.nh xpfd1.rst xpfd1.nh xpfd1.nh xpfd1.upn xpfd1.upe1 xpfd1.upe1 xpfd1.upe2 xpfd1.upe2 xpfd1.upe2 xpfd1.upe2 xpfd1.upd xpfd1.upd xpfd1.upm xpfd1.upq xpfd1.upm xpfd1.upq xpfd1.upq xpfd1.upq xpfd1.upm xpfd1.upm xpfd1.upm xpfd1.upk xpfd1.upk xpfd1.upt xpfd1.upt xpfd1.upt vss xpfd1.upk xpfd1.upc xpfd1.upc xpfd1.upt xpfd1.upc vss vdd xpfd1.upt vss vdd upb1 xpfd1.dnn xpfd1.dne1 xpfd1.dne1 xpfd1.dne2 xpfd1.dne2 xpfd1.dne2 xpfd1.dne2 xpfd1.dnd xpfd1.dnd xpfd1.dnm xpfd1.dnq xpfd1.dnm xpfd1.dnq xpfd1.dnq xpfd1.dnq xpfd1.dnm xpfd1.dnm xpfd1.dnm xpfd1.dnk xpfd1.dnk xpfd1.dnt xpfd1.dnt xpfd1.dnt xpfd1.dnk xpfd1.dnc xpfd1.dnc xpfd1.dnt xpfd1.dnc vss vdd xpfd1.dnt vss vdd dnb1 vdd vss vdd ibcp1 vss vss vdd ibcp1 upb1 vdd pump1 vss pump1 vmid1 vmid1 vss vmid1 vdd xmon1.vbn xmon1.vbn xmon1.vbn xmon1.lt xmon1.lt xmon1.la xmon1.lt xmon1.la xmon1.lt vdd xmon1.lb xmon1.lt xmon1.lb xmon1.lt vlo1 xmon1.la xmon1.lb xmon1.lb xmon1.lc xmon1.lc xmon1.lo xmon1.lo xmon1.lc xmon1.lo xmon1.lo xmon1.lp xmon1.lp xmon1.lp xmon1.lp vss vdd xmon1.vbn xmon1.ht xmon1.ha xmon1.ht xmon1.ha xmon1.ht vss xmon1.hb xmon1.ht xmon1.hb xmon1.ht vss xmon1.ha xmon1.hb xmon1.hb xmon1.hc xmon1.hc xmon1.ho xmon1.ho xmon1.hc xmon1.ho xmon1.ho xmon1.ho vss vdd xpfd2.refa xpfd2.refa vss xpfd2.refa vdd xpfd2.refd xpfd2.refd xpfd2.refd xpfd2.fba xpfd2.fba vss xpfd2.fba vdd xpfd2.fbd xpfd2.fbd xpfd2.fbd xpfd2.upp xpfd2.upp xpfd2.upx xpfd2.upx xpfd2.upx xpfd2.upp xpfd2.rst xpfd2.upx xpfd2.rst xpfd2.upx xpfd2.upn xpfd2.upn xpfd2.ups xpfd2.upn xpfd2.ups xpfd2.ups xpfd2.upx xpfd2.fbd xpfd2.dnp xpfd2.rst xpfd2.dnx xpfd2.dnx xpfd2.rst xpfd2.dnx xpfd2.dnx xpfd2.dnn xpfd2.fbd xpfd2.dns xpfd2.dnn xpfd2.fbd xpfd2.dns xpfd2.dnx xpfd2.upn xpfd2.upa xpfd2.upa xpfd2.upy xpfd2.upy xpfd2.upy xpfd2.dnn xpfd2.dna xpfd2.dna xpfd2.dny xpfd2.dny xpfd2.dny xpfd2.holdn xpfd2.holdn xpfd2.holdn xpfd2.upn xpfd2.pa xpfd2.pc xpfd2.pc xpfd2.pc xpfd2.pa xpfd2.pb xpfd2.pb xpfd2.upn xpfd2.pc xpfd2.upn xpfd2.rst xpfd2.upn xpfd2.rst xpfd2.upn xpfd2.nh xpfd2.rst xpfd2.nh xpfd2.nh xpfd2.upn xpfd2.upe1 xpfd2.upe1 xpfd2.upe2 xpfd2.upe2 xpfd2.upe2 xpfd2.upe2 xpfd2.upd xpfd2.upd xpfd2.upm xpfd2.upq xpfd2.upm xpfd2.upq xpfd2.upq xpfd2.upq xpfd2.upm xpfd2.upm xpfd2.upm xpfd2.upk xpfd2.upk xpfd2.upt xpfd2.upt xpfd2.upt xpfd2.upk xpfd2.upc xpfd2.upc xpfd2.upt xpfd2.upc vss vdd xpfd2.upt vss vdd upb2 xpfd2.dnn xpfd2.dne1 xpfd2.dne1 xpfd2.dne2 xpfd2.dne2 xpfd2.dne2 xpfd2.dne2 xpfd2.dnd xpfd2.dnd xpfd2.dnm xpfd2.dnq xpfd2.dnm xpfd2.dnq xpfd2.dnq xpfd2.dnq xpfd2.dnm xpfd2.dnm xpfd2.dnm xpfd2.dnk xpfd2.dnk xpfd2.dnt xpfd2.dnt xpfd2.dnt xpfd2.dnk xpfd2.dnc xpfd2.dnc xpfd2.dnt xpfd2.dnc vss vdd xpfd2.dnt vss vdd dnb2 vdd ibcp2 vss ibcp2 upb2 vdd pump2 vss pump2 vmid2 vmid2 vss vmid2 vdd xmon2.vbn xmon2.vbn xmon2.vbn xmon2.lt xmon2.lt xmon2.la xmon2.lt xmon2.la xmon2.lt vdd xmon2.lb xmon2.lt xmon2.lb xmon2.lt vlo2 xmon2.la xmon2.lb xmon2.lb xmon2.lc xmon2.lc xmon2.lo xmon2.lo xmon2.lc xmon2.lo xmon2.lo xmon2.lp xmon2.lp xmon2.lp xmon2.lp vss vdd xmon2.vbn xmon2.ht xmon2.ha xmon2.ht xmon2.ha xmon2.ht vss xmon2.hb xmon2.ht xmon2.hb xmon2.ht vss xmon2.ha xmon2.hb xmon2.hb xmon2.hc xmon2.hc xmon2.ho xmon2.ho xmon2.hc xmon2.ho xmon2.ho xmon2.ho vss vdd xpfd3.refa xpfd3.refa vss xpfd3.refa vdd xpfd3.refd xpfd3.refd xpfd3.refd xpfd3.fba xpfd3.fba vss xpfd3.fba vdd xpfd3.fbd xpfd3.fbd xpfd3.fbd xpfd3.upp xpfd3.upp xpfd3.upx xpfd3.upx xpfd3.upx xpfd3.upp xpfd3.rst xpfd3.upx xpfd3.rst xpfd3.upx xpfd3.upn xpfd3.upn xpfd3.ups xpfd3.upn xpfd3.ups xpfd3.ups xpfd3.upx xpfd3.fbd xpfd3.dnp xpfd3.rst xpfd3.dnx xpfd3.dnx xpfd3.rst xpfd3.dnx xpfd3.dnx xpfd3.dnn xpfd3.fbd xpfd3.dns xpfd3.dnn xpfd3.fbd xpfd3.dns xpfd3.dnx xpfd3.upn xpfd3.upa xpfd3.upa xpfd3.upy xpfd3.upy xpfd3.upy xpfd3.dnn xpfd3.dna xpfd3.dna xpfd3.dny xpfd3.dny xpfd3.dny xpfd3.holdn xpfd3.holdn xpfd3.holdn xpfd3.upn xpfd3.pa xpfd3.pc xpfd3.pc xpfd3.pc xpfd3.pa xpfd3.pb xpfd3.pb xpfd3.upn xpfd3.pc xpfd3.upn xpfd3.rst xpfd3.upn xpfd3.rst xpfd3.upn xpfd3.nh xpfd3.rst xpfd3.nh xpfd3.nh xpfd3.upn xpfd3.upe1 xpfd3.upe1 xpfd3.upe2 xpfd3.upe2 xpfd3.upe2 xpfd3.upe2 xpfd3.upd xpfd3.upd xpfd3.upm xpfd3.upq xpfd3.upm xpfd3.upq xpfd3.upq xpfd3.upq xpfd3.upm xpfd3.upm xpfd3.upm xpfd3.upk xpfd3.upk xpfd3.upt xpfd3.upt xpfd3.upt xpfd3.upk xpfd3.upc xpfd3.upc xpfd3.upt xpfd3.upc vss vdd xpfd3.upt vss vdd upb3 xpfd3.dnn xpfd3.dne1 xpfd3.dne1 xpfd3.dne2 xpfd3.dne2 xpfd3.dne2 xpfd3.dne2 xpfd3.dnd xpfd3.dnd xpfd3.dnm xpfd3.dnq xpfd3.dnm xpfd3.dnq xpfd3.dnq xpfd3.dnq xpfd3.dnm xpfd3.dnm xpfd3.dnm xpfd3.dnk xpfd3.dnk xpfd3.dnt xpfd3.dnt xpfd3.dnt xpfd3.dnk xpfd3.dnc xpfd3.dnc xpfd3.dnt xpfd3.dnc vss vdd xpfd3.dnt vss vdd dnb3 vdd ibcp3 vss ibcp3 upb3 vdd pump3 vss pump3 vmid3 vmid3 vss vmid3 vdd xmon3.vbn xmon3.vbn xmon3.vbn xmon3.lt xmon3.lt xmon3.la xmon3.lt xmon3.la xmon3.lt vdd xmon3.lb xmon3.lt xmon3.lb xmon3.lt vlo3 xmon3.la xmon3.lb xmon3.lb xmon3.lc xmon3.lc xmon3.lo xmon3.lo xmon3.lc xmon3.lo xmon3.lo xmon3.lp xmon3.lp xmon3.lp xmon3.lp vss vdd xmon3.vbn xmon3.ht xmon3.ha xmon3.ht xmon3.ha xmon3.ht vss xmon3.hb xmon3.ht xmon3.hb xmon3.ht vss xmon3.ha xmon3.hb xmon3.hb xmon3.hc xmon3.hc xmon3.ho xmon3.ho xmon3.hc xmon3.ho xmon3.ho xmon3.ho vss vdd )
+set lva = ( xpfd1.refa xpfd1.refa ref1 xpfd1.refa ref1 xpfd1.refd xpfd1.refd xpfd1.refe xpfd1.refe xpfd1.refd xpfd1.refd vss vss xpfd1.fba xpfd1.fba fb1 xpfd1.fba fb1 xpfd1.fbd xpfd1.fbd xpfd1.fbe xpfd1.fbe xpfd1.fbd xpfd1.fbd vss xpfd1.reft1 xpfd1.reft1 xpfd1.reft1 xpfd1.reft2 xpfd1.reft2 xpfd1.reft2 refout1 refout1 refout1 xpfd1.fbt1 xpfd1.fbt1 xpfd1.fbt1 xpfd1.fbt2 xpfd1.fbt2 xpfd1.fbt2 xpfd1.fbt3 xpfd1.fbt3 xpfd1.fbt3 xpfd1.upp xpfd1.upp xpfd1.upx xpfd1.upx xpfd1.upx xpfd1.rst xpfd1.rst xpfd1.upx xpfd1.rst xpfd1.upn xpfd1.upn xpfd1.upn xpfd1.upn xpfd1.upn xpfd1.refd xpfd1.ups xpfd1.ups xpfd1.dnp xpfd1.dnp xpfd1.dnx xpfd1.dnx xpfd1.dnx xpfd1.rst xpfd1.dnx xpfd1.dnn xpfd1.dnn xpfd1.dnn xpfd1.dnn xpfd1.dnn xpfd1.fbd xpfd1.dns xpfd1.dns xpfd1.upn xpfd1.upa xpfd1.upa xpfd1.upy xpfd1.upy xpfd1.upy xpfd1.dnn xpfd1.dna xpfd1.dna xpfd1.dny xpfd1.dny xpfd1.dny xpfd1.holdn xpfd1.holdn hold xpfd1.holdn freeze xpfd1.holdf xpfd1.holdf freeze xpfd1.holdn xpfd1.holdn hold hold xpfd1.pa xpfd1.pa xpfd1.upl xpfd1.pc xpfd1.pc xpfd1.pc xpfd1.dnl xpfd1.dnl xpfd1.pb xpfd1.pb xpfd1.pc xpfd1.pc xpfd1.upl xpfd1.pa xpfd1.dnt xpfd1.pb xpfd1.upt xpfd1.rst xpfd1.rst xpfd1.rst xpfd1.upl xpfd1.upl xpfd1.nh xpfd1.rst xpfd1.dnl xpfd1.dnl xpfd1.nh xpfd1.upt xpfd1.upt xpfd1.upl xpfd1.upt xpfd1.upc xpfd1.upc xpfd1.upc xpfd1.upg xpfd1.upg xpfd1.upg xpfd1.upe1 xpfd1.upe1 xpfd1.upe1 xpfd1.upe2 xpfd1.upe2 xpfd1.upe2 xpfd1.upv xpfd1.upv xpfd1.upv xpfd1.upj xpfd1.upj xpfd1.upj xpfd1.upv xpfd1.upw xpfd1.upw xpfd1.upw xpfd1.upd xpfd1.upd xpfd1.upd upb1 upb1 upb1 xpfd1.upg xpfd1.upq xpfd1.upq upb1 upb1 xpfd1.upq xpfd1.upr xpfd1.upr up1 up1 up1 xpfd1.upc up1 up1 xpfd1.upr up1 xpfd1.dnt xpfd1.dnt xpfd1.dnl xpfd1.dnt xpfd1.dnc xpfd1.dnc xpfd1.dnc xpfd1.dng xpfd1.dng xpfd1.dng xpfd1.dne1 xpfd1.dne1 xpfd1.dne1 xpfd1.dne2 xpfd1.dne2 xpfd1.dne2 xpfd1.dnv xpfd1.dnv xpfd1.dnv xpfd1.dnj xpfd1.dnj xpfd1.dnj xpfd1.dnv xpfd1.dnw xpfd1.dnw xpfd1.dnw xpfd1.dnd xpfd1.dnd xpfd1.dnd dnb1 dnb1 dnb1 xpfd1.dng xpfd1.dnq xpfd1.dnq dnb1 dnb1 xpfd1.dnq xpfd1.dnr xpfd1.dnr dn1 dn1 dn1 xpfd1.dnc dn1 dn1 xpfd1.dnr dn1 xpfd1.act xpfd1.act xpfd1.act xpfd1.act xpfd1.act xpfd1.upl xpfd1.wa xpfd1.wa xpfd1.wa xpfd1.wr xpfd1.wr xpfd1.wr xpfd1.wr xpfd1.act xpfd1.wb xpfd1.wc xpfd1.wc xpfd1.wc xpfd1.wd xpfd1.wd xpfd1.wd wide1 wide1 wide1 xpfd2.refa xpfd2.refa ref2 xpfd2.refa ref2 xpfd2.refd xpfd2.refd xpfd2.refe xpfd2.refe xpfd2.refd xpfd2.refd vss xpfd2.fba xpfd2.fba fb2 xpfd2.fba fb2 xpfd2.fbd xpfd2.fbd xpfd2.fbe xpfd2.fbe xpfd2.fbd xpfd2.fbd vss xpfd2.reft1 xpfd2.reft1 xpfd2.reft1 xpfd2.reft2 xpfd2.reft2 xpfd2.reft2 refout2 refout2 refout2 xpfd2.fbt1 xpfd2.fbt1 xpfd2.fbt1 xpfd2.fbt2 xpfd2.fbt2 xpfd2.fbt2 xpfd2.fbt3 xpfd2.fbt3 xpfd2.fbt3 xpfd2.upp xpfd2.upp xpfd2.upx xpfd2.upx xpfd2.upx xpfd2.rst xpfd2.rst xpfd2.upx xpfd2.rst xpfd2.upn xpfd2.upn xpfd2.upn xpfd2.upn xpfd2.upn xpfd2.refd xpfd2.ups xpfd2.ups xpfd2.dnp xpfd2.dnp xpfd2.dnx xpfd2.dnx xpfd2.dnx xpfd2.rst xpfd2.dnx xpfd2.dnn xpfd2.dnn xpfd2.dnn xpfd2.dnn xpfd2.dnn xpfd2.fbd xpfd2.dns xpfd2.dns xpfd2.upn xpfd2.upa xpfd2.upa xpfd2.upy xpfd2.upy xpfd2.upy xpfd2.dnn xpfd2.dna xpfd2.dna xpfd2.dny xpfd2.dny xpfd2.dny xpfd2.holdn xpfd2.holdn xpfd2.holdn xpfd2.holdf xpfd2.holdf xpfd2.holdn xpfd2.holdn hold xpfd2.pa xpfd2.pa xpfd2.upl xpfd2.pc xpfd2.pc xpfd2.pc xpfd2.dnl xpfd2.dnl xpfd2.pb xpfd2.pb xpfd2.pc xpfd2.pc xpfd2.upl xpfd2.pa xpfd2.dnt xpfd2.pb xpfd2.upt xpfd2.rst xpfd2.rst xpfd2.rst xpfd2.upl xpfd2.upl xpfd2.nh xpfd2.rst xpfd2.dnl xpfd2.dnl xpfd2.nh xpfd2.upt xpfd2.upt xpfd2.upl xpfd2.upt xpfd2.upc xpfd2.upc xpfd2.upc xpfd2.upg xpfd2.upg xpfd2.upg xpfd2.upe1 xpfd2.upe1 xpfd2.upe1 xpfd2.upe2 xpfd2.upe2 xpfd2.upe2 xpfd2.upv xpfd2.upv xpfd2.upv xpfd2.upj xpfd2.upj xpfd2.upj xpfd2.upv xpfd2.upw xpfd2.upw xpfd2.upw xpfd2.upd xpfd2.upd xpfd2.upd upb2 upb2 upb2 xpfd2.upg xpfd2.upq xpfd2.upq upb2 upb2 xpfd2.upq xpfd2.upr xpfd2.upr up2 up2 up2 xpfd2.upc up2 up2 xpfd2.upr up2 xpfd2.dnt xpfd2.dnt xpfd2.dnl xpfd2.dnt xpfd2.dnc xpfd2.dnc xpfd2.dnc xpfd2.dng xpfd2.dng xpfd2.dng xpfd2.dne1 xpfd2.dne1 xpfd2.dne1 xpfd2.dne2 xpfd2.dne2 xpfd2.dne2 xpfd2.dnv xpfd2.dnv xpfd2.dnv xpfd2.dnj xpfd2.dnj xpfd2.dnj xpfd2.dnv xpfd2.dnw xpfd2.dnw xpfd2.dnw xpfd2.dnd xpfd2.dnd xpfd2.dnd dnb2 dnb2 dnb2 xpfd2.dng xpfd2.dnq xpfd2.dnq dnb2 dnb2 xpfd2.dnq xpfd2.dnr xpfd2.dnr dn2 dn2 dn2 xpfd2.dnc dn2 dn2 xpfd2.dnr dn2 xpfd2.act xpfd2.act xpfd2.act xpfd2.act xpfd2.act xpfd2.upl xpfd2.wa xpfd2.wa xpfd2.wa xpfd2.wr xpfd2.wr xpfd2.wr xpfd2.wr xpfd2.act xpfd2.wb xpfd2.wc xpfd2.wc xpfd2.wc xpfd2.wd xpfd2.wd xpfd2.wd wide2 wide2 wide2 xpfd3.refa xpfd3.refa ref3 xpfd3.refa ref3 xpfd3.refd xpfd3.refd xpfd3.refe xpfd3.refe xpfd3.refd xpfd3.refd vss xpfd3.fba xpfd3.fba fb3 xpfd3.fba fb3 xpfd3.fbd xpfd3.fbd xpfd3.fbe xpfd3.fbe xpfd3.fbd xpfd3.fbd vss xpfd3.reft1 xpfd3.reft1 xpfd3.reft1 xpfd3.reft2 xpfd3.reft2 xpfd3.reft2 refout3 refout3 refout3 xpfd3.fbt1 xpfd3.fbt1 xpfd3.fbt1 xpfd3.fbt2 xpfd3.fbt2 xpfd3.fbt2 xpfd3.fbt3 xpfd3.fbt3 xpfd3.fbt3 xpfd3.upp xpfd3.upp xpfd3.upx xpfd3.upx xpfd3.upx xpfd3.rst xpfd3.rst xpfd3.upx xpfd3.rst xpfd3.upn xpfd3.upn xpfd3.upn xpfd3.upn xpfd3.upn xpfd3.refd xpfd3.ups xpfd3.ups xpfd3.dnp xpfd3.dnp xpfd3.dnx xpfd3.dnx xpfd3.dnx xpfd3.rst xpfd3.dnx xpfd3.dnn xpfd3.dnn xpfd3.dnn xpfd3.dnn xpfd3.dnn xpfd3.fbd xpfd3.dns xpfd3.dns xpfd3.upn xpfd3.upa xpfd3.upa xpfd3.upy xpfd3.upy xpfd3.upy xpfd3.dnn xpfd3.dna xpfd3.dna xpfd3.dny xpfd3.dny xpfd3.dny xpfd3.holdn xpfd3.holdn xpfd3.holdn xpfd3.holdf xpfd3.holdf xpfd3.holdn xpfd3.holdn hold xpfd3.pa xpfd3.pa xpfd3.upl xpfd3.pc xpfd3.pc xpfd3.pc xpfd3.dnl xpfd3.dnl xpfd3.pb xpfd3.pb xpfd3.pc xpfd3.pc xpfd3.upl xpfd3.pa xpfd3.dnt xpfd3.pb xpfd3.upt xpfd3.rst xpfd3.rst xpfd3.rst xpfd3.upl xpfd3.upl xpfd3.nh xpfd3.rst xpfd3.dnl xpfd3.dnl xpfd3.nh xpfd3.upt xpfd3.upt xpfd3.upl xpfd3.upt xpfd3.upc xpfd3.upc xpfd3.upc xpfd3.upg xpfd3.upg xpfd3.upg xpfd3.upe1 xpfd3.upe1 xpfd3.upe1 xpfd3.upe2 xpfd3.upe2 xpfd3.upe2 xpfd3.upv xpfd3.upv xpfd3.upv xpfd3.upj xpfd3.upj xpfd3.upj xpfd3.upv xpfd3.upw xpfd3.upw xpfd3.upw xpfd3.upd xpfd3.upd xpfd3.upd upb3 upb3 upb3 xpfd3.upg xpfd3.upq xpfd3.upq upb3 upb3 xpfd3.upq xpfd3.upr xpfd3.upr up3 up3 up3 xpfd3.upc up3 up3 xpfd3.upr up3 xpfd3.dnt xpfd3.dnt xpfd3.dnl xpfd3.dnt xpfd3.dnc xpfd3.dnc xpfd3.dnc xpfd3.dng xpfd3.dng xpfd3.dng xpfd3.dne1 xpfd3.dne1 xpfd3.dne1 xpfd3.dne2 xpfd3.dne2 xpfd3.dne2 xpfd3.dnv xpfd3.dnv xpfd3.dnv xpfd3.dnj xpfd3.dnj xpfd3.dnj xpfd3.dnv xpfd3.dnw xpfd3.dnw xpfd3.dnw xpfd3.dnd xpfd3.dnd xpfd3.dnd dnb3 dnb3 dnb3 xpfd3.dng xpfd3.dnq xpfd3.dnq dnb3 dnb3 xpfd3.dnq xpfd3.dnr xpfd3.dnr dn3 dn3 dn3 xpfd3.dnc dn3 dn3 xpfd3.dnr dn3 xpfd3.act xpfd3.act xpfd3.act xpfd3.act xpfd3.act xpfd3.upl xpfd3.wa xpfd3.wa xpfd3.wa xpfd3.wr xpfd3.wr xpfd3.wr xpfd3.wr xpfd3.act xpfd3.wb xpfd3.wc xpfd3.wc xpfd3.wc xpfd3.wd xpfd3.wd xpfd3.wd wide3 wide3 wide3 ibcp1 c1 c1 c1 ibcp1 c0 c0 c0 pump1 pump1 dn1 pump1 hold pump1 hold vmid1 vdd ibvm1 ibvm1 vdd vss ibvm1 vdd vc1 xmon1.la vdd vc1 vc1 vlo1 xmon1.lb vdd vlo1 vdd vss vss xmon1.la xmon1.la vss xmon1.lb vss vdd xmon1.lc vdd xmon1.lo vss vdd low1 low1 low1 xmon1.ht vss vc1 xmon1.ha vss vc1 vc1 vhi1 xmon1.hb vss vhi1 vhi1 vdd vdd xmon1.ha xmon1.ha vdd xmon1.hb vdd vss xmon1.hc vss high1 high1 high1 ibcp2 c1 ibcp2 c0 pump2 pump2 dn2 pump2 hold pump2 hold vmid2 vdd ibvm2 ibvm2 vdd vss ibvm2 vdd vc2 xmon2.la vdd vc2 vc2 vlo2 xmon2.lb vdd vlo2 vdd vss vss xmon2.la xmon2.la vss xmon2.lb vss vdd xmon2.lc vdd xmon2.lo vss vdd low2 low2 low2 xmon2.ht vss vc2 xmon2.ha vss vc2 vc2 vhi2 xmon2.hb vss vhi2 vhi2 vdd vdd xmon2.ha xmon2.ha vdd xmon2.hb vdd vss xmon2.hc vss high2 high2 high2 ibcp3 c1 ibcp3 c0 pump3 pump3 dn3 pump3 hold pump3 hold vmid3 vdd ibvm3 ibvm3 vdd vss ibvm3 vdd vc3 xmon3.la vdd vc3 vc3 vlo3 xmon3.lb vdd vlo3 vdd vss vss xmon3.la xmon3.la vss xmon3.lb vss vdd xmon3.lc vdd xmon3.lo vss vdd low3 low3 low3 xmon3.ht vss vc3 xmon3.ha vss vc3 vc3 vhi3 xmon3.hb vss vhi3 vhi3 vdd vdd xmon3.ha xmon3.ha vdd xmon3.hb vdd vss xmon3.hc vss high3 high3 high3 )
+set lvb = ( ref1 vss vss vdd vdd xpfd1.refa vss xpfd1.refa vdd xpfd1.refe vdd xpfd1.refe vdd fb1 vss vss vdd vdd xpfd1.fba vss xpfd1.fba vdd xpfd1.fbe vdd xpfd1.fbe xpfd1.refa vss vdd xpfd1.reft1 vss vdd xpfd1.reft2 vss vdd xpfd1.fba vss vdd xpfd1.fbt1 vss vdd xpfd1.fbt2 vss vdd xpfd1.refd vdd xpfd1.rst xpfd1.upp vdd xpfd1.upp vdd vss vss xpfd1.upx vdd xpfd1.refd xpfd1.ups vss xpfd1.ups vss xpfd1.upx xpfd1.fbd vdd xpfd1.rst xpfd1.dnp vdd xpfd1.dnp vss xpfd1.dnx vdd xpfd1.fbd xpfd1.dns vss xpfd1.dns vss xpfd1.dnx xpfd1.upa vdd vss xpfd1.upx vss vdd xpfd1.dna vdd vss xpfd1.dnx vss vdd hold vss vss freeze vss freeze vdd vdd xpfd1.holdf vdd xpfd1.holdf vdd xpfd1.upl vdd vdd xpfd1.dnl xpfd1.pa vdd xpfd1.pa vdd xpfd1.dnl vdd xpfd1.upl xpfd1.pb xpfd1.pb xpfd1.dnt vdd xpfd1.upt vdd xpfd1.holdn xpfd1.upl xpfd1.nh xpfd1.nh vss vss xpfd1.dnl xpfd1.nh vss xpfd1.holdn xpfd1.upa vss xpfd1.upa xpfd1.upl xpfd1.upt vss vdd xpfd1.upl vss vdd xpfd1.upa vss vdd xpfd1.upe1 vss vdd vdd xpfd1.upe2 vss xpfd1.upe2 vss vdd xpfd1.upj xpfd1.upv vss vdd xpfd1.upj vss vdd xpfd1.upg xpfd1.upq vss xpfd1.upq vss xpfd1.upd vdd xpfd1.upd xpfd1.upc xpfd1.upw vdd xpfd1.upc xpfd1.upr vdd xpfd1.upr vss xpfd1.upw xpfd1.upg upb1 xpfd1.dna vss xpfd1.dna xpfd1.dnl xpfd1.dnt vss vdd xpfd1.dnl vss vdd xpfd1.dna vss vdd xpfd1.dne1 vss vdd vdd xpfd1.dne2 vss xpfd1.dne2 vss vdd xpfd1.dnj xpfd1.dnv vss vdd xpfd1.dnj vss vdd xpfd1.dng xpfd1.dnq vss xpfd1.dnq vss xpfd1.dnd vdd xpfd1.dnd xpfd1.dnc xpfd1.dnw vdd xpfd1.dnc xpfd1.dnr vdd xpfd1.dnr vss xpfd1.dnw xpfd1.dng dnb1 xpfd1.upl vdd xpfd1.dnl xpfd1.wa vss xpfd1.wa vss xpfd1.dnl xpfd1.upt xpfd1.act vdd xpfd1.wb vss xpfd1.wb vss xpfd1.wr vss vdd xpfd1.wc vss vdd xpfd1.wd vss vdd ref2 vss vss vdd vdd xpfd2.refa vss xpfd2.refa vdd xpfd2.refe vdd xpfd2.refe fb2 vss vss vdd vdd xpfd2.fba vss xpfd2.fba vdd xpfd2.fbe vdd xpfd2.fbe xpfd2.refa vss vdd xpfd2.reft1 vss vdd xpfd2.reft2 vss vdd xpfd2.fba vss vdd xpfd2.fbt1 vss vdd xpfd2.fbt2 vss vdd xpfd2.refd vdd xpfd2.rst xpfd2.upp vdd xpfd2.upp vdd vss vss xpfd2.upx vdd xpfd2.refd xpfd2.ups vss xpfd2.ups vss xpfd2.upx xpfd2.fbd vdd xpfd2.rst xpfd2.dnp vdd xpfd2.dnp vss xpfd2.dnx vdd xpfd2.fbd xpfd2.dns vss xpfd2.dns vss xpfd2.dnx xpfd2.upa vdd vss xpfd2.upx vss vdd xpfd2.dna vdd vss xpfd2.dnx vss vdd hold vss freeze freeze vdd xpfd2.holdf vdd xpfd2.holdf xpfd2.upl vdd vdd xpfd2.dnl xpfd2.pa vdd xpfd2.pa vdd xpfd2.dnl vdd xpfd2.upl xpfd2.pb xpfd2.pb xpfd2.dnt vdd xpfd2.upt vdd xpfd2.holdn xpfd2.upl xpfd2.nh xpfd2.nh vss vss xpfd2.dnl xpfd2.nh vss xpfd2.holdn xpfd2.upa vss xpfd2.upa xpfd2.upl xpfd2.upt vss vdd xpfd2.upl vss vdd xpfd2.upa vss vdd xpfd2.upe1 vss vdd vdd xpfd2.upe2 vss xpfd2.upe2 vss vdd xpfd2.upj xpfd2.upv vss vdd xpfd2.upj vss vdd xpfd2.upg xpfd2.upq vss xpfd2.upq vss xpfd2.upd vdd xpfd2.upd xpfd2.upc xpfd2.upw vdd xpfd2.upc xpfd2.upr vdd xpfd2.upr vss xpfd2.upw xpfd2.upg upb2 xpfd2.dna vss xpfd2.dna xpfd2.dnl xpfd2.dnt vss vdd xpfd2.dnl vss vdd xpfd2.dna vss vdd xpfd2.dne1 vss vdd vdd xpfd2.dne2 vss xpfd2.dne2 vss vdd xpfd2.dnj xpfd2.dnv vss vdd xpfd2.dnj vss vdd xpfd2.dng xpfd2.dnq vss xpfd2.dnq vss xpfd2.dnd vdd xpfd2.dnd xpfd2.dnc xpfd2.dnw vdd xpfd2.dnc xpfd2.dnr vdd xpfd2.dnr vss xpfd2.dnw xpfd2.dng dnb2 xpfd2.upl vdd xpfd2.dnl xpfd2.wa vss xpfd2.wa vss xpfd2.dnl xpfd2.upt xpfd2.act vdd xpfd2.wb vss xpfd2.wb vss xpfd2.wr vss vdd xpfd2.wc vss vdd xpfd2.wd vss vdd ref3 vss vss vdd vdd xpfd3.refa vss xpfd3.refa vdd xpfd3.refe vdd xpfd3.refe fb3 vss vss vdd vdd xpfd3.fba vss xpfd3.fba vdd xpfd3.fbe vdd xpfd3.fbe xpfd3.refa vss vdd xpfd3.reft1 vss vdd xpfd3.reft2 vss vdd xpfd3.fba vss vdd xpfd3.fbt1 vss vdd xpfd3.fbt2 vss vdd xpfd3.refd vdd xpfd3.rst xpfd3.upp vdd xpfd3.upp vdd vss vss xpfd3.upx vdd xpfd3.refd xpfd3.ups vss xpfd3.ups vss xpfd3.upx xpfd3.fbd vdd xpfd3.rst xpfd3.dnp vdd xpfd3.dnp vss xpfd3.dnx vdd xpfd3.fbd xpfd3.dns vss xpfd3.dns vss xpfd3.dnx xpfd3.upa vdd vss xpfd3.upx vss vdd xpfd3.dna vdd vss xpfd3.dnx vss vdd hold vss freeze freeze vdd xpfd3.holdf vdd xpfd3.holdf xpfd3.upl vdd vdd xpfd3.dnl xpfd3.pa vdd xpfd3.pa vdd xpfd3.dnl vdd xpfd3.upl xpfd3.pb xpfd3.pb xpfd3.dnt vdd xpfd3.upt vdd xpfd3.holdn xpfd3.upl xpfd3.nh xpfd3.nh vss vss xpfd3.dnl xpfd3.nh vss xpfd3.holdn xpfd3.upa vss xpfd3.upa xpfd3.upl xpfd3.upt vss vdd xpfd3.upl vss vdd xpfd3.upa vss vdd xpfd3.upe1 vss vdd vdd xpfd3.upe2 vss xpfd3.upe2 vss vdd xpfd3.upj xpfd3.upv vss vdd xpfd3.upj vss vdd xpfd3.upg xpfd3.upq vss xpfd3.upq vss xpfd3.upd vdd xpfd3.upd xpfd3.upc xpfd3.upw vdd xpfd3.upc xpfd3.upr vdd xpfd3.upr vss xpfd3.upw xpfd3.upg upb3 xpfd3.dna vss xpfd3.dna xpfd3.dnl xpfd3.dnt vss vdd xpfd3.dnl vss vdd xpfd3.dna vss vdd xpfd3.dne1 vss vdd vdd xpfd3.dne2 vss xpfd3.dne2 vss vdd xpfd3.dnj xpfd3.dnv vss vdd xpfd3.dnj vss vdd xpfd3.dng xpfd3.dnq vss xpfd3.dnq vss xpfd3.dnd vdd xpfd3.dnd xpfd3.dnc xpfd3.dnw vdd xpfd3.dnc xpfd3.dnr vdd xpfd3.dnr vss xpfd3.dnw xpfd3.dng dnb3 xpfd3.upl vdd xpfd3.dnl xpfd3.wa vss xpfd3.wa vss xpfd3.dnl xpfd3.upt xpfd3.act vdd xpfd3.wb vss xpfd3.wb vss xpfd3.wr vss vdd xpfd3.wc vss vdd xpfd3.wd vss vdd vdd vss vdd ibcp1 vss vss vdd ibcp1 upb1 vdd pump1 vss pump1 vmid1 vmid1 vss vmid1 vdd xmon1.vbn xmon1.vbn xmon1.vbn xmon1.lt xmon1.lt xmon1.la xmon1.lt xmon1.la xmon1.lt vdd xmon1.lb xmon1.lt xmon1.lb xmon1.lt vlo1 xmon1.la xmon1.lb xmon1.lb xmon1.lc xmon1.lc xmon1.lo xmon1.lo xmon1.lc xmon1.lo xmon1.lo xmon1.lp xmon1.lp xmon1.lp xmon1.lp vss vdd xmon1.vbn xmon1.ht xmon1.ha xmon1.ht xmon1.ha xmon1.ht vss xmon1.hb xmon1.ht xmon1.hb xmon1.ht vss xmon1.ha xmon1.hb xmon1.hb xmon1.hc xmon1.hc xmon1.ho xmon1.ho xmon1.hc xmon1.ho xmon1.ho xmon1.ho vss vdd vdd ibcp2 vss ibcp2 upb2 vdd pump2 vss pump2 vmid2 vmid2 vss vmid2 vdd xmon2.vbn xmon2.vbn xmon2.vbn xmon2.lt xmon2.lt xmon2.la xmon2.lt xmon2.la xmon2.lt vdd xmon2.lb xmon2.lt xmon2.lb xmon2.lt vlo2 xmon2.la xmon2.lb xmon2.lb xmon2.lc xmon2.lc xmon2.lo xmon2.lo xmon2.lc xmon2.lo xmon2.lo xmon2.lp xmon2.lp xmon2.lp xmon2.lp vss vdd xmon2.vbn xmon2.ht xmon2.ha xmon2.ht xmon2.ha xmon2.ht vss xmon2.hb xmon2.ht xmon2.hb xmon2.ht vss xmon2.ha xmon2.hb xmon2.hb xmon2.hc xmon2.hc xmon2.ho xmon2.ho xmon2.hc xmon2.ho xmon2.ho xmon2.ho vss vdd vdd ibcp3 vss ibcp3 upb3 vdd pump3 vss pump3 vmid3 vmid3 vss vmid3 vdd xmon3.vbn xmon3.vbn xmon3.vbn xmon3.lt xmon3.lt xmon3.la xmon3.lt xmon3.la xmon3.lt vdd xmon3.lb xmon3.lt xmon3.lb xmon3.lt vlo3 xmon3.la xmon3.lb xmon3.lb xmon3.lc xmon3.lc xmon3.lo xmon3.lo xmon3.lc xmon3.lo xmon3.lo xmon3.lp xmon3.lp xmon3.lp xmon3.lp vss vdd xmon3.vbn xmon3.ht xmon3.ha xmon3.ht xmon3.ha xmon3.ht vss xmon3.hb xmon3.ht xmon3.hb xmon3.ht vss xmon3.ha xmon3.hb xmon3.hb xmon3.hc xmon3.hc xmon3.ho xmon3.ho xmon3.hc xmon3.ho xmon3.ho xmon3.ho vss vdd )
 let lv_max = 0
 let k = 1
-repeat 667
+repeat 942
   let m = vecmax(abs(v($lva[$&k])-v($lvb[$&k])))
   let lv_max = (lv_max+m+abs(lv_max-m))/2
   let k = k+1

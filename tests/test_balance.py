@@ -66,6 +66,29 @@ def test_offsets_are_read_at_the_pins():
     assert offsets == pytest.approx(expected, abs=0.05e-12)
 
 
+def test_pulse_widths_are_read_at_the_zero():
+    t, ref, fb, current = phase_detector(20, 0.0, 1.0)
+    edges_ref = balance.FIRST_EDGE + balance.PERIOD * np.arange(20)
+    edges_fb = edges_ref + balance.SWEEP_START + balance.SWEEP_STEP * np.arange(20)
+    ends = np.maximum(edges_ref, edges_fb) + RESET
+    upb = VDD - edge_wave(t, edges_ref) + edge_wave(t, ends)
+    upb = np.clip(upb, 0, VDD)
+    dn = np.zeros_like(t)
+    for start, end in zip(edges_fb, ends):
+        dn = np.maximum(dn, VDD * np.clip((t - start) / 40e-12 + 0.5, 0, 1) * np.clip((end - t) / 40e-12 + 0.5, 0, 1))
+    up_width, dn_width = balance.pulse_widths(t, ref, fb, upb, dn, VDD, 10e-12)
+    assert up_width == pytest.approx(RESET + 10e-12, abs=0.1e-12)
+    assert dn_width == pytest.approx(RESET, abs=0.1e-12)
+
+
+def test_limits_cover_every_phase_detector_and_pump():
+    cells = "".join((ROOT / "analog" / name).read_text() for name in ("vp_pfd.sp", "vp_cp.sp"))
+    ports = balance.port_map(cells, "vp_pfd")
+    devices = balance.chain_devices(cells, ports, 2)
+    paths = {path.split(".")[0] for path, _, _ in devices}
+    assert paths == {"xpfd1", "xpfd2", "xcp1", "xcp2"}
+
+
 def test_counter_stage_is_copied_from_the_counter():
     stage = balance.counter_stage((ROOT / "analog" / "vp_tspc.sp").read_text())
     assert len(stage) == 2

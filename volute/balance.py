@@ -13,20 +13,23 @@ if __name__ == "__main__":
 import numpy as np  # noqa: E402
 
 from volute import measure, netlist  # noqa: E402
-from volute.bench import BenchError, bits, corner, run_ngspice  # noqa: E402
+from volute.bench import BenchError, bits, corner, limit_lines, read_limits, run_ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 10e-9
 FIRST_EDGE = 3e-9
 SETTLE_CYCLES = 2
 SWEEP_CYCLES = 21
-SWEEP_START = -50e-12
+SWEEP_START = -70e-12
 SWEEP_STEP = 5e-12
 GAIN_SPAN = 15e-12
 REFERENCE_EDGE = 100e-12
 DRIVE_EDGE = 50e-12
 PUMP_CODE = 5
 SELECTOR_LOAD = 20e-15    # stand-in for the output buffer's reference selectors
+
+# vctrl at lock in the loop bench runs (doc/notes/loop-bench.md), for --locked
+LOCKED_VCTRL = {"tt": 0.71, "slow": 0.73, "fast": 0.55}
 
 # fb drivers: the output stage (None for the counter's own) and the total load on fb
 # (None for the fb wire estimate of vp_top)
@@ -86,9 +89,8 @@ def port_map(cells_text, name):
     return subcircuits[name][0]
 
 
-def chain(index, driver_lines, extra_load, loads, pfd_ports, vdd):
-    """One reference source, fb driver, phase detector and pump onto the held vctrl."""
-    k = index
+def pfd_nets(k, pfd_ports):
+    """The nets of chain k on the phase detector's ports, in port order."""
     nets = {"vdd": "vdd", "vss": "vss", "ref": f"ref{k}", "fb": f"fb{k}", "hold": "0", "freeze": "freeze",
             "up": f"up{k}", "upb": f"upb{k}", "dn": f"dn{k}", "dnb": f"dnb{k}", "wide": f"wide{k}",
             "refout": f"refout{k}"}
@@ -97,6 +99,17 @@ def chain(index, driver_lines, extra_load, loads, pfd_ports, vdd):
     unknown = [port for port in pfd_ports if port not in nets]
     if unknown:
         raise BenchError(f"vp_pfd has ports the balance deck does not know: {' '.join(unknown)}")
+    return [nets[port] for port in pfd_ports]
+
+
+def pump_nets(k):
+    return ["vdd", "vss", f"up{k}", f"upb{k}", f"dn{k}", f"dnb{k}", "0", "icp0", "icp1", "icp2", "icp3",
+            "vmid", f"ibcp{k}", f"pump{k}"]
+
+
+def chain(index, driver_lines, extra_load, loads, pfd_ports, vdd):
+    """One reference source, fb driver, phase detector and pump onto the held vctrl."""
+    k = index
     half = PERIOD / 2
     driver = [line.format(**{"in": f"fi{k}", "out": f"fb{k}", "vdd": "vdd", "vss": "vss"}) for line in driver_lines]
     return [
@@ -111,19 +124,23 @@ def chain(index, driver_lines, extra_load, loads, pfd_ports, vdd):
         f"rfs{k} fs{k} fi{k} 50",
         *[" ".join([words[0] + str(k)] + words[1:]) for words in (line.split() for line in driver)],
         f"cwfb{k} fb{k} 0 {loads['fb'] + extra_load:.4g}",
-        f"xpfd{k} " + " ".join(nets[port] for port in pfd_ports) + " vp_pfd",
+        f"xpfd{k} " + " ".join(pfd_nets(k, pfd_ports)) + " vp_pfd",
         *[f"cw{net}{k} {net}{k} 0 {loads[net]:.4g}" for net in ("up", "upb", "dn", "dnb")],
         f"cwrefout{k} refout{k} 0 {loads.get('refout', 0) + SELECTOR_LOAD:.4g}" if "refout" in pfd_ports else "",
         f"cwide{k} wide{k} 0 5f" if "wide" in pfd_ports else "",
         f"ib{k} ibcp{k} 0 dc 10u",
-        f"xcp{k} vdd vss up{k} upb{k} dn{k} dnb{k} 0 icp0 icp1 icp2 icp3 vmid ibcp{k} pump{k} vp_cp",
+        f"xcp{k} " + " ".join(pump_nets(k)) + " vp_cp",
         f"vq{k} pump{k} vctrl 0",
         "",
     ]
 
 
-def balance_deck(env, cells_path, vctrl, drivers, code=PUMP_CODE):
-    """The held-vctrl deck, one chain for each driver, and the file its run writes."""
+def balance_deck(env, cells_path, vctrl, drivers, code=PUMP_CODE, outputs=False):
+    """The held-vctrl deck, one chain for each driver, and the file its run writes.
+
+    With outputs, the run also writes the pump's gate signals and prints the worst sg13_lv
+    terminal voltage of every phase detector and pump.
+    """
     cells_text = Path(cells_path).read_text()
     loads = wire_loads((ROOT / "analog" / "vp_top.sp").read_text())
     pfd_ports = port_map(cells_text, "vp_pfd")
@@ -150,6 +167,10 @@ def balance_deck(env, cells_path, vctrl, drivers, code=PUMP_CODE):
     stop = FIRST_EDGE + (SETTLE_CYCLES + SWEEP_CYCLES) * PERIOD
     data = Path(env["dir"]) / "balance.txt"
     probes = " ".join(f"v(ref{k}) v(fb{k}) i(vq{k})" for k in range(1, count + 1))
+    limits = []
+    if outputs:
+        probes += " " + " ".join(f"v(upb{k}) v(dn{k})" for k in range(1, count + 1))
+        limits = limit_lines(chain_devices(cells_text, pfd_ports, count), require=("lv",))
     lines = [
         "phase detector and pump balance at held vctrl",
         f".include {env['header']}",
@@ -181,10 +202,20 @@ def balance_deck(env, cells_path, vctrl, drivers, code=PUMP_CODE):
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data} {probes}",
+        *limits,
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n", data
+
+
+def chain_devices(cells_text, pfd_ports, count):
+    """Kit devices of every chain's phase detector and pump, for the terminal limits."""
+    devices = []
+    for k in range(1, count + 1):
+        devices += netlist.flatten(cells_text, "vp_pfd", f"xpfd{k}", pfd_nets(k, pfd_ports))
+        devices += netlist.flatten(cells_text, "vp_cp", f"xcp{k}", pump_nets(k))
+    return devices
 
 
 # MEASUREMENT
@@ -216,7 +247,7 @@ def zero_charge(offsets, charges, current):
 
     Near the crossing the charge must rise with the offset at a slope between half and four
     times the pump current, because otherwise the pulses did not overlap or the run did not
-    settle. The pump's own slope lies well above its current (1.5 times at tt, 2.5 at slow).
+    settle.
     """
     offsets = np.asarray(offsets, dtype=float)
     charges = np.asarray(charges, dtype=float)
@@ -236,6 +267,30 @@ def zero_charge(offsets, charges, current):
     if not current / 2 < gain < current * 4:
         raise BenchError(f"charge gain {gain * 1e6:.1f} uA against a pump current of {current * 1e6:.0f} uA")
     return float(zero), float(gain)
+
+
+def pulse_widths(t, ref, fb, upb, dn, vdd, zero):
+    """Widths of the pump's UP pulse (upb low) and DN pulse (dn high) at half the supply,
+    interpolated at the zero-charge offset."""
+    ref_edges = measure.crossings(t, ref, vdd / 2, "rise")[SETTLE_CYCLES:]
+    ref_edges = ref_edges[ref_edges + PERIOD / 2 <= t[-1]]
+    offsets = measure.edge_offsets(ref_edges, measure.crossings(t, fb, vdd / 2, "rise"))
+    widths = []
+    for signal, edge in ((upb, "fall"), (dn, "rise")):
+        starts = measure.crossings(t, signal, vdd / 2, edge)
+        ends = measure.crossings(t, signal, vdd / 2, "rise" if edge == "fall" else "fall")
+        cycle = []
+        for reference in ref_edges:
+            start = starts[(starts > reference - PERIOD / 2) & (starts < reference + PERIOD / 2)]
+            if start.size != 1:
+                raise BenchError("a pump pulse is missing or doubled in a cycle")
+            end = ends[ends > start[0]]
+            if end.size == 0:
+                raise BenchError("a pump pulse does not end")
+            cycle.append(end[0] - start[0])
+        order = np.argsort(offsets)
+        widths.append(float(np.interp(zero, offsets[order], np.array(cycle)[order])))
+    return tuple(widths)
 
 
 def pump_current(code):
@@ -265,6 +320,22 @@ def zero_charge_offsets(env, cells_path, vctrl, drivers=("counter",), code=PUMP_
     return dict(zip(drivers, offsets_from_file(data, len(drivers), env["vdd"], code)))
 
 
+def balance_figures(env, cells_path, vctrl, drivers, code=PUMP_CODE):
+    """Zero-charge offset, charge gain and UP and DN widths at the zero for each driver, and the
+    worst sg13_lv terminal voltage of the phase detectors and pumps."""
+    deck, data = balance_deck(env, cells_path, vctrl, drivers, code, outputs=True)
+    text = run_ngspice(env, "balance", deck)
+    _, lv_max = read_limits(text)
+    results = offsets_from_file(data, len(drivers), env["vdd"], code)
+    waves = measure.read_wrdata(data)
+    figures = {}
+    for k, (name, (zero, gain)) in enumerate(zip(drivers, results), start=1):
+        widths = pulse_widths(waves["time"], waves[f"v(ref{k})"], waves[f"v(fb{k})"], waves[f"v(upb{k})"],
+                              waves[f"v(dn{k})"], env["vdd"], zero)
+        figures[name] = (zero, gain) + widths
+    return figures, lv_max
+
+
 def zero_charge_offset(env, cells_path, vctrl, code=PUMP_CODE):
     """Zero-charge offset with fb from a copy of the counter's output stage and its load."""
     return zero_charge_offsets(env, cells_path, vctrl, ("counter",), code)["counter"][0]
@@ -274,16 +345,26 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--vctrl", type=float, default=0.48, help="held vctrl, V")
     parser.add_argument("--drivers", default=",".join(DRIVERS), help="fb drivers, comma-separated")
+    parser.add_argument("--locked", action="store_true", help="hold vctrl at the corner's lock point")
     arguments = parser.parse_args()
     env = corner()
+    vctrl = arguments.vctrl
+    if arguments.locked:
+        if env["name"] not in LOCKED_VCTRL:
+            raise BenchError(f"no lock point known for corner {env['name']}")
+        vctrl = LOCKED_VCTRL[env["name"]]
     cells = env["dir"] / "cells.sp"
     cells.write_text(env["netlist"].read_text())
-    offsets = zero_charge_offsets(env, cells, arguments.vctrl, tuple(arguments.drivers.split(",")))
-    for driver, (offset, gain) in offsets.items():
+    figures, lv_max = balance_figures(env, cells, vctrl, tuple(arguments.drivers.split(",")))
+    print(f"vctrl_v = {vctrl:.6g}")
+    for driver, (offset, gain, up_width, dn_width) in figures.items():
         print(f"balance_{driver}_ps = {offset * 1e12:.6g}")
         print(f"gain_{driver}_ua = {gain * 1e6:.6g}")
-    spread = max(offset for offset, _ in offsets.values()) - min(offset for offset, _ in offsets.values())
-    print(f"balance_spread_ps = {spread * 1e12:.6g}")
+        print(f"up_width_{driver}_ps = {up_width * 1e12:.6g}")
+        print(f"dn_width_{driver}_ps = {dn_width * 1e12:.6g}")
+    offsets = [offset for offset, *_ in figures.values()]
+    print(f"balance_spread_ps = {(max(offsets) - min(offsets)) * 1e12:.6g}")
+    print(f"lv_max = {lv_max:.6g}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"balance_cpu_s = {usage.ru_utime + usage.ru_stime:.4g}")
 
