@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The settle run's static phase error of 30.8 ps at tt was set by the PFD's input edges. fb from a 2/4 um inverter moved the PFD's zero-charge point by 16 ps and a 30 fF load by 34 ps, and the settle run drove fb from an edge that no block makes.
      - serious
      - Identical receivers in front of both PFD inputs, equal 10 fF wire loads on ref and fb, the output buffer fed from the PFD's own reference tap, and the settle run's fb driven through a copy of the counter's output stage and its load.
-     - static_phase_error at every corner, with balance_ps (the held-vctrl zero-charge offset of PFD and pump, volute/balance.py) printed beside it by the loop bench: 16.7 ps against 16.7 ps at tt and 8.5 ps against 8.8 ps at slow in the CI run; fast is not measured yet (signoff/pending). The balance bench (benches/dev/pump.toml) moved by 6.8 to 14.7 ps across the three fb drivers, down from 33 to 71 ps (doc/notes/pfd-inputs.md).
+     - static_phase_error at every corner, with balance_ps (the held-vctrl zero-charge offset of PFD and pump, volute/balance.py) printed beside it by the loop bench: 2.8 ps against a balance of +5.9 ps at tt, 3.2 ps against −5.2 ps at slow and 3.9 ps against −0.5 ps at fast in the CI run of commit e58d0d5, after the PFD was rebuilt (doc/notes/pfd-inputs.md). The balance bench (benches/dev/pump.toml) moved by 6.8 to 14.7 ps across the three fb drivers, down from 33 to 71 ps (doc/notes/pfd-inputs.md).
    * - T2
      - The whole deck did not start at slow (operating point) and at fast ('timestep too small' at vp_bias xqref). xqref and other npn13G2 sat in saturation.
      - serious
@@ -111,7 +111,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The loop run's hold pulse connected vctrl to vmid for 2 ns and kicked it from 0.48 to 0.556 V, so the settle run mixed the step with a frequency kick.
      - moderate
      - A freeze input holds the PFD in reset without the vmid switch. The loop run starts with freeze released and hold low.
-     - model_agreement at every corner (10.2 % at tt, 36.4 % at slow, missed and pending), and the lock plot (doc/plots/lock_tt.png), which shows the step alone.
+     - model_agreement at every corner (1.9 % at tt, 1.2 % at slow and 2.2 % at fast in the CI run of commit e58d0d5, after the rebuilt PFD removed the extra charge near lock that the model did not carry), and the lock plot (doc/plots/lock_tt.png), which shows the step alone.
    * - T7
      - At fast, 125 C and low supply the vco bench gave no full cycle at vctrl = 0.625 V.
      - moderate

@@ -53,7 +53,7 @@ def lock_transient():
     """The settle run of the two-run method: transistor PFD, pump, filter and monitor,
     with the oscillator and dividers as the model fitted at the same corner. The real-number
     model's offsets are drawn beside it where the same run compared them."""
-    path = find("*/spec/loop/tt/settle.txt")
+    path = find("*/spec/loop/tt/settle/settle.txt")
     data = measure.read_wrdata(path)
     t = data["time"]
     vdd_half = 0.5 * np.max(data["v(ref)"])

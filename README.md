@@ -24,28 +24,28 @@ Figures from the benches of signoff/volute.toml at the corners of signoff/volute
 | Worst npn13G2 Vce, ring and V-to-I | at most 1.5 V | 1.33 V | 1.21 V | 1.42 V | vco, schematic |
 | Worst sg13_lv terminal voltage, ring and V-to-I | at most 1.3 V | 1.20 V | 1.14 V | 1.26 V | vco, schematic |
 | Worst sg13_lv terminal voltage, supply ramp from 0 V | at most 1.3 V | | | 1.26 V | ramp, schematic |
-| Jitter-transfer bandwidth, least and greatest over N and bands | 3 to 6 MHz | 4.50, 4.90 MHz | 4.26, 4.98 MHz | 4.90, 5.18 MHz | model, model |
-| Phase margin with the sampling delay, least | at least 55 deg | 63.2 deg | 62.6 deg | 62.7 deg | model, model |
+| Jitter-transfer bandwidth, least and greatest over N and bands | 3 to 6 MHz | 4.51, 4.91 MHz | 4.27, 5.00 MHz | 4.91, 5.19 MHz | model, model |
+| Phase margin with the sampling delay, least | at least 55 deg | 63.0 deg | 62.5 deg | 62.6 deg | model, model |
 | Cold start to lock, band search included, worst N (stretch) | at most 10 us | 8.10 us | 6.72 us | 8.08 us | model, model |
-| Locked, from preset codes and a 0.2 ns reference step | 1 | 1 | 1 | not measured | loop, settle and check runs, schematic |
-| Lock time | | 510 ns | 410 ns | | loop, settle run, schematic |
-| Static phase error | at most 25 ps | 16.7 ps | 8.5 ps | not measured | loop, settle run, schematic |
-| Held-vctrl balance of PFD and pump | | 16.7 ps | 8.8 ps | | loop, balance run, schematic |
-| Reference spur | at most −35 dBc | −70.0 dBc | −68.9 dBc | | loop, settle run, schematic |
-| Model step response against the transistors | at most 20 % | 10.2 % | 36.4 % (missed) | | loop, settle run and model, schematic and model |
-| 32 output cycles in every feedback period, correction of the right sign | | both | both | | loop, check run, schematic |
-| Power, both supplies | at most 90 mW at tt | 66.9 mW | 57.7 mW (not bound) | | loop, check run, schematic |
-| Worst npn13G2 Vce, whole deck | at most 1.5 V | 1.38 V | 1.35 V | | loop, slice run, schematic |
-| Worst sg13_lv terminal voltage, whole deck | at most 1.3 V | 1.42 V (missed, PFD fb receiver) | 1.34 V (missed) | | loop, slice run, schematic |
-| Count error, next faster band at vctrl = vdd | at most 0.1 | 0.0074 | 0.0035 | | loop, preset run, schematic |
+| Locked, from preset codes and a 0.2 ns reference step | 1 | 1 | 1 | 1 | loop, settle and check runs, schematic |
+| Lock time | | 640 ns | 650 ns | 480 ns | loop, settle run, schematic |
+| Static phase error | at most 25 ps | 2.8 ps | 3.2 ps | 3.9 ps | loop, settle run, schematic |
+| Held-vctrl balance of PFD and pump (fb later is positive) | | +5.9 ps | −5.2 ps | −0.5 ps | loop, balance run, schematic |
+| Reference spur | at most −35 dBc | −65.9 dBc | −64.1 dBc | −67.9 dBc | loop, settle run, schematic |
+| Model step response against the transistors | at most 20 % | 1.9 % | 1.2 % | 2.2 % | loop, settle run and model, schematic and model |
+| 32 output cycles in every feedback period, correction of the right sign | | both | both | both | loop, check run, schematic |
+| Power, both supplies | at most 90 mW at tt | 67.0 mW | 57.7 mW (not bound) | 77.1 mW (not bound) | loop, check run, schematic |
+| Worst npn13G2 Vce, whole deck | at most 1.5 V | 1.39 V | 1.35 V | 1.43 V | loop, check run, schematic |
+| Worst sg13_lv terminal voltage, whole deck | at most 1.3 V | 1.34 V (missed, PFD fb receiver) | 1.27 V | 1.37 V (missed) | loop, check run, schematic |
+| Count error, next faster band at vctrl = vdd | at most 0.1 | 0.0072 | 0.0045 | 0.0069 | loop, preset run, schematic |
 | Worst npn13G2 Vce with pd high | at most 1.5 V | 1.95 V (missed) | 2.00 V (missed) | 1.96 V (missed) | pd, schematic |
-| Worst sg13_lv terminal voltage with pd high | at most 1.3 V | 1.26 V | 1.17 V | 1.32 V (missed) | pd, schematic |
+| Worst sg13_lv terminal voltage with pd high | at most 1.3 V | 1.21 V | 1.15 V | 1.26 V | pd, schematic |
 
-The logic bench (`signoff sim signoff/volute.toml logic`, RTL and model in Icarus, no corner) runs 18 cases with 0 failures and one listed miss (the drift case, tests/cases/logic_misses.txt), raises cal_fail in the unreachable case, and leaves no output unknown after reset. Every figure above is from the CI run of commit 7ead8f9 (`make check` in a clean clone), whose loop bench stopped at fast in its preset (signoff/pending).
+The logic bench (`signoff sim signoff/volute.toml logic`, RTL and model in Icarus, no corner) runs 18 cases with 0 failures and one listed miss (the drift case, tests/cases/logic_misses.txt), raises cal_fail in the unreachable case, and leaves no output unknown after reset. Every figure above is from the CI run of commit e58d0d5 (`.ci/run` in a clean clone with an empty HOME).
 
-The loop figures come from the two runs of benches/loop.py (doc/notes/loop-bench.md). Lock, lock time, static phase error and spur are from the settle run, in which the bias, PFD, pump, filter and monitor are transistors and the oscillator and dividers are a model fitted at the same corner, driving fb through a copy of the counter's output stage. The count, the correction sign and the power are from the check run, ten reference cycles of the whole transistor deck started in lock with the reference 0.2 ns late. balance_ps is the zero-charge offset of PFD and pump with vctrl held, printed beside the static phase error. The one whole transistor run to lock at tt (`make tt-full`, first loop's netlist) acquired in about 160 ns and stopped at 700 ns with 'timestep too small' (doc/notes/tt-full.md).
+The loop figures come from the two runs of benches/loop.py (doc/notes/loop-bench.md). Lock, lock time, static phase error and spur are from the settle run, in which the bias, PFD, pump, filter and monitor are transistors and the oscillator and dividers are a model fitted at the same corner, driving fb through a copy of the counter's output stage. The count, the correction sign, the power and the device limits are from the check run, the whole transistor deck from the preset, which holds the reference low until the first feedback edge that the PFD acts on and then runs ten reference cycles with the reference 0.2 ns late. balance_ps is the zero-charge offset of PFD and pump with vctrl held, printed beside the static phase error. The one whole transistor run to lock at tt (`make tt-full`, first loop's netlist) acquired in about 160 ns and stopped at 700 ns with 'timestep too small' (doc/notes/tt-full.md).
 
-Every loop deck starts from the operating points of three of its parts with the bandgap core held at the state of its own supply ramp (doc/notes/corner-start.md). No simulator setting was added for the corners.
+Every loop deck starts from the operating points of three of its parts with the bandgap core held at the state of its own supply ramp (doc/notes/corner-start.md). Every deck with the ring places a breakpoint every 6 ps over its first nanosecond, which keeps the time step near 1 ps while the ring starts and let the fast corner run. No simulator option was added for the corners, and the settle deck runs at reltol 3e-4 to save CPU time (doc/notes/loop-runtime.md).
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
 

@@ -37,7 +37,30 @@ For each run the offsets are taken from its own lock value, the mean of the offs
 
 The static offsets of the two runs differ (the model's PFD delays against the transistor phase error), and the settle run's first offset is a little short of 0.2 ns because of the output stage's delay. Both are taken out by the lock value and the normalisation, so the figure compares the shape and speed of the response alone.
 
-## Results at tt
+## Results
+
+The CI run of commit e58d0d5 (`.ci/run` in a clean clone, schematic) at the three corners, with the PFD rebuilt as in doc/notes/pfd-inputs.md, the check run finding its own first feedback edge and the settle deck at reltol 3e-4.
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| band, vctrl_fit, vctrl_preset | 8, 0.635 V, 0.698 V | 4, 0.667 V, 0.733 V | 12, 0.546 V, 0.539 V | fit, preset |
+| fit_error_pct | 1.65 % | 1.65 % | −0.21 % | preset |
+| rail_count_error | 0.0072 | 0.0045 | 0.0069 | preset |
+| locked | 1 | 1 | 1 | settle and check |
+| lock_time_ns | 640 | 650 | 480 | settle |
+| phase_error_ps (signed, fb later is positive) | +2.8 | −3.2 | −3.9 | settle |
+| balance_ps | +5.9 | −5.2 | −0.5 | balance |
+| spur_dbc | −65.9 | −64.1 | −67.9 | settle |
+| step_error_pct | 1.9 | 1.2 | 2.2 | settle and model |
+| check offset, first and last | −201 to −10 ps | −201 to −47 ps | −201 to −39 ps | check |
+| power_mw | 67.0 | 57.7 | 77.1 | check |
+| vce_max | 1.39 V (x1.xobuf.xqsib) | 1.35 V (x1.xobuf.xqsqb) | 1.43 V (x1.xdiv4.xqfpt) | check |
+| lv_max | 1.34 V (x1.xpfd.xmsp1, missed) | 1.27 V (x1.xpfd.xmsp1) | 1.37 V (x1.xpfd.xmfn1, missed) | check |
+| cpu_total_s | 1154 | 1052 | 1432 | all runs |
+
+With the rebuilt PFD the model and the transistors agree within 2.2 % at every corner, against 10.2 % and 36.4 % at tt and slow before, and the static phase error fell to 3 to 4 ps. The loop now settles more slowly than with the old PFD, whose extra charge near lock (1.5 to 2.5 times the pump current) the model did not carry, so the lock time is 480 to 650 ns against 330 to 520 ns with the old PFD, and the check run's last offset is −10 to −47 ps instead of +22 to +27 ps. The device limits are read over the whole check run since the slice run was merged into it, which showed overshoots at the old PFD's wide NAND (1.48 to 1.54 V) that the slice, with the reference held low, never reached. The worst lv device at tt and fast now sits on the fb receiver's first-stage node.
+
+## First results at tt
 
 Two runs of `signoff sim signoff/volute.toml loop --corner tt` on the schematic, with the PFD held by freeze. Run A had the PFD receivers, the fit and the model merged. Run B (`--out build/runs/tt5`) had, in addition, the whole-deck start from the operating points of its parts, the static counter, the resized duty detector and the filtered centring DAC. The settle figures are from the settle run, the count, correction and power from the check run, and the device limits from the slice.
 
