@@ -105,8 +105,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - T5
      - CI took 187 CPU minutes and 55 to 62 minutes on 8 cores, more than a 2-core machine can finish in 120 minutes.
      - serious
-     - A CPU budget of 150 minutes for the whole of CI, the bias started without long waits, a lean preset that reuses the fit's ring points, a slice that stops after the first feedback edge, fewer and larger devices in the duty detector.
-     - doc/notes/ci-time.md, from the CI run, bench by bench and corner by corner: 116 CPU minutes and 33.8 minutes of wall time on 8 cores, the wall time over its aim (signoff/pending).
+     - A CPU budget of 150 minutes for the whole of CI, the bias started without long waits, a lean preset that reuses the fit's ring points, a check run that finds its own first feedback edge in place of a separate slice, the settle, balance and model runs in a second process beside the check run, the settle deck at reltol 3e-4, fewer and larger devices in the duty detector.
+     - doc/notes/ci-time.md, from the CI run of commit e58d0d5, bench by bench and corner by corner: 97.5 CPU minutes and 23.6 minutes of wall time on 8 cores, with the loop bench at all three corners.
    * - T6
      - The loop run's hold pulse connected vctrl to vmid for 2 ns and kicked it from 0.48 to 0.556 V, so the settle run mixed the step with a frequency kick.
      - moderate
