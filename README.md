@@ -51,7 +51,7 @@ Every loop deck starts from the operating points of three of its parts with the 
 
 ![Lock at tt](doc/plots/lock_tt.png)
 
-The plots are written by doc/plots/make_plots.py from the last vco and loop runs at tt (`make plots`). The lock plot is from the loop bench at tt in the CI run of commit e58d0d5, the tuning plot from an earlier vco run of the same ring.
+The plots are written by doc/plots/make_plots.py from the last vco and loop runs at tt (`make plots`). The lock plot is from the loop bench at tt in the CI run of commit e58d0d5, the tuning plot from an earlier vco run at tt.
 
 ## Using it
 
