@@ -1,6 +1,6 @@
 # CI time
 
-The figures below come from one run of `.ci/run` in a clean clone of commit e58d0d5 with an empty HOME, on the 8-core machine, timed by `/usr/bin/time -v`. The whole run took 23 min 35 s of wall time and 5850 s of CPU (5812 s user, 38 s system), that is 97.5 CPU minutes against the budget of 150 and 23.6 minutes against the aim of 30. On a 2-core machine the same work needs about 49 minutes of wall time at best, inside CI's 120 minutes. Another worker ran one or two ngspice processes on the machine during the run.
+The figures below come from one run of `.ci/run` in a clean clone of commit e58d0d5 with an empty HOME, on the 8-core machine, timed by `/usr/bin/time -v`. The whole run took 23 min 35 s of wall time and 5850 s of CPU (5812 s user, 38 s system), that is 97.5 CPU minutes against the budget of 150 and 23.6 minutes against the aim of 30. On a 2-core machine the same work needs about 49 minutes of wall time at best, inside CI's 120 minutes. Another worker ran one or two ngspice processes on the machine during the run. A second run of `.ci/run` on commit 10d6b79 (the same code, with docs and pending reasons changed) printed the same figures and took 28 min 39 s and 7393 s of CPU (123 minutes), while another worker's whole-deck runs shared the machine, so CPU time under load can grow by a third and still stay within the budget.
 
 signoff starts eight benches at once. The loop bench at fast starts 84 s in, when the first model bench ends, and sets the wall time: it ends 1300 s after the start, and the two fault reruns then take another 103 s.
 
