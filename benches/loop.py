@@ -225,14 +225,17 @@ def reference_pwl(first_edge, stop, vdd, edge=100e-12):
     return "pwl(" + " ".join(points) + ")"
 
 
-def part_state(env, name, controls, vctrl, part, keep):
-    """Node voltages of one part of vp_top in its operating point, vctrl forced."""
+def part_state(env, name, controls, vctrl, part, keep, fb_level=0.0):
+    """Node voltages of one part of vp_top in its operating point, vctrl forced.
+
+    A part without the counter holds fb at fb_level, the counter's level in the first part,
+    so that the PFD's receiver starts in the state of its input.
+    """
     model = netlist.keep_instances(top_text(), "volute_pll", keep, f"volute_{part}")
     path = env["dir"] / f"{name}_{part}.raw"
     body = [
         f"vforce x1.vctrl 0 dc {vctrl}",
-        # The feedback input has no driver in the pump part
-        "rstartfb fb 0 10k" if "xtspc" not in keep else "",
+        *([f"vstartfb fbstart 0 dc {fb_level:.6g}", "rstartfb fbstart fb 10k"] if "xtspc" not in keep else []),
         ".control",
         "set num_threads=1",
         "set filetype=ascii",
@@ -246,9 +249,13 @@ def part_state(env, name, controls, vctrl, part, keep):
 
 def deck_state(env, name, controls, vctrl):
     """Every node of vp_top, from the operating points of its parts."""
-    state, covered = {}, set()
+    state, covered, fb_level = {}, set(), 0.0
     for part, keep in START_PARTS:
-        nodes = part_state(env, name, controls, vctrl, part, keep)
+        nodes = part_state(env, name, controls, vctrl, part, keep, fb_level)
+        if "xtspc" in keep:
+            if "fb" not in nodes:
+                raise BenchError(f"the {part} part's operating point holds no fb")
+            fb_level = nodes["fb"]
         own = tuple(f"x1.{block}." for block in keep if block not in covered) if covered else ("x1.",)
         state.update({node: value for node, value in nodes.items()
                       if node.startswith(own) or node in START_NETS.get(part, [])})

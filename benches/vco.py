@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Ring oscillator tuning at one corner: every band at the window ends and mid-point."""
 
+import argparse
 import csv
 import os
 import re
@@ -8,7 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
 from volute import netlist as netlists  # noqa: E402
 
@@ -65,6 +67,12 @@ def runs():
     return plan
 
 
+def report_fmax(freq, vce_max, lv_max, currents):
+    log(f"ring: {currents[0] * 1e3:.3f} mA ring, {currents[1] * 1e3:.3f} mA V-to-I from vcc")
+    for name, value in {"fmax_ghz": freq[(0, WINDOW[1])] / 1e9, "vce_max": vce_max, "lv_max": lv_max}.items():
+        print(f"{name} = {value:.5g}")
+
+
 def report(freq, vce_max, lv_max, currents, work):
     low, mid, high = WINDOW[0], VMID, WINDOW[1]
 
@@ -99,11 +107,27 @@ def report(freq, vce_max, lv_max, currents, work):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--fmax", action="store_true",
+                        help="band 0 at the window's top only, the loads from their schematics")
+    fmax_only = parser.parse_args().fmax
     work = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     text = Path(netlist).read_text()
     cells = netlists.parse_subcircuits(text)
+    includes = [netlist]
+
+    # The ring's own configuration holds the ring alone, so its bias, V-to-I and loads
+    # come from their schematics, which signoff/volute.toml judges.
+    if fmax_only:
+        for cell in ("vp_vi", "vp_bias", "vp_obuf", "vp_div4"):
+            if cell not in cells:
+                schematic = ROOT / "analog" / f"{cell}.sp"
+                includes.append(str(schematic))
+                schematic_text = schematic.read_text()
+                cells.update(netlists.parse_subcircuits(schematic_text))
+                text += "\n" + schematic_text
     for cell in ("vp_ring", "vp_vi"):
         if cell not in cells:
             log(f"vco: {cell} is missing from {netlist}")
@@ -118,7 +142,7 @@ def main():
     # BENCH
     deck = [f"vco tuning at {os.environ.get('SIGNOFF_CORNER', 'one corner')}",
             f".include {header}",
-            f".include {netlist}",
+            *[f".include {path}" for path in includes],
             "",
             "* SUPPLIES",
             "vcc vcc 0 {vcc}",
@@ -215,7 +239,8 @@ def main():
                "save " + " ".join(sorted(saved)) + " vmring#branch vmvi#branch",
                f"set period = {1 / F_FASTEST:.4e}"]
     points = []
-    for number, (run_points, reference, margin) in enumerate(runs()):
+    plan = runs()[:1] if fmax_only else runs()
+    for number, (run_points, reference, margin) in enumerate(plan):
         if number:
             control += limits + ["destroy all", "reset"]
         if reference is None:
@@ -323,7 +348,10 @@ def main():
         log(f"vco: {len(freq)} of {len(set(points))} points measured, see vco.log")
         return 1
 
-    report(freq, vce_max, lv_max, currents, work)
+    if fmax_only:
+        report_fmax(freq, vce_max, lv_max, currents)
+    else:
+        report(freq, vce_max, lv_max, currents, work)
     return 0
 
 
