@@ -30,8 +30,8 @@ xqdn fn vbn dn vss npn13G2 Nx=1
 xrdn dn vss vss rppd w=2u l=0.81u
 
 * BAND BANK
-xcfp outp vss cap_cmim w=7.48u l=7.48u ; fixed, trimmed after extraction
-xcfn outn vss cap_cmim w=7.48u l=7.48u
+xcfp outp vss cap_cmim w=5.8u l=5.8u ; re-centred on the extracted ring, band 0 at 4.06 GHz at slow
+xcfn outn vss cap_cmim w=5.8u l=5.8u
 xcp0 outp mp0 cap_cmim w=2.5u l=2.5u ; unit sets the 3.4% top step
 xcn0 outn mn0 cap_cmim w=2.5u l=2.5u
 xmb0 mp0 band0 mn0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one switch across the pair halves its resistance

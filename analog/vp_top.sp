@@ -38,8 +38,8 @@ xw_upb upb vss cparasitic c=5f
 xw_dn dn vss cparasitic c=5f
 xw_dnb dnb vss cparasitic c=5f
 xw_vctrl vctrl vss cparasitic c=25f ; pump to V-to-I and monitor
-xw_sp sp vss cparasitic c=20f ; V-to-I to four steering pairs
-xw_sn sn vss cparasitic c=20f
+xw_sp sp vss cparasitic c=10f ; V-to-I to the ring's edge
+xw_sn sn vss cparasitic c=10f
 xw_vbn vbn vss cparasitic c=60f ; runs to every CML block
 xw_vmid vmid vss cparasitic c=15f
 xw_vlo vlo vss cparasitic c=10f
@@ -48,20 +48,14 @@ xw_ibcp ibcp vss cparasitic c=10f
 xw_ibvm ibvm vss cparasitic c=10f
 xw_ibdt ibdt vss cparasitic c=10f
 xw_ibvi ibvi vss cparasitic c=10f
-xw_c0p c0p vss cparasitic c=25f
-xw_c0n c0n vss cparasitic c=25f
-xw_c1p c1p vss cparasitic c=15f
-xw_c1n c1n vss cparasitic c=15f
-xw_c2p c2p vss cparasitic c=25f
-xw_c2n c2n vss cparasitic c=25f
-xw_c3p c3p vss cparasitic c=15f
-xw_c3n c3n vss cparasitic c=15f
-xw_e0p e0p vss cparasitic c=5f
-xw_e0n e0n vss cparasitic c=5f
+* The ring's own wiring is in its extracted netlist. Only the routes from its edge remain:
+* the I and Q collectors to the output buffer and the stage 1 and 3 taps to both dividers.
+xw_c0p c0p vss cparasitic c=15f
+xw_c0n c0n vss cparasitic c=15f
+xw_c2p c2p vss cparasitic c=15f
+xw_c2n c2n vss cparasitic c=15f
 xw_e1p e1p vss cparasitic c=15f
 xw_e1n e1n vss cparasitic c=15f
-xw_e2p e2p vss cparasitic c=5f
-xw_e2n e2n vss cparasitic c=5f
 xw_e3p e3p vss cparasitic c=15f
 xw_e3n e3n vss cparasitic c=15f
 xw_div4p div4p vss cparasitic c=10f

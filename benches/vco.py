@@ -20,7 +20,8 @@ KVCO_STEP = 0.05
 KVCO_BANDS = (0, 16, 31)
 CYCLES = 1                  # cycles measured at each band step
 KVCO_CYCLES = 2             # cycles measured at each Kvco point
-SETTLE_CYCLES = 0.2         # after a band step
+BAND_SETTLE = 0.6e-9        # after a band step, see below
+MID_BANDS = (0, 1, 16, 31)  # measured at mid-window, for the top step, the span and Kvco/f
 START_CYCLES = 3            # after the kick that starts each transient
 KVCO_SETTLE = 0.5e-9        # after the start cycles of a Kvco point
 GROUPS = ((0, 8), (8, 32))  # bands a transient; the time step limit serves the slower ones
@@ -37,23 +38,28 @@ def log(text):
 def runs():
     """Transients in order, each a list of (band, vctrl, settle), the point that sets its step, and a margin.
 
-    A settle of None means SETTLE_CYCLES after a band step and CYCLES measured, a time means
+    A settle of None means BAND_SETTLE after a band step and CYCLES measured, a time means
     KVCO_CYCLES measured after it. The reference is an index into the points of earlier runs,
     or None for the probe's fixed bound.
+
+    The drawn band lines carry about 90 fF each, and through the bench's 1 kOhm driver a
+    switch is fully on about 0.25 ns after its bit steps. At tt a step from band 0 to 9 read
+    4.04 GHz in the first period and came within 0.3 % of the settled 3.50 GHz after 0.6 ns.
     """
     plan = [([(0, WINDOW[1], None)], None, 1.0)]
     index = {(0, WINDOW[1]): 0}
     count = 1
     for vctrl in (WINDOW[1], VMID, WINDOW[0]):
         for first, last in GROUPS:
+            bands = [b for b in range(first, last) if vctrl != VMID or b in MID_BANDS]
             if vctrl == WINDOW[1] and first == 0:
                 reference, margin = 0, 1.0
             elif vctrl == WINDOW[1]:
                 reference, margin = index[(first - 1, WINDOW[1])], 1.05
             else:
                 reference, margin = index[(first, WINDOW[1])], 1.0
-            plan.append(([(b, vctrl, None) for b in range(first, last)], reference, margin))
-            for b in range(first, last):
+            plan.append(([(b, vctrl, None) for b in bands], reference, margin))
+            for b in bands:
                 index[(b, vctrl)] = count
                 count += 1
 
@@ -87,7 +93,8 @@ def report(freq, vce_max, lv_max, currents, work):
         writer.writerow(["band", "vctrl", "f_ghz"])
         for band in range(32):
             for vctrl in (low, mid, high):
-                writer.writerow([band, vctrl, f"{f(band, vctrl) / 1e9:.5f}"])
+                if (band, round(vctrl, 3)) in freq:
+                    writer.writerow([band, vctrl, f"{f(band, vctrl) / 1e9:.5f}"])
 
     log(f"vco: top step {f(0, mid) / f(1, mid) - 1:.2%}, bank span {f(0, mid) / f(31, mid):.3f} at mid-window")
     log(f"vco: {currents[0] * 1e3:.3f} mA ring, {currents[1] * 1e3:.3f} mA V-to-I from vcc")
@@ -118,10 +125,11 @@ def main():
     cells = netlists.parse_subcircuits(text)
     includes = [netlist]
 
-    # The ring's own configuration holds the ring alone, so its bias, V-to-I and loads
-    # come from their schematics, which signoff/volute.toml judges.
+    # The ring's own configuration holds the ring alone, so its V-to-I and loads come from
+    # their schematics, which signoff/volute.toml judges. The bias is the stand-in, as in
+    # the vco bench.
     if fmax_only:
-        for cell in ("vp_vi", "vp_bias", "vp_obuf", "vp_div4"):
+        for cell in ("vp_vi", "vp_obuf", "vp_div4"):
             if cell not in cells:
                 schematic = ROOT / "analog" / f"{cell}.sp"
                 includes.append(str(schematic))
@@ -201,10 +209,12 @@ def main():
                          f"xrdv{k}{m}b vcc dv{k}{m}b 0 rppd w=2u l=1.5u",
                          f"xqdt{k}{m} dt{k}{m} vbn dts{k}{m} 0 npn13G2 Nx=2",
                          f"xrdt{k}{m} dts{k}{m} 0 0 rppd w=6u l=0.89u"]
+    # The routes from the ring's edge, as in vp_top; the ring's own wiring is extracted
     deck += ["", "* WIRES"]
-    for k in range(4):
-        for side in "pn":
-            deck += [f"cwc{k}{side} c{k}{side} 0 15f", f"cwe{k}{side} e{k}{side} 0 10f"]
+    for k in (0, 2):
+        deck += [f"cwc{k}{side} c{k}{side} 0 15f" for side in "pn"]
+    for k in (1, 3):
+        deck += [f"cwe{k}{side} e{k}{side} 0 15f" for side in "pn"]
     deck += ["cwsp sp 0 10f", "cwsn sn 0 10f", "cwctrl vctrl 0 10f",
              "",
              "* START",
@@ -261,7 +271,7 @@ def main():
                     level = "$vhigh" if (b >> bit) & 1 else "0"
                     control += [f"alter vband{bit} dc={level}"]
             band = b
-            wait = f"{settle:.4e}" if settle else f"{SETTLE_CYCLES}*$period"
+            wait = f"{settle:.4e}" if settle else f"{BAND_SETTLE:.4e}"
             if position == 0:
                 control += [f"let ts = {START_CYCLES}*$period" + (f" + {wait}" if settle else ""),
                             f"let te = ts + {cycles + 0.3}*1.04*$period",

@@ -270,7 +270,8 @@ def bits(name, value, width, high):
 RING_TMAX_LIMIT = 5e-12        # vp_div4 fails to converge at 8 ps steps
 STEPS_PER_CYCLE = 50
 START_CYCLES = 2
-SETTLE_CYCLES = 1.0            # after a band step
+SETTLE_CYCLES = 1.0            # after a band step, and at least BAND_SETTLE
+BAND_SETTLE = 0.6e-9           # the drawn band lines switch a bit fully on in about 0.25 ns
 RETRIES = 6
 
 
@@ -335,7 +336,7 @@ def ring_deck(cells, env, title, vctrl, points, f_fastest, f_first):
     ]
     previous = None
     for band, ctr in points:
-        settle = f"{SETTLE_CYCLES}*$period"
+        settle = f"max({SETTLE_CYCLES}*$period, {BAND_SETTLE:.3e})"
         if previous is None:
             lines += [f"alter vband{bit} dc={vdd if (band >> bit) & 1 else 0}" for bit in range(5)]
         else:
