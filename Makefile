@@ -3,15 +3,19 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 
-.PHONY: check test signoff tt slow fast tt-full vco ramp model logic synth pd plots standin-loop crossings
+.PHONY: check test layout signoff tt slow fast tt-full vco ramp model logic synth pd plots standin-loop crossings
 
-check: test signoff
+check: layout test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn ring core and band bank, build/layout/vp_ring.gds
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vp_ring.py
+
 # Every configuration in signoff/, whole; the pending list is printed after the verdicts
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
@@ -47,7 +51,7 @@ pd:
 standin-loop:
 	signoff sim benches/standin.toml loop --corner tt
 
-plots:
+plots: layout
 	$(PYTHON) doc/plots/make_plots.py
 
 crossings:

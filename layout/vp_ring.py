@@ -20,7 +20,7 @@ TAIL_NX = 4                 # xqt
 # FLOORPLAN (um)
 GAP = 10.0          # between stage columns and between the two rows, equal so every ring link has one length
 PIN = 1.0           # ring pins sit this far from the stage's corner, both ways
-PAIR = 0.8          # p to n offset of a ring pin pair
+PAIR = 1.6          # p to n offset of a ring pin pair, wide to keep the pair's coupling low
 RAIL = 4.0          # supply straps
 NPN_W = 6.7         # npn13G2 cells abut at their outline
 Y1 = 5.93           # row 1: input, latch and follower transistors
@@ -28,7 +28,7 @@ Y2 = 19.4           # row 2 (mirrored): steering, tail and sink transistors
 
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_GDS = os.path.join(PDK, "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
-OUT = os.environ.get("VP_RING_GDS", "build/layout/vp_ring.gds")
+OUT = "build/layout/vp_ring.gds"
 
 LAYERS = {
     "M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0),
@@ -135,7 +135,7 @@ def build_stage(d):
         d.stack(st, x, y, "M2", "M3")
 
     # Collector tracks over row 1
-    cp_top, cn_top = Y1 + 2.5, Y1 + 3.3
+    cp_top, cn_top = Y1 + 2.5, Y1 + 4.1
     d.hwire(st, "M3", inn + 0.55, ln + 0.55, cp_top)
     d.hwire(st, "M3", ip + 0.55, lp + 0.55, cn_top)
     d.vwire(st, "M4", inn + 0.55, Y1 + 1.65, cp_top)
@@ -150,7 +150,7 @@ def build_stage(d):
 
     # Collector risers to the bank
     bank_y = Y2 + 15.1
-    rn, rp = ip + 0.55, sw - PIN - 2.3
+    rn, rp = ip + 0.55, sw - PIN - PAIR - 1.5
     riser_top = bank_y - 1.2
     d.vwire(st, "M4", rn, Y1 + 1.65, riser_top)
     d.vwire(st, "M4", rp, tp, riser_top)
@@ -437,10 +437,12 @@ def build_ring(d, st, geo):
         d.hwire(top, "M2", spine["band%d" % b], xright + 0.28, yc, 0.3)
         d.stack(top, spine["band%d" % b], yc, "M2", "M4")
         d.stack(top, xleft, yc, "M1", "M2")
-    d.vwire(top, "M2", xleft, -4.4, 3.2, 0.3)
-    d.stack(top, xleft, -4.4, "M2", "M3")
-    d.hwire(top, "M3", xleft, xvss, -4.4)
-    d.stack(top, xvss, -4.4, "M3", "M5")
+    # The vss return runs on both sides of the bleeds, so both rows see the same neighbours.
+    d.vwire(top, "M2", xleft, -4.4, 4.4, 0.3)
+    for y in (-4.4, 4.4):
+        d.stack(top, xleft, y, "M2", "M3")
+        d.hwire(top, "M3", xleft, xvss, y)
+        d.stack(top, xvss, y, "M3", "M5")
 
     # SUPPLIES
     # vcc rails reach a strap on the left, vss rails a strap on the right, and a Metal5 spine in
@@ -452,9 +454,8 @@ def build_ring(d, st, geo):
                 d.box(top, "TM2", -2.0, ya, width, yb)
             else:
                 d.box(top, "TM2", 0.0, ya, width + 2.0, yb)
-    vcc_top = g / 2 + rails["vcc"][1]
     vss_top = g / 2 + rails["vss_bank"][1]
-    d.box(top, "TM2", -2.0 - RAIL, -vcc_top, -2.0, vcc_top)
+    d.box(top, "TM2", -2.0 - RAIL, -vss_top, -2.0, vss_top)         # full height, as the vss strap
     d.box(top, "TM2", width + 2.0, -vss_top, width + 2.0 + RAIL, vss_top)
     ycore = g / 2 + sum(rails["vss_core"]) / 2
     d.vwire(top, "M5", xvss, -ycore, ycore, 1.0)
@@ -479,18 +480,7 @@ def main():
     d = Drawing()
     st, geo = build_stage(d)
     os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
-    if os.environ.get("VP_RING_STAGE"):
-        for name, (x, y) in geo["pins"].items():
-            d.label(st, "M3" if name[0] in "io" else "M2", name, x, y)
-        for name, y in geo["buses"].items():
-            d.label(st, "M3", name, 0.3, y)
-        for b, y in enumerate(geo["bands"]):
-            d.label(st, "M3", "band%d" % b, 0.3, y)
-        d.label(st, "TM2", "vcc", 1.0, sum(geo["rails"]["vcc"]) / 2)
-        d.label(st, "TM2", "vss", 1.0, sum(geo["rails"]["vss_core"]) / 2)
-        d.label(st, "TM2", "vss", 1.0, sum(geo["rails"]["vss_bank"]) / 2)
-    else:
-        build_ring(d, st, geo)
+    build_ring(d, st, geo)
     d.ly.write(OUT)
 
 

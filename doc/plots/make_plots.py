@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Writes the PNG plots in doc/plots from the last signoff sim runs of the vco and loop benches."""
+"""Writes the PNG plots in doc/plots from the last signoff sim runs of the vco and loop benches,
+and the ring layout picture from build/layout/vp_ring.gds (make layout)."""
 
 import csv
 import sys
@@ -83,6 +84,27 @@ def lock_transient():
     figure.savefig(HERE / "lock_tt.png")
 
 
+def ring_layout():
+    """KLayout's own view of the drawn ring core and band bank, in the kit's layer colours."""
+    import os
+
+    import klayout.lay as lay
+
+    gds = ROOT / "build" / "layout" / "vp_ring.gds"
+    if not gds.is_file():
+        raise SystemExit("build/layout/vp_ring.gds is missing; run make layout first")
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                       "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    view.set_config("text-visible", "false")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(HERE / "ring_layout.png"), 560, 1000)
+
+
+PLOTS = {"tuning": tuning_curves, "lock": lock_transient, "ring_layout": ring_layout}
+
 if __name__ == "__main__":
-    tuning_curves()
-    lock_transient()
+    for name in sys.argv[1:] or PLOTS:
+        PLOTS[name]()
