@@ -246,10 +246,10 @@ def build_stage(d):
     bleed = d.pcell("rppd", w="%gu" % BLEED[0], l="%gu" % BLEED[1])
     switches = [d.pcell("nmos", w="%gu" % w, l="%gu" % SWITCH_L, ng=1) for w in SWITCH_W]
 
-    # Cap columns, largest bit nearest the switches, fixed cap on top
+    # Cap columns, smallest bit nearest the switches, where a plate's wiring weighs most
     y = bank_y
     cap_y = {}
-    for bit in [4, 3, 2, 1, 0, "fixed"]:
+    for bit in [0, 1, 2, 3, 4, "fixed"]:
         side = FIXED_CAP if bit == "fixed" else BANK_CAPS[bit]
         cell = fixed if bit == "fixed" else caps[bit]
         for xc in (xnc, xpc):
@@ -260,7 +260,7 @@ def build_stage(d):
     # Top plates: one TopMetal1 strip a column
     for xr, xc in ((rn, xnc), (rp, xpc)):
         d.stack(st, xr, riser_top, "M4", "TM1")
-        d.box(st, "TM1", min(xr, xc) - 0.95, riser_top - 0.95, max(xr, xc) + 0.95, cap_y[4][0] + 0.1)
+        d.box(st, "TM1", min(xr, xc) - 0.95, riser_top - 0.95, max(xr, xc) + 0.95, cap_y[0][0] + 0.1)
         d.box(st, "TM1", xc - 1.0, riser_top - 0.95, xc + 1.0, cap_y["fixed"][1])
 
     # Switches, bleeds and the plate tracks below them
