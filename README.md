@@ -9,7 +9,7 @@ volute-pll is a clock-multiplier IP in IHP SG13G2 for the transmit side of a ser
  bias: bandgap, Vbg/R currents for every block
 ```
 
-Every analog block is a hand-written ngspice subcircuit on the kit's devices in analog/, one block a file. analog/vp_top.sp joins them as volute_pll with estimated wire capacitance on each routed net. The control logic is synthesisable SystemVerilog in rtl/ (sequencer, band search by frequency count, duty trim, lock and loss-of-lock detection, reference monitor, background centring and the register block, doc/registers.md). model/ holds a real-number SystemVerilog model of pump, filter, banded ring with its centring DAC and divider, which wraps the real logic and runs in Icarus. The jitter budget, the quadrature bench, the ring layout and the logic's OpenROAD flow are not built yet (signoff/pending).
+Every analog block is a hand-written ngspice subcircuit on the kit's devices in analog/, one block a file. analog/vp_top.sp joins them as volute_pll with estimated wire capacitance on each routed net. The control logic is synthesisable SystemVerilog in rtl/ (sequencer, band search by frequency count, duty trim, lock and loss-of-lock detection, reference monitor, background centring and the register block, doc/registers.md). model/ holds a real-number SystemVerilog model of pump, filter, banded ring with its centring DAC and divider, which wraps the real logic and runs in Icarus. The ring core and band bank are drawn by layout/vp_ring.py, DRC clean and LVS matched (doc/notes/ring-layout.md), but the loop still simulates the schematic ring. The jitter budget, the quadrature bench and the logic's OpenROAD flow are not built yet (signoff/pending).
 
 ## Results
 
@@ -51,14 +51,16 @@ Every loop deck starts from the operating points of three of its parts with the 
 
 ![Lock at tt](doc/plots/lock_tt.png)
 
-The plots are written by doc/plots/make_plots.py from the last vco and loop runs at tt (`make plots`). The lock plot is from the loop bench at tt in the CI run of commit e58d0d5, the tuning plot from an earlier vco run at tt.
+![Ring core and band bank layout](doc/plots/ring_layout.png)
+
+The plots are written by doc/plots/make_plots.py from the last vco and loop runs at tt and from build/layout/vp_ring.gds (`make plots`). The lock plot is from the loop bench at tt in the CI run of commit e58d0d5, the tuning plot from an earlier vco run at tt.
 
 ## Using it
 
 | Command | What it runs |
 |---|---|
 | `make tt` | the transistor loop at the typical corner, printing its figures |
-| `make check` | what CI runs: the tests, `signoff run` on each configuration in signoff/, then signoff/pending |
+| `make check` | what CI runs: the layout, the tests, `signoff run` on each configuration in signoff/, then signoff/pending |
 | `make slow`, `make fast` | the loop at the other corners |
 | `make vco`, `make ramp` | ring tuning at three corners, supply ramp at fast |
 | `make model` | block measurements, fit, loop model and model cold start at three corners |
@@ -67,15 +69,17 @@ The plots are written by doc/plots/make_plots.py from the last vco and loop runs
 | `make pd` | the whole deck with pd high at three corners |
 | `make tt-full` | one whole transistor run from the preset to lock, hours long |
 | `make crossings` | the vco bench at slow and cold, and at fast, hot and low supply |
+| `make layout` | build/layout/vp_ring.gds, the drawn ring core and band bank (doc/notes/ring-layout.md) |
 | `make plots` | doc/plots/*.png from the last runs |
 
-The project needs ngspice 45 with the OSDI models of the IHP SG13G2 kit (0.3.0) under $PDK_ROOT, Icarus Verilog 13, Yosys with read_slang, Python 3 with NumPy and pytest (matplotlib for the plots), and `signoff`, the project's sign-off command, installed on the machine. `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in signoff/pending with its reason, and CI prints that list after the verdicts.
+The project needs ngspice 45 with the OSDI models of the IHP SG13G2 kit (0.3.0) under $PDK_ROOT, Icarus Verilog 13, Yosys with read_slang, KLayout 0.30 for the layout, Python 3 with NumPy and pytest (matplotlib for the plots), and `signoff`, the project's sign-off command, installed on the machine. `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in signoff/pending with its reason, and CI prints that list after the verdicts.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | analog/ | one subcircuit a block, and vp_top.sp |
+| layout/ | the layout script of the ring core and band bank |
 | rtl/ | the control logic, one module a file |
 | model/ | the real-number model and its Icarus testbenches |
 | benches/ | bench scripts and decks, bench-only stand-ins (benches/standins/), development configurations (benches/dev/) |
