@@ -26,8 +26,7 @@ NPN_W = 6.7         # npn13G2 cells abut at their outline
 Y1 = 5.93           # row 1: input, latch and follower transistors
 Y2 = 19.4           # row 2 (mirrored): steering, tail and sink transistors
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT_GDS = os.path.join(PDK, "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
+KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"     # under $PDK_ROOT
 OUT = "build/layout/vp_ring.gds"
 
 LAYERS = {
@@ -48,7 +47,7 @@ class Drawing:
         self.idx = {name: self.ly.layer(*ld) for name, ld in LAYERS.items()}
         self.pin_idx = {m: self.ly.layer(LAYERS[m][0], 2) for m in METALS}
         kit = pya.Layout()
-        kit.read(KIT_GDS)
+        kit.read(os.path.join(os.environ["PDK_ROOT"], KIT_GDS))
         self.npn = self.ly.create_cell("npn13G2_kit")
         self.npn.copy_tree(kit.cell("npn13G2"))
 
@@ -91,7 +90,7 @@ class Drawing:
 
 def stage_width():
     column = max(BANK_CAPS + [FIXED_CAP]) + 1.2
-    return 2 * (0.3 + column + 0.8 + 8.0) + 10.0
+    return 2 * (0.3 + column + 0.8 + 8.0) + 10.0     # two cap columns and bleed lanes, switch lane
 
 
 def build_stage(d):

@@ -25,7 +25,7 @@ Inside a stage, from the row gap outward:
 - row 3: steering and tail degeneration, sink degeneration and the two loads;
 - the band bank.
 
-The bank has one cap column for each collector (n on the left, p on the right), five bleeds beside each column and the five switches in the middle lane. The smallest bit sits nearest the switches, because a plate's wiring weighs most against the 10 fF unit, and the fixed capacitor sits on top, where its bottom plate reaches the vss rail. The 57 um bleeds are straight and run the full height of the bank, plate end at the bottom and vss end at the top. The stage is 50.6 um by 104.2 um.
+The bank has one cap column for each collector (n on the left, p on the right), five bleeds beside each column and the five switches in the middle lane. The smallest bit sits nearest the switches, because a plate's wiring weighs most against the 10 fF unit, and the fixed capacitor sits on top, where its bottom plate reaches the vss rail. The 57 um bleeds are straight and run the full height of the bank, plate end at the bottom and vss end at the top. The stage is 50.6 um by 104.2 um. doc/plots/ring_layout.png is KLayout's view of build/layout/vp_ring.gds in the kit's colours (`make plots`).
 
 ## Wiring
 
