@@ -54,7 +54,7 @@ Stage 3 closes the ring into stage 0 with its pair crossed. c3p runs up the left
 ## Devices
 
 - npn13G2 with Nx=1 is the kit's cell from sg13g2_pr.gds. The cells abut at their outline (6.7 um by 7.11 um), the pitch at which the deck passes.
-- The tail xqt (Nx=4) has no kit cell of its size, so it is the kit's npn13G2 PCell with Nx=4, one device as in the schematic. It passes DRC and LVS in the block.
+- The tail xqt (Nx=4) has no kit cell of its size, so it is the kit's KLayout npn13G2 PCell with Nx=4, one device as in the schematic. It passes DRC and LVS in the block. Drawn with Nx=1, the same PCell differs from the kit's cell only in its pin shapes (an XOR of every layer), so the generator that the deck refuses is Magic's, not KLayout's.
 - rppd, cap_cmim and sg13_lv_nmos are the kit's PCells at the schematic's sizes. The nmos PCell draws no gate contact, so the script adds one above each switch.
 - Substrate ties are ptap1 cells of 1 um, five a stage under the core vss rail and three beside the switches, all on the one vss net.
 - vdd has no device in vp_ring. Its port is a 1 um Metal3 stub at the left edge with a pin label, and LVS matches it as a port with nothing on it.
@@ -101,7 +101,7 @@ At slow the extracted ring in this deck stays 1% under the 3.3 GHz of ring_fmax.
 
 ## Resizing
 
-We drew the block with the fixed capacitor at 5 um and at 12 um, each against a copy of the schematic with the same size. DRC and LVS passed both, and the stage grows wider once the fixed capacitor is the largest. The script stops with an error if the cap column comes within 4 um of the bleed tops (a fixed capacitor of about 24 um).
+We drew the block with the fixed capacitor at 5, 12 and 20 um, each against a copy of the schematic with the same size, and changed nothing else. DRC and LVS passed all three, and the stage grows wider once the fixed capacitor is the largest (35636 um² at 20 um). The script stops with an error if the cap column comes within 4 um of the bleed tops (a fixed capacitor of about 24 um).
 
 ## Design failures
 
