@@ -6,7 +6,7 @@ The ring core and its band bank (vp_ring) are drawn by layout/vp_ring.py, a klay
 
 One stage cell (vp_ring_stage) is placed four times in two rows. Stages 0 and 1 form the upper row. Stages 3 and 2 form the lower row, turned by 180 degrees, so stage 2 is the image of stage 0 and stage 3 the image of stage 1. The I taps (stage 0) and the Q taps (stage 2) therefore see the same wiring, and the divider's stage (1) and the dummy's stage (3) drive the same links.
 
-Each stage takes its inputs at its lower left corner and gives its outputs at its lower right corner, with both pins of a pair 1 um (PIN) from the stage edges. The column gap and the row gap are both 10 um (GAP). Every link therefore runs PIN + GAP + PIN = 12 um:
+Each stage takes its inputs at its lower left corner and gives its outputs at its lower right corner. The p pin of a pair sits 1 um (PIN) from both edges of its corner and the n pin 2.6 um (PIN + PAIR). The column gap and the row gap are both 10 um (GAP), so every p wire runs 12 um and every n wire 15.2 um, whichever gap it crosses:
 
 | Link | Crosses | Layer |
 |---|---|---|
@@ -47,8 +47,8 @@ The control buses cross the block on Metal3 in both rows and meet on eight Metal
 
 Stage 3 closes the ring into stage 0 with its pair crossed. c3p runs up the left side on Metal4, steps 1.6 um sideways on Metal4 in the middle of the row gap and enters stage 0 as inn. c3n drops to Metal3 for 2 um to pass under that step and enters stage 0 as inp. What differs from the other links:
 
-- each crossover wire is 1.6 um longer, and c3n has two more vias;
-- c3p ends with 21.8 fF of wiring against 21.3 fF on c1p, its image in the other row gap; c3n and c1n agree within 0.03 fF;
+- c3p joins a p pin to an n pin, so it runs 15.2 um against 12 um on c1p, its image in the other row gap, and ends with 21.8 fF of wiring against 21.3 fF;
+- c3n runs 15.2 um like c1n, but 3.6 um of it on Metal3 with two more vias, and the two agree within 0.03 fF;
 - the two horizontal links cross the eight control spines and the vss spine on Metal4 and Metal5, the two vertical links cross nothing.
 
 ## Devices
@@ -56,7 +56,7 @@ Stage 3 closes the ring into stage 0 with its pair crossed. c3p runs up the left
 - npn13G2 with Nx=1 is the kit's cell from sg13g2_pr.gds. The cells abut at their outline (6.7 um by 7.11 um), the pitch at which the deck passes.
 - The tail xqt (Nx=4) has no kit cell of its size, so it is the kit's KLayout npn13G2 PCell with Nx=4, one device as in the schematic. It passes DRC and LVS in the block. Drawn with Nx=1, the same PCell differs from the kit's cell only in its pin shapes (an XOR of every layer), so the generator that the deck refuses is Magic's, not KLayout's.
 - rppd, cap_cmim and sg13_lv_nmos are the kit's PCells at the schematic's sizes. The nmos PCell draws no gate contact, so the script adds one above each switch.
-- Substrate ties are ptap1 cells of 1 um, five a stage under the core vss rail and three beside the switches, all on the one vss net.
+- Substrate ties are ptap1 cells of 1 um, five a stage under the core vss rail and three above the switches, all on the one vss net.
 - vdd has no device in vp_ring. Its port is a 1 um Metal3 stub at the left edge with a pin label, and LVS matches it as a port with nothing on it.
 
 ## Figures
