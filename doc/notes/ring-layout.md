@@ -97,6 +97,15 @@ Before the ring bench exists we ran one check deck in build/ (not committed): th
 | slow | 3.927 GHz | 3.269 GHz | 0.83 |
 | fast | 5.506 GHz | 4.463 GHz | 0.81 |
 
+The same deck at tt with vctrl at mid-window (0.575 V) gives the steps of the bank:
+
+| Step | schematic ring | extracted ring |
+|---|---|---|
+| band 0 to band 1 (top step) | 4.357 to 4.201 GHz, 3.7% | 3.580 to 3.489 GHz, 2.6% |
+| band 7 to band 8 (largest carry) | 3.308 to 3.134 GHz, 5.6% | 2.876 to 2.707 GHz, 6.2% |
+
+The plate wiring shrinks the top step and widens the carry, as expected from the weight it takes from bit 0. Both stay within the 13.7% that one band spans over the vctrl window.
+
 At slow the extracted ring in this deck stays 1% under the 3.3 GHz of ring_fmax. The product's loads and routes are not drawn yet, so the ring bench decides, and the fixed capacitors (about 85 fF on each collector) are the place to recover it.
 
 ## Resizing
