@@ -2,7 +2,7 @@ import os
 import sys
 import traceback
 
-import pya
+import klayout.db as db
 
 # DEVICE SIZES (um), as in analog/vp_ring.sp
 LOAD = (4.0, 1.65)          # xrlp, xrln (w, l)
@@ -42,11 +42,11 @@ CUT_SIZE = [0.19, 0.19, 0.19, 0.19, 0.42, 0.9]
 
 class Drawing:
     def __init__(self):
-        self.ly = pya.Layout()
+        self.ly = db.Layout()
         self.ly.dbu = 0.001
         self.idx = {name: self.ly.layer(*ld) for name, ld in LAYERS.items()}
         self.pin_idx = {m: self.ly.layer(LAYERS[m][0], 2) for m in METALS}
-        kit = pya.Layout()
+        kit = db.Layout()
         kit.read(os.path.join(os.environ["PDK_ROOT"], KIT_GDS))
         self.npn = self.ly.create_cell("npn13G2_kit")
         self.npn.copy_tree(kit.cell("npn13G2"))
@@ -58,7 +58,7 @@ class Drawing:
         return cell
 
     def box(self, cell, layer, x1, y1, x2, y2):
-        cell.shapes(self.idx[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+        cell.shapes(self.idx[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def hwire(self, cell, layer, x1, x2, y, w=0.4):
         self.box(cell, layer, min(x1, x2) - w / 2, y - w / 2, max(x1, x2) + w / 2, y + w / 2)
@@ -81,11 +81,11 @@ class Drawing:
             self.box(cell, CUTS[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def place(self, parent, child, x, y, rot=0, mirror=False):
-        parent.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(rot, mirror, x, y)))
+        parent.insert(db.DCellInstArray(child.cell_index(), db.DTrans(rot, mirror, x, y)))
 
     def label(self, cell, metal, text, x, y):
-        cell.shapes(self.pin_idx[metal]).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
-        cell.shapes(self.pin_idx[metal]).insert(pya.DText(text, pya.DTrans(x, y)))
+        cell.shapes(self.pin_idx[metal]).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+        cell.shapes(self.pin_idx[metal]).insert(db.DText(text, db.DTrans(x, y)))
 
 
 def stage_width():
