@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from volute import measure, netlist  # noqa: E402
+from volute.loop import RESET_CODE  # noqa: E402
 from volute.bench import (BenchError, bias_start, corner, limit_lines, read_limits,  # noqa: E402
                           read_operating_point, run_ngspice)
 
@@ -33,7 +34,7 @@ MAX_STEP = 6e-12      # 50 steps a cycle at 3.3 GHz
 START_STEP = 6e-12    # breakpoint spacing while the ring starts
 START_SPAN = 1e-9
 SLICE = 20e-9
-PUMP_CODE = 5         # the ICP register's reset value, which the sequencer applies
+PUMP_CODE = RESET_CODE   # the ICP register's reset value, which the sequencer applies
 CHECK_CYCLES = 10
 REFERENCE_EDGE = 100e-12
 

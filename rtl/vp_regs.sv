@@ -54,7 +54,7 @@ module vp_regs (
       qen          <= 1'b1;
       byp          <= 1'b0;
       manual       <= 1'b0;
-      icp          <= 4'd5;
+      icp          <= 4'd4;
       band_manual  <= 5'd16;
       trimi_manual <= 6'd32;
       trimq_manual <= 6'd32;

@@ -138,7 +138,7 @@ def test_loop_from_parameters_takes_the_reset_code_and_every_delay():
     icp = tuple((60e-6 + code * 1e-6, 80e-6 + code * 1e-6) for code in range(16))
     parameters = planned(icp=icp, delay_pfd=0.3e-9, delay_div=0.5e-9)
     model = loop.from_parameters(parameters, 12, 28)
-    assert model.icp == pytest.approx(75e-6)
+    assert model.icp == pytest.approx(70e-6 + loop.RESET_CODE * 1e-6)
     assert model.kvco == pytest.approx(0.25 * 28 * 100e6)
     assert model.sampling_delay == pytest.approx(5.8e-9)
     assert (model.r, model.c1, model.c2) == (10e3, 28e-12, 0.9e-12)
@@ -146,7 +146,7 @@ def test_loop_from_parameters_takes_the_reset_code_and_every_delay():
 
 def test_rows_of_the_planned_loop_match_the_planned_figures():
     figures = loop.rows(planned())
-    reference = Loop(70e-6, 10e3, 28e-12, 0.9e-12, 0.25 * 3.2e9, 32, 100e6)
+    reference = Loop(loop.pump_current(loop.RESET_CODE), 10e3, 28e-12, 0.9e-12, 0.25 * 3.2e9, 32, 100e6)
     assert figures["bw_min_mhz"] == pytest.approx(loop.bandwidth(reference) / 1e6, rel=1e-6)
     assert figures["bw_max_mhz"] == pytest.approx(figures["bw_min_mhz"], rel=1e-6)
     assert figures["pm_min_deg"] == pytest.approx(loop.phase_margin(reference), abs=1e-6)

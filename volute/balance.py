@@ -13,6 +13,7 @@ if __name__ == "__main__":
 import numpy as np  # noqa: E402
 
 from volute import measure, netlist  # noqa: E402
+from volute.loop import RESET_CODE  # noqa: E402
 from volute.bench import BenchError, bits, corner, limit_lines, read_limits, run_ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,7 +26,7 @@ SWEEP_STEP = 5e-12
 GAIN_SPAN = 15e-12
 REFERENCE_EDGE = 100e-12
 DRIVE_EDGE = 50e-12
-PUMP_CODE = 5
+PUMP_CODE = RESET_CODE
 SELECTOR_LOAD = 20e-15    # stand-in for the output buffer's reference selectors
 
 # vctrl at lock in the loop bench runs (doc/notes/loop-bench.md), for --locked

@@ -13,6 +13,7 @@ import numpy as np
 from volute import netlist, params
 from volute import measure as waveform
 from volute.bench import ROOT, BenchError, bias_start
+from volute.loop import RESET_CODE
 
 F_REF = 100e6
 RATIOS = (24, 28, 32)
@@ -20,7 +21,7 @@ WINDOW = (0.30, 0.85)
 MONITOR = (0.45, 0.70)          # vp_vmon trip points as designed, not measured here
 BANDS = params.BANDS
 PUMP_CODES = params.PUMP_CODES
-PUMP_CODE = 5                   # register reset value, applied by the sequencer
+PUMP_CODE = RESET_CODE          # register reset value, applied by the sequencer
 CTR_CENTRE = 32
 CTR_TRIAL = 40
 KVCO_SPAN = 0.1                 # V above vmid for the second Kvco point

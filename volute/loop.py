@@ -7,7 +7,7 @@ import numpy as np
 from volute import params as parameter_file
 
 PUMP_CODES = range(16)
-RESET_CODE = 5       # pump code that the sequencer applies
+RESET_CODE = 4       # ICP reset value, chosen from the measured Kvco/f of the extracted ring
 RATIOS = (24, 28, 32)
 
 

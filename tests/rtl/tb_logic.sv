@@ -261,7 +261,7 @@ module tb_logic;
       unknown = unknown || $isunknown(data);
     end
     read(3'd0, data);
-    report("reset_known", !unknown && data == 8'h0A && hold && !pd && icp == 4'd5 && div == 2'b10 && band == 5'd16 && ctr == 6'd32,
+    report("reset_known", !unknown && data == 8'h0A && hold && !pd && icp == 4'd4 && div == 2'b10 && band == 5'd16 && ctr == 6'd32,
            $sformatf("unknown %0d ctrl %h", unknown, data));
 
     // Cold start

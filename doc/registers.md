@@ -47,7 +47,7 @@ reg_rdata is combinational on reg_addr, and a write is taken on the clk edge whe
 | Addr | Name | Access | Bits | Reset |
 |---|---|---|---|---|
 | 0 | CTRL | rw | [1:0] div, [2] pd, [3] qen, [4] byp, [5] manual | div 2'b10, pd 0, qen 1, byp 0, manual 0 |
-| 1 | ICP | rw | [3:0] pump code | 5 |
+| 1 | ICP | rw | [3:0] pump code | 4 |
 | 2 | BAND | rw | [4:0] band in use on read, manual band on write | 16 |
 | 3 | TRIMI | rw | [5:0] I trim in use on read, manual code on write | 32 |
 | 4 | TRIMQ | rw | [5:0] Q trim in use on read, manual code on write | 32 |
