@@ -108,6 +108,24 @@ The plate wiring shrinks the top step and widens the carry, as expected from the
 
 At slow the extracted ring in this deck stays 1% under the 3.3 GHz of ring_fmax. The product's loads and routes are not drawn yet, so the ring bench decides, and the fixed capacitors (about 85 fF on each collector) are the place to recover it.
 
+## Back in the loop
+
+signoff/volute.toml carries the ring's layout key, so every bench of the models configuration simulates the extracted ring. The wire estimates of vp_top.sp that the drawing replaces were removed: the ring's internal collector links (c1, c3), the follower stubs of stages 0 and 2 and the distribution of sp and sn over the four stages. What remains are the routes from the ring's edge, 15 fF on the I and Q collectors to the buffer, 15 fF on the stage 1 and 3 taps to both dividers and 10 fF on sp and sn from the V-to-I. The vco bench carries the same routes.
+
+### Re-centring
+
+With the fixed capacitors at 7.48 um, the ring bench (`signoff sim signoff/vp_ring.toml ring --corner C`, extracted, with the wire estimates as they were before) gave 3.95, 3.35 and 4.59 GHz at tt, slow and fast, 0.82 of the schematic and 1.6 % above ring_fmax at slow. Resizing the fixed capacitors in a copy of the extracted netlist gave 3.76 GHz at slow with 6.5 um, 4.19 GHz with 5.5 um and 4.65 GHz with 4.5 um. We chose 5.8 um, which puts band 0 at the window's top back where the schematic had it before extraction (4.05 GHz at slow), so the low end keeps its margin at fast as well. With the block redrawn at 5.8 um and the routes above, the ring bench gives 5.02, 4.26 and 5.84 GHz at tt, slow and fast (runs build/runs/ring-ext3-C, extracted, before the band lines were redrawn), and the vco bench 1.68 to 5.02 GHz with 215 MHz of overlap at tt and 1.97 to 5.84 GHz with 267 MHz at fast.
+
+### Band steps
+
+The band lines cross all four stages, and in the first drawing each carried about 90 fF, 40 fF of it to each neighbouring line. Through the benches' 1 kOhm band driver a switch is then fully on only about 0.25 ns after its bit steps. In a check deck at tt (extracted, band 0 to band 9 at 3.0 ns) the first period after the step read 4.04 GHz, and the period came within 0.3 % of the settled 3.50 GHz 0.6 ns after the step. The vco bench had read each band 0.2 periods after its step, and on the extracted ring it printed bands 2 and 4 faster than bands 1 and 3 and an overlap of -151 MHz, although the settled bands are in order. The fit read Kvco/f 0.296 /V in band 9 against 0.263 /V from two separate settled runs. Both now wait 0.6 ns after a band step (BAND_SETTLE in benches/vco.py and volute/fit.py). The vco bench measures mid-window only in bands 0, 1, 16 and 31, where its figures use it, which keeps its run time as before.
+
+The same coupling kicked a band line held at vdd above vdd when its neighbour rose, so the vco bench printed lv_max 1.36 V at tt and 1.43 V at fast on the extracted ring, at switch gates. The band lines were redrawn with less coupling (below).
+
+### Pump code
+
+Kvco/f of the extracted ring in the bands that N = 32 uses is about 0.263 /V at tt (0.256 /V on the schematic), and choose_pump_code (volute/loop.py) then asks for code 4 instead of 5 to bring the bandwidth nearest 4.2 MHz. The ICP register resets to 4 (rtl/vp_regs.sv) and every bench uses that code. On the extracted ring the jitter-transfer bandwidth with code 4 is 4.26 to 4.52 MHz at tt (the parameter file of run build/runs/model-ext2-tt, evaluated with code 4), and the model bench gives 4.27 to 4.55 MHz at slow and 4.46 to 4.61 MHz at fast (runs build/runs/model-ext-slow and model-ext-fast, model). The bench also prints pump_code_fit, the code that the corner's own measured gain would ask for (4, 3 and 5 at tt, slow and fast).
+
 ## Resizing
 
 We drew the block with the fixed capacitor at 5, 12 and 20 um, each against a copy of the schematic with the same size, and changed nothing else. DRC and LVS passed all three, and the stage grows wider once the fixed capacitor is the largest (35636 um² at 20 um). The script stops with an error if the cap column comes within 4 um of the bleed tops (a fixed capacitor of about 24 um).
