@@ -26,6 +26,13 @@ NPN_W = 6.7         # npn13G2 cells abut at their outline
 Y1 = 5.93           # row 1: input, latch and follower transistors
 Y2 = 19.4           # row 2 (mirrored): steering, tail and sink transistors
 
+# Spines: offset from the column gap's left edge (um) and layer
+SPINES = {"sp": (0.8, "M4"), "vbn": (1.6, "M4"), "sn": (2.4, "M4"),
+          "band0": (4.4, "M4"), "band1": (5.8, "M2"), "band2": (7.2, "M4"), "band3": (8.6, "M2"),
+          "band4": (10.0, "M4")}
+SPINES_VSS = 3.4
+SPINE_W = 0.3
+
 KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"     # under $PDK_ROOT
 OUT = "build/layout/vp_ring.gds"
 
@@ -182,7 +189,7 @@ def build_stage(d):
         d.box(st, "M1", x - 0.3, ya - 0.2, x + 0.3, Y2 - 1.01)
         d.stack(st, x, ya, "M1", "M2")
     xbt = qt + 4.6
-    buses = {"sp": Y2 + 4.1, "sn": Y2 + 4.9, "vbn": Y2 + 5.7}
+    buses = {"sp": Y2 + 4.1, "vbn": Y2 + 4.9, "sn": Y2 + 5.7}     # vbn between, so sp and sn see alike
     for name, y in buses.items():
         d.hwire(st, "M3", 0.0, sw, y)
     for x, bus in ((qsp, "sp"), (qsn, "sn"), (qdp, "vbn"), (qdn, "vbn"), (xbt, "vbn")):
@@ -262,35 +269,32 @@ def build_stage(d):
         d.box(st, "TM1", min(xr, xc) - 0.95, riser_top - 0.95, max(xr, xc) + 0.95, cap_y[0][0] + 0.1)
         d.box(st, "TM1", xc - 1.0, riser_top - 0.95, xc + 1.0, cap_y["fixed"][1])
 
-    # Switches, bleeds and the plate tracks below them
-    ysw = bank_y + 10.0
-    yb0 = ysw - 0.6
+    # Switches stacked in the lane's centre, each level with its own cap pair, so that both plates
+    # of a bit reach the switch along mirror images of one path. Source is mn, drain mp.
+    xc = sw / 2
+    ytrack = [(cap_y[b][0] + cap_y[b][1]) / 2 for b in range(5)]
+    yb0 = ytrack[0] + 0.28
     ybleed_top = yb0 + BLEED[1] + 0.28
     if cap_y["fixed"][1] > ybleed_top - 4.0:
         raise RuntimeError("cap column reaches %.2f um, above the bleeds" % cap_y["fixed"][1])
-    xs = [sw / 2 - 4.405 + 2.0 * b for b in range(5)]
     xbn = [lane + 1.6 * (4 - b) for b in range(5)]
     xbp = [sw - BLEED[0] - x for x in xbn]
-    track = {}
+    xtn = [x + BLEED[0] / 2 for x in xbn]
+    xtp = [sw - x for x in xtn]
+    yband = []
     for b in range(5):
-        track[("n", b)] = bank_y + 0.6 + 0.8 * b
-        track[("p", b)] = bank_y + 0.6 + 0.8 * (5 + b)
-    for b in range(5):
-        x, w = xs[b], SWITCH_W[b]
+        w, yt = SWITCH_W[b], ytrack[b]
+        ysw = yt + 0.35
+        x = xc - 0.405
         d.place(st, switches[b], x, ysw)
         d.place(st, bleed, xbn[b], yb0)
         d.place(st, bleed, xbp[b], yb0)
 
-        # source (mn) and drain (mp) below the channel
+        # source and drain below the channel, vias set apart for Metal2 spacing
         d.box(st, "M1", x + 0.005, ysw - 0.6, x + 0.295, ysw + 0.1)
-        d.box(st, "M1", x + 0.515, ysw - 1.2, x + 0.805, ysw + 0.1)
-        d.stack(st, x + 0.15, ysw - 0.35, "M1", "M2")
-        d.hwire(st, "M2", x - 0.4, x + 0.15, ysw - 0.35)
-        d.vwire(st, "M2", x - 0.4, ysw - 0.35, track[("n", b)], 0.3)
-        d.stack(st, x - 0.4, track[("n", b)], "M2", "M3")
-        d.stack(st, x + 0.66, ysw - 1.0, "M1", "M2")
-        d.vwire(st, "M2", x + 0.66, ysw - 1.0, track[("p", b)], 0.3)
-        d.stack(st, x + 0.66, track[("p", b)], "M2", "M3")
+        d.box(st, "M1", x + 0.515, ysw - 0.6, x + 0.805, ysw + 0.1)
+        d.stack(st, x + 0.09, yt, "M1", "M3")
+        d.stack(st, x + 0.72, yt, "M1", "M3")
 
         # gate contact above the channel
         yg = ysw + w + 0.45
@@ -298,51 +302,36 @@ def build_stage(d):
         d.box(st, "POLY", x + 0.255, yg - 0.15, x + 0.555, yg + 0.15)
         d.box(st, "CONT", x + 0.325, yg - 0.08, x + 0.485, yg + 0.08)
         d.box(st, "M1", x + 0.225, yg - 0.18, x + 0.585, yg + 0.18)
-        d.stack(st, x + 0.405, yg, "M1", "M2")
-        yband = bank_y + 20.0 + 0.8 * b
-        d.vwire(st, "M2", x + 0.405, yg, yband, 0.3)
-        d.stack(st, x + 0.405, yband, "M2", "M3")
+        d.stack(st, xc, yg, "M1", "M3")
+        yband.append(yg)
 
-        # bleed ends: plate at the bottom, vss at the top
-        for xb, side in ((xbn[b], "n"), (xbp[b], "p")):
-            xm = xb + BLEED[0] / 2
-            d.stack(st, xm, yb0 - 0.28, "M1", "M2")
-            d.vwire(st, "M2", xm, yb0 - 0.28, track[(side, b)], 0.3)
-            d.stack(st, xm, track[(side, b)], "M2", "M3")
-            d.stack(st, xm, ybleed_top, "M1", "M2")
-
-        # cap bottom plates
-        y0, y1 = cap_y[b]
-        ym = (y0 + y1) / 2
-        xdn = lane + 0.5 + 1.4 * b
-        xdp = sw - xdn
+        # plate tracks to the bleeds, bleed drops over their own resistor
         side = BANK_CAPS[b]
-        d.box(st, "M5", xnc + side / 2, ym - 0.31, xdn + 0.31, ym + 0.31)
-        d.box(st, "M5", xdp - 0.31, ym - 0.31, xpc - side / 2, ym + 0.31)
-        for xd, s in ((xdn, "n"), (xdp, "p")):
-            d.stack(st, xd, ym, "M4", "M5")
-            d.vwire(st, "M4", xd, ym, track[(s, b)])
-            d.stack(st, xd, track[(s, b)], "M3", "M4")
-        nx = (x - 0.4, xbn[b] + 0.25, xdn)
-        px = (x + 0.66, xbp[b] + 0.25, xdp)
-        d.hwire(st, "M3", min(nx), max(nx), track[("n", b)])
-        d.hwire(st, "M3", min(px), max(px), track[("p", b)])
-    for b in range(5):
-        d.hwire(st, "M3", 0.0, sw, bank_y + 20.0 + 0.8 * b)
+        for xt, xcap, xs, sign in ((xtn[b], xnc, x + 0.09, 1), (xtp[b], xpc, x + 0.72, -1)):
+            d.hwire(st, "M3", xt, xs, yt)
+            d.stack(st, xt, yb0 - 0.28, "M1", "M2")
+            if b:
+                d.vwire(st, "M2", xt, yb0 - 0.28, yt, 0.3)
+            d.stack(st, xt, yt, "M2" if b else "M1", "M5")
+            d.box(st, "M5", xcap + sign * side / 2, yt - 0.31, xt + sign * 0.31, yt + 0.31)
+            d.stack(st, xt, ybleed_top, "M1", "M2")
 
-    # vss in the bank: ties beside the switches, bleed tops and fixed plates
-    xspine = sw / 2
-    ytie = bank_y + 24.5
-    for x in (xs[0] + 0.4, xspine, xs[4] + 0.4):
-        d.place(st, ptap, x - 0.5, ytie - 0.5)
-    d.hwire(st, "M1", xs[0] + 0.4, xs[4] + 0.4, ytie, 0.8)
-    d.stack(st, xspine, ytie, "M1", "M5")
-    d.vwire(st, "M5", xspine, ytie, ybleed_top, 1.0)
-    d.hwire(st, "M2", xbn[4] + 0.25, xbp[4] + 0.25, ybleed_top, 0.3)
-    d.stack(st, xspine, ybleed_top, "M2", "TM2")
-    for xc in (xnc, xpc):
-        d.vwire(st, "M5", xc, cap_y["fixed"][1], ybleed_top, 1.0)
-        d.stack(st, xc, ybleed_top, "M5", "TM2")
+    # Band lines cross the whole stage, so both plates of a bit see the same line.
+    for y in yband:
+        d.hwire(st, "M3", 0.0, sw, y)
+
+    # vss in the bank: ties on both sides of the switch stack, bleed tops and fixed plates
+    for sign in (-1, 1):
+        xv = xc + sign * 2.5
+        for yt in ytrack:
+            d.place(st, ptap, xv - 0.5, yt - 0.5)
+        d.vwire(st, "M1", xv, ytrack[0], ybleed_top, 0.4)
+        d.stack(st, xv, ybleed_top, "M1", "M2")
+    d.hwire(st, "M2", xtn[4], xtp[4], ybleed_top, 0.3)
+    d.stack(st, xc, ybleed_top, "M2", "TM2")
+    for x in (xnc, xpc):
+        d.vwire(st, "M5", x, cap_y["fixed"][1], ybleed_top, 1.0)
+        d.stack(st, x, ybleed_top, "M5", "TM2")
 
     # RAILS
     rails = {
@@ -355,7 +344,7 @@ def build_stage(d):
 
     geometry = {
         "width": sw, "height": rails["vss_bank"][1], "rails": rails, "buses": buses,
-        "bands": [bank_y + 20.0 + 0.8 * b for b in range(5)],
+        "bands": yband,
         "pins": {
             "inp": (PIN, tp), "inn": (PIN + PAIR, tn),
             "outp": (sw - PIN, tp), "outn": (sw - PIN - PAIR, tn),
@@ -412,30 +401,36 @@ def build_ring(d, st, geo):
     d.stack(top, x0p, y0p, "M3", "M4")
 
     # CONTROL BUSES
-    names = list(geo["buses"]) + ["band%d" % b for b in range(5)]
-    levels = list(geo["buses"].values()) + geo["bands"]
-    spine = {}
-    for k, (name, y) in enumerate(zip(names, levels)):
-        x = sw + 1.2 + 0.8 * k
-        spine[name] = x
+    # Spines in the column gap: sp, vbn and sn, the vss spine, then the band spines on alternate
+    # layers, so that each band spine has no band spine of its own layer closer than 2.8 um.
+    spine = {name: sw + offset for name, (offset, _) in SPINES.items()}
+    for name, y in list(geo["buses"].items()) + [("band%d" % b, y) for b, y in enumerate(geo["bands"])]:
+        x, layer = spine[name], SPINES[name][1]
         for yy in (g / 2 + y, -g / 2 - y):
             d.hwire(top, "M3", sw, sw + g, yy)
-            d.stack(top, x, yy, "M3", "M4")
-        d.vwire(top, "M4", x, g / 2 + y, -g / 2 - y)
-        d.label(top, "M4", name, x, g / 2 - 0.5)
+            d.stack(top, x, yy, *sorted(("M3", layer)))
+        d.vwire(top, layer, x, g / 2 + y, -g / 2 - y, SPINE_W)
+        d.label(top, layer, name, x, g / 2 - 0.5)
 
     # BAND INPUT BLEEDS, turned to lie along the row gap
     bleed = d.pcell("rppd", w="%gu" % BLEED[0], l="%gu" % BLEED[1])
-    xvss = sw + g - 1.5
+    xvss = sw + SPINES_VSS
     xright = width / 2 + BLEED[1] / 2
     xleft = xright - BLEED[1] - 0.28
     for b in range(5):
         yc = -3.2 + 1.6 * b
         d.place(top, bleed, xright, yc - BLEED[0] / 2, 1)
-        d.stack(top, xright + 0.28, yc, "M1", "M2")
-        d.hwire(top, "M2", spine["band%d" % b], xright + 0.28, yc, 0.3)
-        d.stack(top, spine["band%d" % b], yc, "M2", "M4")
+        x, layer = spine["band%d" % b], SPINES["band%d" % b][1]
+        d.stack(top, xright + 0.28, yc, "M1", "M3")
+        d.hwire(top, "M3", x, xright + 0.28, yc, 0.3)
+        d.stack(top, x, yc, *sorted(("M3", layer)))
         d.stack(top, xleft, yc, "M1", "M2")
+    # vss lines between the band links keep the bands from coupling here.
+    for b in range(4):
+        yc = -2.4 + 1.6 * b
+        d.hwire(top, "M3", xvss, xright + 0.28, yc, 0.2)
+        d.stack(top, xvss, yc, "M3", "M5")
+
     # The vss return runs on both sides of the bleeds, so both rows see the same neighbours.
     d.vwire(top, "M2", xleft, -4.4, 4.4, 0.3)
     for y in (-4.4, 4.4):
