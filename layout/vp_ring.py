@@ -28,8 +28,8 @@ Y2 = 19.4           # row 2 (mirrored): steering, tail and sink transistors
 
 # Spines: offset from the column gap's left edge (um) and layer
 SPINES = {"sp": (0.8, "M4"), "vbn": (1.6, "M4"), "sn": (2.4, "M4"),
-          "band0": (4.4, "M4"), "band1": (5.8, "M2"), "band2": (7.2, "M4"), "band3": (8.6, "M2"),
-          "band4": (10.0, "M4")}
+          "band0": (4.4, "M2"), "band1": (5.8, "M4"), "band2": (7.2, "M2"), "band3": (8.6, "M4"),
+          "band4": (10.0, "M2")}
 SPINES_VSS = 3.4
 SPINE_W = 0.3
 
