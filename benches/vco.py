@@ -226,6 +226,9 @@ def main():
              "* NaN from the self-heating network under KLU with the default gmin. A gmin of 1e-11 S,",
              "* 10 pA at 1 V, converges there and moved a period at tt by 3.5 ppm.",
              ".options method=trap klu gmin=1e-11",
+             "* On the extracted ring the operating point at tt ended in NaN under KLU, as the order of",
+             "* its lines decides. 1 pA at 1 V from every node to ground converges it.",
+             ".options rshunt=1e12",
              ""]
 
     # DEVICE LIMITS
@@ -330,8 +333,10 @@ def main():
 
     # RESULTS
     if "operating point could not be simulated" in run.stdout + run.stderr:
-        measured = sum(1 for line in run.stdout.splitlines() if line.startswith("point "))
-        band, vctrl = points[measured]
+        done = [line.split()[2] == "1" for line in run.stdout.splitlines()
+                if line.startswith("point ") and len(line.split()) == 5]
+        failed = done.index(False) if False in done else min(len(done), len(points) - 1)
+        band, vctrl = points[failed]
         log(f"vco: the operating point failed at band {band} and {vctrl:.3f} V, see vco.log")
         return 1
     freq = {}
