@@ -30,7 +30,7 @@ xqdn fn vbn dn vss npn13G2 Nx=1
 xrdn dn vss vss rppd w=2u l=0.81u
 
 * BAND BANK
-xcfp outp vss cap_cmim w=5.8u l=5.8u ; re-centred on the extracted ring, band 0 at 4.06 GHz at slow
+xcfp outp vss cap_cmim w=5.8u l=5.8u ; re-centred on the extracted ring
 xcfn outn vss cap_cmim w=5.8u l=5.8u
 xcp0 outp mp0 cap_cmim w=2.5u l=2.5u ; unit sets the 3.4% top step
 xcn0 outn mn0 cap_cmim w=2.5u l=2.5u

@@ -180,10 +180,9 @@ lv_max now equals vdd at fast, and at tt in the check run, as on the schematic r
 
 At tt the same command (build/runs/vco-tt-1 and vco-tt-2) stops at the first operating point, with every node at NaN after "singular matrix" at the band driver's resistor. The circuit is the one that LVS matched before. Only the order of the extracted netlist differs. A short operating-point deck in build/optest with the same netlist converges to the same point (c0p 2.3856 V) with the sparse solver, with gmin 1e-10 or with rshunt 1e12, but not with KLU and gmin 1e-11 as the bench sets them. With the bench's options it also converges when the extracted capacitors are left out, moved ahead of the devices, or the device lines are reversed, so the failure follows the order of the lines and not the circuit. The side-by-side netlist converges with the bench's options. The tt column above comes from a copy of the bench in build/diag whose only change adds rshunt=1e12 (build/runs/vco-tt-rshunt-2), so it is a check figure and not the bench's own.
 
-The ring bench (`signoff sim signoff/vp_ring.toml ring --corner slow`) gives band 0 at the window's top at 4.306 GHz, against 4.257 GHz for the side-by-side layout, with vce_max 1.205 V and lv_max 1.14 V (build/runs/ring-slow-2 and ring-slow-before). The lighter plates raise band 0 by 1.2% at slow and fmax by 1.3% at fast, and the top step grows from 2.94% to 3.24% at fast, because bit 0's plates lost 3 fF (mp0) and 1.4 fF (mn0). At fast the ring bench gives 5.9132 GHz (5.8381 GHz side by side). At tt it stops at the operating point like the vco bench, and gives 5.087 GHz (5.0245 GHz side by side) with the rshunt copy, which reproduces the bench's own figures at fast (5.9132 GHz) and slow (4.3059 GHz).
+The ring bench (`signoff sim signoff/vp_ring.toml ring --corner slow`) gives band 0 at the window's top at 4.306 GHz, against 4.257 GHz for the side-by-side layout, with vce_max 1.205 V and lv_max 1.14 V (build/runs/ring-slow-2 and ring-slow-before). The lighter plates raise band 0 by 1.2% at slow and fmax by 1.3% at fast, and the top step grows from 2.94% to 3.24% at fast, because bit 0's plates lost 3 fF (mp0) and 1.4 fF (mn0). At fast the ring bench gives 5.9132 GHz (5.8381 GHz side by side). At tt it stops at the operating point like the vco bench, and gives 5.087 GHz (5.0245 GHz side by side) with the rshunt copy, which reproduces the bench's own figures at fast (5.9132 GHz) and slow (4.3059 GHz). The vco bench, which the ring bench shares, now sets rshunt=1e12 itself, and the ring bench then gives 5.087, 4.306 and 5.913 GHz at tt, slow and fast (build/runs/ring-l2-C, extracted).
 
 ## Open points
 
-- The operating point of the vco and ring benches at tt depends on the order of the extracted netlist, as described above, so both stop at tt on this layout until the bench's solver options are made robust.
 - The band spines still couple by up to 2.1 fF over their length, between spines of one layer. If a stronger band driver than 1 kOhm brings the kick back, vss shields between the spines will remove it, at about 10 fF more on each line.
 - vbn now carries 81 fF (70 fF before), because it has two bus neighbours.
