@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each fault below was shown with a concrete failing case. The table keeps the case, its severity, the fix and the test or run that covers it. Rows R1 to R10 come from the first review, S1 to S4 from a second reading of the fixed plan, and T1 to T7 from the review of the first transistor loop. D1 was found while the band search was designed. Where the covering test belongs to a part that is not built yet, the row says so and the part stands in signoff/pending.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each fault below was shown with a concrete failing case. The table keeps the case, its severity, the fix and the test or run that covers it. Rows R1 to R10 come from the first review, S1 to S4 from a second reading of the fixed plan, and T1 to T7 from the review of the first transistor loop. D1 was found while the band search was designed, and E1 and E2 on the extracted ring. Where the covering test belongs to a part that is not built yet, the row says so and the part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - moderate
      - After the neighbour check, when both final bands lie on one side of the target, the search walks one band towards it and counts again over 128 cycles, at most twice (WALK = 2). Worst error 1.67 %, band search at most 696 reference cycles.
      - tests/rtl/tb_bandcal.sv (156 targets), and the logic bench's start cases.
+   * - E1
+     - In the first drawing of the ring the five band lines ran side by side and coupled by about 40 fF to each neighbour. A bit that rose kicked its neighbour, held at vdd through the 1 kOhm driver, above vdd, and the vco bench on the extracted ring printed lv_max 1.36 V at tt and 1.43 V at fast at switch gates.
+     - moderate
+     - Switches stacked in the centre of the bank with mirrored plate tracks, band spines on alternate metals and vss lines between the band links. The largest line-to-line coupling is 2.1 fF.
+     - vco bench on the extracted ring at tt, slow and fast (row vco_lv_max), which steps every band in one transient through the 1 kOhm driver (doc/notes/ring-layout.md).
+   * - E2
+     - The extracted ring ran at 0.82 of its schematic, 1.6 % above ring_fmax at slow, and its band lines (about 30 fF each) switch a bit fully on only about 0.25 ns after a step, so a band read 0.2 periods after its step read up to 15 % fast and the fit read Kvco/f 12 % high in band 9.
+     - serious
+     - Fixed capacitors 5.8 um instead of 7.48 um. The vco bench and the fit wait 0.6 ns after a band step. The ICP register resets to code 4, which the measured Kvco/f of the extracted ring asks for.
+     - ring bench (ring_fmax) of signoff/vp_ring.toml and the vco, model and loop benches of signoff/volute.toml, every one on the extracted ring at tt, slow and fast.
