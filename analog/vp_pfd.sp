@@ -7,6 +7,7 @@
 * cascode, so the fast fall of the first-stage node cannot kick refd or fbd below ground.
 xmrn1 refa ref vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 4 um spread the balance by half as much again
 xmrp1 refa ref vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; only restores refa between edges
+xcra refa vss cap_cmim w=2.83u l=2.83u ; 12 fF delays the ref edge by about 10 ps, which centres the balance over the corners
 xmrn2 refd refa vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmrp2 refe refa vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; trips early on the falling refa, loads refa as before
 xmrc2 refd vss refe vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; shields refd from the fall of refa

@@ -347,6 +347,7 @@ def main():
     parser.add_argument("--vctrl", type=float, default=0.48, help="held vctrl, V")
     parser.add_argument("--drivers", default=",".join(DRIVERS), help="fb drivers, comma-separated")
     parser.add_argument("--locked", action="store_true", help="hold vctrl at the corner's lock point")
+    parser.add_argument("--code", type=int, default=PUMP_CODE, help="pump code")
     arguments = parser.parse_args()
     env = corner()
     vctrl = arguments.vctrl
@@ -356,7 +357,7 @@ def main():
         vctrl = LOCKED_VCTRL[env["name"]]
     cells = env["dir"] / "cells.sp"
     cells.write_text(env["netlist"].read_text())
-    figures, lv_max = balance_figures(env, cells, vctrl, tuple(arguments.drivers.split(",")))
+    figures, lv_max = balance_figures(env, cells, vctrl, tuple(arguments.drivers.split(",")), arguments.code)
     print(f"vctrl_v = {vctrl:.6g}")
     for driver, (offset, gain, up_width, dn_width) in figures.items():
         print(f"balance_{driver}_ps = {offset * 1e12:.6g}")
