@@ -159,6 +159,37 @@ The balance deck with every pair of the PFD and pump printed (own decks, schemat
 
 The width detector's NAND now takes upl and dnl with a holder on wa (xmwa5), pa and pb have holders (xmka3, xmkb3), the NAND and NOR stacks hold their nodes as described above, and the receivers have the second-stage cascode. lv_max of the balance bench is now 1.305, 1.244 and 1.369 V at tt, slow and fast, set by fba in every case.
 
+## Balance over vctrl and the ref-side load
+
+On the extracted ring the band search ends on other bands, and the loop bench at slow locked at vctrl = 0.50 V with a static phase error of 25.7 ps, over the 25 ps limit (`signoff sim signoff/volute.toml loop --corner slow`, build/runs/loop-ext-slow, extracted ring before the band lines were redrawn, pump code 4). Its balance_ps was −28.7 ps. The balance deck at slow (balance.py with `--vctrl V --code C`, a development configuration under build/dev, schematic PFD and pump) shows that the pump code does not move it (−28.6 ps with code 4 and −28.8 ps with code 5 at 0.53 V) and vctrl does (−4.6 ps at 0.73 V), as found before: the pump's switch thresholds follow vctrl, so the balance moves by about 110 ps/V at every corner. The lock points of the schematic ring (0.71, 0.73 and 0.55 V) had hidden the low end at slow.
+
+The zero of the balance lies near 0.65 V at tt, near 0.80 V at slow and near 0.54 V at fast, so the corners disagree by about 30 ps at mid-window. A capacitor on the ref receiver's first stage (refa) delays the ref edge, by more at slow than at fast, and shifts every balance positive. Balance in ps, counter driver, pump code 4:
+
+| Load on refa | Corner | 0.48 V | 0.575 V | 0.73 V |
+|---|---|---|---|---|
+| none | tt | −17.5 | −8.0 | +10.8 |
+| none | slow | −33.6 | −24.3 | −4.6 |
+| none | fast | −6.2 | +3.3 | +23.3 |
+| 12 fF | tt | −6.9 | +2.3 | +21.4 |
+| 12 fF | slow | −20.7 | −11.5 | +8.3 |
+| 12 fF | fast | +2.9 | +11.9 | +31.9 |
+| 20 fF | tt | −2.0 | +7.4 | +26.3 |
+| 20 fF | slow | −14.6 | −5.6 | +15.0 |
+
+The 20 fF runs at fast were stopped unfinished. We chose 12 fF (xcra, a 2.83 um cap_cmim), which puts the balance at mid-window within 12 ps at every corner. It also loads refa against the kick of the 6 um NMOS's gate-drain capacitance, which lowered the balance deck's lv_max at slow from 1.260 to 1.250 V, while fba, which carries no such load, still sets it at tt and fast. With the redrawn band lines and the 12 fF load the loop bench at slow locks at 0.61 V with a static phase error of 1.8 ps and balance_ps −4.4 ps (build/runs/loop-c12-slow, extracted ring).
+
+The slope itself is unchanged. Over the monitor window (0.45 to 0.70 V), in which the centring keeps vctrl after lock, the balance runs from about −10 to +18 ps at tt, −24 to +6 ps at slow and −1 to +28 ps at fast, so a lock near the window's top at fast would miss the 25 ps limit. A pump whose switch timing does not follow vctrl (switch gates swung about a level that tracks vctrl) is the lever. It stands in signoff/pending (pfd_vctrl_slope).
+
+## Device limit attempts (loop_lv_max)
+
+The row loop_lv_max (1.3 V over the whole deck's check run) has been worked on three times, each recorded above or in doc/notes/loop-bench.md:
+
+1. Second-stage cascodes and the width of the second-stage PMOS (section Second-stage cascode). They removed refd and fbd's undershoot (1.33 V at tt) and left fba's overshoot (1.292 to 1.304 V at tt in the slice, 1.369 V at fast in the balance deck). A 4 um input behind a 4 um cascode came 8 mV under the limit at tt but widened the balance spread over fb drivers to 14.9 ps, and a first-stage cascode took fba to 1.21 V but moved the balance by 2 to 14 ps and drove its own node to −0.12 V.
+2. Holders on every floating stack node (section Device limits), which took the reset path's 1.48 to 1.54 V and the NAND's 1.34 to 1.42 V below the receivers' figures.
+3. The start state of the loop bench, in which the pump part now holds fb at the counter's level. The check run at tt went from 1.34 V (x1.xpfd.xmsp1, in the first 5 ps) to 1.318 V (x1.xpfd.xmrn1, refa on the reference edge), build/runs/loop-tt-fb, schematic ring.
+
+What remains is the first stage's overshoot on a sharp input edge, through the gate-drain capacitance of the 6 um NMOS, by 0.06 to 0.11 V above vdd (1.318 V at tt on refa, 1.372 V at fast on fba, extracted ring, build/runs/loop-ext-tt and loop-ext-fast). Every load or cascode on these nodes trades against the balance over fb drivers, whose spread sets the static phase error.
+
 ## Freeze and wide
 
 freeze and hold are combined by a NOR into the PFD's reset, so either holds UP and DN low and the pump steers both currents into its dummy node. Only hold reaches the pump's switch to vmid, so vctrl stays on the filter while freeze is high.
