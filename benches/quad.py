@@ -2,7 +2,6 @@
 """Quadrature and duty cycle of the output buffer at 3.2 GHz, after the duty trim search."""
 
 import argparse
-import functools
 import re
 import resource
 import sys
@@ -12,7 +11,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import loop  # noqa: E402
 from volute import measure, netlist  # noqa: E402
 from volute.bench import BenchError, bias_start, corner, limit_lines, run_ngspice  # noqa: E402
 
@@ -21,6 +22,8 @@ PERIOD = 1 / TARGET
 KEEP = ["xbias", "xvi", "xring", "xdiv4", "xdummy", "xobuf", "xduty"]
 CELLS = ["vp_bias", "vp_vi", "vp_ring", "vp_div4", "vp_obuf", "vp_duty"]
 CODE_BITS = 6
+PARTS = [("oscillator", [block for block in KEEP if block != "xduty"]),
+         ("detector", ["xbias", "xvi", "xring", "xobuf", "xduty"])]
 AVERAGED = {"ip": "aip", "in": "ain", "qp": "aqp", "qn": "aqn"}   # output and its averaging node in vp_duty
 
 # Band and vctrl near 3.2 GHz for the oscillator part of vp_top (doc/notes/loop-bench.md),
@@ -47,16 +50,19 @@ def log(text):
     print(text, file=sys.stderr)
 
 
-@functools.cache
-def top_text():
-    return (ROOT / "analog" / "vp_top.sp").read_text()
-
-
-def top_ports():
-    subcircuits = netlist.parse_subcircuits(top_text())
-    if "volute_pll" not in subcircuits:
-        raise BenchError("analog/vp_top.sp holds no subcircuit volute_pll")
-    return subcircuits["volute_pll"][0]
+def start_state(env, bias, band, vctrl):
+    """Every node of the deck, from the operating points of its oscillator and detector parts,
+    each alone with vctrl forced, as the loop bench starts vp_top."""
+    controls = {"kick": True, "bias": bias, "band": band, "icp": 5, "reset": []}
+    state, covered = {}, set()
+    for part, keep in PARTS:
+        nodes = loop.part_state(env, "start", controls, vctrl, part, keep)
+        own = tuple(f"x1.{block}." for block in keep if block not in covered) if covered else ("x1.",)
+        state.update({node: value for node, value in nodes.items()
+                      if node.startswith(own) or node in loop.START_NETS.get(part, [])})
+        covered.update(keep)
+    state.pop("x1.vctrl", None)
+    return state
 
 
 def start_clock():
@@ -174,13 +180,13 @@ def deck(env, controls, devices, wait=None):
         levels.update({f"{bus}{k}": vdd * ((code >> k) & 1) for k in range(width)})
     outputs = {"fb", "low", "high", "wide", "dutyi", "dutyq", "ip", "in", "qp", "qn"}
     sources = []
-    for port in top_ports():
+    for port in loop.top_ports():
         if port in ("vcc", "vdd", "vss") or port in outputs:
             continue
         if port not in levels:
             raise BenchError(f"port {port} of volute_pll has no source in the quadrature bench")
         sources.append(f"v{port} {port} 0 dc {levels[port]}")
-    nodes = ["0" if port == "vss" else port for port in top_ports()]
+    nodes = ["0" if port == "vss" else port for port in loop.top_ports()]
 
     limits = limit_lines(devices)
     saved = {"ip", "in", "qp", "qn", "dutyi", "dutyq"}
@@ -231,8 +237,10 @@ def deck(env, controls, devices, wait=None):
         # released at the start. Steps are kept short while it first reaches full swing.
         "ikick x1.c0p 0 pwl(0 20u 100p 0)",
         *start_clock(),
-        *[f".ic v({node})={value:.6g}" for node, value in controls["bias"].items()],
-        *[f".nodeset v({node})={value:.6g}" for node, value in controls["bias"].items()],
+        # Newton from the bias core alone fails at slow and fast with this many blocks, so
+        # every node starts from its part's operating point. These are nodesets, not .ic,
+        # because each trial must start from its own code's operating point.
+        *[f".nodeset v({node})={value:.6g}" for node, value in controls["state"].items()],
         "",
         *[".save " + " ".join(f"v({net})" for net in saved[k:k + 20]) for k in range(0, len(saved), 20)],
         ".control",
@@ -344,13 +352,14 @@ def main():
     if missing:
         raise BenchError(f"vp_duty has no averaging node {', '.join(sorted(missing))}")
     (env["dir"] / "cells.sp").write_text(cells)
-    model = netlist.keep_instances(top_text(), "volute_pll", KEEP, "volute_quad")
+    model = netlist.keep_instances(loop.top_text(), "volute_pll", KEEP, "volute_quad")
     (env["dir"] / "volute_quad.sp").write_text(model)
-    nodes = ["0" if port == "vss" else port for port in top_ports()]
+    nodes = ["0" if port == "vss" else port for port in loop.top_ports()]
     devices = netlist.flatten(cells + model, "volute_quad", "x1", nodes)
 
     band, vctrl = PRESET.get(env["name"], PRESET["tt"])
-    controls = {"band": band, "vctrl": vctrl, "bias": bias_start(env, cells, "x1")}
+    bias = bias_start(env, cells, "x1")
+    controls = {"band": band, "vctrl": vctrl, "state": {**start_state(env, bias, band, vctrl), **bias}}
     wait = arguments.wait * 1e-9 if arguments.wait else None
     text, window = deck(env, controls, devices, wait)
     text = run_ngspice(env, "quad", text)
