@@ -24,6 +24,7 @@ CELLS = ["vp_bias", "vp_vi", "vp_ring", "vp_div4", "vp_obuf", "vp_duty"]
 CODE_BITS = 6
 PARTS = [("oscillator", [block for block in KEEP if block != "xduty"]),
          ("detector", ["xbias", "xvi", "xring", "xobuf", "xduty"])]
+TRIM_NET = re.compile(r"x1\.xobuf\.(vtn|pdr|edr|trimb[iq]\d|g[pn][iq]\d|s[pn][iq]|m[iq][pn])$")
 AVERAGED = {"ip": "aip", "in": "ain", "qp": "aqp", "qn": "aqn"}   # output and its averaging node in vp_duty
 
 # Band and vctrl near 3.2 GHz for the oscillator part of vp_top (doc/notes/loop-bench.md),
@@ -60,9 +61,11 @@ def start_state(env, bias, band, vctrl):
         own = tuple(f"x1.{block}." for block in keep if block not in covered) if covered else ("x1.",)
         state.update({node: value for node, value in nodes.items()
                       if node.startswith(own) or node in loop.START_NETS.get(part, [])})
+        if part == "oscillator":
+            common = {pair: (nodes[f"{pair}p"] + nodes[f"{pair}n"]) / 2 for pair in ("i", "q")}
         covered.update(keep)
     state.pop("x1.vctrl", None)
-    return state
+    return state, common
 
 
 def start_clock():
@@ -88,19 +91,16 @@ def flip_lines(vdd):
     """Flip point of each comparator of vp_duty, from a DC sweep of its averaged input.
 
     The averaging nodes are tied through 100 Ohm to the common mode of their output pair
-    in the operating point, and the sweep moves the p side against the n side. dutyi and
-    dutyq cross vdd/2 where the comparator decides.
+    in the start state, and the sweep moves the p side against the n side. dutyi and dutyq
+    cross vdd/2 where the comparator decides. A sweep reaches balance by continuation,
+    which an operating point held near balance does not at slow.
     """
-    lines = ["op"]
-    for pair in ("i", "q"):
-        lines += [f"let cm{pair} = (v({pair}p) + v({pair}n))/2", f"set cm{pair} = \"$&cm{pair}\"",
-                  f"alter vcm{pair} dc = $cm{pair}"]
-    lines += [f"alter rpre{output} = 100" for output in AVERAGED]
+    lines = [f"alter rpre{output} = 100" for output in AVERAGED]
     lines += [f"dc vsweep {-SWEEP:.4e} {SWEEP:.4e} {SWEEP_STEP:.4e}"]
     for pair in ("i", "q"):
         lines += [f"let flip{pair} = 1", f"meas dc flip{pair} when v(duty{pair})={vdd / 2} cross=1",
                   f"set flip{pair} = \"$&flip{pair}\""]
-    lines += ["echo flip $flipi $flipq $cmi $cmq"]
+    lines += ["echo flip $flipi $flipq"]
     lines += [f"alter rpre{output} = 1e12" for output in AVERAGED]
     return lines + ["destroy all"]
 
@@ -225,8 +225,8 @@ def deck(env, controls, devices, wait=None):
         "",
         "* COMPARATOR SWEEP",
         "vsweep sweep 0 dc 0",
-        "vcmi cmi 0 dc 0",
-        "vcmq cmq 0 dc 0",
+        f"vcmi cmi 0 dc {controls['common']['i']:.6g}",
+        f"vcmq cmq 0 dc {controls['common']['q']:.6g}",
         "epreip preip cmi sweep 0 1",
         "eprein prein 0 cmi 0 1",
         "epreqp preqp cmq sweep 0 1",
@@ -239,9 +239,11 @@ def deck(env, controls, devices, wait=None):
         "ikick x1.c0p 0 pwl(0 20u 100p 0)",
         *start_clock(),
         # Newton from the bias core alone fails at slow and fast with this many blocks, so
-        # every node starts from its part's operating point. These are nodesets, not .ic,
-        # because each trial must start from its own code's operating point.
+        # every node starts from its part's operating point, held by .ic in each trial's
+        # operating point. The trim sinks and their reference are left free, because each
+        # trial must start with them settled at its own code.
         *[f".nodeset v({node})={value:.6g}" for node, value in controls["state"].items()],
+        *[f".ic v({node})={value:.6g}" for node, value in controls["state"].items() if not TRIM_NET.match(node)],
         "",
         *[".save " + " ".join(f"v({net})" for net in saved[k:k + 20]) for k in range(0, len(saved), 20)],
         ".control",
@@ -293,7 +295,7 @@ def figures(env, text, window, settled):
             found["average"].append([float(word) for word in words[1:]])
         elif words[:1] == ["decision"] and len(words) == 6:
             found["decision"].append([float(word) for word in words[1:]])
-        elif words[:1] == ["flip"] and len(words) == 5:
+        elif words[:1] == ["flip"] and len(words) == 3:
             found["flip"] = [float(word) for word in words[1:]]
         elif words[:1] == ["trim"] and len(words) == 4:
             found["trim"] = (round(float(words[1])), round(float(words[2])), float(words[3]))
@@ -302,8 +304,8 @@ def figures(env, text, window, settled):
     if settled and found["flip"] is None:
         raise BenchError("the comparator sweep printed no flip point; see quad.log")
     if settled:
-        flip_i, flip_q, cm_i, cm_q = found["flip"]
-        log(f"comparator flip points: I {flip_i * 1e3:+.3f} mV at {cm_i:.4f} V, Q {flip_q * 1e3:+.3f} mV at {cm_q:.4f} V")
+        flip_i, flip_q = found["flip"]
+        log(f"comparator flip points: I {flip_i * 1e3:+.3f} mV, Q {flip_q * 1e3:+.3f} mV")
     for (bit, code_i, code_q, decide_i, decide_q), (ip, i_n, qp, qn, period) in zip(found["decision"], found["average"]):
         if period <= 0:
             raise BenchError(f"the trial of bit {bit:.0f} measured no period; see quad.log")
@@ -360,7 +362,8 @@ def main():
 
     band, vctrl = PRESET.get(env["name"], PRESET["tt"])
     bias = bias_start(env, cells, "x1")
-    controls = {"band": band, "vctrl": vctrl, "state": {**start_state(env, bias, band, vctrl), **bias}}
+    state, common = start_state(env, bias, band, vctrl)
+    controls = {"band": band, "vctrl": vctrl, "state": {**state, **bias}, "common": common}
     wait = arguments.wait * 1e-9 if arguments.wait else None
     text, window = deck(env, controls, devices, wait)
     text = run_ngspice(env, "quad", text)
