@@ -1,0 +1,90 @@
+# Quadrature bench
+
+benches/quad.py measures the I-to-Q spacing and the duty cycle at the output pins at 3.2 GHz after the duty trim search. It runs the blocks of vp_top that take part, connected as in analog/vp_top.sp, with vctrl forced.
+
+| Part | Instances of vp_top | Notes |
+|---|---|---|
+| bias | xbias | bias core started from its own supply ramp (bias_start), ibcp and ibvm loaded by the loop bench's sink stand-ins |
+| oscillator | xvi, xring | band and vctrl set by the bench |
+| ring loads | xdiv4 on stage 1, xdummy on stage 3 | as in the product, so every stage sees its own load |
+| outputs | xobuf, xduty | qen = 1, byp = 0, trim codes from the search, 100 fF per output pin |
+
+The deck is a copy of volute_pll that keeps these instances and every wire estimate on a net they reach (netlist.keep_instances), so the ring nets keep c0p 25f, c1p 15f, e1p 15f and so on, and each output keeps its 10 fF. The cells come from $SIGNOFF_NETLIST, so the ring will be the extracted one once it is drawn. Every input port of volute_pll gets a source, and a port the bench does not know stops it.
+
+## Operating point and start
+
+Newton from the bias core alone does not reach the operating point of this deck at slow and fast. Every node is therefore started from the operating points of two parts of the deck, each run alone as the loop bench does it (oscillator: everything but vp_duty; detector: bias, V-to-I, ring, buffer and detector). In each trial's transient every such node is held by .ic through the operating point, except the trim sinks, their gates and their reference (vtn), which are left free so that they settle at the trial's own code (see below). All nodes also carry the same values as .nodeset for the comparator sweep, which is a DC analysis. At slow that sweep's first point converges only by source stepping, and only with a gmin of 1e-11 S, as in the vco bench.
+
+Each run starts the ring with a 20 uA kick on c0p, released over 100 ps, and has a breakpoint every 6 ps over its first ns. The step limit is 6 ps (52 steps a cycle) with trapezoidal integration.
+
+## Frequency
+
+The band comes from the loop bench's preset for the oscillator part of vp_top (8 at tt, 4 at slow, 12 at fast), and vctrl starts at that preset's value. The first three trials of the search each measure the period over three cycles and move vctrl by ln(3.2 GHz × T) / (Kvco/f), with Kvco/f = 0.25 /V for the first step and the slope between the last two trials after that. f_ghz is measured over the final run's eight cycles.
+
+## Trim search
+
+The search is that of rtl/vp_trim.sv: successive approximation from code 32, MSB first, and a high comparator output (duty above 50 %) clears the trial bit. I and Q are searched together. trim_end_code is 1 when either final code is 0 or 63.
+
+The product waits 160 ns a step (SETTLE = 16 reference cycles). Two parts of the circuit need most of that time, so the bench cannot follow the trim in one transient at its step limit:
+
+- The trim sinks' gates and their reference node vtn settle over tens of ns after a code step, because each bit moves up to 0.45 pF of gate between ground and vtn, and vtn is held only by a diode of a few uA. In a first version, which changed the code within one transient and averaged 0.6 ns later, the averaged difference moved by several mV over the next trials at tt, a few codes.
+- The comparator resolves a one-code input (2 mV of averaged difference, 4 mV at its OTA) slowly, because its OTA drives about 100 fF with a fraction of a uA. In the same version the comparator read 1.5 ns after the averages were loaded onto its capacitors ignored inputs up to nine codes.
+
+At 3 to 5 s of CPU a simulated ns, 160 ns a step would cost about an hour a run. The bench therefore splits each decision into what settles and what decides:
+
+- Each trial is a run of its own whose operating point solves the trim sinks, their gates and vtn at its code, so they start settled, as after the product's wait. The other nodes are released from the start state at the first time point and reach their running state within the first ns.
+- The detector's averaging network is a linear RC, and after the wait its difference equals the difference of the output means over whole periods. Each trial measures the means of ip, in, qp and qn over three whole periods of its own pair (from 1.0 ns on, when the means hold to 0.05 mV), and compares the difference with the comparator's flip point.
+- The flip point is measured once from vp_duty's own outputs. The averaging nodes are tied through 100 Ohm to the common mode of their pair in the start state, a DC sweep moves the p side from -4 to +4 mV in 0.1 mV steps (a twentieth of a code), and the flip point is where dutyi or dutyq crosses vdd/2. The comparator has no positive feedback, so the point does not depend on the side it comes from. A sweep reaches balance by continuation. Operating points held near balance, tried as a bisection, did not converge at slow.
+
+With `--wait NS` each trial instead runs NS ns and the decision is dutyi and dutyq at its end, as in the product. That mode is the check of the split (see Results).
+
+## Measurement
+
+After the last decision a final run at the final codes measures the pins ip, in, qp and qn over eight cycles from 1.0 ns, with at most 6 ps between points. iq_error_deg is the larger magnitude of the rising-edge and falling-edge spacing errors from 90 degrees (measure.iq_spacing), each measured apart, and duty_error_pct the worse distance of I or Q from 50 % (measure.duty_cycle at the differential zero crossing). vce_max and lv_max are the worst npn13G2 Vce and sg13_lv terminal voltage over every trial and the final run. cpu_s is the CPU time of every ngspice run the bench started.
+
+## Results
+
+Schematic figures. tt and fast are from `signoff sim signoff/volute.toml quad --corner C --samples 0 --out build/runs/quad-C-final` and slow from the nominal run of `signoff sim signoff/volute.toml quad --corner slow --samples 8 -j 2 --out build/runs/quad-slow-mismatch`, all at commit 4146f60. The flip points at tt and fast sit at the midpoint of one 0.1 mV step of the sweep, the resolution of the linear interpolation there.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| iq_error_deg | 0.555 | 0.653 | 0.023 |
+| I-to-Q error on rising and falling edges, deg | +0.555, -0.472 | -0.446, +0.653 | +0.017, +0.023 |
+| duty_error_pct | 0.256 | 0.307 | 0.191 |
+| duty of I and Q, % | 50.031, 49.744 | 49.693, 49.998 | 49.809, 49.810 |
+| trim_i, trim_q | 32, 31 | 31, 32 | 31, 31 |
+| trim_end_code | 0 | 0 | 0 |
+| comparator flip points I and Q, mV | -0.05, -0.05 | -0.004, +0.011 | -0.05, -0.05 |
+| f_ghz | 3.1995 | 3.1993 | 3.1984 |
+| band, vctrl (V) | 8, 0.682 | 4, 0.714 | 12, 0.525 |
+| vce_max, V (device) | 1.385 (x1.xobuf.xqsqb) | 1.354 (x1.xobuf.xqsqb) | 1.430 (x1.xdiv4.xqfpt) |
+| lv_max, V (device) | 1.218 (x1.xring.xs1.xmb3) | 1.164 (x1.xring.xs3.xmb2) | 1.276 (x1.xring.xs3.xmb2) |
+| cpu_s | 543 | 564 | 229 |
+The first three trials move vctrl, and every trial after them runs within 0.03 % of 3.2 GHz. f_ghz is read over the final run's eight cycles from 1.0 ns, where the ring is still a little warmer or cooler than in steady state.
+
+At tt, slow and fast the averaged difference at code 32 lies within 0.1 code of the comparator's flip point on both outputs, so the search ends on 31, 32 or 33 depending on effects far below a code, and a code step is 2 to 2.5 mV of averaged difference (about 0.25 % of duty). The SAR keeps the highest code whose trial decided low, so the duty after trim sits up to one code below the flip point. When I and Q end one code apart, their edges move by about 0.25 % of a period in opposite directions, which is the 0.4 to 0.65 degree spacing error at tt and slow. Without mismatch the buffer adds almost nothing to the spacing (fast, both codes 32: 0.02 degree).
+
+The split was checked at tt with `--wait 160`, in which every trial runs 160 ns from its own operating point and the comparator outputs are read at its end, as the logic reads them (`signoff sim build/quadcheck.toml quad --corner tt --samples 0`, a development configuration, not committed, whose command is a copy of the bench from before its first commit with `--wait 160`; in that copy only the bias core was held, which converges at tt). signoff stopped it at its 30-minute bound after four of the six trials, at about 8 minutes of wall time a trial on the loaded machine, so no final figures came from it. In those four trials (codes 32, 16, 24 and 28 on both outputs) dutyi and dutyq after 160 ns agreed with the decision that the flip point gives on the same trial's means every time, including code 32, where the averaged difference of I was 0.09 code above the flip point. The copy averaged Q between I's crossings, so only the I means are compared below. The means after 160 ns were about 10 % smaller than the bench's means 1 to 2 ns after the start (at code 28, -6.3 mV against -7.1 mV on I), which moves a decision only where the trial is within a tenth of a code of the flip point. The slow part of that change was not traced.
+
+## Mismatch
+
+MISMATCH
+
+## Run time
+
+The bench does not meet the aim of 60 s of CPU a run. A run simulates seven transients of 2.3 to 4.2 ns (15 ns in all, each with its own start and 1 ns of breakpoints every 6 ps), seven operating points and a 81-point DC sweep. cpu_s was 543 s (tt), 564 s (slow) and 229 s (fast) in the runs of the table, and 494 to 648 s for the mismatch samples, while the machine carried a load of 5 to 6 on its 8 cores. An earlier version with the same transients but no held start took 90 to 103 s at tt on a quieter machine (build/runs/r2-tt1), so about half of the figures above is load. The iteration count is the fixed part: about 4000 Newton iterations a trial at tt (rusage in a copy of the deck).
+
+At 100 s a run on a quiet machine, three corners and 30 samples cost 55 CPU minutes, against about 50 left in CI's 150. Under the load seen here they cost four to five times as much. The levers not yet taken, each to be checked against the decisions:
+
+- a shorter start, with breakpoints over less than the first ns, since each trial pays it again;
+- two periods averaged in place of three, and six measured in place of eight;
+- reltol, left at the default here, and a coarser DC sweep with interpolation.
+
+## Design failures met on the way
+
+- A step limit of 12 ps while the detector's average settled, with breakpoints every 6 ps only where the ring was measured, stopped tt with 'Timestep too small' at x1.xbias.xqref, x1.xvi.xqfa or x1.xbias.xq1, 1 to 4 ns after each change to the coarse step, with the trim codes held or stepped alike. With 6 ps throughout the same deck ran. The bench keeps 6 ps, and a coarse step is not used anywhere.
+- A trim code applied by `alter` as a step stopped the same deck at x1.xbias.xqref 0.4 ns later. Each trial now starts from its own operating point, so codes never step within a run.
+- With the first version's single transient (code steps within the run, average loaded onto the detector's capacitors through 100 Ohm, comparator read 1.5 ns later), the search at tt ended at codes 3 and 0 with duty 45.1 % and 44.5 %. The comparator held its previous state for inputs up to nine codes, and the averaged difference lagged each code step by several codes. This led to the split of each decision described above.
+- meas avg over a window bounded by I's crossings read the Q means 1.8 mV (about one code) off at tt, because the part steps at the window's ends carry Q at full swing. Each pair is now averaged between its own crossings, where its outputs sit at mid-swing, and I and Q then agreed to 0.1 mV at tt.
+- The operating point failed at slow and fast when only the bias core was held ('Transient op failed' after gmin and source stepping), as the loop bench had found for decks with the detector. Nodesets on every node from the two parts' operating points mended fast. At slow the first operating point then converged by source stepping with a gmin of 1e-11 S (1e-10 S failed), but the trials' operating points each took about 2.5 minutes, and from the third trial on they failed ('Transient solution failed'), so the trials read no means (`signoff sim signoff/volute.toml quad --corner slow` at commit 02bb6e8, stopped). Holding every node but the trim sinks by .ic mended the trials.
+- A bisection of operating points with the averaging nodes held near balance, in place of the DC sweep, did not converge at slow within three minutes of dynamic and true gmin stepping, as the detector's own bench had found at tt (doc/notes/duty-detector.md). The DC sweep stays.
