@@ -22,7 +22,9 @@ PERIOD = 1 / TARGET
 KEEP = ["xbias", "xvi", "xring", "xdiv4", "xdummy", "xobuf", "xduty"]
 CELLS = ["vp_bias", "vp_vi", "vp_ring", "vp_div4", "vp_obuf", "vp_duty"]
 CODE_BITS = 6
-PARTS = [("oscillator", [block for block in KEEP if block != "xduty"]),
+# The loop bench's oscillator part with the buffer failed its operating point at slow in a
+# mismatch sample, while these two converged.
+PARTS = [("ring", ["xbias", "xvi", "xring", "xdiv4", "xdummy"]),
          ("detector", ["xbias", "xvi", "xring", "xobuf", "xduty"])]
 TRIM_NET = re.compile(r"x1\.xobuf\.(vtn|pdr|edr|trimb[iq]\d|g[pn][iq]\d|s[pn][iq]|m[iq][pn])$")
 AVERAGED = {"ip": "aip", "in": "ain", "qp": "aqp", "qn": "aqn"}   # output and its averaging node in vp_duty
@@ -61,7 +63,7 @@ def start_state(env, bias, band, vctrl):
         own = tuple(f"x1.{block}." for block in keep if block not in covered) if covered else ("x1.",)
         state.update({node: value for node, value in nodes.items()
                       if node.startswith(own) or node in loop.START_NETS.get(part, [])})
-        if part == "oscillator":
+        if part == "detector":
             common = {pair: (nodes[f"{pair}p"] + nodes[f"{pair}n"]) / 2 for pair in ("i", "q")}
         covered.update(keep)
     state.pop("x1.vctrl", None)

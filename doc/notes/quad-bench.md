@@ -13,7 +13,7 @@ The deck is a copy of volute_pll that keeps these instances and every wire estim
 
 ## Operating point and start
 
-Newton from the bias core alone does not reach the operating point of this deck at slow and fast. Every node is therefore started from the operating points of two parts of the deck, each run alone as the loop bench does it (oscillator: everything but vp_duty; detector: bias, V-to-I, ring, buffer and detector). In each trial's transient every such node is held by .ic through the operating point, except the trim sinks, their gates and their reference (vtn), which are left free so that they settle at the trial's own code (see below). All nodes also carry the same values as .nodeset for the comparator sweep, which is a DC analysis. At slow that sweep's first point converges only by source stepping, and only with a gmin of 1e-11 S, as in the vco bench.
+Newton from the bias core alone does not reach the operating point of this deck at slow and fast. Every node is therefore started from the operating points of two parts of the deck, each run alone as the loop bench does it (ring: bias, V-to-I, ring and both vp_div4; detector: bias, V-to-I, ring, buffer and detector). In each trial's transient every such node is held by .ic through the operating point, except the trim sinks, their gates and their reference (vtn), which are left free so that they settle at the trial's own code (see below). All nodes also carry the same values as .nodeset for the comparator sweep, which is a DC analysis. At slow that sweep's first point converges only by source stepping, and only with a gmin of 1e-11 S, as in the vco bench.
 
 Each run starts the ring with a 20 uA kick on c0p, released over 100 ps, and has a breakpoint every 6 ps over its first ns. The step limit is 6 ps (52 steps a cycle) with trapezoidal integration.
 
@@ -68,7 +68,18 @@ The split was checked at tt with `--wait 160`, in which every trial runs 160 ns 
 
 ## Mismatch
 
-MISMATCH
+Schematic figures from `signoff sim signoff/volute.toml quad --corner slow --samples 8 -j 2 --out build/runs/quad-slow-mismatch` at commit 4146f60, eight of the 30 samples, because a sample took 8 to 11 minutes of wall time on the loaded machine. Sample 3 gave no value (see the failures below); its line comes from the bench after that fix, run by hand in build/runs/s3full with sample 3's header and netlist.
+
+| Sample | I-to-Q error, rising and falling, deg | duty of I and Q, % | trim_i, trim_q | flip points I and Q, mV | f_ghz | vce_max, V | lv_max, V | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+SAMPLES
+QUADRATURE is met by SAMPLES_MET. duty_mismatch is met by every sample that ran, the worst 1.44 % (sample 1).
+
+The spacing error of each sample has two parts. Half the difference of the rising and falling errors follows the difference of the I and Q duties after trim (1.24 % in sample 5, 2.2 degrees on each edge, in opposite senses), and half their sum is a skew that the duty trim cannot reach (-2.1 degrees in sample 5, +0.9 degree in sample 4), from the mismatch of the ring's stages 0 and 2 and of the two buffer paths.
+
+The duty after trim is further from 50 % than the detector's offset explains. The flip points reach 2.75 mV, about 1.3 codes or 0.35 % of duty, but the duty ends up to 1.44 % away. The detector averages each single-ended output, so any static difference between the two outputs of a pair is trimmed as if it were duty. In the final runs the high levels of the two outputs of a pair differ by up to 2.7 mV (sample 4, I) and their swings by up to 3 mV (sample 2, Q), against less than 0.7 mV without mismatch; 2 mV of such a difference is about one code. This is the likely main cause, but it was not separated from the others (the comparator's offset and the mean-to-crossing relation of each pair's edges) by a run.
+
+Candidate fixes, none tried: a detector that compares crossing times rather than single-ended means (for example, a limiting stage ahead of the averaging), better matched driver loads in vp_obuf (the 89 Ohm rppd is 4 um by 1.1 um), and for the skew, larger devices in the selector and driver pairs. The duty limit holds with 0.56 % of margin in the samples that ran, so the quadrature limit is the one at risk.
 
 ## Run time
 
@@ -87,4 +98,5 @@ At 100 s a run on a quiet machine, three corners and 30 samples cost 55 CPU minu
 - With the first version's single transient (code steps within the run, average loaded onto the detector's capacitors through 100 Ohm, comparator read 1.5 ns later), the search at tt ended at codes 3 and 0 with duty 45.1 % and 44.5 %. The comparator held its previous state for inputs up to nine codes, and the averaged difference lagged each code step by several codes. This led to the split of each decision described above.
 - meas avg over a window bounded by I's crossings read the Q means 1.8 mV (about one code) off at tt, because the part steps at the window's ends carry Q at full swing. Each pair is now averaged between its own crossings, where its outputs sit at mid-swing, and I and Q then agreed to 0.1 mV at tt.
 - The operating point failed at slow and fast when only the bias core was held ('Transient op failed' after gmin and source stepping), as the loop bench had found for decks with the detector. Nodesets on every node from the two parts' operating points mended fast. At slow the first operating point then converged by source stepping with a gmin of 1e-11 S (1e-10 S failed), but the trials' operating points each took about 2.5 minutes, and from the third trial on they failed ('Transient solution failed'), so the trials read no means (`signoff sim signoff/volute.toml quad --corner slow` at commit 02bb6e8, stopped). Holding every node but the trim sinks by .ic mended the trials.
+- In sample 3 of the first mismatch run at slow the loop bench's oscillator part (bias, V-to-I, ring, both vp_div4 and the buffer) failed its operating point after gmin and source stepping, so the sample gave no value. A gmin of 1e-11 S or trapezoidal integration in that part deck did not help. The detector part and a part of bias, V-to-I, ring and both vp_div4 alone converged in that sample, and the bench now starts from those two.
 - A bisection of operating points with the averaging nodes held near balance, in place of the DC sweep, did not converge at slow within three minutes of dynamic and true gmin stepping, as the detector's own bench had found at tt (doc/notes/duty-detector.md). The DC sweep stays.
