@@ -33,6 +33,7 @@ AVERAGED = {"ip": "aip", "in": "ain", "qp": "aqp", "qn": "aqn"}   # output and i
 # from which the bench moves vctrl by its own measurements
 PRESET = {"tt": (8, 0.70), "slow": (4, 0.73), "fast": (12, 0.54)}
 KVCO_OVER_F = 0.25          # per volt, first correction only
+BAND_STEP = 0.04            # frequency step of one band near mid-window (doc/notes/ring-bank.md)
 WINDOW = (0.30, 0.85)
 CORRECTIONS = 3             # trials whose period moves vctrl
 
@@ -83,10 +84,10 @@ def start_clock():
 # NUTMEG STEPS
 # Vectors belong to the plot of the last run, so state across runs is kept in variables.
 
-def code_sources(code, bus, vdd):
-    """Lines that set the sources of a trim bus to the value of variable code."""
+def code_sources(code, bus, vdd, width=CODE_BITS):
+    """Lines that set the sources of a control bus to the value of variable code."""
     return [f"let level = {vdd}*(floor(${code}/{2 ** k}) - 2*floor(${code}/{2 ** (k + 1)}))\n"
-            f"alter v{bus}{k} dc = $&level" for k in range(CODE_BITS)]
+            f"alter v{bus}{k} dc = $&level" for k in range(width)]
 
 
 def flip_lines(vdd):
@@ -126,18 +127,28 @@ def average_lines(start, cycles):
     return lines + ["echo average $&meanip $&meanin $&meanqp $&meanqn $&per"]
 
 
-def frequency_lines(index):
-    """vctrl moved towards 3.2 GHz from this trial's period, with the slope of the last two trials."""
+def frequency_lines(index, vdd):
+    """vctrl moved towards 3.2 GHz from this trial's period, with the slope of the last two
+    trials, and the band moved by one where vctrl would leave the window."""
     lines = ["let vctrl = $vctrl", "let slope = " + f"{KVCO_OVER_F}"]
     if index:
-        # The first step can be too small to give a slope
+        # The first step, or one across a band step, gives no slope
         lines += ["let change = vctrl - $vprev", "if abs(change) > 1e-3",
                   "let slope = ln($perprev/per)/change", "end",
-                  "if slope < 0.05", f"let slope = {KVCO_OVER_F}", "end"]
-    lines += ["set vprev = $vctrl", "set perprev = \"$&per\"",
+                  "if slope < 0.05", f"let slope = {KVCO_OVER_F}", "end",
+                  "if $fresh > 0", f"let slope = {KVCO_OVER_F}", "end"]
+    lines += ["set fresh = 0", "set vprev = $vctrl", "set perprev = \"$&per\"",
               f"let vctrl = vctrl + ln({TARGET:.6e}*per)/slope",
-              f"if vctrl > {WINDOW[1]}", f"let vctrl = {WINDOW[1]}", "end",
+              "let band = $band"]
+    for edge, step in ((WINDOW[1], -1), (WINDOW[0], 1)):
+        test = ">" if step < 0 else "<"
+        lines += [f"if vctrl {test} {edge}", f"if band {'>' if step < 0 else '<'} {0 if step < 0 else 31}",
+                  f"let band = band + {step}",
+                  f"let vctrl = vctrl {'-' if step < 0 else '+'} ln(1 + {BAND_STEP})/{KVCO_OVER_F}",
+                  "set fresh = 1", "end", "end"]
+    lines += [f"if vctrl > {WINDOW[1]}", f"let vctrl = {WINDOW[1]}", "end",
               f"if vctrl < {WINDOW[0]}", f"let vctrl = {WINDOW[0]}", "end",
+              "set band = \"$&band\"", *code_sources("band", "band", vdd, 5),
               "set vctrl = \"$&vctrl\"", "alter vforce dc = $vctrl"]
     return lines
 
@@ -253,6 +264,8 @@ def deck(env, controls, devices, wait=None):
         "set codei = 32",
         "set codeq = 32",
         f"set vctrl = {controls['vctrl']}",
+        f"set band = {controls['band']}",
+        "set fresh = 1",
         *(flip_lines(vdd) if wait is None else []),
     ]
 
@@ -263,12 +276,12 @@ def deck(env, controls, devices, wait=None):
                   *average_lines(trial_span - (AVERAGE_CYCLES + 1.2) * PERIOD, AVERAGE_CYCLES),
                   *limits,
                   *decision_lines(bit, vdd, wait is None),
-                  *(frequency_lines(number) if number < CORRECTIONS else []),
+                  *(frequency_lines(number, vdd) if number < CORRECTIONS else []),
                   "destroy all"]
 
     # FINAL CODE
     lines += [*code_sources("codei", "trimi", vdd), *code_sources("codeq", "trimq", vdd),
-              "echo trim $codei $codeq $vctrl",
+              "echo trim $codei $codeq $vctrl $band",
               f"tran {MAX_STEP:.3e} {window[1] + 0.1e-9:.5e} 0 {MAX_STEP:.3e}",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {env['dir'] / 'quad.txt'} v(ip) v(in) v(qp) v(qn)",
@@ -299,8 +312,8 @@ def figures(env, text, window, settled):
             found["decision"].append([float(word) for word in words[1:]])
         elif words[:1] == ["flip"] and len(words) == 3:
             found["flip"] = [float(word) for word in words[1:]]
-        elif words[:1] == ["trim"] and len(words) == 4:
-            found["trim"] = (round(float(words[1])), round(float(words[2])), float(words[3]))
+        elif words[:1] == ["trim"] and len(words) == 5:
+            found["trim"] = (round(float(words[1])), round(float(words[2])), float(words[3]), round(float(words[4])))
     if len(found["decision"]) != CODE_BITS or len(found["average"]) != CODE_BITS or found["trim"] is None:
         raise BenchError("the trim search printed too few trials; see quad.log")
     if settled and found["flip"] is None:
@@ -325,7 +338,7 @@ def figures(env, text, window, settled):
     rising, falling = measure.iq_spacing(t, ip, i_n, qp, qn)
     duty_i, duty_q = measure.duty_cycle(t, ip, i_n), measure.duty_cycle(t, qp, qn)
     i_rise = measure.crossings(t, ip - i_n, 0.0, "rise")
-    trim_i, trim_q, vctrl = found["trim"]
+    trim_i, trim_q, vctrl, band = found["trim"]
     log(f"I to Q {rising:+.3f} deg on rising and {falling:+.3f} deg on falling edges, "
         f"duty I {100 * duty_i:.3f} %, Q {100 * duty_q:.3f} %")
     return {
@@ -337,6 +350,7 @@ def figures(env, text, window, settled):
         "duty_q_pct": 100 * duty_q,
         "f_ghz": (i_rise.size - 1) / (i_rise[-1] - i_rise[0]) / 1e9,
         "vctrl": vctrl,
+        "band": band,
         "trim_i": trim_i,
         "trim_q": trim_q,
         "trim_end_code": int(bool({trim_i, trim_q} & {0, 2 ** CODE_BITS - 1})),
@@ -371,7 +385,6 @@ def main():
     text = run_ngspice(env, "quad", text)
     results = figures(env, text, window, wait is None)
     results["vce_max"], results["lv_max"] = read_limits(text)
-    results["band"] = band
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     results["cpu_s"] = used.ru_utime + used.ru_stime
     for name, value in results.items():
