@@ -72,14 +72,21 @@ Schematic figures from `signoff sim signoff/volute.toml quad --corner slow --sam
 
 | Sample | I-to-Q error, rising and falling, deg | duty of I and Q, % | trim_i, trim_q | flip points I and Q, mV | f_ghz | vce_max, V | lv_max, V | cpu_s |
 |---|---|---|---|---|---|---|---|---|
-SAMPLES
-QUADRATURE is met by SAMPLES_MET. duty_mismatch is met by every sample that ran, the worst 1.44 % (sample 1).
+| 1 | +2.24, -1.54 | 49.60, 48.56 | 37, 36 | +0.752, -1.946 | 3.1913 | 1.350 | 1.166 | 494 |
+| 2 | +1.02, -0.18 | 49.60, 49.27 | 31, 31 | +0.063, -2.750 | 3.1944 | 1.366 | 1.167 | 648 |
+| 3 (by hand, commit 3eaa08d) | -0.97, +0.72 | 49.49, 49.98 | 29, 35 | -1.748, -0.149 | 3.1873 | 1.368 | 1.170 | 630 |
+| 4 | -1.18, +3.02 | 49.04, 50.20 | 44, 29 | -0.746, +0.859 | 3.1946 | 1.371 | 1.169 | 577 |
+| 5 | +0.09, -4.37 | 50.62, 49.38 | 20, 30 | -2.349, -1.659 | 3.2012 | 1.365 | 1.172 | 578 |
+| 6 | -1.85, +2.84 | 49.95, 51.26 | 32, 21 | +0.100, -0.950 | 3.1852 | 1.371 | 1.158 | 568 |
+| 7 | -6.68, -1.72 | 48.99, 50.34 | 31, 28 | -2.550, -1.151 | 3.2100 | 1.413 | 1.160 | 849 |
+| 8 | -0.43, -0.23 | 49.62, 49.67 | 35, 33 | +0.449, +0.652 | 3.1522 (vctrl at 0.85 V) | 1.375 | 1.167 | 765 |
+quadrature_mismatch fails in three of the eight samples: 3.02 degrees (sample 4), 4.37 degrees (sample 5) and 6.68 degrees (sample 7). Sample 8 ran 1.5 % below 3.2 GHz, because vctrl reached the top of the window in band 4 (see the failures below), so its figures are not at the specification's frequency. duty_mismatch is met by every sample that ran, the worst 1.44 % (sample 1).
 
-The spacing error of each sample has two parts. Half the difference of the rising and falling errors follows the difference of the I and Q duties after trim (1.24 % in sample 5, 2.2 degrees on each edge, in opposite senses), and half their sum is a skew that the duty trim cannot reach (-2.1 degrees in sample 5, +0.9 degree in sample 4), from the mismatch of the ring's stages 0 and 2 and of the two buffer paths.
+The spacing error of each sample has two parts. Half the difference of the rising and falling errors follows the difference of the I and Q duties after trim (1.24 % in sample 5, 2.2 degrees on each edge, in opposite senses), and half their sum is a skew that the duty trim cannot reach (-4.2 degrees in sample 7, -2.1 degrees in sample 5, +0.9 degree in sample 4), from the mismatch of the ring's stages 0 and 2 and of the two buffer paths.
 
 The duty after trim is further from 50 % than the detector's offset explains. The flip points reach 2.75 mV, about 1.3 codes or 0.35 % of duty, but the duty ends up to 1.44 % away. The detector averages each single-ended output, so any static difference between the two outputs of a pair is trimmed as if it were duty. In the final runs the high levels of the two outputs of a pair differ by up to 2.7 mV (sample 4, I) and their swings by up to 3 mV (sample 2, Q), against less than 0.7 mV without mismatch; 2 mV of such a difference is about one code. This is the likely main cause, but it was not separated from the others (the comparator's offset and the mean-to-crossing relation of each pair's edges) by a run.
 
-Candidate fixes, none tried: a detector that compares crossing times rather than single-ended means (for example, a limiting stage ahead of the averaging), better matched driver loads in vp_obuf (the 89 Ohm rppd is 4 um by 1.1 um), and for the skew, larger devices in the selector and driver pairs. The duty limit holds with 0.56 % of margin in the samples that ran, so the quadrature limit is the one at risk.
+Candidate fixes, none tried: a detector that compares crossing times rather than single-ended means (for example, a limiting stage ahead of the averaging), better matched driver loads in vp_obuf (the 89 Ohm rppd is 4 um by 1.1 um), and for the skew, larger devices in the selector and driver pairs. The duty limit holds with 0.56 % of margin in the samples that ran, while the quadrature limit fails, mostly through the skew in sample 7.
 
 ## Run time
 
@@ -99,4 +106,5 @@ At 100 s a run on a quiet machine, three corners and 30 samples cost 55 CPU minu
 - meas avg over a window bounded by I's crossings read the Q means 1.8 mV (about one code) off at tt, because the part steps at the window's ends carry Q at full swing. Each pair is now averaged between its own crossings, where its outputs sit at mid-swing, and I and Q then agreed to 0.1 mV at tt.
 - The operating point failed at slow and fast when only the bias core was held ('Transient op failed' after gmin and source stepping), as the loop bench had found for decks with the detector. Nodesets on every node from the two parts' operating points mended fast. At slow the first operating point then converged by source stepping with a gmin of 1e-11 S (1e-10 S failed), but the trials' operating points each took about 2.5 minutes, and from the third trial on they failed ('Transient solution failed'), so the trials read no means (`signoff sim signoff/volute.toml quad --corner slow` at commit 02bb6e8, stopped). Holding every node but the trim sinks by .ic mended the trials.
 - In sample 3 of the first mismatch run at slow the loop bench's oscillator part (bias, V-to-I, ring, both vp_div4 and the buffer) failed its operating point after gmin and source stepping, so the sample gave no value. A gmin of 1e-11 S or trapezoidal integration in that part deck did not help. The detector part and a part of bias, V-to-I, ring and both vp_div4 alone converged in that sample, and the bench now starts from those two.
+- In sample 8 of the same run the ring ran at 3.07 GHz in band 4 at the preset's 0.73 V, and vctrl stopped at the window's top (0.85 V) at 3.152 GHz, 1.5 % low. The bench now moves the band by one where a correction would take vctrl out of the window (BAND_STEP, 4 % a band), and uses the default slope for the next correction. RERUN8
 - A bisection of operating points with the averaging nodes held near balance, in place of the DC sweep, did not converge at slow within three minutes of dynamic and true gmin stepping, as the detector's own bench had found at tt (doc/notes/duty-detector.md). The DC sweep stays.
