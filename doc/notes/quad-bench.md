@@ -62,7 +62,7 @@ Schematic figures. tt and fast are from `signoff sim signoff/volute.toml quad --
 | cpu_s | 543 | 564 | 229 |
 The first three trials move vctrl, and every trial after them runs within 0.03 % of 3.2 GHz. f_ghz is read over the final run's eight cycles from 1.0 ns, where the ring is still a little warmer or cooler than in steady state.
 
-At tt, slow and fast the averaged difference at code 32 lies within 0.1 code of the comparator's flip point on both outputs, so the search ends on 31, 32 or 33 depending on effects far below a code, and a code step is 2 to 2.5 mV of averaged difference (about 0.25 % of duty). The SAR keeps the highest code whose trial decided low, so the duty after trim sits up to one code below the flip point. When I and Q end one code apart, their edges move by about 0.25 % of a period in opposite directions, which is the 0.4 to 0.65 degree spacing error at tt and slow. Without mismatch the buffer adds almost nothing to the spacing (fast, both codes 32: 0.02 degree).
+At tt, slow and fast the averaged difference at code 32 lies within 0.1 code of the comparator's flip point on both outputs, so the search ends on 31, 32 or 33 depending on effects far below a code, and a code step is 1.4 to 2.5 mV of averaged difference (about 0.25 % of duty). The SAR keeps the highest code whose trial decided low, so the duty after trim sits up to one code below the flip point. When I and Q end one code apart, their edges move by about 0.25 % of a period in opposite directions, which is the 0.4 to 0.65 degree spacing error at tt and slow. Without mismatch the buffer adds almost nothing to the spacing (fast, both codes 32: 0.02 degree).
 
 The split was checked at tt with `--wait 160`, in which every trial runs 160 ns from its own operating point and the comparator outputs are read at its end, as the logic reads them (`signoff sim build/quadcheck.toml quad --corner tt --samples 0`, a development configuration, not committed, whose command is a copy of the bench from before its first commit with `--wait 160`; in that copy only the bias core was held, which converges at tt). signoff stopped it at its 30-minute bound after four of the six trials, at about 8 minutes of wall time a trial on the loaded machine, so no final figures came from it. In those four trials (codes 32, 16, 24 and 28 on both outputs) dutyi and dutyq after 160 ns agreed with the decision that the flip point gives on the same trial's means every time, including code 32, where the averaged difference of I was 0.09 code above the flip point. The copy averaged Q between I's crossings, so only the I means are compared below. The means after 160 ns were about 10 % smaller than the bench's means 1 to 2 ns after the start (at code 28, -6.3 mV against -7.1 mV on I), which moves a decision only where the trial is within a tenth of a code of the flip point. The slow part of that change was not traced.
 
