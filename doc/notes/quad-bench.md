@@ -44,25 +44,28 @@ After the last decision a final run at the final codes measures the pins ip, in,
 
 ## Results
 
-Schematic figures. tt and fast are from `signoff sim signoff/volute.toml quad --corner C --samples 0 --out build/runs/quad-C-final` and slow from the nominal run of `signoff sim signoff/volute.toml quad --corner slow --samples 8 -j 2 --out build/runs/quad-slow-mismatch`, all at commit 4146f60. The flip points at tt and fast sit at the midpoint of one 0.1 mV step of the sweep, the resolution of the linear interpolation there.
+Schematic figures from `signoff sim signoff/volute.toml quad --corner C --samples 0 --out build/runs/quad-C-parts` at commit 3eaa08d. The band step added after it (commit 70e00b1) does not act at these corners, where vctrl stays inside the window. The flip points at tt and fast sit at the midpoint of one 0.1 mV step of the sweep, the resolution of the linear interpolation there.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| iq_error_deg | 0.555 | 0.653 | 0.023 |
-| I-to-Q error on rising and falling edges, deg | +0.555, -0.472 | -0.446, +0.653 | +0.017, +0.023 |
-| duty_error_pct | 0.256 | 0.307 | 0.191 |
-| duty of I and Q, % | 50.031, 49.744 | 49.693, 49.998 | 49.809, 49.810 |
-| trim_i, trim_q | 32, 31 | 31, 32 | 31, 31 |
+| iq_error_deg | 0.083 | 0.931 | 0.024 |
+| I-to-Q error on rising and falling edges, deg | +0.083, +0.015 | +0.931, -0.712 | +0.010, +0.024 |
+| duty_error_pct | 0.271 | 0.393 | 0.023 |
+| duty of I and Q, % | 49.752, 49.729 | 50.066, 49.607 | 50.021, 50.023 |
+| trim_i, trim_q | 31, 31 | 32, 31 | 32, 32 |
 | trim_end_code | 0 | 0 | 0 |
 | comparator flip points I and Q, mV | -0.05, -0.05 | -0.004, +0.011 | -0.05, -0.05 |
-| f_ghz | 3.1995 | 3.1993 | 3.1984 |
-| band, vctrl (V) | 8, 0.682 | 4, 0.714 | 12, 0.525 |
-| vce_max, V (device) | 1.385 (x1.xobuf.xqsqb) | 1.354 (x1.xobuf.xqsqb) | 1.430 (x1.xdiv4.xqfpt) |
-| lv_max, V (device) | 1.218 (x1.xring.xs1.xmb3) | 1.164 (x1.xring.xs3.xmb2) | 1.276 (x1.xring.xs3.xmb2) |
-| cpu_s | 543 | 564 | 229 |
+| f_ghz | 3.1966 | 3.1983 | 3.1985 |
+| band, vctrl (V) | 8, 0.673 | 4, 0.713 | 12, 0.524 |
+| vce_max, V (device) | 1.385 (x1.xobuf.xqsqb) | 1.352 (x1.xobuf.xqsqb) | 1.433 (x1.xdiv4.xqfpt) |
+| lv_max, V (device) | 1.217 (x1.xring.xs3.xmb3) | 1.164 (x1.xring.xs3.xmb2) | 1.275 (x1.xring.xs3.xmb2) |
+| cpu_s | 497 | 545 | 248 |
+
+The same corners at commit 4146f60, which started from the loop bench's oscillator part (build/runs/quad-tt-final, quad-fast-final and the nominal run of quad-slow-mismatch), gave 0.555, 0.653 and 0.023 degrees and 0.256, 0.307 and 0.191 % of duty error, with codes 32 and 31, 31 and 32, and 31 and 31. The start state moves the averaged difference at code 32 by a few tenths of a mV, enough to move a code where code 32 lies this close to the flip point.
+
 The first three trials move vctrl, and every trial after them runs within 0.03 % of 3.2 GHz. f_ghz is read over the final run's eight cycles from 1.0 ns, where the ring is still a little warmer or cooler than in steady state.
 
-At tt, slow and fast the averaged difference at code 32 lies within 0.1 code of the comparator's flip point on both outputs, so the search ends on 31, 32 or 33 depending on effects far below a code, and a code step is 1.4 to 2.5 mV of averaged difference (about 0.25 % of duty). The SAR keeps the highest code whose trial decided low, so the duty after trim sits up to one code below the flip point. When I and Q end one code apart, their edges move by about 0.25 % of a period in opposite directions, which is the 0.4 to 0.65 degree spacing error at tt and slow. Without mismatch the buffer adds almost nothing to the spacing (fast, both codes 32: 0.02 degree).
+At tt, slow and fast the averaged difference at code 32 lies within 0.1 code of the comparator's flip point on both outputs, so the search ends on 31, 32 or 33 depending on effects far below a code, and a code step is 1.4 to 2.5 mV of averaged difference (about 0.25 % of duty). The SAR keeps the highest code whose trial decided low, so the duty after trim sits up to one code below the flip point. When I and Q end one code apart, their edges move by about 0.25 % of a period in opposite directions, which is the 0.5 to 0.9 degree spacing error at slow and in the earlier tt run. Without mismatch the buffer adds almost nothing to the spacing (fast, both codes 32: 0.02 degree).
 
 The split was checked at tt with `--wait 160`, in which every trial runs 160 ns from its own operating point and the comparator outputs are read at its end, as the logic reads them (`signoff sim build/quadcheck.toml quad --corner tt --samples 0`, a development configuration, not committed, whose command is a copy of the bench from before its first commit with `--wait 160`; in that copy only the bias core was held, which converges at tt). signoff stopped it at its 30-minute bound after four of the six trials, at about 8 minutes of wall time a trial on the loaded machine, so no final figures came from it. In those four trials (codes 32, 16, 24 and 28 on both outputs) dutyi and dutyq after 160 ns agreed with the decision that the flip point gives on the same trial's means every time, including code 32, where the averaged difference of I was 0.09 code above the flip point. The copy averaged Q between I's crossings, so only the I means are compared below. The means after 160 ns were about 10 % smaller than the bench's means 1 to 2 ns after the start (at code 28, -6.3 mV against -7.1 mV on I), which moves a decision only where the trial is within a tenth of a code of the flip point. The slow part of that change was not traced.
 
@@ -90,7 +93,7 @@ Candidate fixes, none tried: a detector that compares crossing times rather than
 
 ## Run time
 
-The bench does not meet the aim of 60 s of CPU a run. A run simulates seven transients of 2.3 to 4.2 ns (15 ns in all, each with its own start and 1 ns of breakpoints every 6 ps), seven operating points and a 81-point DC sweep. cpu_s was 543 s (tt), 564 s (slow) and 229 s (fast) in the runs of the table, and 494 to 648 s for the mismatch samples, while the machine carried a load of 5 to 6 on its 8 cores. An earlier version with the same transients but no held start took 90 to 103 s at tt on a quieter machine (build/runs/r2-tt1), so about half of the figures above is load. The iteration count is the fixed part: about 4000 Newton iterations a trial at tt (rusage in a copy of the deck).
+The bench does not meet the aim of 60 s of CPU a run. A run simulates seven transients of 2.3 to 4.2 ns (15 ns in all, each with its own start and 1 ns of breakpoints every 6 ps), seven operating points and a 81-point DC sweep. cpu_s was 497 s (tt), 545 s (slow) and 248 s (fast) in the runs of the table, and 494 to 648 s for the mismatch samples, while the machine carried a load of 5 to 6 on its 8 cores. An earlier version with the same transients but no held start took 90 to 103 s at tt on a quieter machine (build/runs/r2-tt1), so about half of the figures above is load. The iteration count is the fixed part: about 4000 Newton iterations a trial at tt (rusage in a copy of the deck).
 
 At 100 s a run on a quiet machine, three corners and 30 samples cost 55 CPU minutes, against about 50 left in CI's 150. Under the load seen here they cost four to five times as much. The levers not yet taken, each to be checked against the decisions:
 
