@@ -55,8 +55,8 @@ def log(text):
 
 
 def start_state(env, bias, band, vctrl):
-    """Every node of the deck, from the operating points of its oscillator and detector parts,
-    each alone with vctrl forced, as the loop bench starts vp_top."""
+    """Every node of the deck, from the operating points of its ring and detector parts, each
+    alone with vctrl forced, as the loop bench starts vp_top, and each output pair's common mode."""
     controls = {"kick": True, "bias": bias, "band": band, "icp": 5, "reset": []}
     state, covered = {}, set()
     for part, keep in PARTS:

@@ -19,7 +19,7 @@ Each run starts the ring with a 20 uA kick on c0p, released over 100 ps, and has
 
 ## Frequency
 
-The band comes from the loop bench's preset for the oscillator part of vp_top (8 at tt, 4 at slow, 12 at fast), and vctrl starts at that preset's value. The first three trials of the search each measure the period over three cycles and move vctrl by ln(3.2 GHz × T) / (Kvco/f), with Kvco/f = 0.25 /V for the first step and the slope between the last two trials after that. f_ghz is measured over the final run's eight cycles.
+The band comes from the loop bench's preset for the oscillator part of vp_top (8 at tt, 4 at slow, 12 at fast), and vctrl starts at that preset's value. The first three trials of the search each measure the period over three cycles and move vctrl by ln(3.2 GHz × T) / (Kvco/f), with Kvco/f = 0.25 /V for the first step and the slope between the last two trials after that. Where a step would take vctrl out of the window (0.30 to 0.85 V), the band moves by one and vctrl by the 4 % of a band step, and the next step starts again from 0.25 /V. f_ghz is measured over the final run's eight cycles.
 
 ## Trim search
 
@@ -83,6 +83,7 @@ Schematic figures from `signoff sim signoff/volute.toml quad --corner slow --sam
 | 6 | -1.85, +2.84 | 49.95, 51.26 | 32, 21 | +0.100, -0.950 | 3.1852 | 1.371 | 1.158 | 568 |
 | 7 | -6.68, -1.72 | 48.99, 50.34 | 31, 28 | -2.550, -1.151 | 3.2100 | 1.413 | 1.160 | 849 |
 | 8 | -0.43, -0.23 | 49.62, 49.67 | 35, 33 | +0.449, +0.652 | 3.1522 (vctrl at 0.85 V) | 1.375 | 1.167 | 765 |
+
 quadrature_mismatch fails in three of the eight samples: 3.02 degrees (sample 4), 4.37 degrees (sample 5) and 6.68 degrees (sample 7). Sample 8 ran 1.5 % below 3.2 GHz, because vctrl reached the top of the window in band 4 (see the failures below), so its figures are not at the specification's frequency. duty_mismatch is met by every sample that ran, the worst 1.44 % (sample 1).
 
 The spacing error of each sample has two parts. Half the difference of the rising and falling errors follows the difference of the I and Q duties after trim (1.24 % in sample 5, 2.2 degrees on each edge, in opposite senses), and half their sum is a skew that the duty trim cannot reach (-4.2 degrees in sample 7, -2.1 degrees in sample 5, +0.9 degree in sample 4), from the mismatch of the ring's stages 0 and 2 and of the two buffer paths.
@@ -93,7 +94,7 @@ Candidate fixes, none tried: a detector that compares crossing times rather than
 
 ## Run time
 
-The bench does not meet the aim of 60 s of CPU a run. A run simulates seven transients of 2.3 to 4.2 ns (15 ns in all, each with its own start and 1 ns of breakpoints every 6 ps), seven operating points and a 81-point DC sweep. cpu_s was 497 s (tt), 545 s (slow) and 248 s (fast) in the runs of the table, and 494 to 648 s for the mismatch samples, while the machine carried a load of 5 to 6 on its 8 cores. An earlier version with the same transients but no held start took 90 to 103 s at tt on a quieter machine (build/runs/r2-tt1), so about half of the figures above is load. The iteration count is the fixed part: about 4000 Newton iterations a trial at tt (rusage in a copy of the deck).
+The bench does not meet the aim of 60 s of CPU a run. A run simulates seven transients of 2.3 to 4.2 ns (15 ns in all, each with its own start and 1 ns of breakpoints every 6 ps), seven operating points and an 81-point DC sweep. cpu_s was 497 s (tt), 545 s (slow) and 248 s (fast) in the runs of the table, and 494 to 648 s for the mismatch samples, while the machine carried a load of 5 to 6 on its 8 cores. An earlier version with the same transients but no held start took 90 to 103 s at tt on a quieter machine (build/runs/r2-tt1), so about half of the figures above is load. The iteration count is the fixed part: about 4000 Newton iterations a trial at tt (rusage in a copy of the deck).
 
 At 100 s a run on a quiet machine, three corners and 30 samples cost 55 CPU minutes, against about 50 left in CI's 150. Under the load seen here they cost four to five times as much. The levers not yet taken, each to be checked against the decisions:
 
@@ -103,8 +104,7 @@ At 100 s a run on a quiet machine, three corners and 30 samples cost 55 CPU minu
 
 ## Design failures met on the way
 
-- A step limit of 12 ps while the detector's average settled, with breakpoints every 6 ps only where the ring was measured, stopped tt with 'Timestep too small' at x1.xbias.xqref, x1.xvi.xqfa or x1.xbias.xq1, 1 to 4 ns after each change to the coarse step, with the trim codes held or stepped alike. With 6 ps throughout the same deck ran. The bench keeps 6 ps, and a coarse step is not used anywhere.
-- A trim code applied by `alter` as a step stopped the same deck at x1.xbias.xqref 0.4 ns later. Each trial now starts from its own operating point, so codes never step within a run.
+- A step limit of 12 ps while the detector's average settled, with breakpoints every 6 ps only where the ring was measured, stopped tt with 'Timestep too small' at x1.xbias.xqref, x1.xvi.xqfa or x1.xbias.xq1, 0.4 to 4 ns after a change to the coarse step, whether the trim code stepped there or not. With 6 ps throughout the same deck ran. The bench keeps 6 ps, and a coarse step is not used anywhere.
 - With the first version's single transient (code steps within the run, average loaded onto the detector's capacitors through 100 Ohm, comparator read 1.5 ns later), the search at tt ended at codes 3 and 0 with duty 45.1 % and 44.5 %. The comparator held its previous state for inputs up to nine codes, and the averaged difference lagged each code step by several codes. This led to the split of each decision described above.
 - meas avg over a window bounded by I's crossings read the Q means 1.8 mV (about one code) off at tt, because the part steps at the window's ends carry Q at full swing. Each pair is now averaged between its own crossings, where its outputs sit at mid-swing, and I and Q then agreed to 0.1 mV at tt.
 - The operating point failed at slow and fast when only the bias core was held ('Transient op failed' after gmin and source stepping), as the loop bench had found for decks with the detector. Nodesets on every node from the two parts' operating points mended fast. At slow the first operating point then converged by source stepping with a gmin of 1e-11 S (1e-10 S failed), but the trials' operating points each took about 2.5 minutes, and from the third trial on they failed ('Transient solution failed'), so the trials read no means (`signoff sim signoff/volute.toml quad --corner slow` at commit 02bb6e8, stopped). Holding every node but the trim sinks by .ic mended the trials.
