@@ -109,5 +109,5 @@ At 100 s a run on a quiet machine, three corners and 30 samples cost 55 CPU minu
 - meas avg over a window bounded by I's crossings read the Q means 1.8 mV (about one code) off at tt, because the part steps at the window's ends carry Q at full swing. Each pair is now averaged between its own crossings, where its outputs sit at mid-swing, and I and Q then agreed to 0.1 mV at tt.
 - The operating point failed at slow and fast when only the bias core was held ('Transient op failed' after gmin and source stepping), as the loop bench had found for decks with the detector. Nodesets on every node from the two parts' operating points mended fast. At slow the first operating point then converged by source stepping with a gmin of 1e-11 S (1e-10 S failed), but the trials' operating points each took about 2.5 minutes, and from the third trial on they failed ('Transient solution failed'), so the trials read no means (`signoff sim signoff/volute.toml quad --corner slow` at commit 02bb6e8, stopped). Holding every node but the trim sinks by .ic mended the trials.
 - In sample 3 of the first mismatch run at slow the loop bench's oscillator part (bias, V-to-I, ring, both vp_div4 and the buffer) failed its operating point after gmin and source stepping, so the sample gave no value. A gmin of 1e-11 S or trapezoidal integration in that part deck did not help. The detector part and a part of bias, V-to-I, ring and both vp_div4 alone converged in that sample, and the bench now starts from those two.
-- In sample 8 of the same run the ring ran at 3.07 GHz in band 4 at the preset's 0.73 V, and vctrl stopped at the window's top (0.85 V) at 3.152 GHz, 1.5 % low. The bench now moves the band by one where a correction would take vctrl out of the window (BAND_STEP, 4 % a band), and uses the default slope for the next correction. RERUN8
+- In sample 8 of the same run the ring ran at 3.07 GHz in band 4 at the preset's 0.73 V, and vctrl stopped at the window's top (0.85 V) at 3.152 GHz, 1.5 % low. The bench now moves the band by one where a correction would take vctrl out of the window (BAND_STEP, 4 % a band), and uses the default slope for the next correction. Run by hand in build/runs/s8band with sample 8's header and netlist at commit 70e00b1, the sample moved to band 3 and ran at 3.1968 GHz with vctrl at 0.674 V, and gave 0.29 degree (rising -0.29, falling -0.25), duty 49.57 % and 49.58 % (codes 35 and 33), vce_max 1.375 V, lv_max 1.171 V and 688 s of CPU.
 - A bisection of operating points with the averaging nodes held near balance, in place of the DC sweep, did not converge at slow within three minutes of dynamic and true gmin stepping, as the detector's own bench had found at tt (doc/notes/duty-detector.md). The DC sweep stays.
