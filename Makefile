@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 
-.PHONY: check test layout signoff tt slow fast tt-full vco ramp model logic synth pd plots standin-loop crossings
+.PHONY: check test layout quad signoff tt slow fast tt-full vco ramp model logic synth pd plots standin-loop crossings
 
 check: layout test signoff
 
@@ -35,6 +35,11 @@ ramp:
 # Block measurements, fit and loop model at three corners
 model:
 	for corner in tt slow fast; do signoff sim signoff/volute.toml model --corner $$corner; done
+
+# Quadrature and duty after the trim search, three corners and 30 mismatch samples at slow, outside CI
+quad: layout
+	for corner in tt fast; do signoff sim benches/quad.toml quad --corner $$corner --samples 0; done
+	signoff sim benches/quad.toml quad --corner slow --samples 30 -j 6
 
 # Self-checking cases of the logic around the real-number model, and the reset test
 logic:
