@@ -9,11 +9,11 @@ volute-pll is a clock-multiplier IP in IHP SG13G2 for the transmit side of a ser
  bias: bandgap, Vbg/R currents for every block
 ```
 
-Every analog block is a hand-written ngspice subcircuit on the kit's devices in analog/, one block a file. analog/vp_top.sp joins them as volute_pll with estimated wire capacitance on each routed net. The control logic is synthesisable SystemVerilog in rtl/ (sequencer, band search by frequency count, duty trim, lock and loss-of-lock detection, reference monitor, background centring and the register block, doc/registers.md). model/ holds a real-number SystemVerilog model of pump, filter, banded ring with its centring DAC and divider, which wraps the real logic and runs in Icarus. The ring core and band bank are drawn by layout/vp_ring.py, DRC clean and LVS matched (doc/notes/ring-layout.md), but the loop still simulates the schematic ring. The jitter budget, the quadrature bench and the logic's OpenROAD flow are not built yet (signoff/pending).
+Every analog block is a hand-written ngspice subcircuit on the kit's devices in analog/, one block a file. analog/vp_top.sp joins them as volute_pll with estimated wire capacitance on each routed net. The control logic is synthesisable SystemVerilog in rtl/ (sequencer, band search by frequency count, duty trim, lock and loss-of-lock detection, reference monitor, background centring and the register block, doc/registers.md). model/ holds a real-number SystemVerilog model of pump, filter, banded ring with its centring DAC and divider, which wraps the real logic and runs in Icarus. The ring core and band bank are drawn by layout/vp_ring.py, DRC clean and LVS matched in signoff/vp_ring.toml (doc/notes/ring-layout.md), and every bench of signoff/volute.toml simulates their extracted netlist. The quadrature bench runs outside CI because of its CPU cost (`make quad`), and the jitter budget and the logic's OpenROAD flow are not built yet (signoff/pending).
 
 ## Results
 
-Figures from the benches of signoff/volute.toml at the corners of signoff/volute.limits.toml (`signoff sim signoff/volute.toml BENCH --corner CORNER` runs one). No block has been drawn, so no figure is from an extracted layout. Figures marked model come from the real-number or the linear loop model with parameters measured by the same bench at that corner.
+Figures from the benches of signoff/volute.toml at the corners of signoff/volute.limits.toml (`signoff sim signoff/volute.toml BENCH --corner CORNER` runs one). The ring core and band bank are simulated from their extracted layout (capacitance only) in every bench, with the other blocks as schematics with wire estimates, so a figure marked extracted ring comes from such a deck. Figures marked model come from the real-number or the linear loop model with parameters measured by the same bench at that corner.
 
 | Figure | Limit | tt | slow | fast | Bench, kind |
 |---|---|---|---|---|---|
@@ -70,6 +70,7 @@ The plots are written by doc/plots/make_plots.py from the last vco and loop runs
 | `make tt-full` | one whole transistor run from the preset to lock, hours long |
 | `make crossings` | the vco bench at slow and cold, and at fast, hot and low supply |
 | `make layout` | build/layout/vp_ring.gds, the drawn ring core and band bank (doc/notes/ring-layout.md) |
+| `make quad` | quadrature and duty after the trim search at three corners and over 30 mismatch samples at slow, outside CI |
 | `make plots` | doc/plots/*.png from the last runs |
 
 The project needs ngspice 45 with the OSDI models of the IHP SG13G2 kit (0.3.0) under $PDK_ROOT, Icarus Verilog 13, Yosys with read_slang, KLayout 0.30 for the layout, Python 3 with NumPy and pytest (matplotlib for the plots), and `signoff`, the project's sign-off command, installed on the machine. `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in signoff/pending with its reason, and CI prints that list after the verdicts.
