@@ -42,7 +42,67 @@ With `--wait NS` each trial instead runs NS ns and the decision is dutyi and dut
 
 After the last decision a final run at the final codes measures the pins ip, in, qp and qn over eight cycles from 1.0 ns, with at most 6 ps between points. iq_error_deg is the larger magnitude of the rising-edge and falling-edge spacing errors from 90 degrees (measure.iq_spacing), each measured apart, and duty_error_pct the worse distance of I or Q from 50 % (measure.duty_cycle at the differential zero crossing). vce_max and lv_max are the worst npn13G2 Vce and sg13_lv terminal voltage over every trial and the final run. cpu_s is the CPU time of every ngspice run the bench started.
 
-## Results
+## Extracted ring
+
+Since the ring's layout key is in the configuration, the bench simulates the extracted ring. It runs outside CI from benches/quad.toml (`make quad`), because a run costs 240 to 880 s of CPU and the three corners and 30 samples take about 300 CPU minutes, twice CI's whole budget. The figures below are from `signoff sim benches/quad.toml quad --corner C --samples 0` at tt and fast and `signoff sim benches/quad.toml quad --corner slow --samples 30 -j 6` (build/runs/quad-ext-tt, quad-ext-fast and quad-ext-mismatch, commit 93cd15c, extracted ring with the other blocks as schematics).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| iq_error_deg (rising, falling) | 0.167 (−0.126, +0.167) | 0.036 (−0.014, +0.036) | 0.174 (−0.174, +0.138) |
+| duty_error_pct (I, Q duty) | 0.063 (49.996, 50.063) | 0.051 (50.009, 50.051) | 0.204 (49.796, 49.879) |
+| trim_i, trim_q, trim_end_code | 32, 32, 0 | 32, 32, 0 | 31, 31, 0 |
+| f_ghz (band, vctrl) | 3.191 (8, 0.360 V) | 3.178 (5, 0.405 V) | 3.198 (13, 0.380 V) |
+| vce_max, lv_max (V) | 1.386, 1.219 | 1.352, 1.167 | 1.440, 1.278 |
+| cpu_s | 488 | 568 | 237 |
+
+The rows quadrature and duty are met at every corner.
+
+### Mismatch at slow
+
+24 of the 30 samples gave figures. Sample 14 stopped because the Q comparator's flip point lay outside the DC sweep of ±4 mV (meas out of interval), so its detector offset exceeds 4 mV, about two codes. Samples 16 and 18 stopped in the operating point of the detector part of the start state, and samples 20, 28 and 30 with ngspice errors that were not traced.
+
+| Sample | I-to-Q error, rising and falling, deg | duty of I and Q, % | trim_i, trim_q | f_ghz |
+|---|---|---|---|---|
+| 1 | +1.55, -0.84 | 49.89, 49.22 | 34, 31 | 3.1871 |
+| 2 | +3.39, +2.04 | 49.38, 48.99 | 33, 35 | 3.1840 |
+| 3 | -1.03, -0.01 | 49.91, 50.18 | 25, 32 | 3.1528 |
+| 4 | +3.93, +2.99 | 50.61, 50.33 | 30, 24 | 3.1842 |
+| 5 | +2.86, +3.11 | 49.31, 49.37 | 33, 33 | 3.1865 |
+| 6 | +1.83, +4.46 | 49.24, 50.02 | 36, 26 | 3.1580 |
+| 7 | -8.05, -5.68 | 49.33, 50.02 | 28, 30 | 3.1726 |
+| 8 | +4.11, +1.73 | 50.91, 50.24 | 28, 28 | 3.1854 |
+| 9 | +3.86, -0.35 | 50.20, 49.07 | 27, 32 | 3.1730 |
+| 10 | -3.07, -5.76 | 49.97, 49.25 | 33, 30 | 3.1814 |
+| 11 | -0.10, -2.72 | 50.13, 49.42 | 33, 31 | 3.1835 |
+| 12 | +0.45, +2.64 | 50.02, 50.61 | 30, 30 | 3.1782 |
+| 13 | +4.16, +0.13 | 50.23, 49.14 | 33, 27 | 3.1769 |
+| 14 | no value | | | |
+| 15 | -2.37, +0.86 | 49.38, 50.24 | 31, 30 | 3.1786 |
+| 16 | no value | | | |
+| 17 | +4.69, +0.35 | 50.26, 49.04 | 27, 36 | 3.1867 |
+| 18 | no value | | | |
+| 19 | +4.03, +6.08 | 49.12, 49.72 | 40, 36 | 3.1784 |
+| 20 | no value | | | |
+| 21 | +4.46, +1.91 | 49.86, 49.18 | 33, 28 | 3.1753 |
+| 22 | +4.18, +3.70 | 49.77, 49.64 | 37, 25 | 3.1989 |
+| 23 | +0.45, -2.00 | 49.84, 49.19 | 32, 30 | 3.1763 |
+| 24 | -3.80, -2.28 | 49.82, 50.24 | 37, 33 | 3.1771 |
+| 25 | +1.49, +1.03 | 50.13, 50.02 | 32, 27 | 3.1465 |
+| 26 | -0.44, +1.08 | 49.41, 49.87 | 34, 31 | 3.1784 |
+| 27 | +1.67, +4.93 | 49.80, 50.76 | 31, 30 | 3.1697 |
+| 28 | no value | | | |
+| 29 | -4.28, +0.56 | 49.19, 50.57 | 38, 32 | 3.1755 |
+| 30 | no value | | | |
+
+- quadrature_mismatch fails in 16 of the 24 samples, worst 8.05 degrees (sample 7), median 3.89 degrees.
+- duty_mismatch is met by every sample that ran, worst 1.01 % (sample 2), median 0.75 %.
+- The skew that the duty trim cannot reach, half the sum of the rising and falling errors, has a mean of +0.87 degree and a standard deviation of 2.8 degrees over the samples. The plan's budget gave mismatch 1.5 degrees at three standard deviations, so the ring's stages 0 and 2 and the two buffer paths match about five times worse than planned. Their devices are Nx=1 npn13G2, each with the kit's independent 10 % area error.
+- The frequency search leaves most samples 0.3 to 1 % below 3.2 GHz and three (3, 6 and 25) 1.0 to 1.7 % below.
+- The 24 samples took 15021 s of CPU (517 to 884 s each) while the machine also ran CI.
+
+A fix needs larger or more devices in the ring's and the buffer's signal paths, or an I-to-Q detector and trim besides the duty trim. Neither was tried, so the row stands in signoff/pending with these figures.
+
+## Results on the schematic ring
 
 Schematic figures from `signoff sim signoff/volute.toml quad --corner C --samples 0 --out build/runs/quad-C-parts` at commit 3eaa08d. The band step added after it (commit 70e00b1) does not act at these corners, where vctrl stays inside the window. The flip points at tt and fast sit at the midpoint of one 0.1 mV step of the sweep, the resolution of the linear interpolation there.
 
@@ -69,7 +129,7 @@ At tt, slow and fast the averaged difference at code 32 lies within 0.1 code of 
 
 The split was checked at tt with `--wait 160`, in which every trial runs 160 ns from its own operating point and the comparator outputs are read at its end, as the logic reads them (`signoff sim build/quadcheck.toml quad --corner tt --samples 0`, a development configuration, not committed, whose command is a copy of the bench from before its first commit with `--wait 160`; in that copy only the bias core was held, which converges at tt). signoff stopped it at its 30-minute bound after four of the six trials, at about 8 minutes of wall time a trial on the loaded machine, so no final figures came from it. In those four trials (codes 32, 16, 24 and 28 on both outputs) dutyi and dutyq after 160 ns agreed with the decision that the flip point gives on the same trial's means every time, including code 32, where the averaged difference of I was 0.09 code above the flip point. The copy averaged Q between I's crossings, so only the I means are compared below. The means after 160 ns were about 10 % smaller than the bench's means 1 to 2 ns after the start (at code 28, -6.3 mV against -7.1 mV on I), which moves a decision only where the trial is within a tenth of a code of the flip point. The slow part of that change was not traced.
 
-## Mismatch
+## Mismatch on the schematic ring
 
 Schematic figures from `signoff sim signoff/volute.toml quad --corner slow --samples 8 -j 2 --out build/runs/quad-slow-mismatch` at commit 4146f60, eight of the 30 samples, because a sample took 8 to 11 minutes of wall time on the loaded machine. Sample 3 gave no value (see the failures below); its line comes from the bench after that fix, run by hand in build/runs/s3full with sample 3's header and netlist.
 
