@@ -43,7 +43,7 @@ def tuning_curves():
     axes.axhspan(2.3, 3.3, color="tab:green", alpha=0.12, label="2.3 to 3.3 GHz")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Ring tuning, 32 bands, tt, schematic (vco bench)")
+    axes.set_title("Ring tuning, 32 bands, tt, extracted ring (vco bench)")
     axes.legend(loc="upper left")
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -79,7 +79,7 @@ def lock_transient():
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
     top.set_title("Lock from a 0.2 ns reference step, N = 32, tt, PFD started in reset\n"
-                  "settle run: transistor PFD, pump and filter, fitted oscillator (schematic)", fontsize=9)
+                  "settle run: transistor PFD, pump and filter, oscillator fitted to the extracted ring", fontsize=9)
     figure.tight_layout()
     figure.savefig(HERE / "lock_tt.png")
 

@@ -17,31 +17,36 @@ Figures from the benches of signoff/volute.toml at the corners of signoff/volute
 
 | Figure | Limit | tt | slow | fast | Bench, kind |
 |---|---|---|---|---|---|
-| Lowest frequency, band 31 at vctrl = 0.30 V | at most 2.3 GHz | 1.60 GHz | 1.35 GHz | 1.88 GHz | vco, schematic |
-| Highest frequency, band 0 at vctrl = 0.85 V | at least 3.3 GHz | 4.84 GHz | 4.05 GHz | 5.69 GHz | vco, schematic |
-| Smallest overlap of adjacent bands | at least 0 | 213 MHz | 179 MHz | 259 MHz | vco, schematic |
-| Kvco/f at mid-window, bands 0, 16, 31 | 0.25/V within 15% | 0.243, 0.255, 0.256 | 0.240, 0.253, 0.256 | 0.249, 0.262, 0.264 | vco, schematic |
-| Worst npn13G2 Vce, ring and V-to-I | at most 1.5 V | 1.33 V | 1.21 V | 1.42 V | vco, schematic |
-| Worst sg13_lv terminal voltage, ring and V-to-I | at most 1.3 V | 1.20 V | 1.14 V | 1.26 V | vco, schematic |
-| Worst sg13_lv terminal voltage, supply ramp from 0 V | at most 1.3 V | | | 1.26 V | ramp, schematic |
-| Jitter-transfer bandwidth, least and greatest over N and bands | 3 to 6 MHz | 4.51, 4.91 MHz | 4.27, 5.00 MHz | 4.91, 5.19 MHz | model, model |
-| Phase margin with the sampling delay, least | at least 55 deg | 63.0 deg | 62.5 deg | 62.6 deg | model, model |
-| Cold start to lock, band search included, worst N (stretch) | at most 10 us | 8.10 us | 6.72 us | 8.08 us | model, model |
-| Locked, from preset codes and a 0.2 ns reference step | 1 | 1 | 1 | 1 | loop, settle and check runs, schematic |
-| Lock time | | 640 ns | 650 ns | 480 ns | loop, settle run, schematic |
-| Static phase error | at most 25 ps | 2.8 ps | 3.2 ps | 3.9 ps | loop, settle run, schematic |
-| Held-vctrl balance of PFD and pump (fb later is positive) | | +5.9 ps | −5.2 ps | −0.5 ps | loop, balance run, schematic |
-| Reference spur | at most −35 dBc | −65.9 dBc | −64.1 dBc | −67.9 dBc | loop, settle run, schematic |
-| Model step response against the transistors | at most 20 % | 1.9 % | 1.2 % | 2.2 % | loop, settle run and model, schematic and model |
-| 32 output cycles in every feedback period, correction of the right sign | | both | both | both | loop, check run, schematic |
-| Power, both supplies | at most 90 mW at tt | 67.0 mW | 57.7 mW (not bound) | 77.1 mW (not bound) | loop, check run, schematic |
-| Worst npn13G2 Vce, whole deck | at most 1.5 V | 1.39 V | 1.35 V | 1.43 V | loop, check run, schematic |
-| Worst sg13_lv terminal voltage, whole deck | at most 1.3 V | 1.34 V (missed, PFD fb receiver) | 1.27 V | 1.37 V (missed) | loop, check run, schematic |
-| Count error, next faster band at vctrl = vdd | at most 0.1 | 0.0072 | 0.0045 | 0.0069 | loop, preset run, schematic |
-| Worst npn13G2 Vce with pd high | at most 1.5 V | 1.95 V (missed) | 2.00 V (missed) | 1.96 V (missed) | pd, schematic |
-| Worst sg13_lv terminal voltage with pd high | at most 1.3 V | 1.21 V | 1.15 V | 1.26 V | pd, schematic |
+| Highest frequency of the drawn ring alone, band 0 at vctrl = 0.85 V | at least 3.3 GHz | 5.09 GHz | 4.31 GHz | 5.91 GHz | ring (signoff/vp_ring.toml), extracted ring |
+| Lowest frequency, band 31 at vctrl = 0.30 V | at most 2.3 GHz | 1.68 GHz | 1.43 GHz | 1.97 GHz | vco, extracted ring |
+| Highest frequency, band 0 at vctrl = 0.85 V | at least 3.3 GHz | 5.08 GHz | 4.30 GHz | 5.91 GHz | vco, extracted ring |
+| Smallest overlap of adjacent bands | at least 0 | 224 MHz | 189 MHz | 275 MHz | vco, extracted ring |
+| Kvco/f at mid-window, bands 0, 16, 31 | 0.25/V within 15% | 0.243, 0.257, 0.258 | 0.239, 0.256, 0.258 | 0.249, 0.264, 0.265 | vco, extracted ring |
+| Worst npn13G2 Vce, ring and V-to-I | at most 1.5 V | 1.33 V | 1.21 V | 1.42 V | vco, extracted ring |
+| Worst sg13_lv terminal voltage, ring and V-to-I | at most 1.3 V | 1.20 V | 1.14 V | 1.26 V | vco, extracted ring |
+| Worst sg13_lv terminal voltage, supply ramp from 0 V | at most 1.3 V | | | 1.26 V | ramp, extracted ring |
+| Jitter-transfer bandwidth, least and greatest over N and bands, pump code 4 | 3 to 6 MHz | 4.28, 4.57 MHz | 4.26, 4.53 MHz | 4.45, 4.74 MHz | model, model fitted to the extracted ring |
+| Phase margin with the sampling delay, least | at least 55 deg | 63.3 deg | 63.1 deg | 62.7 deg | model, model fitted to the extracted ring |
+| Cold start to lock, band search included, worst N (stretch) | at most 10 us | 6.75 us | 6.74 us | 8.07 us | model, model fitted to the extracted ring |
+| Locked, from preset codes and a 0.2 ns reference step | 1 | 1 | 1 | 1 | loop, settle and check runs, extracted ring |
+| Lock time | | 580 ns | 670 ns | 570 ns | loop, settle run, model oscillator fitted to the extracted ring |
+| Static phase error | at most 25 ps | 12.6 ps | 1.8 ps | 10.9 ps | loop, settle run, model oscillator fitted to the extracted ring |
+| Held-vctrl balance of PFD and pump (fb later is positive) | | +15.1 ps | −4.4 ps | +16.6 ps | loop, balance run, schematic |
+| Reference spur | at most −35 dBc | −66.7 dBc | −63.4 dBc | −65.7 dBc | loop, settle run, model oscillator fitted to the extracted ring |
+| Model step response against the transistors | at most 20 % | 1.5 % | 1.7 % | 1.9 % | loop, settle run and model |
+| 32 output cycles in every feedback period, correction of the right sign | | both | both | both | loop, check run, extracted ring |
+| Power, both supplies | at most 90 mW at tt | 67.0 mW | 57.7 mW (not bound) | 77.1 mW (not bound) | loop, check run, extracted ring |
+| Worst npn13G2 Vce, whole deck | at most 1.5 V | 1.39 V | 1.35 V | 1.43 V | loop, check run, extracted ring |
+| Worst sg13_lv terminal voltage, whole deck | at most 1.3 V | 1.31 V (missed, PFD fb receiver) | 1.24 V | 1.37 V (missed, PFD) | loop, check run, extracted ring |
+| Count error, next faster band at vctrl = vdd | at most 0.1 | 0.0065 | 0.0040 | 0.0133 | loop, preset run, extracted ring |
+| Worst npn13G2 Vce with pd high | at most 1.5 V | 1.95 V (missed) | 2.00 V (missed) | 1.96 V (missed) | pd, extracted ring |
+| Worst sg13_lv terminal voltage with pd high | at most 1.3 V | 1.20 V | 1.14 V | 1.26 V | pd, extracted ring |
+| I-to-Q spacing error after trim, worse of rising and falling | at most 3 deg | 0.17 deg | 0.04 deg | 0.17 deg | quad (make quad, outside CI), extracted ring |
+| Duty after trim, worse of I and Q | 50 ± 2 % | 0.06 % off | 0.05 % off | 0.20 % off | quad (make quad, outside CI), extracted ring |
+| I-to-Q spacing error over 30 mismatch samples at slow | at most 3 deg | | 8.05 deg worst (missed in 16 of 24 samples, 6 gave no value) | | quad (make quad, outside CI), extracted ring |
+| Duty after trim over 30 mismatch samples at slow | 50 ± 2 % | | 1.01 % off worst (24 samples, 6 gave no value) | | quad (make quad, outside CI), extracted ring |
 
-The logic bench (`signoff sim signoff/volute.toml logic`, RTL and model in Icarus, no corner) runs 18 cases with 0 failures and one listed miss (the drift case, tests/cases/logic_misses.txt), raises cal_fail in the unreachable case, and leaves no output unknown after reset. Every figure above is from the CI run of commit e58d0d5 (`.ci/run` in a clean clone with an empty HOME).
+The logic bench (`signoff sim signoff/volute.toml logic`, RTL and model in Icarus, no corner) runs 18 cases with 0 failures and one listed miss (the drift case, tests/cases/logic_misses.txt), raises cal_fail in the unreachable case, and leaves no output unknown after reset. Every figure above is from the CI run of commit a76c473 (`.ci/run` in a clean clone with an empty HOME), except the quad rows, which come from `make quad` on commit 93cd15c (the same circuits, doc/notes/quad-bench.md).
 
 The loop figures come from the two runs of benches/loop.py (doc/notes/loop-bench.md). Lock, lock time, static phase error and spur are from the settle run, in which the bias, PFD, pump, filter and monitor are transistors and the oscillator and dividers are a model fitted at the same corner, driving fb through a copy of the counter's output stage. The count, the correction sign, the power and the device limits are from the check run, the whole transistor deck from the preset, which holds the reference low until the first feedback edge that the PFD acts on and then runs ten reference cycles with the reference 0.2 ns late. balance_ps is the zero-charge offset of PFD and pump with vctrl held, printed beside the static phase error. The one whole transistor run to lock at tt (`make tt-full`, first loop's netlist) acquired in about 160 ns and stopped at 700 ns with 'timestep too small' (doc/notes/tt-full.md).
 
@@ -53,7 +58,9 @@ Every loop deck starts from the operating points of three of its parts with the 
 
 ![Ring core and band bank layout](doc/plots/ring_layout.png)
 
-The plots are written by doc/plots/make_plots.py from the last vco and loop runs at tt and from build/layout/vp_ring.gds (`make plots`). The lock plot is from the loop bench at tt in the CI run of commit e58d0d5, the tuning plot from an earlier vco run at tt.
+The plots are written by doc/plots/make_plots.py from the last vco and loop runs at tt and from build/layout/vp_ring.gds (`make plots`). The tuning and lock plots are from the vco and loop benches at tt in the CI run of commit a76c473.
+
+The drawn ring core and band bank (signoff/vp_ring.toml, CI run of commit a76c473) pass the kit's KLayout DRC with no error and match analog/vp_ring.sp in LVS (193 devices, 27 ports). The block measures 25111 um² (reported, not bound) and carries 1059 fF of extracted wiring capacitance summed over its nets, 20.0 to 21.3 fF on each collector (doc/notes/ring-layout.md).
 
 ## Using it
 
