@@ -39,6 +39,29 @@ The static offsets of the two runs differ (the model's PFD delays against the tr
 
 ## Results
 
+The CI run of commit a76c473 (`.ci/run` in a clean clone) at the three corners, on the extracted ring, with pump code 4 and 12 fF on the ref receiver's first stage (doc/notes/pfd-inputs.md). The fit, preset and check runs simulate the extracted ring. The settle run's oscillator is the model fitted to it.
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| band, vctrl_fit, vctrl_preset | 10, 0.629 V, 0.681 V | 6, 0.613 V, 0.642 V | 15, 0.599 V, 0.614 V | fit, preset |
+| kvco_over_f, fit_error_pct | 0.279 /V, 1.47 % | 0.276 /V, 0.80 % | 0.276 /V, 0.44 % | fit, preset |
+| rail_count_error | 0.0065 | 0.0040 | 0.0133 | preset |
+| locked | 1 | 1 | 1 | settle and check |
+| lock_time_ns | 580 | 670 | 570 | settle |
+| phase_error_ps (signed, fb later is positive) | +12.6 | −1.8 | +10.9 | settle |
+| balance_ps | +15.1 | −4.4 | +16.6 | balance |
+| spur_dbc | −66.7 | −63.4 | −65.7 | settle |
+| step_error_pct | 1.5 | 1.7 | 1.9 | settle and model |
+| check offset, first and last | −201 to +40 ps | −201 to −1 ps | −201 to −10 ps | check |
+| power_mw | 67.0 | 57.7 | 77.1 | check |
+| vce_max | 1.39 V (x1.xobuf.xqsib) | 1.35 V (x1.xobuf.xqsqb) | 1.43 V (x1.xdiv4.xqfpt) | check |
+| lv_max | 1.306 V (x1.xpfd.xmfn1, missed) | 1.237 V (x1.xpfd.xmdx1) | 1.369 V (x1.xpfd.xmdx1, missed) | check |
+| cpu_total_s | 1615 | 1416 | 1896 | all runs |
+
+The extracted ring's band search ends on other bands than the schematic's, so the lock points moved (0.61 to 0.63 V in the fit against 0.55 to 0.67 V before). The static phase error follows the balance at the lock point, which moves by about 110 ps/V with vctrl (doc/notes/pfd-inputs.md). Before the ref-side load the loop at slow locked at 0.50 V with 25.7 ps (build/runs/loop-ext-slow). The Kvco/f that the fit reads in the locked band (0.276 to 0.279 /V) is above the vco bench's mid-window figures (0.256 to 0.264 /V in band 16), because the fit's Kvco run steps the band within one transient and the period still drifts after the 0.6 ns wait (signoff/pending, vco_band_step).
+
+## Results on the schematic ring
+
 The CI run of commit e58d0d5 (`.ci/run` in a clean clone, schematic) at the three corners, with the PFD rebuilt as in doc/notes/pfd-inputs.md, the check run finding its own first feedback edge and the settle deck at reltol 3e-4.
 
 | Figure | tt | slow | fast | Run |

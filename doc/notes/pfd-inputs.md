@@ -188,7 +188,7 @@ The row loop_lv_max (1.3 V over the whole deck's check run) has been worked on t
 2. Holders on every floating stack node (section Device limits), which took the reset path's 1.48 to 1.54 V and the NAND's 1.34 to 1.42 V below the receivers' figures.
 3. The start state of the loop bench, in which the pump part now holds fb at the counter's level. The check run at tt went from 1.34 V (x1.xpfd.xmsp1, in the first 5 ps) to 1.318 V (x1.xpfd.xmrn1, refa on the reference edge), build/runs/loop-tt-fb, schematic ring.
 
-What remains is the first stage's overshoot on a sharp input edge, through the gate-drain capacitance of the 6 um NMOS, by 0.06 to 0.11 V above vdd (1.318 V at tt on refa, 1.372 V at fast on fba, extracted ring, build/runs/loop-ext-tt and loop-ext-fast). Every load or cascode on these nodes trades against the balance over fb drivers, whose spread sets the static phase error.
+What remains is the first stage's overshoot on a sharp input edge, through the gate-drain capacitance of the 6 um NMOS, by 0.06 to 0.11 V above vdd. Before the 12 fF load on refa the check run gave 1.318 V at tt on refa (x1.xpfd.xmrn1) and 1.372 V at fast on fba (build/runs/loop-ext-tt and loop-ext-fast, extracted ring). With it the CI run of commit a76c473 gives 1.306 V at tt on fba (x1.xpfd.xmfn1), 1.237 V at slow and 1.369 V at fast (x1.xpfd.xmdx1), so the load took refa below fba. Every load or cascode on these nodes trades against the balance over fb drivers, whose spread sets the static phase error.
 
 ## Freeze and wide
 
