@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R1
      - With 100 uA of pump current the loop crosses over at 3.8 MHz with 62.9 degrees, but the jitter transfer peaks 1.05 dB and reaches -3 dB only at 6.36 MHz.
      - serious
-     - Pump at 70 uA (Icp R = 0.7 V), 4-bit pump code in 6 uA steps, Kvco/f within 15%. The bandwidth is read as the -3 dB point of the jitter transfer, with half a reference period of delay.
+     - Pump at 70 uA (Icp R = 0.7 V), 4-bit pump code in 6 uA steps, Kvco/f within 15%. The bandwidth is read as the -3 dB point of the jitter transfer, with half a reference period of delay. On the extracted ring Kvco/f is higher, and the ICP register resets to code 4 (64 uA), which the measured gain asks for.
      - tests/test_loop.py: the second-order known answer (2.058 fn at zeta = 0.707), the 100 uA case above and the spread of the fixed plan. The model bench (benches/model.py) gives the rows bandwidth_low, bandwidth_high and phase_margin at tt, slow and fast, over N = 24, 28 and 32, from block measurements at each corner.
    * - R2
      - Sixteen binary bands span 2.18 with the window, short of the 2.28 needed across slow and fast, so N = 32 at slow ran off band 0.
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - During power-up a band switch whose bit is off floats, and the MIM couples the collector ramp onto it (about 2.4 V on an sg13_lv device).
      - moderate
      - Every switch terminal is bled to vss through rppd.
-     - ramp bench with the band code at reset, printing lv_max, bounded by the row ramp_lv_max at every corner.
+     - ramp bench with the band code at reset on the extracted ring, printing lv_max, bounded by the row ramp_lv_max at its worst corner (fast).
    * - R7
      - With the reference stopped, lock and ready stay high while the output drifts 7% low, and a dead ring hangs the band search.
      - serious

@@ -137,7 +137,7 @@ The bench integrates with a 20 ps step limit. With a 2 ps limit the old stage ga
 
 The loop bench's slice reported 1.42 V at tt and 1.34 V at slow on x1.xpfd.xmfp2. Saving the receiver's nodes in a rerun of the start bench's slice (`signoff sim benches/dev/start.toml start --corner tt`, commit f1a0f08, rerun from its run folder) shows that the peak comes at 4.4 ps. The pump part of the whole deck's start state ties fb low through 10 kOhm, while the divider part starts fb high, so fba starts at 1.2 V with fb at 1.2 V. fba falls within 4 ps and kicks fbd to −0.22 V through the second stage's PMOS (vdd to fbd 1.42 V). The real fb edge at 2.3 ns gave fba 1.302 V and fbd −0.055 V.
 
-The second-stage cascode shields fbd from such a step. With it (start bench at tt, `--out build/runs/start_tt1`, commit 6104f0c) the slice's worst figure is 1.330 V on x1.xpfd.xmsp1 at 4.3 ps, where the same step kicks fbt1, the first node of the fb tap's dummy, to −0.13 V. A rerun of that slice with every PFD node saved puts the worst PFD pair after the first 0.1 ns at fba to vss, 1.292 V, on the real fb edge at 12.4 ns. The start state belongs to benches/loop.py, which we did not change. Giving the pump part's fb the level that the divider part starts from would remove the step.
+The second-stage cascode shields fbd from such a step. With it (start bench at tt, `--out build/runs/start_tt1`, commit 6104f0c) the slice's worst figure is 1.330 V on x1.xpfd.xmsp1 at 4.3 ps, where the same step kicks fbt1, the first node of the fb tap's dummy, to −0.13 V. A rerun of that slice with every PFD node saved puts the worst PFD pair after the first 0.1 ns at fba to vss, 1.292 V, on the real fb edge at 12.4 ns. The pump part of the start state now holds fb at the level that the divider part starts it from (part_state in benches/loop.py), which removed the step: the check run at tt went from 1.34 V on x1.xpfd.xmsp1 to 1.318 V on the reference edge (build/runs/loop-tt-fb, schematic ring).
 
 ## Power-down
 
@@ -209,6 +209,7 @@ The largest level while frozen comes at 39.1 ns, as freeze is released. In lock 
 ## Open
 
 - fba still overshoots to 1.369 V at fast in the balance deck (1.40 V with the 2/4 um inverter), and several nodes go 40 to 100 mV past a rail at fast (refa, pc, the tap nodes, upn and dnn, refd and fbd, act, wa, upa and dna). The loop row loop_lv_max judges them over the check run. A first stage that keeps its balance with a shielded output is the next lever.
-- The loop's check run at tt still reports 1.34 V on x1.xpfd.xmsp1 from the start step described above, until the start state of benches/loop.py is consistent, and 1.37 V at fast on x1.xpfd.xmfn1 (CI run of commit e58d0d5).
+- The loop's check run gives 1.306 V at tt and 1.369 V at fast on the receivers' first-stage nodes (CI run of commit a76c473, extracted ring), see Device limit attempts.
+- The balance moves by about 110 ps/V with vctrl (see Balance over vctrl and the ref-side load).
 - The pulse at the pump is 250 to 260 ps at slow, above the plan's 200 ps.
 - The balance still moves by 7 to 20 ps over the three fb drivers. The residue is the fast 2/4 um edge.
