@@ -29,8 +29,9 @@ PARTS = [("ring", ["xbias", "xvi", "xring", "xdiv4", "xdummy"]),
 TRIM_NET = re.compile(r"x1\.xobuf\.(vtn|pdr|edr|trimb[iq]\d|g[pn][iq]\d|s[pn][iq]|m[iq][pn])$")
 AVERAGED = {"ip": "aip", "in": "ain", "qp": "aqp", "qn": "aqn"}   # output and its averaging node in vp_duty
 
-# Band and vctrl near 3.2 GHz for the oscillator part of vp_top (doc/notes/loop-bench.md),
-# from which the bench moves vctrl by its own measurements
+# Band and vctrl to start from, the schematic ring's presets for 3.2 GHz (doc/notes/loop-bench.md).
+# The bench moves vctrl, and the band by one where vctrl would leave the window, by its own
+# measurements, so the extracted ring starts from them as well.
 PRESET = {"tt": (8, 0.70), "slow": (4, 0.73), "fast": (12, 0.54)}
 KVCO_OVER_F = 0.25          # per volt, first correction only
 BAND_STEP = 0.04            # frequency step of one band near mid-window (doc/notes/ring-bank.md)
@@ -57,7 +58,7 @@ def log(text):
 def start_state(env, bias, band, vctrl):
     """Every node of the deck, from the operating points of its ring and detector parts, each
     alone with vctrl forced, as the loop bench starts vp_top, and each output pair's common mode."""
-    controls = {"kick": True, "bias": bias, "band": band, "icp": 5, "reset": []}
+    controls = {"kick": True, "bias": bias, "band": band, "icp": loop.PUMP_CODE, "reset": []}
     state, covered = {}, set()
     for part, keep in PARTS:
         nodes = loop.part_state(env, "start", controls, vctrl, part, keep)
