@@ -2,6 +2,8 @@
 
 The figures below come from one run of `.ci/run` in a clean clone of commit a76c473 with an empty HOME, on the 8-core machine, timed by `/usr/bin/time -v`. The whole run took 27 min 10 s of wall time and 6961 s of CPU (6915 s user, 46 s system), that is 116 CPU minutes against the budget of 150 and 27.2 minutes against the aim of 30. For its first 17 minutes the machine also ran the quadrature bench's mismatch samples (`make quad`, up to six ngspice processes), so these figures carry that load. On a 2-core machine the same work needs about 58 minutes of wall time at best, inside CI's 120 minutes.
 
+A second run of `.ci/run` in a clean clone of commit d25420c (the same circuits and benches, with notes, plots and pending reasons changed) on the same machine, with no other run of ours beside it, printed the same figures and verdicts and took 30 min 3 s of wall time and 8080 s of CPU (134.7 minutes). Its loop bench took 1789, 1621 and 2131 s of CPU at tt, slow and fast, against 1615, 1416 and 1896 s in the first run. The two runs differ by 16 % with nothing of ours beside the second, so the CPU time of these benches varies with the machine by that much, and the budget keeps about 15 minutes in reserve.
+
 The previous budget (commit e58d0d5, 97.5 CPU minutes) simulated the schematic ring. Every bench of signoff/volute.toml now simulates the extracted ring, and signoff/vp_ring.toml adds DRC, LVS, extraction, the ring bench and the layout fault.
 
 ## Bench by bench
