@@ -248,11 +248,11 @@ def part_state(env, name, controls, vctrl, part, keep, fb_level=0.0):
     return read_operating_point(path)
 
 
-def deck_state(env, name, controls, vctrl):
-    """Every node of vp_top, from the operating points of its parts."""
-    state, covered, fb_level = {}, set(), 0.0
-    for part, keep in START_PARTS:
-        nodes = part_state(env, name, controls, vctrl, part, keep, fb_level)
+def deck_state(env, name, controls, vctrl, parts=START_PARTS):
+    """Every node of vp_top, from the operating points of its parts, and each part's own nodes."""
+    state, covered, fb_level, found = {}, set(), 0.0, {}
+    for part, keep in parts:
+        nodes = found[part] = part_state(env, name, controls, vctrl, part, keep, fb_level)
         if "xtspc" in keep:
             if "fb" not in nodes:
                 raise BenchError(f"the {part} part's operating point holds no fb")
@@ -262,7 +262,7 @@ def deck_state(env, name, controls, vctrl):
                       if node.startswith(own) or node in START_NETS.get(part, [])})
         covered.update(keep)
     state.pop("x1.vctrl", None)
-    return state
+    return state, found
 
 
 def run_deck(env, name, model, model_name, controls, reference, body):
@@ -275,7 +275,7 @@ def run_deck(env, name, model, model_name, controls, reference, body):
     present = instances(model)
     if controls["bias"] and {"xring", "xobuf"} <= present and present & {"xcp", "xduty"}:
         vctrl = next((float(line.split("=")[1]) for line in body if line.startswith(".ic v(x1.vctrl)=")), 0.575)
-        controls = {**controls, "state": deck_state(env, name, controls, vctrl)}
+        controls = {**controls, "state": deck_state(env, name, controls, vctrl)[0]}
     return run_ngspice(env, name, top_deck(env, model, model_name, controls, reference, body))
 
 

@@ -80,14 +80,14 @@ def main():
     print(f"model: parameters in {path}", file=sys.stderr)
 
     started = own_cpu()
-    points = loop.operating_points(params.read(path))
+    fitted = params.read(path)
+    points = loop.operating_points(fitted)
     for n, band, vctrl, bandwidth, margin in points:
         print(f"model: N = {n}, band {band}, vctrl {vctrl:.3f} V: bandwidth {bandwidth / 1e6:.3f} MHz, "
               f"phase margin {margin:.2f} deg", file=sys.stderr)
-    figures = loop.rows_from_file(path)
+    figures = loop.rows(fitted)
 
     # The pump code that the measured gain asks for at N = 32, against the reset code
-    fitted = params.read(path)
     top_band = min((point for point in points if point[0] == 32), key=lambda point: abs(point[2] - fitted.vmid))[1]
     figures["pump_code_fit"] = loop.choose_pump_code(fitted.kvco_over_f(top_band), fitted.f_ref, *fitted.filter)
     timings["loop model"] = own_cpu() - started

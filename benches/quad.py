@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
 from volute import measure, netlist  # noqa: E402
-from volute.bench import BenchError, bias_start, corner, limit_lines, run_ngspice  # noqa: E402
+from volute.bench import BenchError, bias_start, corner, limit_lines, read_limits, run_ngspice  # noqa: E402
 
 TARGET = 3.2e9
 PERIOD = 1 / TARGET
@@ -40,8 +40,6 @@ CORRECTIONS = 3             # trials whose period moves vctrl
 
 # TIME STEPS
 MAX_STEP = 6e-12            # 52 steps a cycle; 12 ps stopped tt with 'Timestep too small'
-START_STEP = 6e-12          # breakpoint spacing while the ring starts
-START_SPAN = 1e-9
 
 # TRIALS
 AVERAGE_START = 1.0e-9      # each period's output means hold within 0.05 mV from 1.1 ns at tt
@@ -59,27 +57,9 @@ def start_state(env, bias, band, vctrl):
     """Every node of the deck, from the operating points of its ring and detector parts, each
     alone with vctrl forced, as the loop bench starts vp_top, and each output pair's common mode."""
     controls = {"kick": True, "bias": bias, "band": band, "icp": loop.PUMP_CODE, "reset": []}
-    state, covered = {}, set()
-    for part, keep in PARTS:
-        nodes = loop.part_state(env, "start", controls, vctrl, part, keep)
-        own = tuple(f"x1.{block}." for block in keep if block not in covered) if covered else ("x1.",)
-        state.update({node: value for node, value in nodes.items()
-                      if node.startswith(own) or node in loop.START_NETS.get(part, [])})
-        if part == "detector":
-            common = {pair: (nodes[f"{pair}p"] + nodes[f"{pair}n"]) / 2 for pair in ("i", "q")}
-        covered.update(keep)
-    state.pop("x1.vctrl", None)
-    return state, common
-
-
-def start_clock():
-    """A source with a breakpoint every START_STEP over the first START_SPAN and none after it."""
-    times = np.arange(0, START_SPAN + START_STEP / 2, START_STEP)
-    points = [f"{time:.4e} {1e-3 * (k % 2):g}" for k, time in enumerate(times)]
-    lines = ["vstartclock startclock 0 pwl(" + " ".join(points[:8])]
-    lines += ["+ " + " ".join(points[k:k + 8]) for k in range(8, len(points), 8)]
-    lines[-1] += ")"
-    return [*lines, "rstartclock startclock 0 1k"]
+    state, parts = loop.deck_state(env, "start", controls, vctrl, PARTS)
+    nodes = parts["detector"]
+    return state, {pair: (nodes[f"{pair}p"] + nodes[f"{pair}n"]) / 2 for pair in ("i", "q")}
 
 
 # NUTMEG STEPS
@@ -188,10 +168,7 @@ def deck(env, controls, devices, wait=None):
     outputs are read as they stand.
     """
     vdd = env["vdd"]
-    levels = {"pd": 0, "hold": 0, "freeze": 0, "ref": 0, "qen": vdd, "byp": 0, "div0": 0, "div1": vdd}
-    for bus, width, code in (("band", 5, controls["band"]), ("ctr", 6, 32), ("icp", 4, 5),
-                             ("trimi", 6, 32), ("trimq", 6, 32)):
-        levels.update({f"{bus}{k}": vdd * ((code >> k) & 1) for k in range(width)})
+    levels = {**loop.input_levels({"band": controls["band"], "icp": loop.PUMP_CODE}, vdd), "freeze": 0, "ref": 0}
     outputs = {"fb", "low", "high", "wide", "dutyi", "dutyq", "ip", "in", "qp", "qn"}
     sources = []
     for port in loop.top_ports():
@@ -251,7 +228,7 @@ def deck(env, controls, devices, wait=None):
         # The ring's DC point is balanced, so 20 uA on one collector unbalances it and is
         # released at the start. Steps are kept short while it first reaches full swing.
         "ikick x1.c0p 0 pwl(0 20u 100p 0)",
-        *start_clock(),
+        *loop.start_clock(),
         # Newton from the bias core alone fails at slow and fast with this many blocks, so
         # every node starts from its part's operating point, held by .ic in each trial's
         # operating point. The trim sinks and their reference are left free, because each
@@ -291,17 +268,6 @@ def deck(env, controls, devices, wait=None):
 
 
 # RESULTS
-
-def read_limits(text):
-    """(vce_max, lv_max) over every run of the deck; the devices go to stderr."""
-    found = [line.split() for line in text.splitlines() if line.startswith("limits ")]
-    if len(found) != CODE_BITS + 1 or any(len(words) != 5 for words in found):
-        raise BenchError("a run printed no device limits; see quad.log")
-    vce = max(found, key=lambda words: float(words[1]))
-    lv = max(found, key=lambda words: float(words[2]))
-    log(f"worst Vce {vce[1]} V at {vce[3]}, worst sg13_lv {lv[2]} V at {lv[4]}")
-    return float(vce[1]), float(lv[2])
-
 
 def figures(env, text, window, settled):
     found = {"average": [], "decision": [], "trim": None, "flip": None}
@@ -385,7 +351,7 @@ def main():
     text, window = deck(env, controls, devices, wait)
     text = run_ngspice(env, "quad", text)
     results = figures(env, text, window, wait is None)
-    results["vce_max"], results["lv_max"] = read_limits(text)
+    results["vce_max"], results["lv_max"] = read_limits(text, runs=CODE_BITS + 1)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     results["cpu_s"] = used.ru_utime + used.ru_stime
     for name, value in results.items():

@@ -42,9 +42,10 @@ def runs():
     KVCO_CYCLES measured after it. The reference is an index into the points of earlier runs,
     or None for the probe's fixed bound.
 
-    The drawn band lines carry about 90 fF each, and through the bench's 1 kOhm driver a
-    switch is fully on about 0.25 ns after its bit steps. At tt a step from band 0 to 9 read
-    4.04 GHz in the first period and came within 0.3 % of the settled 3.50 GHz after 0.6 ns.
+    The drawn band lines carried about 90 fF each in the first drawing (about 35 fF now), and
+    through the bench's 1 kOhm driver a switch was fully on about 0.25 ns after its bit
+    stepped. At tt a step from band 0 to 9 read 4.04 GHz in the first period and came within
+    0.3 % of the settled 3.50 GHz after 0.6 ns.
     """
     plan = [([(0, WINDOW[1], None)], None, 1.0)]
     index = {(0, WINDOW[1]): 0}

@@ -36,13 +36,13 @@ def test_code_bits_go_to_their_own_sources():
 # START CLOCK
 
 def test_start_clock_spacing_and_span():
-    lines = bench.start_clock()
+    lines = bench.loop.start_clock()
     text = " ".join(line.lstrip("+") for line in lines[:-1])
     numbers = [float(word) for word in re.findall(r"[-+0-9.e]+", text.split("pwl(", 1)[1])]
     times, values = numbers[0::2], numbers[1::2]
     assert times[0] == 0
-    assert bench.START_SPAN - bench.START_STEP < times[-1] < bench.START_SPAN + bench.START_STEP
-    assert max(b - a for a, b in zip(times, times[1:])) == pytest.approx(bench.START_STEP)
+    assert bench.loop.START_SPAN - bench.loop.START_STEP < times[-1] < bench.loop.START_SPAN + bench.loop.START_STEP
+    assert max(b - a for a, b in zip(times, times[1:])) == pytest.approx(bench.loop.START_STEP)
     assert set(values) == {0.0, 1e-3}
 
 
@@ -56,14 +56,14 @@ def test_limits_take_the_worst_run():
     runs = [(1.30, 1.10)] * 7
     runs[2] = (1.45, 1.05)
     runs[5] = (1.20, 1.25)
-    assert bench.read_limits(limit_text(runs)) == (1.45, 1.25)
+    assert bench.read_limits(limit_text(runs), runs=7) == (1.45, 1.25)
 
 
 def test_missing_run_fails():
     with pytest.raises(bench.BenchError):
-        bench.read_limits(limit_text([(1.3, 1.1)] * 6))
+        bench.read_limits(limit_text([(1.3, 1.1)] * 6), runs=7)
 
 
 def test_garbled_limits_fail():
     with pytest.raises(bench.BenchError):
-        bench.read_limits(limit_text([(1.3, 1.1)] * 6) + "\nlimits 1.3 x1.dev6a")
+        bench.read_limits(limit_text([(1.3, 1.1)] * 6) + "\nlimits 1.3 x1.dev6a", runs=7)

@@ -79,14 +79,16 @@ def limit_lines(devices, require=("npn", "lv"), final=False):
     return lines
 
 
-def read_limits(text):
-    """(vce_max, lv_max) from a log written with limit_lines; the devices go to stderr."""
+def read_limits(text, runs=1):
+    """(vce_max, lv_max) over the runs of a log written with limit_lines, each run printing one
+    line; the devices go to stderr."""
     found = [line.split() for line in text.splitlines() if line.startswith("limits ")]
-    if len(found) != 1 or len(found[0]) != 5:
-        raise BenchError("the run printed no device limits")
-    print(f"worst Vce {found[0][1]} V at {found[0][3]}, worst sg13_lv {found[0][2]} V at {found[0][4]}",
-          file=sys.stderr)
-    return float(found[0][1]), float(found[0][2])
+    if len(found) != runs or any(len(words) != 5 for words in found):
+        raise BenchError(f"{len(found)} of {runs} runs printed device limits")
+    vce = max(found, key=lambda words: float(words[1]))
+    lv = max(found, key=lambda words: float(words[2]))
+    print(f"worst Vce {vce[1]} V at {vce[3]}, worst sg13_lv {lv[2]} V at {lv[4]}", file=sys.stderr)
+    return float(vce[1]), float(lv[2])
 
 
 # BIAS OPERATING POINT

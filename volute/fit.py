@@ -272,7 +272,7 @@ RING_TMAX_LIMIT = 5e-12        # vp_div4 fails to converge at 8 ps steps
 STEPS_PER_CYCLE = 50
 START_CYCLES = 2
 SETTLE_CYCLES = 1.0            # after a band step, and at least BAND_SETTLE
-BAND_SETTLE = 0.6e-9           # the drawn band lines switch a bit fully on in about 0.25 ns
+BAND_SETTLE = 0.6e-9           # as in benches/vco.py, set on the first drawing's band lines
 RETRIES = 6
 
 
