@@ -4,6 +4,8 @@ The figures below come from one run of `.ci/run` in a clean clone of commit a76c
 
 A second run of `.ci/run` in a clean clone of commit d25420c (the same circuits and benches, with notes, plots and pending reasons changed) on the same machine, with no other run of ours beside it, printed the same figures and verdicts and took 30 min 3 s of wall time and 8080 s of CPU (134.7 minutes). Its loop bench took 1789, 1621 and 2131 s of CPU at tt, slow and fast, against 1615, 1416 and 1896 s in the first run. The two runs differ by 16 % with nothing of ours beside the second, so the CPU time of these benches varies with the machine by that much, and the budget keeps about 15 minutes in reserve.
 
+A third run in a clean clone of commit ed78e0f, after the quadrature bench's start state, start clock, input levels and limit reading were shared with the loop bench and volute/bench.py, passed in 24 min 27 s of wall time and 6779 s of CPU (113 minutes), with the same verdicts.
+
 The previous budget (commit e58d0d5, 97.5 CPU minutes) simulated the schematic ring. Every bench of signoff/volute.toml now simulates the extracted ring, and signoff/vp_ring.toml adds DRC, LVS, extraction, the ring bench and the layout fault.
 
 ## Bench by bench
