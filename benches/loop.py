@@ -28,7 +28,7 @@ TARGET = N * F_REF
 DIVIDE_BITS = {24: (0, 0), 28: (1, 0), 32: (0, 1)}   # (div0, div1)
 STEP = 0.2e-9
 SETTLE = 1.0e-6
-WINDOW = 0.3e-6
+WINDOW = 0.2e-6       # lock window at the end of the settle run
 LOCK_BAND = 5e-12
 MAX_STEP = 6e-12      # 50 steps a cycle at 3.3 GHz
 START_STEP = 6e-12    # breakpoint spacing while the ring starts
@@ -285,30 +285,54 @@ def run_deck(env, name, model, model_name, controls, reference, body):
 PRESET_KEEP = ["xbias", "xvi", "xring", "xdiv4", "xdummy", "xc2c", "xtspc", "xobuf"]
 MID = 0.575
 KVCO_POINT = 0.50
-POINT_SPAN = 16e-9
-POINT_WAIT = 10e-9    # the bias settles from its start state within 8 ns at slow
+# The ring still drifts by 1 to 3e-5 a ns at 8 ns, so vctrl_preset moves by 0.3 mV at most against a 10 ns wait
+POINT_WAIT = 8e-9
+POINT_SPAN = POINT_WAIT + 4e-9
+RAIL_WAIT = 10e-9
+RAIL_SPAN = RAIL_WAIT + 20e-9
 
 
-def preset(env, base, fitted=None):
-    """Band and vctrl for the target, and the count with the next faster band at vctrl = vdd.
-
-    Runs the oscillator, its loads and the divider chain of vp_top with vctrl forced. With
-    fitted (band, vctrl, kvco_over_f and f_mid from the corner's fit) only the rail point
-    is run; otherwise a successive-approximation band search at mid-window comes first.
-    """
-    vdd = env["vdd"]
-    measure_line = ("let tap = v(x1.e1p) - v(x1.e1n)\n"
-                    f"meas tran tper trig tap val=0 rise=1 td={POINT_WAIT} targ tap val=0 rise=11 td={POINT_WAIT}")
-    band_sources = "\n".join(
+def band_sources(vdd):
+    """Nutmeg lines that set the band inputs to the code held in the vector trial."""
+    return "\n".join(
         f"let bit{k} = floor(trial/{2**k}) - 2*floor(trial/{2**(k + 1)})\n"
         f"let level = bit{k}*{vdd}\n"
         f"alter vband{k} dc = $&level" for k in range(5))
 
-    def point(tag, vctrl, span=POINT_SPAN, measure=measure_line):
-        # A failed meas keeps the value of the last run, so each point starts from -1
-        return [band_sources, f"alter vforce dc = {vctrl}", f"tran 2p {span} 0 {MAX_STEP}",
-                "let tper = -1", "let tfb = -1", measure,
-                "let freq = 10/tper", f"echo {tag} $&trial {vctrl} $&freq"]
+
+def point_lines(tag, vctrl, vdd, wait, span, count=False):
+    """One oscillator point: the band in trial, vctrl forced, the ring frequency over ten
+    periods after wait, and with count the feedback period in ring periods."""
+    measures = ["let tap = v(x1.e1p) - v(x1.e1n)",
+                f"meas tran tper trig tap val=0 rise=1 td={wait} targ tap val=0 rise=11 td={wait}"]
+    if count:
+        measures += [f"meas tran tfb trig v(fb) val={vdd / 2} rise=1 td={wait} targ v(fb) val={vdd / 2} rise=2 td={wait}",
+                     "let ratio = tfb/(tper/10)", "echo ratio $&ratio"]
+    # A failed meas keeps the value of the last run, so each point starts from -1
+    return [band_sources(vdd), f"alter vforce dc = {vctrl}", f"tran 2p {span} 0 {MAX_STEP}",
+            "let tper = -1", "let tfb = -1", *measures,
+            "let freq = 10/tper", f"echo {tag} $&trial {vctrl} $&freq"]
+
+
+def oscillator_run(env, name, base, lines):
+    """The oscillator part of vp_top with vctrl forced, running the nutmeg lines given."""
+    body = [f"vforce x1.vctrl 0 dc {MID}", ".control", "set num_threads=1", *lines, ".endc"]
+    controls = {**base, "band": 0, "icp": PUMP_CODE}
+    model = netlist.keep_instances(top_text(), "volute_pll", PRESET_KEEP, "volute_osc")
+    return run_deck(env, name, model, "volute_osc", controls, "dc 0", body)
+
+
+def preset(env, base, fitted=None):
+    """Band and vctrl for the target, and the band of the rail point.
+
+    Runs the oscillator, its loads and the divider chain of vp_top with vctrl forced. With
+    fitted (band, vctrl, kvco_over_f and f_mid from the corner's fit) one point at the fitted
+    band and vctrl is run; otherwise a successive-approximation band search at mid-window.
+    """
+    vdd = env["vdd"]
+
+    def point(tag, vctrl):
+        return point_lines(tag, vctrl, vdd, POINT_WAIT, POINT_SPAN)
 
     # Vectors belong to the plot of the last run, so state across runs is kept in variables
     search = [
@@ -327,41 +351,18 @@ def preset(env, base, fitted=None):
         "let trial = $code",
         *point("point", KVCO_POINT),
     ]
-    body = [
-        f"vforce x1.vctrl 0 dc {MID}",
-        ".control",
-        "set num_threads=1",
-        *(search if fitted is None else [f"let trial = {fitted['band']}", *point("point", f"{fitted['vctrl']:.6f}"),
-                                         f"set code = {fitted['band']}"]),
-        # The next faster band with vctrl at the rail, where the divider must still count
-        "let trial = $code - 1",
-        "if trial < 0",
-        "let trial = 0",
-        "end",
-        *point("rail", vdd, POINT_WAIT + 20e-9, measure_line
-               + f"\nmeas tran tfb trig v(fb) val={vdd / 2} rise=1 td={POINT_WAIT} targ v(fb) val={vdd / 2} rise=2 td={POINT_WAIT}"
-               + "\nlet ratio = tfb/(tper/10)\necho ratio $&ratio"),
-        ".endc",
-    ]
-    controls = {**base, "band": 0, "icp": PUMP_CODE}
-    model = netlist.keep_instances(top_text(), "volute_pll", PRESET_KEEP, "volute_osc")
-    text = run_deck(env, "preset", model, "volute_osc", controls, "dc 0", body)
+    lines = search if fitted is None else [f"let trial = {fitted['band']}", *point("point", f"{fitted['vctrl']:.6f}")]
+    text = oscillator_run(env, "preset", base, lines)
 
-    points, rail = {}, {}
+    points = {}
     for line in text.splitlines():
         words = line.split()
         if words[:1] == ["point"]:
             points[(int(float(words[1])), float(words[2]))] = float(words[3])
-        elif words[:1] == ["rail"]:
-            rail.update(rail_band=int(float(words[1])), rail_f_ghz=float(words[3]) / 1e9)
-        elif words[:1] == ["ratio"]:
-            rail["rail_count_error"] = abs(float(words[1]) - N)
-    if any(f <= 0 for f in points.values()) or rail.get("rail_f_ghz", 1) <= 0:
+    if any(f <= 0 for f in points.values()):
         raise BenchError("a preset point measured no oscillation; see preset.log")
-    if len(rail) != 3:
-        raise BenchError("the rail point printed no count; see preset.log")
     if fitted is not None:
-        return {**whole_deck_preset(fitted, points), **rail}
+        return {**whole_deck_preset(fitted, points), "rail_band": max(fitted["band"] - 1, 0)}
 
     code = max((band for (band, vctrl), f in points.items() if vctrl == MID and f > TARGET), default=None)
     if code is None or (code, KVCO_POINT) not in points:
@@ -376,7 +377,29 @@ def preset(env, base, fitted=None):
             choices.append((abs(vctrl - MID), band, float(vctrl)))
     _, band, vctrl = min(choices)
     return {"band": band, "vctrl": vctrl, "kvco_over_f": kvco_over_f, "f_mid": points[(band, MID)], "vmid": MID,
-            **rail}
+            "rail_band": max(code - 1, 0)}
+
+
+def rail_point(env, base, band):
+    """The count with the next faster band at vctrl = vdd, where the divider must still count.
+
+    No later run needs it, so it runs beside the check run rather than ahead of it.
+    """
+    vdd = env["vdd"]
+    text = oscillator_run(env, "rail", base, [f"let trial = {band}",
+                                              *point_lines("rail", vdd, vdd, RAIL_WAIT, RAIL_SPAN, count=True)])
+    rail = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["rail"]:
+            rail.update(rail_band=int(float(words[1])), rail_f_ghz=float(words[3]) / 1e9)
+        elif words[:1] == ["ratio"]:
+            rail["rail_count_error"] = abs(float(words[1]) - N)
+    if rail.get("rail_f_ghz", 1) <= 0:
+        raise BenchError("the rail point measured no oscillation; see rail.log")
+    if len(rail) != 3 or rail["rail_band"] != band:
+        raise BenchError("the rail point printed no count; see rail.log")
+    return rail
 
 
 def whole_deck_preset(fitted, points):
@@ -605,7 +628,7 @@ def settle_run(env, controls, found):
     edge = first_feedback_edge(env, measure.read_wrdata(env["dir"] / "settle_edge.txt"), start)
 
     # STEP AND SETTLING
-    body = [*deck, f"tran 5p {stop} 0 {SETTLE_STEP}", "set wr_singlescale", "set wr_vecnames",
+    body = [*deck, f"tran 5p {stop} 0 {SETTLE_STEP}", "rusage all", "set wr_singlescale", "set wr_vecnames",
             f"wrdata {env['dir'] / 'settle.txt'} v(ref) v(fb) v(x1.vctrl)", ".endc"]
     run_deck(env, "settle", model, "volute_settle", controls, reference_pwl(edge + STEP, stop, vdd), body)
     data = measure.read_wrdata(env["dir"] / "settle.txt")
@@ -613,12 +636,28 @@ def settle_run(env, controls, found):
 
     # Reference spur from the vctrl ripple through the fitted oscillator gain
     t = data["time"]
-    window = t >= t[-1] - WINDOW
-    ripple = measure.tone_amplitude(t[window], data["v(x1.vctrl)"][window], F_REF)
+    ripple = ripple_amplitude(t, data["v(x1.vctrl)"], t[-1] - WINDOW, round(WINDOW * F_REF))
     beta = found["kvco_over_f"] * TARGET * ripple / F_REF
     results["spur_dbc"] = 20 * np.log10(max(beta, 1e-15) / 2)
     results["ripple_mv"] = ripple * 1e3
     return results, reference_offsets(env, data)[1]
+
+
+def ripple_amplitude(t, v, start, cycles):
+    """Amplitude of the F_REF component of v over cycles reference periods from start.
+
+    The product with the tone is integrated over every time point, because a fixed sampling
+    grid of a few points a ns caught or missed the pump's ripple edges by chance.
+    """
+    stop = start + cycles / F_REF
+    if cycles < 1 or start < t[0] or stop > t[-1] * (1 + 1e-12):
+        raise BenchError("the settle run does not span the ripple window")
+    grid = np.union1d(t[(t > start) & (t < stop)], [start, min(stop, t[-1])])
+    samples = np.interp(grid, t, v)
+    phase = 2 * np.pi * F_REF * (grid - start)
+    span = grid[-1] - grid[0]
+    return float(2 * np.hypot(np.trapezoid(samples * np.cos(phase), grid) / span,
+                              np.trapezoid(samples * np.sin(phase), grid) / span))
 
 
 def check_run(env, controls, vctrl, complete=True):
@@ -733,11 +772,16 @@ def fitted_preset(env):
                   "vmid": parameters.vmid}
 
 
+# Driver offsets of the balance run's first cycle and its cycle count. The sweep spans about
+# -40 to +40 ps at the pins, which holds the balance at every corner with 20 ps to spare.
+BALANCE_SWEEP = (-50e-12, 17)
+
+
 def balance_offset(env, vctrl):
     """Zero-charge offset of PFD and pump with vctrl held, fb from the counter's output stage."""
     from volute import balance
 
-    return balance.zero_charge_offset(env, env["dir"] / "cells.sp", vctrl, PUMP_CODE)
+    return balance.zero_charge_offset(env, env["dir"] / "cells.sp", vctrl, PUMP_CODE, BALANCE_SWEEP)
 
 
 # MODEL COMPARISON
@@ -828,13 +872,14 @@ def closed_loop_branch(env, controls, vctrl, complete):
     return checked, cpu
 
 
-def two_run_branch(env, controls, found, parameters, standins):
-    """Settle, balance and model runs, which need only the preset, in a folder of their own."""
+def two_run_branch(env, base, controls, found, parameters, standins):
+    """Rail point, settle, balance and model runs, which need only the preset, in a folder of their own."""
     folder = env["dir"] / "settle"
     folder.mkdir(exist_ok=True)
     (folder / "cells.sp").write_text((env["dir"] / "cells.sp").read_text())
     env = {**env, "dir": folder}
-    cpu, results = {}, {}
+    cpu = {}
+    results = timed(cpu, "rail", rail_point, env, base, found["rail_band"])
     settled, offsets = timed(cpu, "settle", settle_run, env, controls, found)
     results.update(settled)
     if not standins and available("balance"):
@@ -874,10 +919,10 @@ def main():
     controls = {**base, "band": found["band"], "icp": PUMP_CODE}
     results = {"band": found["band"], "vctrl_preset": found["vctrl"], "kvco_over_f": found["kvco_over_f"],
                **{name: found[name] for name in ("vctrl_fit", "fit_error_pct") if name in found},
-               "pump_code": PUMP_CODE, "rail_band": found["rail_band"], "rail_f_ghz": found["rail_f_ghz"],
-               "rail_count_error": found["rail_count_error"]}
+               "pump_code": PUMP_CODE}
 
     if arguments.full:
+        results.update(timed(cpu, "rail", rail_point, env, base, found["rail_band"]))
         sliced = timed(cpu, "slice", slice_run, env, controls, found["vctrl"], not standins)
         results.update(vce_max=sliced["vce_max"], lv_max=sliced["lv_max"], slice_span_ns=sliced["slice_span_ns"])
         results.update(timed(cpu, "loop", full_run, env, controls, found["vctrl"], sliced["first_edge"]))
@@ -887,7 +932,7 @@ def main():
         context = multiprocessing.get_context("fork")
         with concurrent.futures.ProcessPoolExecutor(max_workers=2, mp_context=context) as pool:
             closed = pool.submit(closed_loop_branch, env, controls, found["vctrl"], not standins)
-            two_run = pool.submit(two_run_branch, env, controls, found, parameters, standins)
+            two_run = pool.submit(two_run_branch, env, base, controls, found, parameters, standins)
             checked, closed_cpu = closed.result()
             settled, two_run_cpu = two_run.result()
         results.update(settled)

@@ -141,3 +141,17 @@ def test_a_missing_chain_fails(tmp_path):
 def test_a_netlist_without_the_counter_fails():
     with pytest.raises(BenchError, match="vp_tspc"):
         balance.counter_stage((ROOT / "analog" / "vp_pfd.sp").read_text())
+
+
+# SWEEP
+
+def test_a_shorter_sweep_sets_its_start_and_run_length(tmp_path):
+    cells = tmp_path / "cells.sp"
+    cells.write_text("".join((ROOT / "analog" / name).read_text() for name in ("vp_pfd.sp", "vp_cp.sp", "vp_tspc.sp")))
+    env = {"dir": tmp_path, "header": tmp_path / "header.spice", "vdd": VDD}
+    deck, _ = balance.balance_deck(env, cells, 0.6, ("counter",), sweep=(-50e-12, 17))
+    stop = balance.FIRST_EDGE + (balance.SETTLE_CYCLES + 17) * balance.PERIOD
+    assert f"tran 1p {stop:.6e} 0 20p" in deck
+    assert "+ -5.000000e-11" in deck
+    full, _ = balance.balance_deck(env, cells, 0.6, ("counter",))
+    assert f"+ {balance.SWEEP_START:.6e}" in full

@@ -136,12 +136,14 @@ def chain(index, driver_lines, extra_load, loads, pfd_ports, vdd):
     ]
 
 
-def balance_deck(env, cells_path, vctrl, drivers, code=PUMP_CODE, outputs=False):
+def balance_deck(env, cells_path, vctrl, drivers, code=PUMP_CODE, outputs=False, sweep=(SWEEP_START, SWEEP_CYCLES)):
     """The held-vctrl deck, one chain for each driver, and the file its run writes.
 
-    With outputs, the run also writes the pump's gate signals and prints the worst sg13_lv
+    sweep is the driver offset of the first measured cycle and the number of cycles. With
+    outputs, the run also writes the pump's gate signals and prints the worst sg13_lv
     terminal voltage of every phase detector and pump.
     """
+    sweep_start, sweep_cycles = sweep
     cells_text = Path(cells_path).read_text()
     loads = wire_loads((ROOT / "analog" / "vp_top.sp").read_text())
     pfd_ports = port_map(cells_text, "vp_pfd")
@@ -162,10 +164,10 @@ def balance_deck(env, cells_path, vctrl, drivers, code=PUMP_CODE, outputs=False)
         align += [
             f"meas tran tr{k} when v(ref{k})={vdd / 2} rise=1",
             f"meas tran tf{k} when v(fb{k})={vdd / 2} rise=1",
-            f"let start = {FIRST_EDGE - DRIVE_EDGE / 2:.6e} - (tf{k} - tr{k}) + {SWEEP_START:.6e}",
+            f"let start = {FIRST_EDGE - DRIVE_EDGE / 2:.6e} - (tf{k} - tr{k}) + {sweep_start:.6e}",
             f"alterparam start{k} = $&start",
         ]
-    stop = FIRST_EDGE + (SETTLE_CYCLES + SWEEP_CYCLES) * PERIOD
+    stop = FIRST_EDGE + (SETTLE_CYCLES + sweep_cycles) * PERIOD
     data = Path(env["dir"]) / "balance.txt"
     probes = " ".join(f"v(ref{k}) v(fb{k}) i(vq{k})" for k in range(1, count + 1))
     limits = []
@@ -200,6 +202,7 @@ def balance_deck(env, cells_path, vctrl, drivers, code=PUMP_CODE, outputs=False)
         "",
         "* SWEEP",
         f"tran 1p {stop:.6e} 0 20p",
+        "rusage all",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data} {probes}",
@@ -314,9 +317,10 @@ def offsets_from_file(path, count, vdd, code=PUMP_CODE):
 
 # RUN
 
-def zero_charge_offsets(env, cells_path, vctrl, drivers=("counter",), code=PUMP_CODE):
+def zero_charge_offsets(env, cells_path, vctrl, drivers=("counter",), code=PUMP_CODE,
+                        sweep=(SWEEP_START, SWEEP_CYCLES)):
     """Zero-charge offset (s, fb later than ref is positive) and charge gain (A) of each fb driver."""
-    deck, data = balance_deck(env, cells_path, vctrl, drivers, code)
+    deck, data = balance_deck(env, cells_path, vctrl, drivers, code, sweep=sweep)
     run_ngspice(env, "balance", deck)
     return dict(zip(drivers, offsets_from_file(data, len(drivers), env["vdd"], code)))
 
@@ -337,9 +341,9 @@ def balance_figures(env, cells_path, vctrl, drivers, code=PUMP_CODE):
     return figures, lv_max
 
 
-def zero_charge_offset(env, cells_path, vctrl, code=PUMP_CODE):
+def zero_charge_offset(env, cells_path, vctrl, code=PUMP_CODE, sweep=(SWEEP_START, SWEEP_CYCLES)):
     """Zero-charge offset with fb from a copy of the counter's output stage and its load."""
-    return zero_charge_offsets(env, cells_path, vctrl, ("counter",), code)["counter"][0]
+    return zero_charge_offsets(env, cells_path, vctrl, ("counter",), code, sweep)["counter"][0]
 
 
 def main():

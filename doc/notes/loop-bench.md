@@ -5,7 +5,8 @@ benches/loop.py runs the loop of vp_top at one corner with N = 32, pump code 4 (
 | Run | Deck | What it gives |
 |---|---|---|
 | fit | the lean block benches of volute/fit.py | the corner's model parameters (loop.params), and from them the band and vctrl for 3.2 GHz |
-| preset | bias, V-to-I, ring, its loads and the divider chain, vctrl forced | the ring's frequency at the fitted band and vctrl, and the count with the next faster band at vctrl = vdd (rail_count_error); without a fit, the band search and Kvco/f in place of the first point |
+| preset | bias, V-to-I, ring, its loads and the divider chain, vctrl forced | the ring's frequency at the fitted band and vctrl; without a fit, the band search and Kvco/f in its place |
+| rail | the same part, in the settle branch beside the check run | the count with the next faster band at vctrl = vdd (rail_count_error) |
 | settle | transistor bias, PFD, pump, filter and monitor, with the oscillator and dividers as a model fitted at the corner | lock, lock time, static phase error, the vctrl ripple at 100 MHz and the spur from it |
 | balance | PFD and pump with vctrl held at the preset (volute/balance.py) | balance_ps, the zero-charge offset printed beside phase_error_ps |
 | model | model/tb_step.sv in Icarus from the same preset and step | step_error_pct |
