@@ -35,15 +35,17 @@ WINDOW = (0.30, 0.85)
 
 # TIME STEPS
 MAX_STEP = 6e-12            # 52 steps a cycle; 12 ps stopped tt with 'Timestep too small'
-START_SPAN = 0.3e-9         # short steps while the ring first reaches full swing, by 0.2 ns
 
 # TRIALS
 TRANSFER_CODES = (24, 40)   # the two codes whose averaged differences set the line that the search reads
 ROUNDS = 3                  # final and check runs, each round moving a code by one where the check fails
 RESOLUTION = 0.15           # codes; a run's averaged difference moved 0.27 mV (0.13 code) with the other output's code
-AVERAGE_START = 1.0e-9      # the ring runs at full swing
+AVERAGE_START = 1.0e-9      # transfer and final runs; from 0.75 ns the period read 0.015 % long and f_ghz ended 0.03 % high
+CHECK_START = 0.75e-9       # the check run reads a decision only; the ring's common mode settles with 0.25 ns time constant
 AVERAGE_CYCLES = 2
-MEASURE_CYCLES = 6
+MEASURE_CYCLES = 5
+SPAN_MARGIN = 0.8           # periods after a trial's averaging window; its first crossing comes within half a period
+MEASURE_MARGIN = 1.2        # periods of the final run's window beyond its measured cycles
 SWEEP = 12e-3               # comparator input range searched for the flip point, each side of balance
 SWEEP_STEP = 0.1e-3         # a twentieth of a trim step
 
@@ -77,9 +79,11 @@ def common_lines(count):
     A DC analysis does not take .ic, and from .nodeset alone the bias core does not converge
     at slow and fast. The core is therefore held by sources at its ramp state through the
     operating point and the sweep, as .ic holds it in each trial's operating point.
+    A failed operating point stops the deck, before the sweep.
     """
     return [*[f"alter rbiashold{k} = 1e-3" for k in range(count)],
-            "op", "let cmi = (v(ip) + v(in))/2", "let cmq = (v(qp) + v(qn))/2",
+            "op", "let points = 0", "let points = length(v(ip))", "if points < 1", "echo common failed", "quit 1", "end",
+            "let cmi = (v(ip) + v(in))/2", "let cmq = (v(qp) + v(qn))/2",
             "alter vcmi dc = $&cmi", "alter vcmq dc = $&cmq", "echo common $&cmi $&cmq", "destroy all"]
 
 
@@ -90,13 +94,15 @@ def flip_lines(vdd, count):
     in the operating point, and the sweep moves the p side against the n side. dutyi and
     dutyq cross vdd/2 where the comparator decides. A sweep reaches balance by continuation,
     which an operating point held near balance does not at slow.
+
+    A comparator that does not cross leaves its flip point at 1 V.
     """
     lines = [f"alter rpre{output} = 100" for output in AVERAGED]
     lines += [f"dc vsweep {-SWEEP:.4e} {SWEEP:.4e} {SWEEP_STEP:.4e}"]
     for pair in ("i", "q"):
         lines += [f"let flip{pair} = 1", f"meas dc flip{pair} when v(duty{pair})={vdd / 2} cross=1",
                   f"set flip{pair} = \"$&flip{pair}\""]
-    lines += ["echo flip $flipi $flipq"]
+    lines += ["echo flip $flipi $flipq", "rusage time"]
     lines += [f"alter rpre{output} = 1e12" for output in AVERAGED]
     lines += [f"alter rbiashold{k} = 1e12" for k in range(count)]
     return lines + ["destroy all"]
@@ -105,9 +111,14 @@ def flip_lines(vdd, count):
 def average_lines(start, cycles):
     """Each output's mean over whole periods of its own pair, and the period of I.
 
-    Each window starts and ends where its pair crosses, at mid-swing, because meas avg
-    does not weigh the part steps at the window's ends. Over I's crossings the Q means
-    were 1.8 mV off at tt, where Q is at full swing.
+    Each window starts and ends where its pair crosses, at mid-swing. Over I's crossings
+    the Q means were 1.8 mV off at tt, where Q is at full swing.
+
+    The mean is the trapezoidal integral of the output between the two crossings, read
+    by interpolation at each. meas avg is not used, because it leaves out the part steps
+    at both ends, so its span is not a whole number of periods. Over two periods it read
+    the difference of a pair up to 0.6 mV (0.4 code) off, by an amount that moves with
+    the time points.
     """
     lines = []
     for pair in ("i", "q"):
@@ -115,8 +126,10 @@ def average_lines(start, cycles):
                   f"meas tran ta{pair} when v({pair}p)=v({pair}n) cross=1 td={start:.5e}",
                   f"meas tran tb{pair} when v({pair}p)=v({pair}n) cross={2 * cycles + 1} td={start:.5e}"]
         for side in ("p", "n"):
-            lines += [f"let mean{pair}{side} = 0",
-                      f"meas tran mean{pair}{side} avg v({pair}{side}) from=$&ta{pair} to=$&tb{pair}"]
+            lines += [f"let area = integ(v({pair}{side}))", "let below = 0", "let above = 0",
+                      f"meas tran below find area at=$&ta{pair}", f"meas tran above find area at=$&tb{pair}",
+                      f"let mean{pair}{side} = 0", f"if tb{pair} > ta{pair}",
+                      f"let mean{pair}{side} = (above - below)/(tb{pair} - ta{pair})", "end"]
     lines += [f"let per = (tbi - tai)/{cycles}",
               # The averaged difference against the comparator's flip point; above it the
               # comparator reads a duty above 50 %
@@ -152,8 +165,10 @@ def frequency_lines(index, vdd):
 
 def ran_lines():
     """Stops the deck at once where a run produced no time points, so that a failed
-    operating point costs one run before the search is run again with the other solver."""
-    return ["let points = 0", "let points = length(time)", "if points < 10", "echo run failed", "quit 1", "end"]
+    operating point costs one run before the search is run again with the other solver.
+    Otherwise the solver's counts so far are printed, summed over the runs."""
+    return ["let points = 0", "let points = length(time)", "if points < 10", "echo run failed", "quit 1", "end",
+            "rusage time trantime tranpoints traniter"]
 
 
 def search_lines():
@@ -198,7 +213,7 @@ def check_lines(pair):
 
 # DECK
 
-def deck(env, controls, devices, solver="klu"):
+def deck(env, controls, devices, solver="klu", flips=None):
     """The deck of the whole search, and the measurement window of its final run.
 
     Each run starts from its own operating point at its codes, so that the trim sinks and
@@ -208,6 +223,9 @@ def deck(env, controls, devices, solver="klu"):
     and comparator settle. Two runs give the averaged difference at two codes, the logic's
     search runs on the line through them, and a final run at the codes found and a check
     run one code above read the decision on both sides of it.
+
+    flips, where given, are the comparators' flip points from an earlier deck of the same
+    sample, and take the place of the sweep.
     """
     vdd = env["vdd"]
     levels = {**loop.input_levels({"band": controls["band"], "icp": loop.PUMP_CODE}, vdd), "freeze": 0, "ref": 0}
@@ -227,8 +245,9 @@ def deck(env, controls, devices, solver="klu"):
     saved |= set(re.findall(r"v\(([^)]+)\)", "\n".join(limits)))
     saved = sorted(saved - {"0"})
 
-    trial_span = AVERAGE_START + (AVERAGE_CYCLES + 1.2) * PERIOD
-    window = (AVERAGE_START, AVERAGE_START + (MEASURE_CYCLES + 1.2) * PERIOD)
+    trial_span = AVERAGE_START + (AVERAGE_CYCLES + SPAN_MARGIN) * PERIOD
+    check_span = CHECK_START + (AVERAGE_CYCLES + SPAN_MARGIN) * PERIOD
+    window = (AVERAGE_START, AVERAGE_START + (MEASURE_CYCLES + MEASURE_MARGIN) * PERIOD)
     tran = f"tran {MAX_STEP:.3e} {{:.5e}} 0 {MAX_STEP:.3e}"
     lines = [
         f"quadrature and duty at {env['name']}",
@@ -238,6 +257,9 @@ def deck(env, controls, devices, solver="klu"):
         "",
         "* The bandgap's operating point needs a shunt path to converge",
         f".option rshunt=1e9 method=trap gmin=1e-11{' klu' if solver == 'klu' else ''}",
+        # Newton from the initial guess fails every operating point of this deck, and gmin
+        # stepping starts afresh from zero, so each goes straight to gmin stepping
+        ".option noopiter",
         "",
         "* SUPPLIES AND CONTROLS",
         "vvcc vcc 0 dc {vcc}",
@@ -265,12 +287,9 @@ def deck(env, controls, devices, solver="klu"):
         "",
         "* START",
         # The ring's DC point is balanced, so 20 uA on one collector unbalances it and is
-        # released at the start. Steps are kept short while it first reaches full swing;
-        # the loop bench's whole first ns of short steps doubled the points of a run here.
-        # The kick rises after the operating point: 20 uA in it stopped the operating point
-        # of two mismatch samples at slow.
+        # released at the start. The kick rises after the operating point: 20 uA in it
+        # stopped the operating point of two mismatch samples at slow.
         "ikick x1.c0p 0 pwl(0 0 1p 20u 100p 0)",
-        *loop.start_clock(START_SPAN),
         # The bias core has a second, zero-current solution, so it starts from its own ramp.
         # Every other node, the trim sinks and their reference too, is solved afresh in each
         # run's operating point. Nodesets on the other nodes made it ten times slower.
@@ -284,8 +303,8 @@ def deck(env, controls, devices, solver="klu"):
         f"set vctrl = {controls['vctrl']}",
         f"set band = {controls['band']}",
         "set fresh = 1",
-        *common_lines(holds),
-        *flip_lines(vdd, holds),
+        *(common_lines(holds) + flip_lines(vdd, holds) if flips is None
+          else [f"set flip{pair} = \"{flip:.6e}\"" for pair, flip in zip(("i", "q"), flips)] + ["echo flip $flipi $flipq"]),
     ]
 
     # TRANSFER: the averaged difference at two codes, each run moving vctrl towards 3.2 GHz
@@ -303,14 +322,14 @@ def deck(env, controls, devices, solver="klu"):
     lines += ["set settled = 0", "set unchecked = 1"]
     for round_ in range(ROUNDS):
         lines += ["if $settled = 0", "set settled = 1",
-                  *trim_sources(vdd), "echo run final $triali $trialq $vctrl $band", tran.format(window[1] + 0.1e-9), *ran_lines(),
+                  *trim_sources(vdd), "echo run final $triali $trialq $vctrl $band", tran.format(window[1] + MAX_STEP), *ran_lines(),
                   "set wr_singlescale", "set wr_vecnames",
                   f"wrdata {env['dir'] / 'quad.txt'} v(ip) v(in) v(qp) v(qn)",
                   *average_lines(window[0], MEASURE_CYCLES), *limits,
                   "set finali = \"$&di\"", "set finalq = \"$&dq\"", "destroy all",
                   "if $unchecked = 1",
-                  *trim_sources(vdd, 1), "echo run check $triali $trialq $vctrl $band", tran.format(trial_span), *ran_lines(),
-                  *average_lines(AVERAGE_START, AVERAGE_CYCLES), *limits,
+                  *trim_sources(vdd, 1), "echo run check $triali $trialq $vctrl $band", tran.format(check_span), *ran_lines(),
+                  *average_lines(CHECK_START, AVERAGE_CYCLES), *limits,
                   "set checki = \"$&di\"", "set checkq = \"$&dq\"", "destroy all", "end",
                   "set unchecked = 0",
                   "echo round $codei $codeq $finali $finalq $checki $checkq",
@@ -321,9 +340,30 @@ def deck(env, controls, devices, solver="klu"):
 
 # RESULTS
 
+def read_flips(text):
+    """The flip points that a deck printed, or None."""
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["flip"] and len(words) == 3:
+            return [float(word) for word in words[1:]]
+    return None
+
+
+def sweep_flips(text):
+    """The flip points of a deck that stopped later, where its sweep ran without an error.
+
+    Where the common-mode operating point fails with KLU, the sweep runs on and reads 0 V
+    (samples 3 and 17 at slow), so such flip points are not used. ngspice writes its
+    messages unbuffered, ahead of echoes printed before them, so a failure in the first
+    transfer run can also set the flip points aside, and the sweep then runs again.
+    """
+    sweep = text.split("\nrun ")[0]
+    return None if "Error" in sweep else read_flips(sweep)
+
+
 def read_log(text):
     """The runs, rounds and final codes that the deck printed."""
-    found = {"run": [], "average": [], "round": [], "search": None, "trim": None, "flip": None}
+    found = {"run": [], "average": [], "round": [], "search": None, "trim": None, "flip": read_flips(text)}
     for line in text.splitlines():
         words = line.split()
         if words[:1] == ["run"] and len(words) == 6:
@@ -334,13 +374,13 @@ def read_log(text):
             found["round"].append([float(word) for word in words[1:]])
         elif words[:1] == ["search"] and len(words) == 5:
             found["search"] = [float(word) for word in words[1:]]
-        elif words[:1] == ["flip"] and len(words) == 3:
-            found["flip"] = [float(word) for word in words[1:]]
         elif words[:1] == ["trim"] and len(words) == 6:
             found["trim"] = (round(float(words[1])), round(float(words[2])), float(words[3]),
                              round(float(words[4])), round(float(words[5])))
     if found["flip"] is None:
         raise BenchError("the comparator sweep printed no flip point; see quad.log")
+    if max(abs(flip) for flip in found["flip"]) > SWEEP:
+        raise BenchError(f"a comparator did not flip within {1e3 * SWEEP:g} mV of balance; see quad.log")
     if found["search"] is None or found["trim"] is None or not found["round"]:
         raise BenchError("the trim search printed no final codes; see quad.log")
     kinds = [run[0] for run in found["run"]]
@@ -419,12 +459,14 @@ def main():
         results = {"sparse_solver": 0}
     except BenchError as error:
         # KLU fails the operating point of some mismatch samples at slow that ngspice's own
-        # sparse solver solves; the whole search is then run again with that solver
-        if not any(marker in (env["dir"] / "quad.log").read_text(errors="replace") for marker in OP_FAILED):
+        # sparse solver solves; the whole search is then run again with that solver, from
+        # the first deck's flip points where its sweep ran without an error
+        failed = (env["dir"] / "quad.log").read_text(errors="replace")
+        if not any(marker in failed for marker in OP_FAILED):
             raise
         log(f"{error}; the operating point failed with KLU, so the search runs again with the sparse solver")
         (env["dir"] / "quad.log").rename(env["dir"] / "quad_klu.log")
-        text, window = deck(env, controls, devices, solver="sparse")
+        text, window = deck(env, controls, devices, solver="sparse", flips=sweep_flips(failed))
         text = run_ngspice(env, "quad", text)
         results = {"sparse_solver": 1}
     results.update(figures(env, text, window))

@@ -34,17 +34,16 @@ def test_code_bits_go_to_their_own_sources():
     assert [re.search(r"alter (\S+) dc", line).group(1) for line in lines] == [f"vtrimq{k}" for k in range(6)]
 
 
-# START CLOCK
+# RUN SPANS
 
-def test_start_clock_spacing_and_span():
-    lines = bench.loop.start_clock(bench.START_SPAN)
-    text = " ".join(line.lstrip("+") for line in lines[:-1])
-    numbers = [float(word) for word in re.findall(r"[-+0-9.e]+", text.split("pwl(", 1)[1])]
-    times, values = numbers[0::2], numbers[1::2]
-    assert times[0] == 0
-    assert bench.START_SPAN - bench.loop.START_STEP < times[-1] < bench.START_SPAN + bench.loop.START_STEP
-    assert max(b - a for a, b in zip(times, times[1:])) == pytest.approx(bench.loop.START_STEP)
-    assert set(values) == {0.0, 1e-3}
+def test_trial_span_holds_its_averaging_window_ten_percent_below_target():
+    assert (bench.AVERAGE_CYCLES + 0.5) * 1.1 <= bench.AVERAGE_CYCLES + bench.SPAN_MARGIN
+
+
+def test_final_window_holds_its_measured_cycles_ten_percent_below_target():
+    assert (bench.MEASURE_CYCLES + 0.5) * 1.1 <= bench.MEASURE_CYCLES + bench.MEASURE_MARGIN
+    points = (bench.MEASURE_CYCLES + bench.MEASURE_MARGIN) * bench.PERIOD / bench.MAX_STEP
+    assert points >= 50 * bench.MEASURE_CYCLES
 
 
 # DEVICE LIMITS OVER THE TRIALS
@@ -108,6 +107,65 @@ def test_search_is_the_logic_search_on_the_line(line, tmp_path):
     for value, (at_low, at_high) in zip(printed[0][1:3], ((i16, i48), (q16, q48))):
         slope = (at_high - at_low) / (high - low)
         assert int(value) == successive_approximation(lambda code: at_low + slope * (code - low) > 0)
+
+
+def comparator_deck(flips, tmp_path):
+    """Runs the flip point sweep on two ideal comparators that flip at the given inputs."""
+    deck = tmp_path / "comparator.sp"
+    sources = [f"b{pair} duty{pair} 0 v = 0.6 + 0.6*tanh((v(sweep) - ({flip}))/2e-5)"
+               for pair, flip in zip(("i", "q"), flips)]
+    resistors = [f"rpre{output} sweep 0 1e12" for output in bench.AVERAGED]
+    deck.write_text("\n".join(["comparators", "vsweep sweep 0 dc 0", *sources, *resistors, ".control",
+                               *bench.flip_lines(1.2, 0), ".endc", ".end"]) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+@pytest.mark.parametrize("flips", [(-3.02e-3, 4.97e-3), (7.15e-3, -0.05e-3), (-11.8e-3, 11.93e-3),
+                                   (-2.96e-3, 5.04e-3)])
+def test_flip_point_within_half_a_sweep_step(flips, tmp_path):
+    printed = [line.split() for line in comparator_deck(flips, tmp_path).splitlines() if line.startswith("flip ")]
+    assert len(printed) == 1
+    for value, flip in zip(printed[0][1:], flips):
+        assert abs(float(value) - flip) <= bench.SWEEP_STEP / 2
+
+
+def test_comparator_that_does_not_flip_stops_the_bench(tmp_path):
+    text = comparator_deck((2.0e-3, 20e-3), tmp_path)
+    with pytest.raises(bench.BenchError, match="did not flip"):
+        bench.read_log(text)
+
+
+def test_averages_are_exact_over_whole_periods(tmp_path):
+    pulse = "0 30p 20p 130p {:g}p".format(bench.PERIOD * 1e12)
+    deck = tmp_path / "average.sp"
+    deck.write_text("\n".join([
+        "averages", f"vip ip 0 pulse(0 1 {pulse})", f"vin in 0 pulse(1 0 {pulse})",
+        f"vqp qp 0 pulse(0 1 {pulse.replace('0 ', '78p ', 1)})", f"vqn qn 0 pulse(1 0 {pulse.replace('0 ', '78p ', 1)})",
+        "rip ip 0 1k", "rin in 0 1k", "rqp qp 0 1k", "rqn qn 0 1k", ".control", "set flipi = 0", "set flipq = 0",
+        "tran 6p 2n 0 6p", *bench.average_lines(1.0013e-9, 2), ".endc", ".end"]) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    printed = [line.split() for line in result.stdout.splitlines() if line.startswith("average ")]
+    assert len(printed) == 1
+    mean_ip, mean_in, mean_qp, mean_qn, period, decide_i, decide_q = (float(word) for word in printed[0][1:])
+    high = (130 + (30 + 20) / 2) / (bench.PERIOD * 1e12)
+    assert mean_ip == pytest.approx(high, abs=1e-5) and mean_qp == pytest.approx(high, abs=1e-5)
+    assert mean_in == pytest.approx(1 - high, abs=1e-5) and mean_qn == pytest.approx(1 - high, abs=1e-5)
+    assert decide_i == pytest.approx(2 * high - 1, abs=2e-5) and decide_q == pytest.approx(2 * high - 1, abs=2e-5)
+    assert period == pytest.approx(bench.PERIOD, rel=1e-4)
+
+
+SWEEP_LOG = "common 2.2590 2.2526\nflipi = 6.005e-04\nflip 0.000600557 0.00325052\nrun transfer 24 24 0.47 5\n"
+
+
+def test_flips_of_a_clean_sweep_are_reused():
+    assert bench.sweep_flips(SWEEP_LOG + "Error: Transient op failed\nrun failed\n") == [0.000600557, 0.00325052]
+
+
+def test_flips_after_a_failed_operating_point_are_not_reused():
+    text = "Error: The operating point could not be simulated successfully.\ncommon\nflip 0 0\nrun transfer 24 24 0.47 5\n"
+    assert bench.sweep_flips(text) is None
 
 
 CHECKS = [(-1.7e-3, 0.3e-3, 31, 1, 0, 0.3e-3),        # decisions on both sides: the code stands

@@ -15,13 +15,15 @@ The deck is a copy of volute_pll that keeps these instances and every wire estim
 
 The bias core has a second, zero-current solution, so its twelve nodes start from the block's own supply ramp (bias_start) and are held by .ic through each run's operating point. Every other node, the trim sinks and their reference too, is solved afresh in each run's operating point. The ramp deck draws the same mismatch for the bias core as the whole deck (both expand xbias first), and in sample 1 the core's nodes moved by less than 0.04 mV over a run after their release.
 
-Each run starts the ring with 20 uA on c0p, which rises 1 ps after the operating point and is released by 100 ps. A breakpoint every 6 ps over the first 0.3 ns keeps the steps short while the ring first reaches full swing, which the outputs do by 0.2 ns at tt. The step limit is 6 ps (52 steps a cycle) with trapezoidal integration.
+Each run starts the ring with 20 uA on c0p, which rises 1 ps after the operating point and is released by 100 ps. The outputs reach full swing by 0.3 ns at tt, and the swing and common mode of the ring then settle with a time constant of about 0.25 ns. The step limit is 6 ps (52 steps a cycle) with trapezoidal integration, and no breakpoints are set.
 
-KLU fails the operating point of a few mismatch samples at slow (5 of 30 in the run below) that ngspice's own sparse solver solves. A run that produces no time points stops the deck, and the bench then runs the whole search again with the sparse solver and prints sparse_solver = 1. Such a sample cost 160 to 240 s in the run below, against 100 to 155 s for a sample that KLU solves.
+Newton iteration from the initial guess fails every operating point of this deck, and dynamic gmin stepping starts afresh from zero, so .option noopiter sends each operating point straight to gmin stepping. The point is the same, and the failed attempt (about 1 s at tt) is saved.
+
+KLU fails the operating point of a few mismatch samples at slow (5 of 30 in the run below) that ngspice's own sparse solver solves. A failed common-mode operating point, or a run that produces no time points, stops the deck, and the bench then runs the whole search again with the sparse solver and prints sparse_solver = 1. The second deck takes the flip points of the first where its sweep ran without an error. In samples 3 and 17 the common-mode operating point itself failed with KLU and the sweep went on to read 0 V, so there the second deck sweeps again.
 
 ## Frequency
 
-The band and vctrl start from the extracted ring's points at 3.2 GHz (8 and 0.41 V at tt, 5 and 0.47 V at slow, 13 and 0.40 V at fast). Each of the two transfer runs measures the period over its averaging window and moves vctrl by ln(3.2 GHz × T) / (Kvco/f), with Kvco/f = 0.25 /V for the first step and the slope between the two runs for the second. Where a step would take vctrl out of the window (0.30 to 0.85 V), the band moves by one and vctrl by the 4 % of a band step. The final and check runs keep the last vctrl, and f_ghz is measured over the final run's six cycles.
+The band and vctrl start from the extracted ring's points at 3.2 GHz (8 and 0.41 V at tt, 5 and 0.47 V at slow, 13 and 0.40 V at fast). Each of the two transfer runs measures the period over its averaging window and moves vctrl by ln(3.2 GHz × T) / (Kvco/f), with Kvco/f = 0.25 /V for the first step and the slope between the two runs for the second. Where a step would take vctrl out of the window (0.30 to 0.85 V), the band moves by one and vctrl by the 4 % of a band step. The final and check runs keep the last vctrl, and f_ghz is measured over the final run's five cycles.
 
 ## Trim search
 
@@ -33,7 +35,7 @@ The logic (rtl/vp_trim.sv) runs successive approximation from code 32, MSB first
 At 3 to 5 s of CPU a simulated ns, 160 ns a step would cost about an hour a run, so the bench splits each decision into what settles and what decides:
 
 - Each run starts from its own operating point, which solves the trim sinks, their gates and vtn at its codes, as after the logic's wait.
-- The detector's averaging network is a linear RC, so after the wait its difference equals the difference of the output means over whole periods. Each run measures the means of ip, in, qp and qn over two whole periods of its own pair from 1.0 ns on and compares the difference with the comparator's flip point.
+- The detector's averaging network is a linear RC, so after the wait its difference equals the difference of the output means over whole periods. The transfer runs measure the means of ip, in, qp and qn over two whole periods of their own pair from 1.0 ns on, the check run from 0.75 ns and the final run over five periods from 1.0 ns, and each compares the difference with the comparator's flip point. A mean is the trapezoidal integral of the output between the pair's two crossings, read by interpolation at each crossing, over their spacing.
 - The flip point is measured once from vp_duty's own outputs. The averaging nodes are tied through 100 Ohm to the common mode of their pair at code 32, a DC sweep moves the p side from -12 to +12 mV in 0.1 mV steps (a twentieth of a code), and the flip point is where dutyi or dutyq crosses vdd/2. A DC analysis takes no .ic, so the bias core is held by sources through that operating point and sweep.
 
 One run a bit would cost seven runs a search. The averaged difference is close to linear in the code, so the bench measures it at codes 24 and 40 (both outputs in the same run), runs the logic's search on the line through the two points, and then reads the decision on both sides of the result:
@@ -45,17 +47,17 @@ Where either disagrees, the code moves by one towards the side that the transist
 
 The bench decides the higher bits on the measured line, where the logic decides every bit on the transistors. Where the trim DAC's steps are monotonic, both end on the same pair of codes either side of the flip point. A step that goes backwards (mismatch at the MSB carry) could leave the logic one step away from the bench's result, and no run has compared the two on such a sample.
 
-tests/test_quad_bench.py runs the search and the check in ngspice's own control language. The search is compared with a Python copy of the successive approximation on the same lines, and the check is given codes it must move (a final run above the flip point, a check run below it) as well as codes it must keep.
+tests/test_quad_bench.py runs the search and the check in ngspice's own control language. The search is compared with a Python copy of the successive approximation on the same lines, and the check is given codes it must move (a final run above the flip point, a check run below it) as well as codes it must keep. The means are checked on pulse sources of known duty, and the flip point on ideal comparators that flip inside the sweep and outside it, where the bench must stop.
 
 The split into settled runs was checked once at tt, with an earlier version of the bench in which every trial ran 160 ns from its own operating point and the comparator outputs were read at its end, as the logic reads them. In four trials (codes 32, 16, 24 and 28) dutyi and dutyq after 160 ns agreed with the decision that the flip point gives on the same trial's means, including code 32, where I was 0.09 code above the flip point. The means after 160 ns were about 10 % smaller than 1 to 2 ns after the start (-6.3 mV against -7.1 mV on I at code 28), which moves a decision only within a tenth of a code of the flip point. The slow part of that change was not traced. The run stopped at signoff's 30-minute bound after those four trials, so it gave no final figures.
 
 ## Measurement
 
-The final run writes the pins ip, in, qp and qn over six cycles from 1.0 ns, with at most 6 ps between points. iq_error_deg is the larger magnitude of the rising-edge and falling-edge spacing errors from 90 degrees (measure.iq_spacing), each measured apart, and duty_error_pct the worse distance of I or Q from 50 % (measure.duty_cycle at the differential zero crossing). vce_max and lv_max are the worst npn13G2 Vce and sg13_lv terminal voltage over every run of the search, bounded by the rows quad_vce_max and quad_lv_max of signoff/volute.toml. cpu_s is the CPU time of every ngspice run that the bench started.
+The final run writes the pins ip, in, qp and qn over five cycles from 1.0 ns, with at most 6 ps between points. iq_error_deg is the larger magnitude of the rising-edge and falling-edge spacing errors from 90 degrees (measure.iq_spacing), each measured apart, and duty_error_pct the worse distance of I or Q from 50 % (measure.duty_cycle at the differential zero crossing). vce_max and lv_max are the worst npn13G2 Vce and sg13_lv terminal voltage over every run of the search, bounded by the rows quad_vce_max and quad_lv_max of signoff/volute.toml. cpu_s is the CPU time of every ngspice run that the bench started.
 
 ## Results
 
-Extracted ring with the other blocks as schematics, from `signoff sim signoff/volute.toml quad --corner C --samples 0` at tt and fast and `--corner slow --samples 30 -j 7` (build/runs/q7-tt, q7-fast and q7-mc, bench of commit ac1f1ac). The three corners ran side by side, and the 30 samples seven at a time on the 8-core machine.
+Extracted ring with the other blocks as schematics, from `signoff sim signoff/volute.toml quad --corner C --samples 0` at tt and fast and `--corner slow --samples 30 -j 7` (build/runs/q7-tt, q7-fast and q7-mc, bench of commit ac1f1ac). The present bench's figures at the three corners and in samples 1 to 8 are under Run time. The three corners ran side by side, and the 30 samples seven at a time on the 8-core machine.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -119,18 +121,93 @@ The duty after trim is further from 50 % than the detector's offset explains, as
 
 ## Run time
 
-The 30 samples took 3995 s of CPU (100 to 240 s each, 133 s on average) while seven ran at once, and the corners 86 to 106 s. A run that KLU solves costs about 20 s of loading, operating point and sweep, and four runs of 6 to 7 s of operating point each, with transients of 2.0 ns (transfer and check) and 3.4 ns (final). The transients are nearly all of the rest, at about 4.4 ms of device evaluation a Newton iteration and 3.8 iterations a time point on 4679 equations (rusage on a copy of the tt deck).
+A run of the bench holds the common-mode operating point, the comparator sweep (an operating point and 241 points) and four transient runs, each from its own operating point: the transfer runs at codes 24 and 40, the final run and the check run. Every operating point goes through dynamic gmin stepping, at 4 to 7 s at tt and about 8 s at fast under load, and the sweep needs it twice (at its first point and where a comparator flips). These parts cost the same whatever the length of the runs. The transients are the rest, nearly all device evaluation.
 
 | Step of the search | Runs | Simulated span |
 |---|---|---|
 | comparator sweep | operating point and 241 points | |
-| transfer runs at codes 24 and 40 | 2 | 2.0 ns each |
-| final run | 1 a round | 3.4 ns |
-| check run | 1, and 1 in each later round that moved a code up | 2.0 ns |
+| transfer runs at codes 24 and 40 | 2 | 1.875 ns each |
+| final run | 1 a round | 2.94 ns |
+| check run | 1, and 1 in each later round that moved a code up | 1.625 ns |
 
-The earlier version (commit 7f9daf0) ran seven trials of 2.3 ns and a final run of 4.2 ns, each from an operating point with every node held by .ic and set by .nodeset, and cost 220 to 880 s a run. The held operating points were 35 to 42 s each, and the breakpoints over each run's first ns doubled its time points.
+### Shorter runs
+
+The runs were shortened without a change to any circuit or to the method:
+
+- The breakpoint every 6 ps over the first 0.3 ns is gone. ngspice cuts the step to a tenth after each breakpoint, so this clock held 239 of the 522 time points of a 2.0 ns run. Without it the pair means over two periods from 0.9 ns on agreed within 0.01 mV with those of the clocked run (tt at code 32, fast at code 24), and no run of the corners or of samples 1 to 8 stopped.
+- The check run averages from 0.75 ns (1.0 ns before), because it reads a decision only and the ring's swing and common mode settle with about 0.25 ns. The transfer runs keep 1.0 ns, because they also step vctrl. From 0.75 ns they read the period 0.015 % long, which left the final run 0.03 % above 3.2 GHz and moved iq_error_deg by up to 0.05 degree in the samples.
+- Each transfer and check run stops 0.8 period after its averaging window (1.2 before). The window then fits down to 10 % below 3.2 GHz, and the first transfer run ran as low as 2.90 GHz over the 33 runs of the last CI run.
+- The final run measures five cycles (six before) and stops at the end of its window (0.1 ns later before). On the 33 final runs of the last CI run, five cycles from 1.0 ns moved iq_error_deg by at most 0.019 degree and duty_error_pct by at most 0.007 % against six. Four cycles moved iq_error_deg by up to 0.037 degree, and every window start from 0.75 to 0.9 ns by up to 0.054 degree, because the spacing still drifts by a few hundredths of a degree over the first ns.
+- Every operating point goes straight to gmin stepping (.option noopiter), which saves about 1 s each (see Operating point and start).
+- Where KLU fails, a failed common-mode operating point stops the first deck before the sweep, and the second deck takes what the first deck measured without an error (see Operating point and start). The first deck of sample 3 cost 15 s instead of 36 s.
+
+The counts below do not depend on the load. Before is the bench of commit 6d943b2 and after the present one, at tt and fast from build/runs/h2_base_tt, h2_base_fast, h2_v3_tt and h2_v3_fast, and in sample 1 at slow from h2_base_s8 and h2_v3_s8.
+
+| Run | Simulated ns | Time points | Newton iterations at tt | at fast | in sample 1 at slow |
+|---|---|---|---|---|---|
+| transfer at 24 | 2.00 / 1.88 | 522 / 331 | 1982 / 1386 | 2419 / 1802 | 1856 / 1300 |
+| transfer at 40 | 2.00 / 1.88 | 522 / 331 | 1983 / 1388 | 2413 / 1818 | 1855 / 1291 |
+| final | 3.35 / 2.94 | 747 / 509 | 2996 / 2187 | 3730 / 2839 | 2786 / 2030 |
+| check | 2.00 / 1.62 | 522 / 289 | 1981 / 1200 | 2424 / 1878 | 1846 / 1119 |
+| all four | 9.35 / 8.32 | 2313 / 1460 | 8942 / 6161 | 10986 / 8337 | 8343 / 5740 |
+
+The time points fall by 37 % and the Newton iterations by 31 % at tt and slow and by 24 % at fast, where the ring's start without the short steps costs more iterations a point there.
+
+CPU time moves by up to 40 % with the machine's load, and other work shared the machine throughout, so each comparison below ran the earlier bench (commit 6d943b2 with only the solver-count lines added) and the present one side by side, started together on the same corner's header and netlist (build/runs/h2_pair).
+
+| Run | CPU before, s | after, s | Change | Common-mode point and sweep, s | Operating points of the four runs, s | Transients, s |
+|---|---|---|---|---|---|---|
+| tt | 102.8 | 77.4 | -25 % | 10.7 / 11.0 | 22.6 / 20.1 | 62.1 / 39.1 |
+| fast | 156.1 | 123.4 | -21 % | 26.1 / 24.2 | 35.0 / 30.3 | 86.6 / 61.1 |
+| slow | 124.3 | 189.7 | +53 % | 14.0 / 13.5 | 34.5 / 43.5 (sparse deck) | 67.5 / 59.5 (sparse deck) |
+| slow, sample 3 (sparse solver in both) | 183.5 | 157.5 | -14 % | | | |
+
+The aim of 35 % less CPU a run is not reached. The transients fell by 37 % at tt and 29 % at fast, but the operating points and the sweep, about 35 s at tt and 55 s at fast under this load, stay as they were and are now 40 to 45 % of a run. Their cost is gmin stepping from zero at every operating point and at the comparator's flip. With the sparse solver the operating points alone take 9 to 17 s each, so a sample that needs it gains least. The slow corner fell back to the sparse solver in its final run (below): its KLU deck ran the sweep and both transfer runs and failed the final run's operating point (80 s), and the sparse deck then ran the search again from the sweep's flip points (108 s).
+
+
+### Figures before and after
+
+Before is the CI run of commit 20d7921 (doc/notes/ci-time.md), whose bench computes as that of commit 6d943b2, and after is the present bench, from `signoff sim signoff/volute.toml quad --corner tt --samples 0 --out build/runs/h2_v3_tt`, the same at fast (h2_v3_fast) and `--corner slow --samples 8 -j 2 --out build/runs/h2_v3_s8`, all on the extracted ring. Every sample carries the seed of its number in both, so the samples are the same draws.
+
+| Run | trim_i, trim_q | iq_error_deg | duty_error_pct | f_ghz | sparse_solver |
+|---|---|---|---|---|---|
+| tt | 31, 31 / 32, 31 | 0.100 / 0.418 | 0.296 / 0.235 | 3.1999 / 3.2004 | 0 / 0 |
+| slow | 32, 31 / 32, 32 | 0.647 / 0.137 | 0.330 / 0.027 | 3.2003 / 3.2002 | 0 / 1 |
+| fast | 32, 31 / 31, 31 | 0.327 / 0.126 | 0.174 / 0.236 | 3.1986 / 3.1987 | 0 / 0 |
+| slow, sample 1 | 34, 32 / 34, 32 | 0.657 / 0.641 | 0.430 / 0.426 | 3.2007 / 3.2008 | 0 / 0 |
+| slow, sample 2 | 34, 35 / 34, 35 | 3.802 / 3.826 | 1.054 / 1.064 | 3.2006 / 3.2006 | 0 / 0 |
+| slow, sample 3 | 25, 33 / 25, 33 | 1.430 / 1.404 | 0.351 / 0.344 | 3.2000 / 3.1999 | 1 / 1 |
+| slow, sample 4 | 30, 25 / 30, 25 | 3.555 / 3.520 | 0.551 / 0.546 | 3.2004 / 3.2003 | 0 / 0 |
+| slow, sample 5 | 34, 34 / 34, 34 | 2.984 / 3.007 | 0.470 / 0.474 | 3.2009 / 3.2009 | 0 / 0 |
+| slow, sample 6 | 36, 27 / 36, 27 | 5.099 / 5.099 | 0.581 / 0.583 | 3.2036 / 3.2034 | 0 / 0 |
+| slow, sample 7 | 29, 29 / 29, 29 | 6.596 / 6.605 | 0.274 / 0.274 | 3.1999 / 3.1998 | 1 / 1 |
+| slow, sample 8 | 28, 27 / 28, 28 | 4.212 / 3.564 | 0.802 / 0.806 | 3.2001 / 3.2000 | 0 / 0 |
+
+Seven of the eight samples, samples 3 and 7 with the sparse solver among them, end on the same codes, with iq_error_deg within 0.035 degree and duty_error_pct within 0.010 % of before. vce_max and lv_max moved by less than 0.1 mV, and every run needed one round.
+
+At the three corners and in sample 8 one output ends one code away. In each, the averaged difference at the disputed code lies within 0.15 code of the flip point in both benches, where by the bench's own rule either code stands:
+
+| Run | Output and code | Before, mV from the flip point | After | mV a code |
+|---|---|---|---|---|
+| tt | I at 32 | -0.014 (check run) | +0.026 (final run) | 1.83 |
+| slow | Q at 32 | -0.000 (check run) | -0.014 (final run) | 2.48 |
+| fast | I at 32 | +0.052 (final run) | +0.008 (check run) | 1.42 |
+| sample 8 | Q at 28 | -0.354 (check run) | -0.264 (final run) | 3.15 |
+
+In sample 8 both benches read Q at code 28 below the flip point and at 29 above it, so the logic ends on 28 as the present bench does, where the trim DAC's steps there are monotonic. The line before had predicted 27 and the check let it stand. A code step moves the I-to-Q spacing by 0.3 to 0.65 degree, which is the whole change in those four rows. Run with the codes held at the earlier result (search lines followed by the earlier codes, build/runs/h2_pair/forced_*), the present bench gives 0.094 degree and 0.284 % at tt, 0.651 degree and 0.331 % at slow and 0.325 degree and 0.175 % at fast, within 0.006 degree and 0.012 % of before.
+
+At slow the final run at codes 32 and 32 failed its operating point with KLU in both runs of the present bench (vctrl 0.47108 V), so the whole search ran again with the sparse solver and the corner cost more than before (163 s in h2_v3_s8). The earlier bench held to codes 32 and 32 passed with KLU at vctrl 0.47104 V (build/runs/h2_pair/baseforced_slow, iq_error_deg 0.137), as did a state of the present bench that averaged from 0.75 ns in every run (vctrl 0.47226 V) and the present bench held to 32 and 31 (forced_slow). KLU's failure thus hangs on details far below what the figures resolve, as in the five samples of the 30 that needed the sparse solver before.
+
+### Runs
+
+- Before, counts and figures: `signoff sim signoff/volute.toml quad --corner C --samples 0 --out build/runs/h2_base_C` for tt, slow and fast, and sample 1 in build/runs/h2_base_s8, with the bench of commit 6d943b2 and only the solver-count lines added. The later samples in h2_base_s8 ran intermediate states of the bench and are not used. The figures of samples 1 to 8 come from the CI run of commit 20d7921.
+- After: `signoff sim signoff/volute.toml quad --corner tt --samples 0 --out build/runs/h2_v3_tt`, the same at fast (h2_v3_fast), and `signoff sim signoff/volute.toml quad --corner slow --samples 8 -j 2 --out build/runs/h2_v3_s8`, with the present bench (its one later change is a comment).
+- Side by side and with the codes held: build/runs/h2_pair, both benches run directly with the environment that signoff sets, on the header and netlist of the signoff folders above.
+- The ring is the extracted one in every run. The 30 samples were not rerun, and neither was CI.
 
 ## Earlier runs
+
+The version of commit 7f9daf0 ran seven trials of 2.3 ns and a final run of 4.2 ns, each from an operating point with every node held by .ic and set by .nodeset, and cost 220 to 880 s a run. The held operating points were 35 to 42 s each, and the breakpoints over each run's first ns doubled its time points.
 
 The version of commit 93cd15c gave on the extracted ring 0.167, 0.036 and 0.174 degrees and 0.063, 0.051 and 0.204 % of duty error at tt, slow and fast, and over the mismatch samples at slow a worst 8.05 degrees (16 of the 24 samples that gave figures missed the row) and a worst 1.01 % of duty. Six samples gave no value then: one detector offset beyond that version's ±4 mV sweep, two start-state operating points and three untraced ngspice errors. The skew had a standard deviation of 2.8 degrees then as now.
 
@@ -148,3 +225,7 @@ The schematic ring (commits 3eaa08d and 4146f60) gave 0.08 to 0.93 degrees and 0
 - With the bias core alone held, the first transfer run's operating point failed in samples 12 and 17 at slow after gmin and source stepping. The 20 uA kick on c0p was on at time zero, so it acted in the operating point, near the ring's balance. With the kick rising 1 ps after the operating point both samples converged. Nodesets in place of the bias core's .ic failed samples 1 and 17, and .ic on the ring's sixteen ports (balanced, or at a full-swing pattern) failed sample 1 too.
 - In sample 3 at slow the operating point failed with KLU even without the kick, ending with a time step too small at the bias core's x1.xbias.xq1. A gmin of 1e-10 or 1e-12 S, rshunt of 1e8 Ohm or code 32 in place of 16 did not help, and ngspice's sparse solver converged. The bench falls back to that solver for the whole search (see Operating point and start).
 - The first line of the search went through codes 16 and 48. Over the 30 samples at slow its prediction near the result was off by up to 4.4 mV (1.7 codes, sample 14), from the curvature of the trim's transfer and its steps at the carries, and 13 samples needed a second or third round (`signoff sim signoff/volute.toml quad --corner slow --samples 30 -j 6`, build/runs/q6-mc, 5380 s of CPU). With codes 24 and 40, and a code moved down checked by the final run at the old code, two samples needed a second round and the run took 3995 s (build/runs/q7-mc).
+- meas avg between a pair's own crossings still left out the part steps at both ends, because this ngspice integrates from the first time point after from= to the last before to=. The span was then not a whole number of periods. On the same waveform at fast (code 24, two periods from 1.05 ns) it read the difference of I as -11.90 mV against -11.28 mV from the integral, and the error moved with the time points, so every change of the steps moved the decisions near the flip point. Over the final run's six periods it had been at most 0.11 mV in the 11 runs checked. The means are now integrated (integ, and meas find at each crossing).
+- A coarse sweep in 1 mV steps followed by a fine sweep over each bracket cost more than the single sweep. Each fine sweep starts from an operating point within 1 mV of the flip, where gmin stepping is slow (34 s for the operating points and sweeps at fast, against 26 s). Most of the sweep's cost is its two gmin episodes: at fast, steps of 1 mV took 12.9 s against 21.5 s for steps of 0.1 mV.
+- itl2 = 200 stopped the common-mode operating point at fast (every kind of stepping failed), and gminfactor = 100 did not shorten the operating points.
+- meas reads no crossing in a sweep's first step. An ideal comparator that flips at -11.93 mV read -12.85 mV, which the bench now rejects as outside the sweep.
