@@ -21,6 +21,7 @@ KVCO_BANDS = (0, 16, 31)
 CYCLES = 1                  # cycles measured at each band step
 KVCO_CYCLES = 2             # cycles measured at each Kvco point
 BAND_SETTLE = 0.6e-9        # after a band step, see below
+LSB_SETTLE = 0.3e-9         # after a step that only switches in band bit 0
 MID_BANDS = (0, 1, 16, 31)  # measured at mid-window, for the top step, the span and Kvco/f
 START_CYCLES = 3            # after the kick that starts each transient
 KVCO_SETTLE = 0.5e-9        # after the start cycles of a Kvco point
@@ -29,6 +30,8 @@ STEPS_PER_CYCLE = 50
 TMAX_LIMIT = 5e-12          # vp_div4 fails to converge at 8 ps steps
 F_FASTEST = 7.0e9           # bound for the probe's time step
 RUN_BOUND = 200e-9          # longest transient, against a stop that never comes
+RESUME_STEP = 0.1           # periods added while the measured cycles are not yet in
+RESUMES = 30
 
 
 def log(text):
@@ -38,8 +41,8 @@ def log(text):
 def runs():
     """Transients in order, each a list of (band, vctrl, settle), the point that sets its step, and a margin.
 
-    A settle of None means BAND_SETTLE after a band step and CYCLES measured, a time means
-    KVCO_CYCLES measured after it. The reference is an index into the points of earlier runs,
+    A settle of None means the wait of band_settle() after a band step and CYCLES measured,
+    a time means KVCO_CYCLES measured after it. The reference is an index into the points of earlier runs,
     or None for the probe's fixed bound.
 
     The drawn band lines carried about 90 fF each in the first drawing (about 35 fF now), and
@@ -64,14 +67,24 @@ def runs():
                 index[(b, vctrl)] = count
                 count += 1
 
-    # Each Kvco point starts from its own operating point, so that the thermal state
-    # of the split is settled and the start-up drift is common to both points.
-    for band in KVCO_BANDS:
-        for vctrl in (VMID - KVCO_STEP, VMID + KVCO_STEP):
-            plan.append(([(band, vctrl, KVCO_SETTLE)], index[(band, VMID)], 1.05))
+    # Each Kvco vctrl starts from its own operating point, so that the thermal state of the
+    # split is settled. Both vctrl points step through the bands in the same order and at the
+    # same times, so the start-up drift and the band-step transients are common to both.
+    for vctrl in (VMID - KVCO_STEP, VMID + KVCO_STEP):
+        points = [(band, vctrl, KVCO_SETTLE if position == 0 else BAND_SETTLE)
+                  for position, band in enumerate(KVCO_BANDS)]
+        plan.append((points, index[(KVCO_BANDS[0], VMID)], 1.05))
+        for band in KVCO_BANDS:
             index[(band, vctrl)] = count
             count += 1
     return plan
+
+
+def band_settle(previous, band):
+    """Wait after a step from band previous, shorter where only the smallest capacitor switches in."""
+    if previous is not None and previous ^ band == 1 and band & 1:
+        return LSB_SETTLE
+    return BAND_SETTLE
 
 
 def report_fmax(freq, vce_max, lv_max, currents):
@@ -243,7 +256,8 @@ def main():
     limits = ["let vce_max = 0", "let lv_max = 0"]
     limits += [f"let vce_max = max(vce_max, vecmax({expression}))" for _, expression in expressions["npn"]]
     limits += [f"let lv_max = max(lv_max, vecmax({expression}))" for _, expression in expressions["lv"]]
-    limits += ["echo limits $&vce_max $&lv_max"]
+    limits += ["echo limits $&vce_max $&lv_max",
+               "let simend = time[length(time)-1]", "echo simulated $&simend", "rusage tranpoints"]
 
     # RUNS
     # Each run is one transient from the kick, stopped at every point to step band or vctrl
@@ -269,25 +283,28 @@ def main():
             cycles = KVCO_CYCLES if settle else CYCLES
             index = len(points)
             points.append((b, vctrl))
+            wait = f"{settle or band_settle(band, b):.4e}"
             control += [f"alter vctrl dc={vctrl}"]
             for bit in range(5):
                 if band is None or ((b ^ band) >> bit) & 1:
                     level = "$vhigh" if (b >> bit) & 1 else "0"
                     control += [f"alter vband{bit} dc={level}"]
             band = b
-            wait = f"{settle:.4e}" if settle else f"{BAND_SETTLE:.4e}"
             if position == 0:
                 control += [f"let ts = {START_CYCLES}*$period" + (f" + {wait}" if settle else ""),
-                            f"let te = ts + {cycles + 0.3}*1.04*$period",
+                            f"let te = ts + {cycles + RESUME_STEP}*$period",
                             "delete all",
                             "stop when time > $&te",
                             f"tran $tmax {RUN_BOUND * 1e9:.0f}n 0 $tmax"]
                 if number == 0:
                     control += ["let vh = vdd[0]", "set vhigh = \"$&vh\""]
             else:
+                # A Kvco point's period is known at mid-window, and the previous band's is far off
+                if settle and (b, VMID) in points:
+                    control += [f"let period = $p{points.index((b, VMID))}", "set period = \"$&period\""]
                 control += ["let tn = time[length(time)-1]",
                             f"let ts = tn + {wait}",
-                            f"let te = ts + {cycles + 0.3}*1.04*$period",
+                            f"let te = ts + {cycles + RESUME_STEP}*$period",
                             "delete all",
                             "stop when time > $&te",
                             "resume"]
@@ -302,10 +319,10 @@ def main():
                         "let done = 1",
                         "else",
                         "let tries = tries + 1",
-                        "if tries > 6",
+                        f"if tries > {RESUMES}",
                         "let done = 2",
                         "else",
-                        "let te = time[length(time)-1] + 0.4*$period",
+                        f"let te = time[length(time)-1] + {RESUME_STEP}*$period",
                         "delete all",
                         "stop when time > $&te",
                         "resume",
@@ -363,6 +380,14 @@ def main():
     if len(freq) != len(set(points)) or vce_max is None or currents is None:
         log(f"vco: {len(freq)} of {len(set(points))} points measured, see vco.log")
         return 1
+
+    spans = [float(line.split()[1]) for line in run.stdout.splitlines()
+             if line.startswith("simulated ") and len(line.split()) == 2]
+    counts = [int(count) for count in re.findall(r"Transient timepoints\s*=\s*(\d+)", run.stdout)]
+    if len(spans) == len(counts) == len(plan):
+        for number, (span, count) in enumerate(zip(spans, counts)):
+            log(f"vco: run {number}, {span * 1e9:.2f} ns simulated in {count} time points")
+        log(f"vco: {sum(spans) * 1e9:.2f} ns simulated in {sum(counts)} time points")
 
     if fmax_only:
         report_fmax(freq, vce_max, lv_max, currents)

@@ -119,3 +119,31 @@ def test_chain_delay_refuses_missing_or_misordered_edges():
 def test_last_before_takes_the_latest_earlier_edge():
     found = fit.last_before([1.0, 2.0, 3.0], [2.5, 3.2], 1.0)
     assert list(found) == [2.0, 3.0]
+
+
+# PHASE DETECTOR CLOCKS
+
+def pwl_points(text):
+    values = [float(word) for word in text[len("pwl("):-1].split()]
+    return list(zip(values[::2], values[1::2]))
+
+
+def test_clock_pwl_keeps_its_edges_a_spacing_apart():
+    points = pwl_points(fit.clock_pwl(2e-9, 2, 1.2, 0, spacing=5e-9))
+    rises = [t0 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 == 0 and v1 == 1.2]
+    falls = [t0 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 == 1.2 and v1 == 0]
+    assert rises == pytest.approx([1.95e-9, 6.95e-9], abs=1e-15)
+    assert falls == pytest.approx([4.45e-9, 9.45e-9], abs=1e-15)
+
+
+def test_the_leading_fb_edge_clears_the_next_ref_fall():
+    lead = fit.PFD_START + fit.PFD_CYCLES * fit.PFD_SPACING
+    assert lead + fit.PFD_LEAD + fit.EDGE < lead + 0.5 * fit.PFD_SPACING
+
+
+# RUN COST
+
+def test_simulated_reads_the_span_and_time_points_of_a_transient():
+    text = "simulated 7.08E-09\nTransient timepoints = 2208\n"
+    assert fit.simulated(text) == ", 7.08 ns simulated in 2208 time points"
+    assert fit.simulated("filter only\n") == ""

@@ -176,15 +176,21 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+COST_LINES = ["let simend = time[length(time)-1]", "echo simulated $&simend", "rusage tranpoints"]
+
+
 def run(env, name, lines):
     """Runs one deck in the corner's folder and returns its log.
 
     A failed meas prints 'Error: measure'; the decks test every measure themselves, so only
     other errors stop the bench.
     """
+    if any(line.startswith("tran ") for line in lines):
+        end = lines.index(".endc")
+        lines = lines[:end] + COST_LINES + lines[end:]
     path = Path(env["dir"]) / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
-    started = time.monotonic()
+    started, cpu_started = time.monotonic(), cpu_seconds()
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=env["dir"], capture_output=True, text=True)
     text = result.stdout + result.stderr
     (Path(env["dir"]) / f"{name}.log").write_text(text)
@@ -195,8 +201,17 @@ def run(env, name, lines):
             raise BenchError(f"ngspice stopped on {name}: {line.strip()}")
         if "Error" in line and "measure" not in line:
             raise BenchError(f"ngspice reported '{line.strip()}' on {name}")
-    log(f"{name}: {time.monotonic() - started:.1f} s")
+    log(f"{name}: {time.monotonic() - started:.1f} s, CPU {cpu_seconds() - cpu_started:.1f} s{simulated(text)}")
     return text
+
+
+def simulated(text):
+    """Simulated time and time points of a transient deck, as its cost apart from the machine's load."""
+    span = echoed(text, "simulated")
+    points = re.findall(r"Transient timepoints\s*=\s*(\d+)", text)
+    if len(span) != 1 or len(points) != 1:
+        return ""
+    return f", {float(span[0][0]) * 1e9:.2f} ns simulated in {points[0]} time points"
 
 
 def echoed(text, tag):
@@ -418,9 +433,10 @@ def ring_run(cells, env, name, vctrl, points, f_fastest, f_first):
 SLOT = 0.2e-6
 AVERAGE = 50e-9
 RAMP = 10e-6
-PUMP_START = 25e-6            # the bias block's ramp settles by then
+PUMP_START = 12e-6            # the bias block's ramp settles by then
 PFD_START = 2e-9
 PFD_CYCLES = 1                  # with edges together, then as many with ref leading
+PFD_SPACING = 5e-9              # between the bench's clock edges, half a reference period
 PFD_LEAD = 2e-9
 PFD_TMAX = 10e-12
 EDGE = 100e-12
@@ -435,12 +451,15 @@ def held_pwl(levels, start, slot):
     return "pwl(" + " ".join(f"{t:.7e} {v:.4g}" for t, v in points) + ")"
 
 
-def clock_pwl(first, count, high, low, delays=()):
-    """Rising edges at first plus k reference periods (plus delays[k] where given), 100 ps edges."""
+def clock_pwl(first, count, high, low, delays=(), spacing=1 / F_REF):
+    """Rising edges at first plus k spacings (plus delays[k] where given), high for half a spacing.
+
+    Every edge takes 100 ps.
+    """
     points = [(0.0, low)]
     for k in range(count):
-        rise = first + k / F_REF + (delays[k] if k < len(delays) else 0.0)
-        fall = rise + 0.5 / F_REF
+        rise = first + k * spacing + (delays[k] if k < len(delays) else 0.0)
+        fall = rise + 0.5 * spacing
         points += [(rise - EDGE / 2, low), (rise + EDGE / 2, high), (fall - EDGE / 2, high), (fall + EDGE / 2, low)]
     return "pwl(" + " ".join(f"{t:.7e} {v:.4g}" for t, v in points) + ")"
 
@@ -518,15 +537,16 @@ def pfd_run(cells, env, vctrl):
     vdd = env["vdd"]
     half = vdd / 2
     cycles = 2 * PFD_CYCLES
-    lead = PFD_START + PFD_CYCLES / F_REF
+    lead = PFD_START + PFD_CYCLES * PFD_SPACING
     stop = lead + PFD_LEAD
     code = [vdd if (PUMP_CODE >> k) & 1 else 0 for k in range(4)]
+    lags = [0.0] * PFD_CYCLES + [PFD_LEAD] * PFD_CYCLES
     # fb comes through an inverter, so its source has the opposite sense
     lines = cells.includes(f"phase detector and pump at vctrl = {vctrl:.3f} V") + supplies(env) + [
         *cells.standin(env, pump=True),
-        f"vrefsource refsource 0 {clock_pwl(PFD_START, cycles, vdd, 0)}",
+        f"vrefsource refsource 0 {clock_pwl(PFD_START, cycles, vdd, 0, spacing=PFD_SPACING)}",
         "rref refsource ref 50",
-        f"vfbsource fbsource 0 {clock_pwl(PFD_START, cycles, 0, vdd, [0.0] * PFD_CYCLES + [PFD_LEAD] * PFD_CYCLES)}",
+        f"vfbsource fbsource 0 {clock_pwl(PFD_START, cycles, 0, vdd, lags, PFD_SPACING)}",
         "rfb fbsource fbin 50",
         "xfn fb fbin 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
         "xfp fb fbin vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
@@ -545,8 +565,8 @@ def pfd_run(cells, env, vctrl):
         "save i(vout) v(ref) v(up)",
         f"tran 1p {stop:.6e} 0 {PFD_TMAX:.3e}",
         "let w = 0",
-        f"meas tran w trig v(up) val={half} rise=1 td={lead - 1 / F_REF - 1e-9:.6e} "
-        f"targ v(up) val={half} fall=1 td={lead - 1 / F_REF - 1e-9:.6e}",
+        f"meas tran w trig v(up) val={half} rise=1 td={PFD_START - 1e-9:.6e} "
+        f"targ v(up) val={half} fall=1 td={PFD_START - 1e-9:.6e}",
         "let tr = 0",
         "let ti = 0",
         f"meas tran tr when v(ref)={half} rise=1 td={lead - 1e-9:.6e}",

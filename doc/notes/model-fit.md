@@ -86,6 +86,55 @@ CPU seconds of each part, from the bench's own count (the ngspice runs and the s
 
 At slow a fourth ring transient ran, because the measured neighbours moved a search by one band.
 
+## Run cost
+
+Each transient deck of the fit ends by echoing its last time point and ngspice's count of time points, and the bench logs them beside the deck's wall and CPU time (`ring_mid: 51.8 s, CPU 51.8 s, 7.08 ns simulated in 2208 time points`). CPU seconds move by up to 40 % with the machine's load, so runs are compared by simulated time and time points. A ring deck costs about 23 ms of CPU a time point, and about 4.3 s to load the netlist (2.5 s) and find its operating point (1.8 s), from `rusage everything` on ring_ctr at tt. A pump time point costs about 4 ms and a phase detector time point about 6 ms.
+
+Two decks were shortened:
+- The pump deck held code 0 UP from the start of the ramp, and its current read 40.3804 uA from 11 us on, the value of its first slot at 25 us. The slots now start at 12 us. The slots themselves stay 0.2 us long, because the DN current of code 15 still moves by 1.5 % between the 50 ns windows that end 150 ns and 200 ns into its slot.
+- The phase detector's two edge pairs are now 5 ns apart instead of a reference period. The fb edge that lags by 2 ns still comes 0.5 ns before ref falls, and the second pair's reset pulse and pump current are read as before.
+
+The ring decks were not changed. Their band frequencies must hold within 0.05 %, and Kvco/f within 1 %, which is 0.025 % on the ratio of the two frequencies that give it. A band step leaves a transient that is larger than that for well over the present 0.6 ns settle. In the ring_mid deck at tt, with every band held 2.5 ns, a whole period differed from the mean of the last four periods of its band as follows (plus means a longer period):
+
+| Step | at 0.2 to 0.3 ns | at 0.4 to 0.5 ns | at 0.6 ns | at 1 ns |
+|---|---|---|---|---|
+| kick, band 0 | +0.17 % | +0.07 % | +0.05 % | +0.02 % |
+| 0 to 1 | -0.01 % | -0.01 % | 0.00 % | 0.00 % |
+| 1 to 2 | +0.12 % | +0.02 % | 0.00 % | 0.00 % |
+| 2 to 4 | -0.37 % | -0.17 % | -0.15 % | -0.08 % |
+| 4 to 8 | -0.13 % | -0.10 % | -0.07 % | -0.05 % |
+| 8 to 16 | -0.15 % | -0.05 % | -0.03 % | -0.02 % |
+| 16 to 31 | | +0.10 % | +0.04 % | +0.01 % |
+
+A shorter settle, fewer start cycles or a point moved into another run can therefore move a measured band by more than its tolerance, and a Kvco/f by several percent. The ring keeps its 22.5 ns at tt in five runs. The time step cannot be traded either. With n steps a cycle the trapezoidal rule reads a frequency low by about (2 pi / n)^2 / 12, 0.13 % at n = 50, and the vco bench's probe (70 steps a cycle) and its first run (50) read band 0 at 0.85 V 0.05 % apart.
+
+| Deck | tt before | tt after | fast before | fast after |
+|---|---|---|---|---|
+| ring_mid | 7.08 ns, 2208 | 7.08 ns, 2208 | 6.62 ns, 2071 | 6.62 ns, 2071 |
+| ring_mid1 | 6.79 ns, 1421 | 6.79 ns, 1421 | 5.79 ns, 1216 | 5.79 ns, 1216 |
+| ring_mid2 | 2.32 ns, 499 | 2.32 ns, 499 | 2.20 ns, 479 | 2.20 ns, 479 |
+| ring_ctr | 1.02 ns, 228 | 1.02 ns, 228 | 0.98 ns, 216 | 0.98 ns, 216 |
+| ring_high | 5.31 ns, 1469 | 5.31 ns, 1469 | 4.98 ns, 1577 | 4.98 ns, 1577 |
+| pump | 31.4 us, 2335 | 18.4 us, 1685 | 31.4 us, 2351 | 18.4 us, 1701 |
+| pfd | 14.0 ns, 1438 | 9.0 ns, 938 | 14.0 ns, 1438 | 9.0 ns, 938 |
+| chain | 8.50 ns, 1726 | 8.50 ns, 1726 | 5.50 ns, 1117 | 5.50 ns, 1117 |
+| Time points, all decks | 11324 | 10174 | 10465 | 9315 |
+| CPU of the command | 187 s | 214 s | 257 s | 245 s |
+
+The CPU row is the user and system time of `signoff sim` and follows the machine's load (the tt run after the change shared the machine with a vco run and other simulations, and its ring decks ran 20 to 50 % slower for the same time points). By time points weighted with their cost, the two changes save about 6 s of the fit's 180 s at tt, about 3 %. The figures did not move:
+
+| Figure | tt before | tt after | fast before | fast after |
+|---|---|---|---|---|
+| bw_min_mhz | 4.2823 | 4.2823 | 4.4519 | 4.4519 |
+| bw_max_mhz | 4.5678 | 4.5678 | 4.7379 | 4.7379 |
+| pm_min_deg | 63.315 | 63.315 | 62.717 | 62.718 |
+| cold_lock_us | 6.754 | 6.754 | 8.074 | 8.074 |
+| pump_code_fit | 4 | 4 | 5 | 5 |
+
+In volute.params at tt the band table, Kvco/f, ctr_step, filter, reset pulse and divider delay are unchanged. Pump currents moved by at most 0.04 % (code 14 DN) and delay_pfd from 571.9 to 571.7 ps. At fast the same holds with at most 0.02 % on the pump currents and delay_pfd from 408.8 to 408.7 ps.
+
+The runs were `signoff sim signoff/volute.toml model --corner CORNER --samples 0 --out build/runs/h3_base_model_CORNER` before the change and `... --out build/runs/h3_new_model_CORNER` after, on the extracted ring. The fast run before the change was made from a copy of the project with the original decks, and printed the same figures and parameters as the last CI run. At slow only the run after the change was made (`--out build/runs/h3_new_model_slow`), against the last CI run of the same circuits. Its figures are the same (bw_min_mhz 4.2627, bw_max_mhz 4.5272, pm_min_deg 63.14, pump_code_fit 3, cold_lock_us 6.744), the pump currents moved by at most 0.17 % (code 14 DN) and delay_pfd from 797.4 to 797.0 ps.
+
 ## Problems met
 
 ### First period after a band step
