@@ -24,11 +24,12 @@ KEEP = ["xbias", "xvi", "xring", "xdiv4", "xdummy", "xobuf"]
 CELLS = ["vp_bias", "vp_pfd", "vp_cp", "vp_lpf", "vp_vi", "vp_ring", "vp_div4", "vp_c2c", "vp_obuf"]
 WINDOW = (0.30, 0.85)
 TRIM_CODE = 32
+START_SPAN = 0.3e-9         # short steps while the ring first reaches full swing
 
 # FREQUENCY RUNS
 FREQUENCY_STEP = 6e-12      # 52 steps a cycle, as the quadrature bench
 FREQUENCY_START = 0.6e-9    # the ring at full swing
-FREQUENCY_CYCLES = 3
+FREQUENCY_CYCLES = 2
 KVCO_STEP = 0.04            # V above the start point
 VBN_PULL = 1e-3             # A drawn from vbn, which its buffer holds within a few mV
 
@@ -37,6 +38,10 @@ ISF_STEPS = 200             # time steps a cycle
 ISF_START = 1.2e-9          # first kick, after the start and two cycles of reference
 PHASES = 16                 # kick phases over a cycle
 REPEATS = 4                 # phases kicked again at twice the charge, for linearity
+KICK_SPACING = 11 / 16      # cycles, with 11 prime to 16, so the single kicks reach every sixteenth
+REPEAT_START = 7 / 8        # cycles after the last single kick, which puts the repeats on sixteenths 3, 7, 11, 15
+REPEAT_SPACING = 3 / 4      # cycles
+ISF_TAIL = 1.0              # cycles after the last kick
 KICK_SETTLE = 0.4           # cycles after a kick that the phase fit leaves out
 KICK_CHARGE = 2e-15         # C, about 5 % of the collector node's charge swing
 KICK_WIDTH = 4e-12
@@ -49,10 +54,15 @@ NOISE_SWEEP = "dec 4 1k 1g"
 RING_SWEEP = "dec 1 10k 100meg"
 EDGE_SWEEP = "dec 4 1meg 100g"  # switching nodes, over their whole bandwidth
 REF_EDGE = 1.0e-9
+EDGES_AFTER = 0.8e-9        # past REF_EDGE; the converter's first rising edge comes by 1.55 ns
 WHITE_AT = 100e6
 FLICKER_AT = 10e3
 SENSE = 1.0                 # Ohm, noiseless, between a held node and its source
-NOISE_OPTIONS = "sparse itl1=500"   # KLU breaks .noise
+# KLU breaks .noise. Every operating point of the noise decks fails direct Newton and converges by
+# gmin or source stepping. The converter's needs more than 100 iterations a step, and noopiter skips
+# the direct attempt that would take 500 of them. The held ring's converges with the default limit.
+NOISE_OPTIONS = "sparse"
+BLOCKS_OPTIONS = "sparse itl1=500 noopiter"
 BAND = (10e3, 50e6)
 
 
@@ -61,6 +71,19 @@ def log(text):
 
 
 # DECKS
+
+def simulate(env, name, deck):
+    """Runs a deck and logs its solver counts, which do not move with the machine's load."""
+    head, tail = deck.rsplit(".endc", 1)
+    text = run_ngspice(env, name, head + "rusage totiter tranpoints\n.endc" + tail)
+    counts = {}
+    for line in text.splitlines():
+        for key, label in (("Total iterations", "iterations"), ("Transient timepoints", "time points")):
+            if line.startswith(key):
+                counts[label] = line.split("=")[-1].strip()
+    log(f"{name}: " + ", ".join(f"{value} {label}" for label, value in counts.items()))
+    return text
+
 
 def stand_ins(keep):
     """The loop bench's stand-ins for the consumers of bias sinks outside the deck, noiseless,
@@ -116,7 +139,7 @@ def start_lines(controls):
     """The ring's start kick and short steps over its first swing, and the bias core from its ramp."""
     return ["* START",
             "ikick x1.c0p 0 pwl(0 0 1p 20u 100p 0)",
-            *loop.start_clock(quad.START_SPAN),
+            *loop.start_clock(START_SPAN),
             *[f".ic v({node})={value:.6g}" for node, value in controls["bias"].items()]]
 
 
@@ -136,7 +159,7 @@ def period_lines(tag):
 
 def frequency_runs(env, controls):
     """Frequency at the start vctrl, at KVCO_STEP above it, and with VBN_PULL drawn from vbn."""
-    stop = FREQUENCY_START + (FREQUENCY_CYCLES + 1.5) / TARGET * 1.1
+    stop = FREQUENCY_START + (FREQUENCY_CYCLES + 1.2) / TARGET * 1.1
     tran = f"tran {FREQUENCY_STEP:.3e} {stop:.4e} 0 {FREQUENCY_STEP:.3e}"
     body = [*start_lines(controls),
             "ivbn x1.vbn 0 dc 0",
@@ -151,7 +174,7 @@ def frequency_runs(env, controls):
             tran, *period_lines("vbn"),
             ".endc"]
     deck = top_deck(env, f"jitter frequency runs at {env['name']}", KEEP, controls, body)
-    text = run_ngspice(env, "frequency", deck)
+    text = simulate(env, "frequency", deck)
     found = {}
     for line in text.splitlines():
         words = line.split()
@@ -182,15 +205,14 @@ SLEW_NODES = ["xdiv4.s1p", "xdiv4.s1n"]
 
 
 def kick_plan(period):
-    """(time, charge) of every kick. Each kick comes a cycle and a fraction after the one before, so
-    that PHASES kicks step once through the cycle, and REPEATS more at twice the charge step through
-    it again."""
-    plan, time = [], ISF_START
-    for k in range(PHASES + REPEATS):
-        repeat = k >= PHASES
-        plan.append((time, 2 * KICK_CHARGE if repeat else KICK_CHARGE))
-        time += (1 + (1 / REPEATS if k >= PHASES - 1 else 1 / PHASES)) * period
-    return plan
+    """(time, charge) of every kick. PHASES kicks fall once on every sixteenth of the cycle, and
+    REPEATS more at twice the charge step through it again a quarter cycle apart.
+
+    Every gap is shorter than a cycle and leaves two or three crossings after KICK_SETTLE.
+    """
+    gaps = [KICK_SPACING] * (PHASES - 1) + [REPEAT_START] + [REPEAT_SPACING] * (REPEATS - 1)
+    times = ISF_START + period * np.concatenate([[0.0], np.cumsum(gaps)])
+    return [(float(time), 2 * KICK_CHARGE if k >= PHASES else KICK_CHARGE) for k, time in enumerate(times)]
 
 
 def kick_source(plan):
@@ -209,7 +231,7 @@ def isf_run(env, controls, period):
     """One transient of the ring and its loads with every kick of the plan, written to isf.txt."""
     plan = kick_plan(period)
     step = period / ISF_STEPS
-    stop = plan[-1][0] + 1.5 * period
+    stop = plan[-1][0] + ISF_TAIL * period
     saved = [f"x1.{node}" for node in RING_NODES + SLEW_NODES]
     body = [*start_lines(controls), *kick_source(plan),
             ".save " + " ".join(f"v({node})" for node in saved),
@@ -219,7 +241,7 @@ def isf_run(env, controls, period):
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata {env['dir'] / 'isf.txt'} " + " ".join(f"v({node})" for node in saved),
             ".endc"]
-    run_ngspice(env, "isf", top_deck(env, f"ring impulse sensitivity at {env['name']}", KEEP, controls, body))
+    simulate(env, "isf", top_deck(env, f"ring impulse sensitivity at {env['name']}", KEEP, controls, body))
     return plan, step
 
 
@@ -349,8 +371,8 @@ def held_noise(env, controls, states, divider):
     body += held_levels(divider)
     body += [noise_command("v(x1.xdiv4.s1p,x1.xdiv4.s1n)", EDGE_SWEEP), *write_spectra(env, "divider")]
     body += [".endc"]
-    run_ngspice(env, "noise", top_deck(env, f"held ring noise at {env['name']}", KEEP, controls, body,
-                                       NOISE_OPTIONS, "cells_cold.sp"))
+    simulate(env, "noise", top_deck(env, f"held ring noise at {env['name']}", KEEP, controls, body,
+                                    NOISE_OPTIONS, "cells_cold.sp"))
 
 
 # PUMP, FILTER, PFD RECEIVER AND CONVERTER
@@ -438,17 +460,17 @@ def blocks_noise(env, controls, vlock):
              *blocks_circuit(env, [f".ic v({node})={value:.6g}" for node, value in bias.items()], vlock),
              ".control",
              "set num_threads=1",
-             f"tran 1p {REF_EDGE + 2e-9:.4e} 0 2p",
+             f"tran 1p {REF_EDGE + EDGES_AFTER:.4e} 0 2p",
              "set wr_singlescale", "set wr_vecnames",
              f"wrdata {env['dir'] / 'blocks.txt'} v(xpfd.refa) v(xc2c.a1)",
              ".endc",
              ".end"]
-    run_ngspice(env, "edges", "\n".join(lines) + "\n")
+    simulate(env, "edges", "\n".join(lines) + "\n")
 
     lines = [f"pump, filter, PFD and converter noise at {env['name']}",
              f".include {env['header']}",
              f".include {env['dir'] / 'cells_cold.sp'}",
-             f".option rshunt=1e9 method=trap gmin=1e-11 {NOISE_OPTIONS}",
+             f".option rshunt=1e9 method=trap gmin=1e-11 {BLOCKS_OPTIONS}",
              *blocks_circuit(env, bias_holds(bias), vlock),
              ".control",
              "set num_threads=1",
@@ -468,7 +490,7 @@ def blocks_noise(env, controls, vlock):
              "noise v(xc2c.a1) vclkp " + EDGE_SWEEP + " 1", *write_spectra(env, "converter"),
              ".endc",
              ".end"]
-    text = run_ngspice(env, "blocks", "\n".join(lines) + "\n")
+    text = simulate(env, "blocks", "\n".join(lines) + "\n")
     trip = [float(line.split()[1]) for line in text.splitlines()
             if line.startswith("switching ") and len(line.split()) == 2]
     if len(trip) != 1 or not 0 < trip[0] < vdd:

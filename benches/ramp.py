@@ -11,8 +11,9 @@ from volute import netlist  # noqa: E402
 from volute.bench import BenchError, corner, limit_lines, read_limits, run_ngspice  # noqa: E402
 
 RAMP = 100e-9        # a fast ramp couples the most onto floating nodes
-VDD_DELAY = 0.5e-6   # vdd follows vcc, so every 1.2 V gate is low while vcc rises
-STOP = 0.75e-6       # 150 ns past the vdd ramp
+VDD_DELAY = 0.2e-6   # vdd follows vcc, so every 1.2 V gate is low while vcc rises
+STOP = 0.35e-6       # 50 ns past the vdd ramp
+MAX_STEP = 20e-12    # every step of the run is at this limit, so it and STOP set the cost
 
 BAND_AT_RESET = 0    # every band switch off, every switch plate left to its bleed resistor
 CENTRING_AT_RESET = 32
@@ -66,8 +67,9 @@ def main():
         "",
         ".control",
         "set num_threads=1",
-        f"tran 1n {STOP} 0 20p",
+        f"tran 1n {STOP} 0 {MAX_STEP}",
         *limit_lines(devices),
+        "rusage totiter tranpoints",
         ".endc",
         ".end",
     ]
@@ -75,6 +77,8 @@ def main():
     # npn13G2 collectors see vcc with their tails off during the ramp, which the Vce bound of
     # a biased device does not cover, so only the sg13_lv figure is printed
     _, lv_max = read_limits(text)
+    counts = [line.strip() for line in text.splitlines() if line.startswith(("Total iterations", "Transient timepoints"))]
+    print("ramp: " + ", ".join(counts), file=sys.stderr)
     print(f"lv_max = {lv_max:.4g}")
 
 

@@ -1,10 +1,16 @@
+import importlib.util
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from volute import jitter
 from volute.loop import Loop
+
+SPEC = importlib.util.spec_from_file_location("jitter_bench", Path(__file__).resolve().parents[1] / "benches" / "jitter.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
 
 F0 = 3.2e9
 BAND = (10e3, 50e6)
@@ -164,6 +170,25 @@ def test_kick_steps_recover_known_steps_under_drift():
     steps = np.array([1.5e-12, -0.8e-12, 0.05e-12, 0.0, -1.7e-12, 0.3e-12])
     found, residual = jitter.kick_steps(synthetic_crossings(period, kicks, steps, 4e-9), kicks, period, 0.4 * period)
     assert np.allclose(found, steps, rtol=0, atol=3e-16)
+    assert residual < 3e-16
+
+
+def test_bench_kick_plan_covers_the_cycle_and_its_steps_are_recovered():
+    period = 312.5e-12
+    plan = bench.kick_plan(period)
+    kicks = np.array([time for time, _ in plan])
+    charges = np.array([charge for _, charge in plan])
+    single = charges == bench.KICK_CHARGE
+    sixteenths = np.round((kicks - kicks[0]) / period * bench.PHASES) % bench.PHASES
+    assert kicks.size == bench.PHASES + bench.REPEATS
+    assert sorted(sixteenths[single]) == list(range(bench.PHASES))
+    assert sorted(sixteenths[~single]) == [3, 7, 11, 15]
+    assert np.diff(kicks).max() < period
+    steps = np.random.default_rng(3).uniform(-1.7e-12, 1.7e-12, kicks.size)
+    stop = kicks[-1] + bench.ISF_TAIL * period
+    found, residual = jitter.kick_steps(synthetic_crossings(period, kicks, steps, stop), kicks, period,
+                                        bench.KICK_SETTLE * period)
+    assert np.allclose(found, steps, rtol=0, atol=1e-15)
     assert residual < 3e-16
 
 

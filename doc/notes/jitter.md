@@ -12,7 +12,7 @@ benches/jitter.py runs all of it at one corner and volute/jitter.py holds the bu
 
 ### Frequency and gain
 
-The deck is a copy of volute_pll that keeps the bias, V-to-I, ring, both vp_div4 (stage 1 and the dummy on stage 3) and the output buffer with 100 fF per pin, connected as in analog/vp_top.sp, with the ring from $SIGNOFF_NETLIST (the extracted layout) and vctrl forced. The bias core starts from its own supply ramp (volute.bench.bias_start) and is held by `.ic` through each transient's operating point. The band and vctrl start from the quadrature bench's points at 3.2 GHz (8 and 0.41 V at tt, 5 and 0.47 V at slow, 13 and 0.40 V at fast). Three short runs with 6 ps steps give:
+The deck is a copy of volute_pll that keeps the bias, V-to-I, ring, both vp_div4 (stage 1 and the dummy on stage 3) and the output buffer with 100 fF per pin, connected as in analog/vp_top.sp, with the ring from $SIGNOFF_NETLIST (the extracted layout) and vctrl forced. The bias core starts from its own supply ramp (volute.bench.bias_start) and is held by `.ic` through each transient's operating point. The band and vctrl start from the quadrature bench's points at 3.2 GHz (8 and 0.41 V at tt, 5 and 0.47 V at slow, 13 and 0.40 V at fast). Three short runs with 6 ps steps, each read over two cycles from 0.6 ns, give:
 
 - the frequency there, from which vctrl moves to 3.2 GHz by the measured gain
 - Kvco/f, from a second run 40 mV higher
@@ -20,7 +20,7 @@ The deck is a copy of volute_pll that keeps the bias, V-to-I, ring, both vp_div4
 
 ### Impulse sensitivity
 
-One transient with 200 steps a cycle (1.56 ps) pushes 20 charges of a triangle 4 ps wide into c0p. Each kick comes 1 + 1/16 cycle after the one before, so the first 16 kicks (2 fC) step once through the cycle and the last four (4 fC) step through it again a quarter cycle apart. In a first run at tt with the kicks two cycles apart, the steps fitted with 0.3, 0.6 and 0.9 cycle left out after each kick agreed within 0.3 %, so a kick's effect on the amplitude settles within 0.3 cycle. The fit leaves out 0.4 cycle.
+One transient with 200 steps a cycle (1.56 ps) pushes 20 charges of a triangle 4 ps wide into c0p. The first 16 kicks (2 fC) come 11/16 cycle apart, so they fall once on every sixteenth of the cycle. The last four (4 fC) fall on sixteenths 3, 7, 11 and 15, the first 7/8 cycle after the last single kick and the others 3/4 cycle apart. In a first run at tt with the kicks two cycles apart, the steps fitted with 0.3, 0.6 and 0.9 cycle left out after each kick agreed within 0.3 %, so a kick's effect on the amplitude settles within 0.3 cycle. The fit leaves out 0.4 cycle, so each gap keeps two or three crossings.
 
 The zero crossings of the four stages' differential outputs, rising and falling (eight kinds of crossing), are fitted by least squares to an offset for each kind, one period, a drift in powers of time to the third (self-heating and bias settling) and one step a kick. The phase step per unit charge is the sensitivity Γ/q_max of Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators), in rad/C. A Fourier series of six harmonics through the 16 single kicks describes it over the cycle. The four double kicks, read against that series, give the linearity figure, which also holds the series' own error near the sharp peaks at the crossings.
 
@@ -62,7 +62,7 @@ The loop is volute.loop.Loop with the pump current of code 4 (RESET_CODE), the f
 
 The figures come from `signoff sim build/jitter_C.toml jitter --corner C` at tt, slow and fast, with benches/jitter.py as it stands beside commit 0d7bcab, whose circuits are those of commit 4b328d6. build/jitter_C.toml is a configuration outside signoff/ (not committed) that includes signoff/volute.limits.toml, has the [library] and the vp_ring [[cell]] of signoff/volute.toml, and holds the [[bench]] named jitter. The ring is the extracted layout and every other block its schematic. Once the bench is in signoff/volute.toml, the command is `signoff sim signoff/volute.toml jitter --corner C`.
 
-Every figure in this table is an estimate.
+Every figure in this table is an estimate. The kick plan, the frequency runs' window and the noise decks' solver settings changed after these runs (Run cost, below). At tt and fast rj_ps moved by less than 0.5 % with them, and slow has not been run again.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -95,9 +95,60 @@ The three corners ran side by side on an otherwise lightly loaded machine. The k
 
 doc/plots/phase_noise_tt.png shows the closed-loop phase noise of each source from the tt run, labelled as an estimate. The bench writes these spectra to phase_noise_estimate.csv in its run folder, and doc/plots/phase_noise.py draws the plot from the latest run at tt (`python3 doc/plots/phase_noise.py`).
 
+## Run cost
+
+The bench took 175, 210 and 278 s of CPU at tt, slow and fast in the CI run of commit 20d7921. Its cost is in five ngspice decks, and what sets each one's cost was read from ngspice's rusage counts, which the bench now prints to its log for every deck:
+
+| Deck | What sets its cost | Change |
+|---|---|---|
+| frequency | three transients with 6 ps steps after a 0.3 ns start of short steps, each with its own operating point | read over two cycles from 0.6 ns instead of three, stop at 1.70 ns instead of 2.15 ns |
+| isf | one transient with 200 steps a cycle, 20.9 cycles of kicks | kicks less than a cycle apart, 1 cycle after the last kick instead of 1.5, stop at 5.71 ns instead of 8.21 ns |
+| noise | eleven operating points, one for each `.noise`, each failing direct Newton before gmin stepping | the default iteration limit (100) instead of 500 |
+| edges | a 3 ns transient with 2 ps steps | stop at 1.8 ns, after the converter's first rising edge (1.50 to 1.55 ns at the three corners) |
+| blocks | six operating points, each failing direct Newton after 500 iterations | noopiter, which starts each at gmin stepping |
+
+The frequency points of `.noise` cost little. In a run of the held ring's deck at tt by hand (build/runs/h4_noise_probe), an operating point alone took 5.5 s, a ring run with its 5 points 5.7 to 5.9 s and the V-to-I and vbn runs with 25 points 5.9 and 6.2 s, so the sweeps are unchanged. We kept the 20 kicks (the method's least), 200 steps a cycle, the kick charges, the 0.4 cycle left out after each kick and the 16 phases of the single kicks and 4 of the repeats, which fall on the same sixteenths of the cycle as before.
+
+The 16 single kicks now come 11/16 cycle apart. Since 11 and 16 have no common factor, they still fall once on every sixteenth, and each gap leaves two or three crossings after the 0.4 cycle that the fit leaves out, instead of four or five. The repeats come 7/8 cycle after the last single kick and then 3/4 cycle apart. Before the change, the kick runs of the CI run were fitted again leaving out 0.8 and 0.9 cycle after each kick, which leaves about as many crossings as the new gaps. The rms sensitivity moved by 0.4 % at most.
+
+The held ring's operating point fails direct Newton at every corner and converges by gmin or source stepping. The limit of 500 iterations was set for the converter in the blocks deck and applied to the held ring's deck with it, where it only lengthened the failed direct attempt. With the default limit the held ring's operating point took 475 instead of 875 iterations at tt, 1994 instead of 2794 at fast and 950 instead of 1350 at slow (operating points alone, build/runs/h4_op_probe), and reached the same node voltages to seven digits. noopiter in the held ring's deck cut tt to 378 iterations but raised fast to 3255 through source stepping, so it is used only in the blocks deck, where it converged at all three corners with spectra equal to the old ones within 4e-5.
+
+The frequency runs keep their short-step start. Without it they took 906 instead of 1416 time points at tt, but the frequency's sensitivity to vbn moved from −2.09 to −2.16 GHz/V, and rj_ps by 1 %. That figure rests on a 0.09 % frequency change, so the run's time grid moves it by some percent.
+
+### Runs and figures
+
+Every run simulates the extracted ring (build/layout/vp_ring.gds) and the other blocks' schematics. The runs before the change used benches/jitter.py of commit 6d943b2 with the deck counts added and START_SPAN written into the bench, through a copy of signoff/volute.toml whose jitter bench runs that file (build/h4_jitter_old.toml). Their figures equal those of the CI run of commit 20d7921, apart from isf_linearity_pct at fast (11.447 against 11.459). The runs after it are `signoff sim signoff/volute.toml jitter --corner C --samples 0 --out build/runs/h4_jitter_final_C`. The machine ran other work beside every one of them, so the counts are the measure of cost and the CPU figures are given as measured.
+
+| Figure | tt before | tt after | fast before | fast after |
+|---|---|---|---|---|
+| rj_ps | 8.401 | 8.436 | 10.012 | 10.018 |
+| rj_ring_ps | 4.492 | 4.516 | 3.900 | 3.859 |
+| rj_vi_ps | 4.775 | 4.768 | 4.424 | 4.436 |
+| rj_bias_ps | 5.196 | 5.239 | 8.065 | 8.087 |
+| rj_resistor_ps | 0.412 | 0.411 | 0.348 | 0.349 |
+| rj_pump_ps | 0.640 | 0.639 | 0.538 | 0.538 |
+| rj_pfd_divider_ps | 0.160 | 0.153 | 0.101 | 0.098 |
+| share of ring, vi and bias in rj_ps², % | 28.6, 32.3, 38.3 | 28.7, 31.9, 38.6 | 15.2, 19.5, 64.9 | 14.8, 19.6, 65.2 |
+| share of resistor, pump and PFD with divider, % | 0.24, 0.58, 0.04 | 0.24, 0.57, 0.03 | 0.12, 0.29, 0.01 | 0.12, 0.29, 0.01 |
+| kvco_over_f, /V | 0.2391 | 0.2386 | 0.2482 | 0.2494 |
+| frequency against vbn, GHz/V | −2.063 | −2.093 | −5.057 | −5.087 |
+| isf_rms_rad_per_fc | 0.00867 | 0.00867 | 0.00849 | 0.00840 |
+| isf_linearity_pct | 9.5 | 8.0 | 11.4 | 18.1 |
+| isf_fit_residual_fs | 6.5 | 5.0 | 4.5 | 4.2 |
+| simulated ns (frequency, isf, edges) | 6.44, 8.21, 3.0 | 5.10, 5.71, 1.8 | 6.44, 8.21, 3.0 | 5.10, 5.71, 1.8 |
+| time points (frequency, isf, edges) | 1638, 5616, 1542 | 1416, 4016, 931 | 1638, 5616, 1542 | 1416, 4016, 931 |
+| iterations (frequency, isf, noise, edges, blocks) | 7417, 18737, 9476, 3907, 4374 | 6405, 13443, 5076, 2412, 1368 | 8773, 21254, 30737, 3864, 6542 | 7491, 15123, 21937, 2435, 2534 |
+| iterations, all decks | 43911 | 28704 (−35 %) | 71170 | 49520 (−30 %) |
+| cpu_s as measured | 277 | 203 | 377 | 296 |
+| CI's CPU per deck scaled by its iterations | 176 | 119 (−32 %) | 278 | 198 (−29 %) |
+
+The last row takes each deck's CPU in the CI run (frequency 34, isf 80, noise 39, edges 10 and blocks 11 s at tt, 36, 94, 121, 10 and 16 s at fast, 1 to 2 s of bias ramp) and scales it by that deck's iterations after the change, because the CPU per iteration of a deck does not change with these settings. At fast each of the noise deck's operating points still takes about 1900 iterations of gmin stepping, which no setting here shortens, so fast stays just under 30 % by this measure and at 30 % by the iterations.
+
+Each source's share moved by less than 0.4 points and rj_ps by less than 0.5 %. The linearity figure at fast rose from 11.4 % to 18.1 %. The repeats at the two peaks moved little (−0.01839 against −0.01855 rad/fC at the falling crossing, +0.01801 against +0.01831 at the rising one). The kicks are placed by the nominal period, and the ring runs 0.04 to 0.05 % faster, so each kick's phase drifts by the time since the first kick. In the shorter plan the single kicks fall up to 3 degrees later in the cycle, and near the falling peak the six-harmonic series through them moved by 4 % (−0.01687 against −0.01758 rad/fC at the repeat). The figure therefore measures that series' error near the sharp peaks as much as the kicks' linearity.
+
 ## What the figures rest on
 
-- Kvco and the vbn sensitivity are read 0.6 to 1.6 ns after each run's start. Self-heating moves Kvco over tens of ns (doc/notes/ring-vco-bench.md), so the late gain is some percent higher.
+- Kvco and the vbn sensitivity are read 0.6 to about 1.25 ns after each run's start. Self-heating moves Kvco over tens of ns (doc/notes/ring-vco-bench.md), so the late gain is some percent higher.
 - The loop uses the fitted set of commit 631b57e for the filter, the pump current and the delays, and the bench's own Kvco. Its bandwidth is printed in the run log (3.8 MHz at tt).
 - The held bias points are quasi-static. The collectors' own displacement currents are absent, and the internal nodes settle to the DC solution of the held levels.
 - The `.noise` decks run with self-heating off (selft = 0 in every npn13G2 of their copy of the cells), because the operating point of the held ring ended in NaN from VBIC's temperature limiting with it on. A comparison run with self-heating on and the collectors held balanced was still in gmin stepping after eight minutes and was stopped, so the effect was not measured. Shot noise does not depend on the junction temperature, and only the thermal noise of the devices' internal resistances does, so the ring and V-to-I figures may read some percent low.
