@@ -107,6 +107,7 @@ Synthesis gives 1870 cells, and the routed design holds 1944 besides its fill ce
 ## Failures and limits
 
 - The flow takes about 12.5 minutes of CPU, where a few minutes were the aim. The detailed router alone takes 8 minutes, and each of its first three iterations takes 2.2 to 2.8 minutes, whatever the violation count. A profile of the router showed most of the time in its maze search. A larger core (35 %) gave the same router time, and the platform's own tracks made pin access six times slower. The first run, without cell padding and at 35 % utilisation, took 18 minutes.
+- The global route leaves Metal4 and Metal5 nearly empty (14 and 2 guide regions against 5533 on Metal1, 4718 on Metal2 and 2254 on Metal3), so the detailed router works in the three lowest layers. The platform's layer adjustment of 0.05 in place of our 0.3 (flow/ copied to build/flowexp with that one change, `bash flow/run.sh build/flowexp/run_a`) gave the same guides on every layer, 596 violations after the first iteration against 625, a router time of 6 min 55 s against 8 min 49 s, 657 s of CPU for the whole flow, and the same six figures (setup 1.341 ns at fast against 1.348). Both runs shared the machine with other simulations, which moves CPU time by up to 40 %, so the two router times are not compared here, and the setting stays until a run alone compares them. Neither moves wiring onto Metal4 and Metal5.
 - `make lvs` of the stock flow fails as installed and is not run. The bench gives no LVS and no KLayout DRC of 6_final.gds.
 - A trial run stopped with `unexpected EOF while looking for matching '"'` after flow/run.sh was rewritten while it ran, because bash reads a script as it goes. The script must not be edited while a run uses it.
 - `drt::check_drc -box` takes database units, and microns stopped it with a TypeError. The figures check the whole design with no box.
