@@ -122,13 +122,6 @@ def test_spur_needs_two_reference_periods():
         measure.spur_dbc(edges, 100e6)
 
 
-def test_tone_amplitude_on_uneven_steps():
-    t = np.sort(np.random.default_rng(3).uniform(0, 300e-9, 20000))
-    v = 0.6 + 2e-3 * np.sin(2 * np.pi * 100e6 * t + 1.0) + 5e-3 * np.sin(2 * np.pi * 200e6 * t)
-    assert measure.tone_amplitude(t, v, 100e6) == pytest.approx(2e-3, rel=0.02)
-    assert measure.tone_amplitude(t, v, 200e6) == pytest.approx(5e-3, rel=0.02)
-
-
 # DUTY CYCLE AND QUADRATURE
 
 def test_duty_cycle_of_square_wave():

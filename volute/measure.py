@@ -152,19 +152,6 @@ def spur_dbc(edges, f_ref):
     return float(20 * np.log10(beta / 2))
 
 
-def tone_amplitude(t, v, frequency):
-    """Amplitude of the component of v at frequency, over a whole number of its periods."""
-    t, v = _check(t, v)
-    cycles = int((t[-1] - t[0]) * frequency)
-    if cycles < 1:
-        raise WaveformError("the waveform spans less than one period of the tone")
-    stop = t[0] + cycles / frequency
-    grid = np.linspace(t[0], stop, 64 * cycles, endpoint=False)
-    samples = np.interp(grid, t, v)
-    phase = 2 * np.pi * frequency * (grid - t[0])
-    return float(2 * np.hypot(np.mean(samples * np.cos(phase)), np.mean(samples * np.sin(phase))))
-
-
 # DUTY CYCLE AND QUADRATURE
 
 def duty_cycle(t, positive, negative=None):

@@ -19,43 +19,43 @@ Figures from the benches of signoff/volute.toml at the corners of signoff/volute
 |---|---|---|---|---|---|
 | Highest frequency of the drawn ring alone, band 0 at vctrl = 0.85 V | at least 3.3 GHz | 5.09 GHz | 4.31 GHz | 5.91 GHz | ring (signoff/vp_ring.toml), extracted ring |
 | Lowest frequency, band 31 at vctrl = 0.30 V | at most 2.3 GHz | 1.68 GHz | 1.43 GHz | 1.97 GHz | vco, extracted ring |
-| Highest frequency, band 0 at vctrl = 0.85 V | at least 3.3 GHz | 5.08 GHz | 4.30 GHz | 5.91 GHz | vco, extracted ring |
-| Smallest overlap of adjacent bands | at least 0 | 224 MHz | 189 MHz | 275 MHz | vco, extracted ring |
-| Kvco/f at mid-window, bands 0, 16, 31 | 0.25/V within 15% | 0.243, 0.257, 0.258 | 0.239, 0.256, 0.258 | 0.249, 0.264, 0.265 | vco, extracted ring |
+| Highest frequency, band 0 at vctrl = 0.85 V | at least 3.3 GHz | 5.08 GHz | 4.31 GHz | 5.91 GHz | vco, extracted ring |
+| Smallest overlap of adjacent bands | at least 0 | 225 MHz | 189 MHz | 274 MHz | vco, extracted ring |
+| Kvco/f at mid-window, bands 0, 16, 31 | 0.25/V within 15% | 0.244, 0.258, 0.257 | 0.240, 0.258, 0.257 | 0.247, 0.265, 0.265 | vco, extracted ring |
 | Worst npn13G2 Vce, ring and V-to-I | at most 1.5 V | 1.33 V | 1.21 V | 1.42 V | vco, extracted ring |
 | Worst sg13_lv terminal voltage, ring and V-to-I | at most 1.3 V | 1.20 V | 1.14 V | 1.26 V | vco, extracted ring |
 | Worst sg13_lv terminal voltage, supply ramp from 0 V | at most 1.3 V | | | 1.26 V | ramp, extracted ring |
 | Jitter-transfer bandwidth, least and greatest over N and bands, pump code 4 | 3 to 6 MHz | 4.28, 4.57 MHz | 4.26, 4.53 MHz | 4.45, 4.74 MHz | model, model fitted to the extracted ring |
 | Phase margin with the sampling delay, least | at least 55 deg | 63.3 deg | 63.1 deg | 62.7 deg | model, model fitted to the extracted ring |
-| Random jitter, 10 kHz to 50 MHz at 3.2 GHz (estimate) | at most 3 ps rms (2.5 stretch) | 8.40 ps (missed) | 8.73 ps (missed) | 10.01 ps (missed) | jitter, extracted ring, .noise and impulse sensitivity |
+| Random jitter, 10 kHz to 50 MHz at 3.2 GHz (estimate) | at most 3 ps rms (2.5 stretch) | 8.44 ps (missed) | 8.65 ps (missed) | 10.02 ps (missed) | jitter, extracted ring, .noise and impulse sensitivity |
 | Cold start to lock, band search included, worst N (stretch) | at most 10 us | 6.75 us | 6.74 us | 8.07 us | model, model fitted to the extracted ring |
 | Locked, from preset codes and a 0.2 ns reference step | 1 | 1 | 1 | 1 | loop, settle and check runs, extracted ring |
-| Lock time | | 580 ns | 670 ns | 570 ns | loop, settle run, model oscillator fitted to the extracted ring |
-| Static phase error | at most 25 ps | 12.6 ps | 1.8 ps | 10.9 ps | loop, settle run, model oscillator fitted to the extracted ring |
-| Held-vctrl balance of PFD and pump (fb later is positive) | | +15.1 ps | −4.4 ps | +16.6 ps | loop, balance run, schematic |
-| Reference spur | at most −35 dBc | −66.7 dBc | −63.4 dBc | −65.7 dBc | loop, settle run, model oscillator fitted to the extracted ring |
-| Model step response against the transistors | at most 20 % | 1.5 % | 1.7 % | 1.9 % | loop, settle run and model |
+| Lock time | | 570 ns | 660 ns | 570 ns | loop, settle run, model oscillator fitted to the extracted ring |
+| Static phase error | at most 25 ps | 12.9 ps | 1.7 ps | 10.9 ps | loop, settle run, model oscillator fitted to the extracted ring |
+| Held-vctrl balance of PFD and pump (fb later is positive) | | +15.1 ps | −4.3 ps | +16.6 ps | loop, balance run, schematic |
+| Reference spur | at most −35 dBc | −66.1 dBc | −64.6 dBc | −67.0 dBc | loop, settle run, model oscillator fitted to the extracted ring |
+| Model step response against the transistors | at most 20 % | 1.5 % | 1.7 % | 2.0 % | loop, settle run and model |
 | 32 output cycles in every feedback period, correction of the right sign | | both | both | both | loop, check run, extracted ring |
 | Power, both supplies | at most 90 mW at tt | 67.0 mW | 57.7 mW (not bound) | 77.1 mW (not bound) | loop, check run, extracted ring |
 | Worst npn13G2 Vce, whole deck | at most 1.5 V | 1.39 V | 1.35 V | 1.43 V | loop, check run, extracted ring |
 | Worst sg13_lv terminal voltage, whole deck | at most 1.3 V | 1.31 V (missed, PFD fb receiver) | 1.24 V | 1.37 V (missed, PFD) | loop, check run, extracted ring |
-| Count error, next faster band at vctrl = vdd | at most 0.1 | 0.0065 | 0.0040 | 0.0133 | loop, preset run, extracted ring |
+| Count error, next faster band at vctrl = vdd | at most 0.1 | 0.0065 | 0.0040 | 0.0133 | loop, rail run, extracted ring |
 | Worst npn13G2 Vce, bias, ring, dividers, buffer and detector over the trim search | at most 1.5 V | 1.39 V | 1.35 V | 1.48 V | quad, extracted ring |
 | Worst sg13_lv terminal voltage, the same blocks | at most 1.3 V | 1.22 V | 1.17 V | 1.28 V | quad, extracted ring |
 | Worst npn13G2 Vce with pd high | at most 1.5 V | 1.95 V (missed) | 2.00 V (missed) | 1.96 V (missed) | pd, extracted ring |
 | Worst sg13_lv terminal voltage with pd high | at most 1.3 V | 1.20 V | 1.14 V | 1.26 V | pd, extracted ring |
-| I-to-Q spacing error after trim, worse of rising and falling | at most 3 deg | 0.10 deg | 0.65 deg | 0.33 deg | quad, extracted ring |
-| Duty after trim, worse of I and Q | 50 ± 2 % | 0.30 % off | 0.33 % off | 0.17 % off | quad, extracted ring |
-| I-to-Q spacing error over 30 mismatch samples at slow | at most 3 deg | | 6.60 deg worst (missed in 20 of 30 samples) | | quad, extracted ring |
-| Duty after trim over 30 mismatch samples at slow | 50 ± 2 % | | 1.33 % off worst | | quad, extracted ring |
+| I-to-Q spacing error after trim, worse of rising and falling | at most 3 deg | 0.42 deg | 0.14 deg | 0.13 deg | quad, extracted ring |
+| Duty after trim, worse of I and Q | 50 ± 2 % | 0.23 % off | 0.03 % off | 0.24 % off | quad, extracted ring |
+| I-to-Q spacing error over 30 mismatch samples at slow | at most 3 deg | | 6.60 deg worst (missed in 21 of 30 samples) | | quad, extracted ring |
+| Duty after trim over 30 mismatch samples at slow | 50 ± 2 % | | 1.34 % off worst | | quad, extracted ring |
 
-The logic bench (`signoff sim signoff/volute.toml logic`, RTL and model in Icarus, no corner) runs 18 cases with 0 failures and one listed miss (the drift case, tests/cases/logic_misses.txt), raises cal_fail in the unreachable case, and leaves no output unknown after reset. Every figure above is from the CI run of commit a76c473 (`.ci/run` in a clean clone with an empty HOME), except the quad rows, which come from the CI run of commit 4b328d6, and the jitter row, from the CI run of commit 20d7921 (the same circuits; doc/notes/quad-bench.md and doc/notes/jitter.md).
+The logic bench (`signoff sim signoff/volute.toml logic`, RTL and model in Icarus, no corner) runs 18 cases with 0 failures and one listed miss (the drift case, tests/cases/logic_misses.txt), raises cal_fail in the unreachable case, and leaves no output unknown after reset. Every figure above is from the CI run of commit 48912fe (`.ci/run` in a clean clone with an empty HOME, doc/notes/ci-time.md).
 
 The routed logic (`make flow`, RTL of commit 4b328d6) has no routing or antenna violation, and its worst setup and hold slack with a 5 % derate is +0.292 and +0.312 ns at slow and +1.348 and +0.097 ns at fast (doc/notes/flow.md).
 
 The loop figures come from the two runs of benches/loop.py (doc/notes/loop-bench.md). Lock, lock time, static phase error and spur are from the settle run, in which the bias, PFD, pump, filter and monitor are transistors and the oscillator and dividers are a model fitted at the same corner, driving fb through a copy of the counter's output stage. The count, the correction sign, the power and the device limits are from the check run, the whole transistor deck from the preset, which holds the reference low until the first feedback edge that the PFD acts on and then runs ten reference cycles with the reference 0.2 ns late. balance_ps is the zero-charge offset of PFD and pump with vctrl held, printed beside the static phase error. The one whole transistor run to lock at tt (`make tt-full`, first loop's netlist) acquired in about 160 ns and stopped at 700 ns with 'timestep too small' (doc/notes/tt-full.md).
 
-Every loop deck starts from the operating points of three of its parts with the bandgap core held at the state of its own supply ramp (doc/notes/corner-start.md). Every deck with the ring places a breakpoint every 6 ps over its first nanosecond, which keeps the time step near 1 ps while the ring starts and let the fast corner run. No simulator option was added for the corners, and the settle deck runs at reltol 3e-4 to save CPU time (doc/notes/loop-runtime.md).
+Every loop deck starts from the operating points of three of its parts with the bandgap core held at the state of its own supply ramp (doc/notes/corner-start.md). The loop's decks with the ring place a breakpoint every 6 ps over their first nanosecond, which keeps the time step near 1 ps while the ring starts and let the fast corner run. No simulator option was added for the corners, and the settle deck runs at reltol 3e-4 to save CPU time (doc/notes/loop-runtime.md).
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
 

@@ -242,7 +242,7 @@ The drawn ring is the figure of signoff/vp_ring.toml (vp_ring.area_um2). For the
 
 ## Results
 
-Every row of signoff/volute.toml and signoff/vp_ring.toml with its figure at each corner, from the CI run of commit 4b328d6 (`.ci/run` in a clean clone). Kind says where a figure comes from:
+Every row of signoff/volute.toml and signoff/vp_ring.toml with its figure at each corner, from the CI run of commit 48912fe (`.ci/run` in a clean clone, doc/notes/ci-time.md). Kind says where a figure comes from:
 - extracted ring: the ring core and band bank from their extracted layout (capacitance only), every other block from its schematic with wire estimates;
 - model: the real-number or linear loop model with parameters fitted by the same bench at that corner on such a deck;
 - schematic: no drawn block in the deck.
@@ -250,23 +250,23 @@ Every row of signoff/volute.toml and signoff/vp_ring.toml with its figure at eac
 | Row | Limit | tt | slow | fast | Bench and run | Kind |
 |---|---|---|---|---|---|---|
 | range_low | at most 2.3 GHz | 1.68 GHz | 1.43 GHz | 1.97 GHz | vco, band 31 at vctrl 0.30 V | extracted ring |
-| range_high | at least 3.3 GHz | 5.08 GHz | 4.30 GHz | 5.91 GHz | vco, band 0 at vctrl 0.85 V | extracted ring |
-| band_overlap | at least 0 | 224 MHz | 189 MHz | 275 MHz | vco | extracted ring |
+| range_high | at least 3.3 GHz | 5.08 GHz | 4.31 GHz | 5.91 GHz | vco, band 0 at vctrl 0.85 V | extracted ring |
+| band_overlap | at least 0 | 225 MHz | 189 MHz | 274 MHz | vco | extracted ring |
 | bandwidth_low | at least 3 MHz | 4.28 MHz | 4.26 MHz | 4.45 MHz | model, pump code 4 | model |
 | bandwidth_high | at most 6 MHz | 4.57 MHz | 4.53 MHz | 4.74 MHz | model, pump code 4 | model |
 | phase_margin | at least 55 deg | 63.3 deg | 63.1 deg | 62.7 deg | model, sampling delay included | model |
-| jitter | at most 3 ps rms | 8.40 ps (missed) | 8.73 ps (missed) | 10.01 ps (missed) | jitter bench, its own runs (doc/notes/jitter.md) | estimate: .noise and the extracted ring's impulse sensitivity, loop model |
-| jitter_stretch | at most 2.5 ps rms (stretch) | 8.40 ps | 8.73 ps | 10.01 ps | jitter | estimate |
+| jitter | at most 3 ps rms | 8.44 ps (missed) | 8.65 ps (missed) | 10.02 ps (missed) | jitter bench (doc/notes/jitter.md) | estimate: .noise and the extracted ring's impulse sensitivity, loop model |
+| jitter_stretch | at most 2.5 ps rms (stretch) | 8.44 ps | 8.65 ps | 10.02 ps | jitter | estimate |
 | lock_typical | 1 at tt | 1 | | | loop, settle and check runs | extracted ring and model oscillator |
 | lock | 1 | 1 | 1 | 1 | loop, settle and check runs | extracted ring and model oscillator |
-| ref_spur | at most −35 dBc | −66.7 dBc | −63.4 dBc | −65.7 dBc | loop, settle run | model oscillator fitted to the extracted ring |
-| static_phase_error | at most 25 ps | 12.6 ps | 1.8 ps | 10.9 ps | loop, settle run | model oscillator fitted to the extracted ring |
-| model_agreement | at most 20 % | 1.5 % | 1.7 % | 1.9 % | loop, settle run and model/tb_step.sv | model oscillator and model |
+| ref_spur | at most −35 dBc | −66.1 dBc | −64.6 dBc | −67.0 dBc | loop, settle run | model oscillator fitted to the extracted ring |
+| static_phase_error | at most 25 ps | 12.9 ps | 1.7 ps | 10.9 ps | loop, settle run | model oscillator fitted to the extracted ring |
+| model_agreement | at most 20 % | 1.5 % | 1.7 % | 2.0 % | loop, settle run and model/tb_step.sv | model oscillator and model |
 | power | at most 90 mW at tt | 66.95 mW | 57.7 mW (not bound) | 77.1 mW (not bound) | loop, check run | extracted ring |
-| quadrature | at most 3 deg | 0.10 deg | 0.65 deg | 0.33 deg | quad, after the trim search | extracted ring |
-| quadrature_mismatch | at most 3 deg, 30 samples at slow | | 6.60 deg (sample 7), missed in 20 of 30, median 3.80 deg | | quad | extracted ring |
-| duty | 50 ± 2 % | 0.30 % off | 0.33 % off | 0.17 % off | quad | extracted ring |
-| duty_mismatch | 50 ± 2 %, 30 samples at slow | | 1.33 % off (sample 18), median 0.61 % | | quad | extracted ring |
+| quadrature | at most 3 deg | 0.42 deg | 0.14 deg | 0.13 deg | quad, after the trim search | extracted ring |
+| quadrature_mismatch | at most 3 deg, 30 samples at slow | | 6.60 deg (sample 7), missed in 21 of 30, median 3.69 deg | | quad | extracted ring |
+| duty | 50 ± 2 % | 0.23 % off | 0.03 % off | 0.24 % off | quad | extracted ring |
+| duty_mismatch | 50 ± 2 %, 30 samples at slow | | 1.34 % off (sample 18), median 0.60 % | | quad | extracted ring |
 | cold_start | at most 10 us (stretch) | 6.75 us | 6.74 us | 8.07 us | model, worst N | model |
 | logic_failures | 0 | 0 | | | logic, RTL and model in Icarus, one listed miss (drift_125c) | model and RTL |
 | logic_cases | at least 8 | 18 | | | logic | model and RTL |
@@ -282,23 +282,23 @@ Every row of signoff/volute.toml and signoff/vp_ring.toml with its figure at eac
 | quad_vce_max | at most 1.5 V | 1.39 V | 1.35 V | 1.48 V | quad | extracted ring |
 | quad_lv_max | at most 1.3 V | 1.22 V | 1.17 V | 1.28 V | quad | extracted ring |
 | ramp_lv_max | at most 1.3 V, fast | | | 1.26 V | ramp | extracted ring |
-| rail_count | at most 0.1 | 0.0065 | 0.0040 | 0.0133 | loop, preset run | extracted ring |
+| rail_count | at most 0.1 | 0.0065 | 0.0040 | 0.0133 | loop, rail run | extracted ring |
 | pd_vce_max | at most 1.5 V | 1.95 V (missed) | 2.00 V (missed) | 1.96 V (missed) | pd | extracted ring |
 | pd_lv_max | at most 1.3 V | 1.20 V | 1.14 V | 1.26 V | pd | extracted ring |
 | ring_fmax (vp_ring) | at least 3.3 GHz | 5.09 GHz | 4.31 GHz | 5.91 GHz | ring (signoff/vp_ring.toml), band 0 at vctrl 0.85 V | extracted ring |
 
 The logic bench has no analog corner, and signoff runs it once at each corner with the same result. The settle run of the loop bench holds the bias, PFD, pump, filter and monitor as transistors and the oscillator and dividers as a model fitted at the same corner, and the check run is the whole transistor deck for ten reference cycles. In signoff's own table every row with the extracted ring reads "on the schematic", because the blocks around the ring have no layout.
 
-The drawn ring core and band bank (signoff/vp_ring.toml) pass the kit's KLayout DRC with no violation and match analog/vp_ring.sp in LVS (193 devices and 27 ports), with 1059 fF of extracted wiring over their nets. The three planted faults of that run were caught: the lock detector ignoring wide by logic_failures (2 against 0), the filter resistor drawn short by phase_margin (24.3 to 29.6 degrees), and the crossover drawn straight by LVS. The fourth, the output buffer's Q input wired to the ring's stage 1, gives 45.4 to 45.9 degrees of I-to-Q error at the three corners in the quad bench with tests/faults/obuf_q_tap.patch applied by signoff's fault run (outside CI, on the circuits of commit 4b328d6), where the row quadrature allows 3. signoff ended with SIGNOFF OPEN for volute, every failed row standing in signoff/pending, and SIGNOFF PASS for vp_ring.
+The drawn ring core and band bank (signoff/vp_ring.toml) pass the kit's KLayout DRC with no violation and match analog/vp_ring.sp in LVS (193 devices and 27 ports), with 1059 fF of extracted wiring over their nets. The four planted faults of that run were caught: the lock detector ignoring wide by logic_failures (2 against 0), the filter resistor drawn short by phase_margin (24.3 to 29.6 degrees), the crossover drawn straight by LVS, and the output buffer's Q input wired to the ring's stage 1 (tests/faults/obuf_q_tap.patch) by quadrature, with 45.4 to 45.9 degrees of I-to-Q error at the three corners where the row allows 3. signoff ended with SIGNOFF OPEN for volute, every failed row standing in signoff/pending, and SIGNOFF PASS for vp_ring.
 
 Other figures of the same run, not bound by a row:
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| Kvco/f at mid-window, bands 0, 16, 31 | 0.243, 0.257, 0.258 /V | 0.239, 0.256, 0.258 /V | 0.249, 0.264, 0.265 /V | vco, extracted ring |
+| Kvco/f at mid-window, bands 0, 16, 31 | 0.244, 0.258, 0.257 /V | 0.240, 0.258, 0.257 /V | 0.247, 0.265, 0.265 /V | vco, extracted ring |
 | Band and vctrl at 3.2 GHz | 10, 0.681 V | 6, 0.642 V | 15, 0.614 V | loop, preset run, extracted ring |
-| Lock time | 580 ns | 670 ns | 570 ns | loop, settle run |
-| Held-vctrl balance of PFD and pump (fb later is positive) | +15.1 ps | −4.4 ps | +16.6 ps | loop, balance run, schematic |
+| Lock time | 570 ns | 660 ns | 570 ns | loop, settle run |
+| Held-vctrl balance of PFD and pump (fb later is positive) | +15.1 ps | −4.3 ps | +16.6 ps | loop, balance run, schematic |
 
 ## What stays open
 
@@ -308,7 +308,7 @@ Every line of signoff/pending, in plain words. The lines named volute:spec:ROW a
 |---|---|
 | loop_lv_max | The PFD's ref and fb receivers overshoot vdd by 0.06 to 0.11 V on a sharp input edge, through the gate-drain capacitance of their 6 um first-stage NMOS. An sg13_lv device then sees 1.306 V at tt and 1.369 V at fast against 1.3 V (1.237 V at slow). Every load or cascode tried on those nodes moved the PFD's balance over fb drivers, and three attempts are recorded in doc/notes/pfd-inputs.md. |
 | pd_vce_max | With pd high every CML tail is off with its base held low while its collector rises towards vcc, so an npn13G2 sees 1.95 to 2.00 V from collector to emitter at every corner against the 1.5 V that the project holds to. The PDK rates only the open-base breakdown (1.6 V target), so the tails need a power-down path for their collectors, which is not built. |
-| jitter | The random-jitter estimate (benches/jitter.py) is 8.40, 8.73 and 10.01 ps rms at tt, slow and fast against 3 ps. The ring, the V-to-I and the bias through vbn each exceed the limit alone (doc/notes/jitter.md), and no design change has been tried yet. |
+| jitter | The random-jitter estimate (benches/jitter.py, CI run of commit 48912fe) is 8.44, 8.65 and 10.02 ps rms at tt, slow and fast against 3 ps. The ring, the V-to-I and the bias through vbn each exceed the limit alone (doc/notes/jitter.md), and no design change has been tried yet. |
 | quadrature_mismatch | Over the 30 mismatch samples at slow the I-to-Q spacing error misses 3 degrees in 20 samples, worst 6.60 degrees, median 3.80 degrees. The duty trim leaves an I-to-Q skew with a standard deviation of 2.84 degrees, from the mismatch of ring stages 0 and 2 and of the two buffer paths (Nx=1 npn13G2), against 1.5 degrees at three standard deviations in the plan. An I-to-Q detector and a skew trim are not built. |
 | flow_drc, flow_antenna, setup_slow, hold_slow, setup_fast, hold_fast | The logic's flow (benches/flow.py) meets all six rows, but runs outside CI. signoff would run it once at each of the three corners, 11 to 12.5 CPU minutes each, most of it in the detailed router, which CI's 200 CPU minutes do not hold beside the loop and quadrature benches. |
 | crossings | Every block's shortest bench has run at the four crossings (doc/notes/crossings.md). Nine of the twelve blocks work at all four. At slow and −40 °C the counter counts ÷6 and ÷7 one clock long above 4.2 GHz (the loop needs up to 4.13 GHz) and a PFD reset-stack device reaches 1.365 V. With ff transistors and wcs passives the PFD receiver reaches 1.385 V, as at fast. With the passives against the transistors Kvco/f moves 16 to 18 % from 0.25/V, while bandwidth and phase margin hold. |

@@ -22,10 +22,35 @@ A fifth run, in a clean clone of commit 20d7921 with nothing else on the machine
 
 The loop bench took 8435 s here against 4927 s in the third run, with the same decks. In that run about four of the eight cores were busy on average, and in this one nearly all eight for most of its length, with the quadrature samples beside the loop, and every ngspice process ran slower for the same work. The CPU time of a bench therefore rises with the load that CI itself puts beside it, so the quadrature bench adds more to CI than its own CPU time. The wall time is set by the loop bench at fast, which started late behind the other benches and ran its check run last.
 
-To bring CI back within 200 CPU minutes and 30 minutes of wall time, the levers, none tried yet, are:
-- the loop bench's check run, 40 % of its time, which runs the whole transistor deck for ten reference cycles at 1e-4 reltol;
-- the quadrature bench's runs per sample (two transfer runs, a final run and a check run, each with its own 1 ns start);
-- fewer processes side by side (`signoff run -j`), which lowers the CPU time per bench and raises the wall time.
+A sixth run, in a clean clone of commit 48912fe with nothing else on the machine, followed a round of cuts to the benches (below). It passed (rc 0) with the same verdicts and all four faults caught, and misses the budget by more than before: 52 min 36 s of wall time and 19484 s of CPU (325 minutes).
+
+| Bench | CPU, s | Notes |
+|---|---|---|
+| loop | 9035 | 2962, 2754 and 3318 at tt, slow and fast; check runs 1362, 1222 and 1583; settle runs 894, 862 and 916; fit 230, 220 and 257; rail 260, 234 and 338 |
+| quad | 4621 | 33 runs, 7 of the 31 at slow on the sparse solver after KLU failed |
+| vco | about 2170 | run folders' wall time, 10.9 to 13.7 minutes a corner |
+| jitter | 960 | 320 a corner |
+| model | about 730 | run folders' wall time |
+| pd, logic, ramp | about 490, 330 and 184 | |
+| faults | about 1050 | run folders' wall time (model 580, quad 250, logic 220) |
+
+The cuts of this round, each measured by ngspice's own counts (time points and iterations) at one corner beside the unchanged bench, and recorded in the bench's own note:
+
+| Bench | Change | Counts | Note |
+|---|---|---|---|
+| loop | the rail point runs beside the check run, the fitted point reads after 8 ns, a 0.2 us lock window, a shorter balance sweep | preset 46 to 12 ns on the check run's path; settle 8 % fewer points; balance 18 % fewer iterations | doc/notes/loop-runtime.md |
+| quad | no start clock, a shorter check run, five measured cycles, operating points straight to gmin stepping | 37 % fewer time points at tt | doc/notes/quad-bench.md |
+| vco, model | bit-0 band steps settle 0.3 ns, two Kvco transients, shorter pump and PFD decks | vco 16 % fewer time points, fit 3 % | doc/notes/ring-vco-bench.md, doc/notes/model-fit.md |
+| ramp | vdd ramps from 200 ns, the run stops 50 ns after it | 53 % fewer points | doc/notes/ring-bank.md |
+| jitter | a shorter kick plan, frequency and edge runs, the default iteration limit in the held-ring deck | 30 to 35 % fewer iterations | doc/notes/jitter.md |
+
+The ramp bench's CPU fell as its counts did (375 to 184 s), but every other bench took as much CPU as in the fifth run or more. The jitter bench took 960 s where its counts predicted about 450 s from the fifth run's 662 s, and the fit 220 to 257 s a corner against 120 to 150 s with fewer points. Two causes were measured. The machine itself ran slower: the same quadrature deck, alone on the machine, took 89 s of CPU at 04:00 and 102 s at 06:53 on the same day. And the run was oversubscribed: the load average stayed near 11 on the eight cores while the three loop corners each ran two processes beside the other benches' eight, and the vco bench's run folders took 10.9 to 13.7 minutes against 6.6 to 8.5 in the fifth run. Counts, not CPU seconds, therefore decide whether a change cuts work, and the CPU figure of CI carries the machine's own state by up to 15 %.
+
+The budget is not met, and with the present benches it cannot be met by shortening runs alone. The sum of the benches' work is set by four items that the specification fixes: the ten reference cycles of the check run on the whole transistor deck at three corners (1222 to 1583 s each here, 667 to 967 s on a lightly loaded machine), the 30 mismatch samples of the quadrature bench, the settle run to lock at three corners, and the model bench with its fault. The levers left are:
+- the settle run, where a phase-domain oscillator with longer steps between edges ran 27 % fewer iterations but moved the static phase error by 1.4 ps; the unchanged run differs from a 10 ps-step reference by 1.6 ps rms at each edge, so a tolerance set from that numerical error would admit it (doc/notes/loop-runtime.md);
+- the quadrature bench, where an operating point now costs 40 to 45 % of a run, and a KLU failure reruns the whole search on the slower sparse solver (7 of 31 runs at slow);
+- fewer processes side by side (`signoff run -j`), which lowers the CPU time of each process and raises the wall time, which the loop bench's fast corner already sets at about 35 minutes;
+- the loop bench's fit, which the model bench and its fault run again at every corner.
 
 The previous budget (commit e58d0d5, 97.5 CPU minutes) simulated the schematic ring. Every bench of signoff/volute.toml now simulates the extracted ring, and signoff/vp_ring.toml adds DRC, LVS, extraction, the ring bench and the layout fault.
 
