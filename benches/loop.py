@@ -636,28 +636,11 @@ def settle_run(env, controls, found):
 
     # Reference spur from the vctrl ripple through the fitted oscillator gain
     t = data["time"]
-    ripple = ripple_amplitude(t, data["v(x1.vctrl)"], t[-1] - WINDOW, round(WINDOW * F_REF))
+    ripple = measure.tone_amplitude(t, data["v(x1.vctrl)"], F_REF, t[-1] - WINDOW, round(WINDOW * F_REF))
     beta = found["kvco_over_f"] * TARGET * ripple / F_REF
     results["spur_dbc"] = 20 * np.log10(max(beta, 1e-15) / 2)
     results["ripple_mv"] = ripple * 1e3
     return results, reference_offsets(env, data)[1]
-
-
-def ripple_amplitude(t, v, start, cycles):
-    """Amplitude of the F_REF component of v over cycles reference periods from start.
-
-    The product with the tone is integrated over every time point, because a fixed sampling
-    grid of a few points a ns caught or missed the pump's ripple edges by chance.
-    """
-    stop = start + cycles / F_REF
-    if cycles < 1 or start < t[0] or stop > t[-1] * (1 + 1e-12):
-        raise BenchError("the settle run does not span the ripple window")
-    grid = np.union1d(t[(t > start) & (t < stop)], [start, min(stop, t[-1])])
-    samples = np.interp(grid, t, v)
-    phase = 2 * np.pi * F_REF * (grid - start)
-    span = grid[-1] - grid[0]
-    return float(2 * np.hypot(np.trapezoid(samples * np.cos(phase), grid) / span,
-                              np.trapezoid(samples * np.sin(phase), grid) / span))
 
 
 def check_run(env, controls, vctrl, complete=True):

@@ -89,27 +89,3 @@ def test_start_breakpoints_cover_the_first_span_only():
 def test_no_start_span_gives_no_source(monkeypatch):
     monkeypatch.setattr(bench, "START_SPAN", 0.0)
     assert bench.start_clock() == []
-
-
-# RIPPLE TONE
-
-def test_ripple_amplitude_on_uneven_steps():
-    t = np.sort(np.concatenate([np.linspace(0, 300e-9, 3000), np.random.default_rng(1).uniform(0, 300e-9, 9000)]))
-    v = 0.6 + 1e-4 * np.sin(2 * np.pi * bench.F_REF * t + 0.3)
-    assert bench.ripple_amplitude(t, v, 0.0, 30) == pytest.approx(1e-4, rel=0.02)
-
-
-def test_ripple_amplitude_of_narrow_pulses_does_not_depend_on_the_window_phase():
-    # 50 ps pulses every reference period, sampled on 1 ps steps
-    t = np.arange(0, 400e-9, 1e-12)
-    v = np.where((t % (1 / bench.F_REF)) < 50e-12, 1e-3, 0.0)
-    expected = 2e-3 * abs(np.sin(np.pi * bench.F_REF * 50e-12)) / np.pi
-    for start in (0.0, 7e-12, 13e-12, 3.31e-9):
-        assert bench.ripple_amplitude(t, v, start, 30) == pytest.approx(expected, rel=0.01)
-
-
-def test_ripple_window_outside_the_run_fails():
-    t = np.linspace(0, 100e-9, 1000)
-    with pytest.raises(bench.BenchError):
-        bench.ripple_amplitude(t, np.zeros_like(t), 0.0, 30)
-

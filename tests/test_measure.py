@@ -122,6 +122,34 @@ def test_spur_needs_two_reference_periods():
         measure.spur_dbc(edges, 100e6)
 
 
+def test_tone_amplitude_on_uneven_steps():
+    t = np.sort(np.random.default_rng(3).uniform(0, 300e-9, 20000))
+    v = 0.6 + 2e-3 * np.sin(2 * np.pi * 100e6 * t + 1.0) + 5e-3 * np.sin(2 * np.pi * 200e6 * t)
+    assert measure.tone_amplitude(t, v, 100e6) == pytest.approx(2e-3, rel=0.02)
+    assert measure.tone_amplitude(t, v, 200e6) == pytest.approx(5e-3, rel=0.02)
+
+
+def test_tone_amplitude_over_a_window_on_uneven_steps():
+    t = np.sort(np.concatenate([np.linspace(0, 300e-9, 3000), np.random.default_rng(1).uniform(0, 300e-9, 9000)]))
+    v = 0.6 + 1e-4 * np.sin(2 * np.pi * 100e6 * t + 0.3)
+    assert measure.tone_amplitude(t, v, 100e6, 0.0, 30) == pytest.approx(1e-4, rel=0.02)
+
+
+def test_tone_amplitude_of_narrow_pulses_does_not_depend_on_the_window_phase():
+    # 50 ps pulses every reference period, sampled on 1 ps steps
+    t = np.arange(0, 400e-9, 1e-12)
+    v = np.where((t % (1 / 100e6)) < 50e-12, 1e-3, 0.0)
+    expected = 2e-3 * abs(np.sin(np.pi * 100e6 * 50e-12)) / np.pi
+    for start in (0.0, 7e-12, 13e-12, 3.31e-9):
+        assert measure.tone_amplitude(t, v, 100e6, start, 30) == pytest.approx(expected, rel=0.01)
+
+
+def test_tone_window_outside_the_waveform_fails():
+    t = np.linspace(0, 100e-9, 1000)
+    with pytest.raises(measure.WaveformError):
+        measure.tone_amplitude(t, np.zeros_like(t), 100e6, 0.0, 30)
+
+
 # DUTY CYCLE AND QUADRATURE
 
 def test_duty_cycle_of_square_wave():

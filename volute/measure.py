@@ -152,6 +152,28 @@ def spur_dbc(edges, f_ref):
     return float(20 * np.log10(beta / 2))
 
 
+def tone_amplitude(t, v, frequency, start=None, cycles=None):
+    """Amplitude of the component of v at frequency, over whole periods from start.
+
+    start defaults to the first sample and cycles to every whole period after it. The product
+    with the tone is integrated over every time point, because a fixed sampling grid catches
+    or misses narrow edges (a pump's ripple) by chance.
+    """
+    t, v = _check(t, v)
+    start = t[0] if start is None else start
+    if cycles is None:
+        cycles = int((t[-1] - start) * frequency)
+    stop = start + cycles / frequency
+    if cycles < 1 or start < t[0] or stop > t[-1] * (1 + 1e-12):
+        raise WaveformError("the waveform does not span the tone's window")
+    grid = np.union1d(t[(t > start) & (t < stop)], [start, min(stop, t[-1])])
+    samples = np.interp(grid, t, v)
+    phase = 2 * np.pi * frequency * (grid - start)
+    span = grid[-1] - grid[0]
+    return float(2 * np.hypot(np.trapezoid(samples * np.cos(phase), grid) / span,
+                              np.trapezoid(samples * np.sin(phase), grid) / span))
+
+
 # DUTY CYCLE AND QUADRATURE
 
 def duty_cycle(t, positive, negative=None):

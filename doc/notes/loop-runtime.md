@@ -115,7 +115,7 @@ The offsets still drift by about 0.5 ps per 100 ns after lock (a tail set by the
 
 The table gives the change of the signed static phase error against the 1305 ns run with its 30-cycle window. Ending at lock plus a few hundred ns therefore misses the 0.3 ps tolerance by a wide margin. The lock window is now 0.2 us (WINDOW in benches/loop.py) and the run ends at 1.205 us, with the window still starting at 1.005 us, so the lock decision keeps its meaning and SETTLE_EDGES stays 100. The whole transistor run of `--full` reads the same 0.2 us window and ends 0.1 us sooner.
 
-spur_dbc was read by sampling the last 0.3 us of vctrl on a grid of 64 points a cycle, started at the first time point in the window. The pump's ripple edges are narrower than the grid spacing of 156 ps, so the value depended on where the grid fell. On the CI waveforms at tt a shift of the grid start by 0 to 150 ps gave -63.0 to -68.9 dBc, and at slow -63.0 to -66.8 dBc. The ripple's tone is now the product with the tone integrated over every time point (ripple_amplitude in benches/loop.py). It gives the same value within 0.15 dB over windows of 5 to 29 cycles, so the 20-cycle window loses nothing.
+spur_dbc was read by sampling the last 0.3 us of vctrl on a grid of 64 points a cycle, started at the first time point in the window. The pump's ripple edges are narrower than the grid spacing of 156 ps, so the value depended on where the grid fell. On the CI waveforms at tt a shift of the grid start by 0 to 150 ps gave -63.0 to -68.9 dBc, and at slow -63.0 to -66.8 dBc. The ripple's tone is now the product with the tone integrated over every time point (tone_amplitude in volute/measure.py, which the loop bench calls). It gives the same value within 0.15 dB over windows of 5 to 29 cycles, so the 20-cycle window loses nothing.
 
 | Figure | tt before | tt on the same waveform, new window and tone | slow before | slow, same | fast before | fast, same |
 |---|---|---|---|---|---|---|
