@@ -73,16 +73,9 @@ def log(text):
 # DECKS
 
 def simulate(env, name, deck):
-    """Runs a deck and logs its solver counts, which do not move with the machine's load."""
+    """Runs a deck with its solver counts printed at the end, which run_ngspice logs."""
     head, tail = deck.rsplit(".endc", 1)
-    text = run_ngspice(env, name, head + "rusage totiter tranpoints\n.endc" + tail)
-    counts = {}
-    for line in text.splitlines():
-        for key, label in (("Total iterations", "iterations"), ("Transient timepoints", "time points")):
-            if line.startswith(key):
-                counts[label] = line.split("=")[-1].strip()
-    log(f"{name}: " + ", ".join(f"{value} {label}" for label, value in counts.items()))
-    return text
+    return run_ngspice(env, name, head + "rusage totiter tranpoints\n.endc" + tail)
 
 
 def stand_ins(keep):

@@ -77,8 +77,6 @@ def main():
     # npn13G2 collectors see vcc with their tails off during the ramp, which the Vce bound of
     # a biased device does not cover, so only the sg13_lv figure is printed
     _, lv_max = read_limits(text)
-    counts = [line.strip() for line in text.splitlines() if line.startswith(("Total iterations", "Transient timepoints"))]
-    print("ramp: " + ", ".join(counts), file=sys.stderr)
     print(f"lv_max = {lv_max:.4g}")
 
 

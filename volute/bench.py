@@ -67,8 +67,18 @@ def run_ngspice(env, name, deck):
             raise BenchError(f"ngspice reported '{marker}' on {name}; see {log}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = used.ru_utime + used.ru_stime - cpu.ru_utime - cpu.ru_stime
-    print(f"{name}: {time.monotonic() - started:.0f} s, CPU {seconds:.0f} s", file=sys.stderr)
+    print(f"{name}: {time.monotonic() - started:.0f} s, CPU {seconds:.0f} s{solver_counts(text)}", file=sys.stderr)
     return text
+
+
+def solver_counts(text):
+    """The last solver counts that a deck's rusage lines printed, which do not move with the machine's load."""
+    counts = {}
+    for line in text.splitlines():
+        for key, label in (("Total iterations", "iterations"), ("Transient timepoints", "time points")):
+            if line.startswith(key):
+                counts[label] = line.split("=")[-1].strip()
+    return "".join(f", {value} {label}" for label, value in counts.items())
 
 
 # DEVICE LIMITS
