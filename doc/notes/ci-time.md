@@ -46,6 +46,18 @@ The cuts of this round, each measured by ngspice's own counts (time points and i
 
 The ramp bench's CPU fell as its counts did (375 to 184 s), but every other bench took as much CPU as in the fifth run or more. The jitter bench took 960 s where its counts predicted about 450 s from the fifth run's 662 s, and the fit 220 to 257 s a corner against 120 to 150 s with fewer points. Two causes were measured. The machine itself ran slower: the same quadrature deck, alone on the machine, took 89 s of CPU at 04:00 and 102 s at 06:53 on the same day. And the run was oversubscribed: the load average stayed near 11 on the eight cores while the three loop corners each ran two processes beside the other benches' eight, and the vco bench's run folders took 10.9 to 13.7 minutes against 6.6 to 8.5 in the fifth run. Counts, not CPU seconds, therefore decide whether a change cuts work, and the CPU figure of CI carries the machine's own state by up to 15 %.
 
+A seventh run, in a clean clone of commit 87e38bd (the tone reading moved into volute/measure.py and the solver counts logged by run_ngspice, no change to any deck's analyses), alone on the machine, passed (rc 0) with the same verdicts and figures as the sixth, all four faults caught, in 47 min 21 s of wall time and 17960 s of CPU (299 minutes), also over the budget.
+
+| Bench | CPU, s | Notes |
+|---|---|---|
+| loop | 8269 | 2753, 2537 and 2979 at tt, slow and fast; check runs 1255, 1119 and 1403; settle runs 813, 789 and 768; fit 227, 223 and 251; rail 258, 223 and 341 |
+| quad | 4352 | 33 runs |
+| vco | about 2075 | run folders' wall time |
+| jitter | 947 | |
+| model | about 727 | run folders' wall time |
+| pd, logic, ramp | about 318, 277 and 162 | run folders' wall time |
+| faults | about 887 | run folders' wall time |
+
 How much of that is load was measured on the whole transistor deck itself: the first 4 ns of the check run at tt (the deck of this CI run, cut to `tran 2p 4e-09 0 6e-12`) took 120.6 s of CPU alone on the machine, 112 to 146 s each (135 s on average) with four copies at once, and 171 to 181 s each (176 s) with eight, 1.12 and 1.46 times its time alone. Divided by 1.46, this run's 19484 s is about 13300 s (222 minutes) of work on an idle machine, so the work itself exceeds the budget, and at eight processes side by side it must fall to about 8200 s (137 minutes on an idle machine) to stay within 200 CPU minutes.
 
 The budget is not met, and with the present benches it cannot be met by shortening runs alone. The sum of the benches' work is set by four items that the specification fixes: the ten reference cycles of the check run on the whole transistor deck at three corners (1222 to 1583 s each here, 667 to 967 s on a lightly loaded machine), the 30 mismatch samples of the quadrature bench, the settle run to lock at three corners, and the model bench with its fault. The levers left are:
