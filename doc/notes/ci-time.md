@@ -1,5 +1,28 @@
 # CI time
 
+## Latest run
+
+The run below is `.ci/run` in a clean clone of commit d75f793, with an empty HOME and nothing else on the machine, timed by `/usr/bin/time -v`. It passed (rc 0) in 19 min 22 s of wall time and 6827 s of CPU (6771 s user, 56 s system), that is 114 CPU minutes against the budget of 200 and 19.4 minutes against the aim of 30. Its verdicts were the same as in the seventh run below: SIGNOFF OPEN for volute (27 of 37 rows passed, every failed row in signoff/pending, all three faults caught) and SIGNOFF PASS for vp_ring (with the layout fault caught).
+
+The decks, corners and samples are those of the seventh run (commit 87e38bd, 17960 s of CPU, also alone on its machine), which differs from d75f793 only in this note, so the whole difference of 2.6 times is the machine. Each session runs on a machine of its own, and the same bench moves with it: the loop bench at tt took 1066 s of CPU in this run against 2753 s in the seventh. On this machine the cost of running side by side is small. One copy of the quadrature bench at tt took 26.6 s of CPU alone, and 31.4, 34.3, 35.4 and 39.2 s on average with 4, 8, 12 and 16 copies at once.
+
+| Bench | CPU, s | Share | Notes |
+|---|---|---|---|
+| loop | 3264 | 48 % | 1066, 970 and 1228 at tt, slow and fast; check runs 535, 466 and 627; settle 303, 293 and 313; rail 85, 75 and 113; fit 67, 67 and 89; preset 40, 37 and 46; balance 36, 31 and 38 |
+| quad | 1594 | 23 % | 29, 62 and 43 at tt, slow and fast, and 1461 over the 30 samples at slow |
+| vco | about 690 | 10 % | run folders' wall time, 205, 208 and 277 s |
+| jitter | 330 | 5 % | 78, 137 and 115 |
+| model | about 280 | 4 % | run folders' wall time |
+| faults | about 270 | 4 % | run folders' wall time: lpf_short_resistor 144, obuf_q_tap 74 (CPU 100), logic_lock_wide 54 |
+| pd, logic, ramp | about 115, 110 and 65 | 4 % | run folders' wall time |
+| vp_ring (DRC, LVS, extraction, ring bench, layout fault), layout, tests | the rest | | pytest ran 296 tests in 6 s |
+
+The spec group of volute took 990 s of the wall time, and the loop bench at fast (890 s from its first file to its last) set its end. A 2-core machine of this speed would need about 57 minutes for the same work, within CI's 120.
+
+The budget holds on this machine with 86 CPU minutes to spare. On the machines of the fifth to seventh runs it did not (296 to 325 CPU minutes), and the figures below show how far the same work moves with the machine.
+
+## Earlier runs
+
 The figures below come from one run of `.ci/run` in a clean clone of commit a76c473 with an empty HOME, on the 8-core machine, timed by `/usr/bin/time -v`. The whole run took 27 min 10 s of wall time and 6961 s of CPU (6915 s user, 46 s system), that is 116 CPU minutes against the budget of 150 minutes then (200 now) and 27.2 minutes against the aim of 30. For its first 17 minutes the machine also ran the quadrature bench's mismatch samples (`make quad`, up to six ngspice processes), so these figures carry that load. On a 2-core machine the same work needs about 58 minutes of wall time at best, inside CI's 120 minutes.
 
 A second run of `.ci/run` in a clean clone of commit d25420c (the same circuits and benches, with notes, plots and pending reasons changed) on the same machine, with no other run of ours beside it, printed the same figures and verdicts and took 30 min 3 s of wall time and 8080 s of CPU (134.7 minutes). Its loop bench took 1789, 1621 and 2131 s of CPU at tt, slow and fast, against 1615, 1416 and 1896 s in the first run. The two runs differ by 16 % with nothing of ours beside the second, so the CPU time of these benches varies with the machine by that much, and the budget keeps about 15 minutes in reserve.
