@@ -55,7 +55,7 @@ jitter: layout
 
 # The logic through the stock OpenROAD flow, routed and timed at slow and fast (doc/notes/flow.md)
 flow:
-	signoff sim benches/flow.toml flow --corner tt
+	signoff sim signoff/volute.toml flow --corner tt
 
 # Generic synthesis of the logic, with its cell count
 synth:

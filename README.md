@@ -84,7 +84,7 @@ The drawn ring core and band bank (signoff/vp_ring.toml, CI run of commit a76c47
 | `make layout` | build/layout/vp_ring.gds, the drawn ring core and band bank (doc/notes/ring-layout.md) |
 | `make quad` | quadrature and duty after the trim search at three corners and over 30 mismatch samples at slow |
 | `make jitter` | the random-jitter estimate at three corners |
-| `make flow` | the logic through the stock OpenROAD flow, routed and timed at slow and fast, outside CI |
+| `make flow` | the logic through the stock OpenROAD flow, routed and timed at slow and fast, once (CI runs it at each corner of its rows) |
 | `make power` | the supply current of each block at one operating point at tt (doc/datasheet.md) |
 | `make plots` | doc/plots/*.png from the last runs |
 

@@ -272,7 +272,7 @@ Every row of signoff/volute.toml and signoff/vp_ring.toml with its figure at eac
 | logic_cases | at least 8 | 18 | | | logic | model and RTL |
 | calibration_failure | at least 1 | 1 | | | logic, unreachable case | model and RTL |
 | reset_unknowns | 0 | 0 | | | logic, reset test | RTL |
-| flow_drc, flow_antenna | 0 | 0, 0 | | | flow (`make flow`, outside CI), RTL of commit 4b328d6 | routed logic |
+| flow_drc, flow_antenna | 0 | 0, 0 | | | flow, RTL of commit 4b328d6 | routed logic |
 | setup_slow, hold_slow | at least 0 ns | | +0.292, +0.312 ns | | flow, slow Liberty with a 5 % derate | routed logic |
 | setup_fast, hold_fast | at least 0 ns | | | +1.348, +0.097 ns | flow, fast Liberty with a 5 % derate | routed logic |
 | loop_vce_max | at most 1.5 V | 1.39 V | 1.35 V | 1.43 V | loop, check run | extracted ring |
@@ -310,7 +310,6 @@ Every line of signoff/pending, in plain words. The lines named volute:spec:ROW a
 | pd_vce_max | With pd high every CML tail is off with its base held low while its collector rises towards vcc, so an npn13G2 sees 1.95 to 2.00 V from collector to emitter at every corner against the 1.5 V that the project holds to. The PDK rates only the open-base breakdown (1.6 V target), so the tails need a power-down path for their collectors, which is not built. |
 | jitter | The random-jitter estimate (benches/jitter.py, CI run of commit 48912fe) is 8.44, 8.65 and 10.02 ps rms at tt, slow and fast against 3 ps. The ring, the V-to-I and the bias through vbn each exceed the limit alone (doc/notes/jitter.md), and no design change has been tried yet. |
 | quadrature_mismatch | Over the 30 mismatch samples at slow the I-to-Q spacing error misses 3 degrees in 20 samples, worst 6.60 degrees, median 3.80 degrees. The duty trim leaves an I-to-Q skew with a standard deviation of 2.84 degrees, from the mismatch of ring stages 0 and 2 and of the two buffer paths (Nx=1 npn13G2), against 1.5 degrees at three standard deviations in the plan. An I-to-Q detector and a skew trim are not built. |
-| flow_drc, flow_antenna, setup_slow, hold_slow, setup_fast, hold_fast | The logic's flow (benches/flow.py) meets all six rows, but runs outside CI. signoff would run it once at each of the three corners, 11 to 12.5 CPU minutes each, most of it in the detailed router, which CI's 200 CPU minutes do not hold beside the loop and quadrature benches. |
 | crossings | Every block's shortest bench has run at the four crossings (doc/notes/crossings.md). Nine of the twelve blocks work at all four. At slow and −40 °C the counter counts ÷6 and ÷7 one clock long above 4.2 GHz (the loop needs up to 4.13 GHz) and a PFD reset-stack device reaches 1.365 V. With ff transistors and wcs passives the PFD receiver reaches 1.385 V, as at fast. With the passives against the transistors Kvco/f moves 16 to 18 % from 0.25/V, while bandwidth and phase margin hold. |
 | drift_125c | The logic bench's drift case fails and stays in as a listed miss. A loop calibrated at −40 °C with vctrl at 0.477 V must take up +5.02 % of drift on the way to 125 °C (200 us in the case), which needs 0.21 V of vctrl below it where the window gives 4.1 %, and the centring steps only one code per 160 us behind its 51 to 78 us filter. The loop then loses lock once and relocks through a band search. |
 | tt_full | The one whole transistor run to lock at tt acquired in about 160 ns and then stopped at 700 ns of 1.32 us with 'Timestep too small', so it printed no figure. |
