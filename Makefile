@@ -3,12 +3,18 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 
-.PHONY: check test layout quad power flow jitter signoff tt slow fast tt-full vco ramp model logic synth pd plots standin-loop crossings
+.PHONY: start check test layout quad power flow jitter signoff tt slow fast tt-full vco ramp model logic synth pd plots standin-loop crossings
 
 check: layout test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Cold start of the real-number model around the logic at tt, from the committed parameter set
+start:
+	mkdir -p build/start
+	iverilog -g2012 -s tb_cold -o build/start/tb_cold.vvp model/tb_cold.sv rtl/*.sv $(filter-out model/tb_%,$(wildcard model/*.sv))
+	vvp -n build/start/tb_cold.vvp +params=tests/cases/model_tt.params +n=32 +ready
 
 # The drawn ring core and band bank, build/layout/vp_ring.gds
 layout:
@@ -19,21 +25,21 @@ signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-tt slow fast:
+tt slow fast: layout
 	signoff sim signoff/volute.toml loop --corner $@
 
 # The whole transistor loop in one run, hours long
-tt-full:
+tt-full: layout
 	signoff sim benches/full.toml loop --corner tt
 
-vco:
+vco: layout
 	for corner in tt slow fast; do signoff sim signoff/volute.toml vco --corner $$corner; done
 
-ramp:
+ramp: layout
 	signoff sim signoff/volute.toml ramp --corner fast
 
 # Block measurements, fit and loop model at three corners
-model:
+model: layout
 	for corner in tt slow fast; do signoff sim signoff/volute.toml model --corner $$corner; done
 
 # Quadrature and duty after the trim search, three corners and 30 mismatch samples at slow
@@ -61,7 +67,7 @@ flow:
 synth:
 	yosys -q -p 'read_slang rtl/*.sv --top vp_logic; synth -top vp_logic; stat'
 
-pd:
+pd: layout
 	for corner in tt slow fast; do signoff sim signoff/volute.toml pd --corner $$corner; done
 
 # Loop closed on bench-only stand-ins of every block (no transistors)

@@ -27,6 +27,11 @@ module tb_cold;
     forever #(period / 2.0) ref_clk = ~ref_clk;
   end
 
+  // START-UP SEQUENCE
+  always @(pll.control.sequencer.state)
+    if (rst_n === 1'b1)
+      $display("state %-7s at %8.3f us, band %0d", pll.control.sequencer.state.name(), ($realtime - t_release) * 1e-3, band);
+
   initial begin
     if (!$value$plusargs("n=%d", n)) $fatal(1, "no +n=N given");
     if (n != 24 && n != 28 && n != 32) $fatal(1, "N must be 24, 28 or 32");
@@ -35,6 +40,7 @@ module tb_cold;
     #(5 * period);
     rst_n = 1'b1;
     t_release = $realtime;
+    $display("state %-7s at %8.3f us, band %0d", pll.control.sequencer.state.name(), 0.0, band);
 
     // A divide-ratio write just after release restarts the sequencer at once.
     if (n != 32) begin
@@ -53,6 +59,16 @@ module tb_cold;
     if (lock !== 1'b1) $fatal(1, "no lock within 100 us of reset release at N = %0d", n);
     if (pll.analog.assertion_failures > 0) $fatal(1, "%0d model assertions failed", pll.analog.assertion_failures);
     $display("cold_lock_us = %.3f", ($realtime - t_release) * 1e-3);
+
+    // With +ready the run goes on through the trims to ready
+    if ($test$plusargs("ready")) begin
+      fork
+        wait (ready === 1'b1);
+        #(100000.0);
+      join_any
+      if (ready !== 1'b1) $fatal(1, "no ready within 100 us of lock at N = %0d", n);
+      $display("ready_us = %.3f", ($realtime - t_release) * 1e-3);
+    end
     $finish;
   end
 endmodule
