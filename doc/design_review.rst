@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each fault below was shown with a concrete failing case. The table keeps the case, its severity, the fix and the test or run that covers it. Rows R1 to R10 come from the first review, S1 to S4 from a second reading of the fixed plan, and T1 to T7 from the review of the first transistor loop. D1 was found while the band search was designed, E1 and E2 on the extracted ring, and J1 by the random-jitter estimate. Where the covering test belongs to a part that is not built yet, the row says so and the part stands in signoff/pending.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each fault below was shown with a concrete failing case. The table keeps the case, its severity, the fix and the test or run that covers it. Rows R1 to R10 come from the first review, S1 to S4 from a second reading of the fixed plan, and T1 to T7 from the review of the first transistor loop. D1 was found while the band search was designed, E1 and E2 on the extracted ring, J1 by the random-jitter estimate, and V6 and V13 in the review of the drawn ring. Where the covering test belongs to a part that is not built yet, the row says so and the part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - None yet. The row stands in signoff/pending with the sources' figures.
      - jitter bench (benches/jitter.py, volute/jitter.py) at tt, slow and fast, with the figure of each source (doc/notes/jitter.md). tests/test_jitter.py holds the budget's known answers.
+   * - V6
+     - One 64-cycle window with the right count and no wide pulse set lock, and the sequencer moved on to trim and ready. A loop slipping by less than about 0.12 % passes single windows between its slips. With the pump off, the logic before the change reached ready at 10.54 us with the ring 0.1 % fast and at 13.28 us with it 0.1 % slow (logic bench cases below, model at tt).
+     - serious
+     - The lock detector reports settled after four good windows in a row, and the sequencer leaves LOCK for TRIM or READY only then. Lock itself still rises after one window. Ready comes about 2 us later (9.79 us against 7.69 us in the model cold start at tt).
+     - The logic bench's cases slip_fast and slip_slow (pump off, ring 0.1 % fast and slow, no ready within 30 us), which fail on the logic without the change. The fault tests/faults/logic_lock_wide.patch is still caught by pump_off, slip_fast and slip_slow.
+   * - V13
+     - With V6 fixed, a target just beyond the ring's reach (end band, window end) passes the band search, and the loop slips within four windows, so every loss of lock reran the band search for ever without cal_fail.
+     - moderate
+     - A second loss of lock before ready is reached again ends in FAIL with cal_fail.
+     - The logic bench's case out_of_reach: band 0 with Kvco/f 16 % low (as with ss transistors and bcs passives) passes the count, and the top of its window falls 0.05 % short. The logic without the change ran four band searches in 60 us without cal_fail, and with it cal_fail rises at 37.5 us after two.

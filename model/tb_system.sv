@@ -5,6 +5,7 @@ module tb_system;
   localparam real OFFSET_Q = -0.006;
   localparam real CASE_LIMIT_NS = 600000.0;
   localparam real CENTRING_BOUND_PS = 3.0;  // feedback offset move allowed for one centring step
+  localparam real REACH_SHORT = 0.0005;     // target beyond the ring's reach, out_of_reach case
 
   logic       ref_clk = 1'b0;
   logic       ref_running = 1'b1;
@@ -251,6 +252,47 @@ module tb_system;
     check(lock === 1'b0 && ready === 1'b0, "lock or ready with the pump off");
   endtask
 
+  // A ring a little off with the pump off slips slowly and passes single windows between slips.
+  task automatic slow_slip_case(input real error);
+    real target;
+    release_reset();
+    wait (hold === 1'b0);
+    target = 32.0 * pll.analog.f_ref;
+    pll.analog.set_pump(0);
+    pll.analog.set_offset((1.0 + pll.analog.offset) * target * (1.0 + error) / pll.analog.f_now - 1.0);
+    fork
+      begin : watch
+        forever begin
+          @(posedge ready);
+          check(0, $sformatf("ready at %.2f us with the pump off and the ring %+.2f %% off", $realtime * 1e-3,
+                             error * 100.0));
+        end
+      end
+      #(30000.0);
+    join_any
+    disable watch;
+    check(ready === 1'b0, "ready with the pump off");
+  endtask
+
+  // The fastest band with Kvco/f 16 % low, as with ss transistors and bcs passives, passes the band
+  // search's count, while the top of its window at mid DAC code falls 0.05 % short of the target.
+  task automatic out_of_reach_case();
+    real target, f_top;
+    bit reached;
+    target = 32.0 * pll.analog.f_ref;
+    pll.analog.band_k[0] = 0.84 * pll.analog.band_k[0];
+    f_top = pll.analog.band_f[0] * $exp(pll.analog.band_k[0] * (pll.analog.window_high - pll.analog.vmid));
+    pll.analog.set_scale((1.0 - REACH_SHORT) * target / f_top);
+    hold_rises = 0;
+    lock_drops = 0;
+    release_reset();
+    wait_for_status(3, 60.0, reached);
+    $display("info band %0d, %0d band searches and %0d lock drops, cal_fail %0d at %.2f us", band, hold_rises,
+             lock_drops, reached, $realtime * 1e-3);
+    check(reached, "cal_fail not raised within 60 us with the target just out of reach");
+    check(ready === 1'b0, "ready with the target out of reach");
+  endtask
+
   task automatic byp_after_cal_fail_case();
     bit reached;
     pll.analog.set_scale(0.6);
@@ -420,6 +462,9 @@ module tb_system;
         else if (case_name == "dead_ring") dead_ring_case();
         else if (case_name == "ref_stop") ref_stop_case();
         else if (case_name == "pump_off") pump_off_case();
+        else if (case_name == "slip_fast") slow_slip_case(0.001);
+        else if (case_name == "slip_slow") slow_slip_case(-0.001);
+        else if (case_name == "out_of_reach") out_of_reach_case();
         else if (case_name == "byp_after_cal_fail") byp_after_cal_fail_case();
         else if (case_name == "byp_relock") byp_relock_case();
         else if (case_name == "qen_start") mode_start_case(0, 0);

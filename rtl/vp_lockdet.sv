@@ -1,6 +1,7 @@
 // Lock and loss-of-lock detection over windows of reference cycles.
 module vp_lockdet #(
-  parameter int WINDOW = 64
+  parameter int WINDOW = 64,
+  parameter int SETTLE = 4         // good windows in a row before settled
 ) (
   input  logic clk,
   input  logic rst_n,
@@ -9,6 +10,7 @@ module vp_lockdet #(
   input  logic wide,             // asynchronous pulse from the PFD
   input  logic enable,           // loop closed
   output logic lock,
+  output logic settled,          // lock held over the last SETTLE windows
   output logic lost              // one cycle, lock dropped after two bad windows
 );
 
@@ -23,6 +25,7 @@ module vp_lockdet #(
   logic       wide_flag;
   logic       good;
   logic       bad_before;
+  logic [2:0] good_run;
 
   // WIDE CAPTURE
 
@@ -47,8 +50,9 @@ module vp_lockdet #(
 
   // WINDOW VERDICT
 
-  assign good = (count == 10'(WINDOW)) && !wide_flag && !wide_event;
-  assign lost = enable && count_done && !good && bad_before && lock;
+  assign good    = (count == 10'(WINDOW)) && !wide_flag && !wide_event;
+  assign lost    = enable && count_done && !good && bad_before && lock;
+  assign settled = lock && (good_run == 3'(SETTLE));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -56,6 +60,7 @@ module vp_lockdet #(
       wide_flag    <= 1'b0;
       lock         <= 1'b0;
       bad_before   <= 1'b0;
+      good_run     <= '0;
     end else begin
       wide_clear_n <= !wide_caught_sync;
 
@@ -63,9 +68,15 @@ module vp_lockdet #(
         wide_flag  <= 1'b0;
         lock       <= 1'b0;
         bad_before <= 1'b0;
+        good_run   <= '0;
       end else if (count_done) begin
         wide_flag  <= 1'b0;
         bad_before <= !good;
+        // A loop that slips slowly passes single windows between its slips
+        if (!good)
+          good_run <= '0;
+        else if (good_run != 3'(SETTLE))
+          good_run <= good_run + 3'd1;
         if (good)
           lock <= 1'b1;
         else if (bad_before)

@@ -62,6 +62,7 @@ module vp_logic #(
   logic [5:0] trim_code_q;
   logic       lock_enable;
   logic       lock_window;
+  logic       lock_settled;
   logic       lost;
   logic       ref_lost;
   logic       ref_lost_sync;
@@ -142,6 +143,7 @@ module vp_logic #(
     .band_done     (band_done),
     .band_fail     (band_fail),
     .lock          (lock_window),
+    .settled       (lock_settled),
     .lost          (lost),
     .trim_done     (trim_done),
     .trim_end_code (trim_end_code),
@@ -192,6 +194,7 @@ module vp_logic #(
     .wide        (wide),
     .enable      (lock_enable),
     .lock        (lock_window),
+    .settled     (lock_settled),
     .lost        (lost)
   );
 

@@ -20,6 +20,7 @@ module vp_seq #(
   input  logic band_done,
   input  logic band_fail,
   input  logic lock,
+  input  logic settled,           // four good windows in a row
   input  logic lost,
   input  logic trim_done,
   input  logic trim_end_code,
@@ -58,6 +59,7 @@ module vp_seq #(
   logic        trim_due_next;
   logic        trim_wanted;
   logic        calibrated;
+  logic        lost_before;       // lock lost once since the loop was last ready
   logic        reband;
   logic        needs_reference;
 
@@ -96,14 +98,20 @@ module vp_seq #(
           end
         CLOSE:   if (timer == 12'(CLOSE_CYCLES - 1)) next = LOCK;
         LOCK:
-          if (lock && trim_wanted)
+          if (lost && lost_before)
+            next = FAIL;
+          else if (lost)
+            next = BAND;
+          else if (settled && trim_wanted)
             next = TRIM;
-          else if (lock)
+          else if (settled)
             next = READY;
           else if (timer == 12'(LOCK_TIMEOUT - 1))
             next = FAIL;
         TRIM:
-          if (lost)
+          if (lost && lost_before)
+            next = FAIL;
+          else if (lost)
             next = BAND;
           else if (trim_done || byp)
             next = READY;
@@ -143,7 +151,7 @@ module vp_seq #(
   assign band_abort  = (state == BAND) && enter && !band_done;
   assign trim_start  = (state == TRIM) && (timer == 12'd0) && !enter;
   assign trim_abort  = (state == TRIM) && enter && !trim_done;
-  assign relock_set  = lost && ((state == TRIM) || (state == READY));
+  assign relock_set  = lost && ((state == LOCK) || (state == TRIM) || (state == READY));
 
   // STATE AND OUTPUTS
 
@@ -153,6 +161,7 @@ module vp_seq #(
       timer       <= '0;
       trim_due    <= 1'b1;
       calibrated  <= 1'b0;
+      lost_before <= 1'b0;
       pd          <= 1'b0;
       hold        <= 1'b1;
       freeze      <= 1'b0;
@@ -174,6 +183,13 @@ module vp_seq #(
       lock_enable <= (next == CLOSE) || (next == LOCK) || (next == TRIM) || (next == READY);
       q_force     <= (next == TRIM) ||
                      (trim_due_next && next != READY && next != FAIL && next != OFF);
+
+      // A second loss before ready ends the calibration, so a target just out of reach
+      // cannot cycle through band search for ever
+      if ((next == BIAS && enter) || next == READY)
+        lost_before <= 1'b0;
+      else if (relock_set)
+        lost_before <= 1'b1;
 
       // Calibration status
       if (next == BAND && enter)

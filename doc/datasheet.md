@@ -149,13 +149,13 @@ rst_n must stay low until both supplies are in range and the bandgap has settled
 | RING | 1 | its wait ends | 10 | 0.10 us |
 | BAND | 1 | the band search is done | 424 to 431, about 135 more for each band walked (696 at most) | 4.24 to 6.96 us |
 | CLOSE | 0 | its wait ends | 2 | 0.02 us |
-| LOCK | 0 | a good 64-cycle window, or LOCK_TIMEOUT (FAIL) | loop settling and one window, at most 2000 | |
+| LOCK | 0 | four good 64-cycle windows in a row (lock rises after the first), a second loss of lock before ready (FAIL), or LOCK_TIMEOUT (FAIL) | loop settling and four windows, at most 2000 | |
 | TRIM | 0 | the trim is done, or byp is set | 98 | 0.98 us |
 | READY | 0 | loss of lock, or a trim request | | |
 
 The band search runs under hold with vctrl at vmid. A five-step binary search from band 16 counts feedback edges over 16, 16, 32, 64 and 128 reference cycles, the neighbour band is counted over 128 cycles, and up to WALK = 2 further bands are counted when both lie on one side of the target. The trim searches the I and Q codes together from 32, MSB first, with 16 cycles a step. Manual mode takes 2 cycles in BAND and skips TRIM.
 
-Cold start to lock comes from the real-number model (model/tb_cold.sv, the real logic around the loop model) with the parameters that the model bench fitted at each corner, from reset release to the lock status bit. Ready follows lock after the trim, about 1 us later.
+Cold start to lock comes from the real-number model (model/tb_cold.sv, the real logic around the loop model) with the parameters that the model bench fitted at each corner, from reset release to the lock status bit. Ready needs four good windows in a row and then the trim, so it follows lock by about 3 us (`make start` at tt, N = 32, committed parameter set: lock at 6.70 us, ready at 9.79 us).
 
 | Corner | N = 24 | N = 28 | N = 32 | Limit (stretch) |
 |---|---|---|---|---|
@@ -167,7 +167,7 @@ Model figures, model bench in the CI run of commit 4b328d6, parameters fitted to
 
 Normal operation after READY:
 - The centring steps ctr by one code (0.25 % of frequency) when vctrl leaves 0.45 to 0.70 V, and then waits 160 us, so vctrl follows the die temperature while the band stays.
-- Loss of lock in TRIM or READY sets relock and loss of lock and reruns the band search under hold, so ready stays low for about 5 to 8 us while the outputs run off frequency.
+- Loss of lock in LOCK, TRIM or READY sets relock and loss of lock and reruns the band search under hold, so ready stays low for about 7 to 10 us while the outputs run off frequency. A second loss before ready comes again ends in FAIL with cal_fail, so a target just beyond the ring's reach, whose loop slips every few microseconds, cannot cycle through band search for ever.
 - A lost reference stops clk. ref_lost is set from the feedback clock after 8 edges, ready and lock drop and freeze is asserted through gates that do not need clk. When the reference returns, the loop recloses in its band after REFLOST (4 cycles) without a band search.
 
 ## Jitter transfer

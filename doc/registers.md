@@ -126,7 +126,7 @@ Step 3 goes beyond the five steps and the neighbour check, and WALK = 0 removes 
 
 ## Lock detection
 
-The lock detector counts feedback edges over back-to-back 64-cycle windows with its own gated counter. A window is good when the count is exactly 64 and no wide pulse was seen since the previous verdict. Lock is asserted after one good window and dropped after two bad windows in a row.
+The lock detector counts feedback edges over back-to-back 64-cycle windows with its own gated counter. A window is good when the count is exactly 64 and no wide pulse was seen since the previous verdict. Lock is asserted after one good window and dropped after two bad windows in a row. The sequencer moves on to TRIM or READY only when the last four windows were good (settled), because a loop that slips by less than about 0.12 % passes single windows between its slips. A loss of lock in LOCK, TRIM or READY reruns the band search, and a second loss before READY is reached again ends in FAIL with cal_fail (the logic bench's slip_fast, slip_slow and out_of_reach cases).
 
 The gate is launched on the falling edge of clk. In lock the feedback edges sit near the rising edges, so they sample the gate half a period away from its change and the count is exactly 64. A ring 0.5 % off frequency drifts by a third of a cycle a window and gives a count of 64 in most windows, so the wide flag is what keeps such a loop from reporting lock.
 
