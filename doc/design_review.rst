@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each fault below was shown with a concrete failing case. The table keeps the case, its severity, the fix and the test or run that covers it. Rows R1 to R10 come from the first review, S1 to S4 from a second reading of the fixed plan, and T1 to T7 from the review of the first transistor loop. D1 was found while the band search was designed, E1 and E2 on the extracted ring, J1 by the random-jitter estimate, and V6 and V13 in the review of the drawn ring. Where the covering test belongs to a part that is not built yet, the row says so and the part stands in signoff/pending.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each fault below was shown with a concrete failing case. The table keeps the case, its severity, the fix and the test or run that covers it. Rows R1 to R10 come from the first review, S1 to S4 from a second reading of the fixed plan, and T1 to T7 from the review of the first transistor loop. D1 was found while the band search was designed, E1 and E2 on the extracted ring, J1 by the random-jitter estimate, and V6, V7 and V13 in the review of the drawn ring. Where the covering test belongs to a part that is not built yet, the row says so and the part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - moderate
      - A second loss of lock before ready is reached again ends in FAIL with cal_fail.
      - The logic bench's case out_of_reach: band 0 with Kvco/f 16 % low (as with ss transistors and bcs passives) passes the count, and the top of its window falls 0.05 % short. The logic without the change ran four band searches in 60 us without cal_fail, and with it cal_fail rises at 37.5 us after two.
+   * - V7
+     - A missing reference edge left DN on until ref_lost froze the pump after 8 feedback edges, so the ref_stop case moved vctrl by 182 mV before freeze, and a gap of one to seven edges was never reported. In the model at tt, a one-edge or three-edge gap while ready or during the trim moved the filter's integrating capacitor by 144 to 153 mV.
+     - serious
+     - A catcher clocked by wide itself, enabled by lock, asserts freeze about 1 ns into a PFD pulse past the wide threshold and is cleared on a feedback edge once reference edges return. STATUS[7] records the event (write one to clear). A lock window in which it was set is not judged unless the one before was not judged either. ref_lost keeps its 8 edges.
+     - The logic bench's cases ref_stop (vctrl moves 2.3 mV before freeze, bound 30 mV), gap1_ready, gap3_ready, gap1_trim and gap3_trim (capacitor within 2.3 mV, no band search, no lock drop, STATUS[7] set and cleared), all of which fail on the logic without the change; tests/rtl/tb_logic.sv (reference_back, gap_clear, relock).

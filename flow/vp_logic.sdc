@@ -41,7 +41,7 @@ set_false_path -hold -from $level_inputs
 # clk, fb and wide are asynchronous to each other. Every crossing is bounded by one
 # feedback period, which keeps the bits of the Gray count and of the count value within
 # one cycle of the receiving clock, and has no hold check.
-foreach {launch capture} {clk fb  fb clk  wide clk  clk wide} {
+foreach {launch capture} {clk fb  fb clk  wide clk  clk wide  wide fb  fb wide} {
   set_max_delay 4.0 -ignore_clock_latency -from [get_clocks $launch] -to [get_clocks $capture]
   set_false_path -hold -from [get_clocks $launch] -to [get_clocks $capture]
 }

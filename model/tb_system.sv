@@ -217,6 +217,8 @@ module tb_system;
     check(freeze === 1'b1, "freeze not asserted 1 us into the stop");
     vctrl_stopped = pll.analog.v2;
     $display("info vctrl moved %.1f mV before freeze", (vctrl_stopped - vctrl_locked) * 1e3);
+    check(vctrl_stopped - vctrl_locked < 0.030 && vctrl_locked - vctrl_stopped < 0.030,
+          $sformatf("vctrl moved %.1f mV before freeze", (vctrl_stopped - vctrl_locked) * 1e3));
     check(lock === 1'b0 && ready === 1'b0, "lock or ready kept 1 us into the stop");
     check(reg_rdata[5] === 1'b1, "ref_lost not reported 1 us into the stop");
     #(4000.0);
@@ -250,6 +252,56 @@ module tb_system;
     join_any
     disable watch;
     check(lock === 1'b0 && ready === 1'b0, "lock or ready with the pump off");
+  endtask
+
+  // Rising reference edges left out after the next falling edge, with the phase kept.
+  task automatic skip_reference_edges(input int count);
+    @(negedge ref_clk);
+    ref_running = 1'b0;
+    #((count + 0.25) * period);
+    ref_running = 1'b1;
+  endtask
+
+  // A short reference gap while ready or during the trim: no band search, the event in STATUS[7].
+  // The filter's integrating capacitor holds the loop's state, so its voltage is watched.
+  task automatic gap_case(input int count, input bit during_trim);
+    real held, low, high;
+    bit reached;
+    release_reset();
+    if (during_trim) begin
+      wait (pll.control.sequencer.state == pll.control.sequencer.TRIM);
+      #(20 * period);
+    end else begin
+      wait_until_ready(40.0, reached);
+      check(reached, "not ready within 40 us before the gap");
+      #(100 * period);
+    end
+    check(reg_rdata[7] === 1'b0, "reference gap reported before the gap");
+    hold_rises = 0;
+    lock_drops = 0;
+    held = pll.analog.v1;
+    low = held;
+    high = held;
+    fork
+      skip_reference_edges(count);
+      repeat (4 * (count + 20)) begin
+        #(period / 4.0);
+        if (pll.analog.v1 < low) low = pll.analog.v1;
+        if (pll.analog.v1 > high) high = pll.analog.v1;
+      end
+    join
+    $display("info C1 voltage within %+.1f and %+.1f mV of its value before the gap",
+             (low - held) * 1e3, (high - held) * 1e3);
+    check(high - held < 0.030 && held - low < 0.030, "C1 voltage moved more than 30 mV over the gap");
+    wait_until_ready(40.0, reached);
+    check(reached, "not ready within 40 us of the gap");
+    #(500 * period);
+    check(hold_rises == 0, "band search after the reference gap");
+    check(lock_drops == 0, "lock dropped over the reference gap");
+    check(reg_rdata[7] === 1'b1, "reference gap not recorded in STATUS[7]");
+    check_locked(2'b10, "after the reference gap");
+    write_register(3'd6, 8'h80);
+    check(reg_rdata[7] === 1'b0, "STATUS[7] not cleared by writing one");
   endtask
 
   // A ring a little off with the pump off slips slowly and passes single windows between slips.
@@ -465,6 +517,10 @@ module tb_system;
         else if (case_name == "slip_fast") slow_slip_case(0.001);
         else if (case_name == "slip_slow") slow_slip_case(-0.001);
         else if (case_name == "out_of_reach") out_of_reach_case();
+        else if (case_name == "gap1_ready") gap_case(1, 0);
+        else if (case_name == "gap3_ready") gap_case(3, 0);
+        else if (case_name == "gap1_trim") gap_case(1, 1);
+        else if (case_name == "gap3_trim") gap_case(3, 1);
         else if (case_name == "byp_after_cal_fail") byp_after_cal_fail_case();
         else if (case_name == "byp_relock") byp_relock_case();
         else if (case_name == "qen_start") mode_start_case(0, 0);

@@ -9,6 +9,7 @@ module vp_lockdet #(
   input  logic fb_rst_n,
   input  logic wide,             // asynchronous pulse from the PFD
   input  logic enable,           // loop closed
+  input  logic gap,              // missed reference edge, synchronised
   output logic lock,
   output logic settled,          // lock held over the last SETTLE windows
   output logic lost              // one cycle, lock dropped after two bad windows
@@ -24,6 +25,9 @@ module vp_lockdet #(
   logic       wide_event;
   logic       wide_flag;
   logic       good;
+  logic       gap_flag;
+  logic       void_before;       // the last window was not judged
+  logic       judged;
   logic       bad_before;
   logic [2:0] good_run;
 
@@ -51,13 +55,18 @@ module vp_lockdet #(
   // WINDOW VERDICT
 
   assign good    = (count == 10'(WINDOW)) && !wide_flag && !wide_event;
-  assign lost    = enable && count_done && !good && bad_before && lock;
+  // A window with a missed reference edge is not judged, unless the one before was
+  // not judged either, so a loop that keeps raising wide still loses lock
+  assign judged  = !gap_flag || void_before;
+  assign lost    = enable && count_done && !good && judged && bad_before && lock;
   assign settled = lock && (good_run == 3'(SETTLE));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       wide_clear_n <= 1'b0;
       wide_flag    <= 1'b0;
+      gap_flag     <= 1'b0;
+      void_before  <= 1'b0;
       lock         <= 1'b0;
       bad_before   <= 1'b0;
       good_run     <= '0;
@@ -65,24 +74,31 @@ module vp_lockdet #(
       wide_clear_n <= !wide_caught_sync;
 
       if (!enable) begin
-        wide_flag  <= 1'b0;
-        lock       <= 1'b0;
-        bad_before <= 1'b0;
-        good_run   <= '0;
+        wide_flag   <= 1'b0;
+        gap_flag    <= 1'b0;
+        void_before <= 1'b0;
+        lock        <= 1'b0;
+        bad_before  <= 1'b0;
+        good_run    <= '0;
       end else if (count_done) begin
-        wide_flag  <= 1'b0;
-        bad_before <= !good;
+        wide_flag   <= 1'b0;
+        gap_flag    <= gap;
+        void_before <= !judged;
+        if (judged) begin
+          bad_before <= !good;
+          if (good)
+            lock <= 1'b1;
+          else if (bad_before)
+            lock <= 1'b0;
+        end
         // A loop that slips slowly passes single windows between its slips
-        if (!good)
+        if (!good || gap_flag)
           good_run <= '0;
         else if (good_run != 3'(SETTLE))
           good_run <= good_run + 3'd1;
-        if (good)
-          lock <= 1'b1;
-        else if (bad_before)
-          lock <= 1'b0;
       end else begin
         wide_flag <= wide_flag | wide_event;
+        gap_flag  <= gap_flag | gap;
       end
     end
 

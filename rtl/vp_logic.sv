@@ -67,6 +67,8 @@ module vp_logic #(
   logic       ref_lost;
   logic       ref_lost_sync;
   logic       ref_gone;
+  logic       gap;
+  logic       gap_sync;
   logic       seq_freeze;
   logic       seq_ready;
   logic       q_force;
@@ -124,7 +126,8 @@ module vp_logic #(
     .trimq        (trimq),
     .ctr          (ctr),
     .status       ({ref_lost, trim_fail, cal_fail, loss, lock, ready}),
-    .relock_set   (relock_set)
+    .relock_set   (relock_set),
+    .gap_set      (gap_sync)
   );
 
   // SEQUENCER
@@ -193,6 +196,7 @@ module vp_logic #(
     .fb_rst_n    (fb_rst_n),
     .wide        (wide),
     .enable      (lock_enable),
+    .gap         (gap_sync),
     .lock        (lock_window),
     .settled     (lock_settled),
     .lost        (lost)
@@ -205,8 +209,12 @@ module vp_logic #(
     .rst_n         (clk_rst_n),
     .fb            (fb),
     .fb_rst_n      (fb_rst_n),
+    .wide          (wide),
+    .locked        (lock_window),
     .ref_lost      (ref_lost),
-    .ref_lost_sync (ref_lost_sync)
+    .ref_lost_sync (ref_lost_sync),
+    .gap           (gap),
+    .gap_sync      (gap_sync)
   );
 
   // DUTY TRIM
@@ -243,7 +251,7 @@ module vp_logic #(
   assign ref_gone = ref_lost || ref_lost_sync;
   assign lock     = lock_window && !ref_gone;
   assign ready    = seq_ready && !ref_gone;
-  assign freeze   = seq_freeze || ref_lost;
+  assign freeze   = seq_freeze || ref_lost || gap;
 
   assign trimi = manual ? trimi_manual : trim_code_i;
   assign trimq = manual ? trimq_manual : trim_code_q;

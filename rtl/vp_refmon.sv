@@ -6,8 +6,12 @@ module vp_refmon #(
   input  logic rst_n,
   input  logic fb,
   input  logic fb_rst_n,
+  input  logic wide,             // PFD flag, asynchronous
+  input  logic locked,           // lock, reference domain
   output logic ref_lost,         // feedback domain
-  output logic ref_lost_sync     // reference domain, also the acknowledge
+  output logic ref_lost_sync,    // reference domain, also the acknowledge
+  output logic gap,              // a PFD pulse past the wide threshold while locked
+  output logic gap_sync          // reference domain
 );
 
   logic [3:0] binary;
@@ -17,6 +21,10 @@ module vp_refmon #(
   logic       ref_edge;
   logic [3:0] missing;
   logic       ack;
+  logic       locked_fb;
+  logic       gap_fb;
+  logic       gap_ack;
+  logic       gap_clear_n;
 
   // REFERENCE PHASE
 
@@ -62,6 +70,52 @@ module vp_refmon #(
       else if (ref_edge && ack)
         ref_lost <= 1'b0;
     end
+
+  // MISSED EDGE
+
+  // While locked, a PFD pulse longer than the wide threshold means that an edge is
+  // missing, so the catcher is clocked by wide itself and stops the pump about 1 ns
+  // into the pulse. It is cleared on a feedback edge once reference edges have
+  // returned and the reference domain has seen the event.
+  vp_sync lock_sync (
+    .clk   (fb),
+    .rst_n (fb_rst_n),
+    .d     (locked),
+    .q     (locked_fb)
+  );
+
+  always_ff @(posedge wide or negedge gap_clear_n)
+    if (!gap_clear_n)
+      gap <= 1'b0;
+    else
+      gap <= locked_fb;
+
+  vp_sync gap_to_fb (
+    .clk   (fb),
+    .rst_n (fb_rst_n),
+    .d     (gap),
+    .q     (gap_fb)
+  );
+
+  vp_sync gap_to_ref (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .d     (gap),
+    .q     (gap_sync)
+  );
+
+  vp_sync gap_ack_sync (
+    .clk   (fb),
+    .rst_n (fb_rst_n),
+    .d     (gap_sync),
+    .q     (gap_ack)
+  );
+
+  always_ff @(posedge fb or negedge fb_rst_n)
+    if (!fb_rst_n)
+      gap_clear_n <= 1'b0;
+    else
+      gap_clear_n <= !(gap_fb && gap_ack && ref_edge);
 
   // HANDSHAKE
 

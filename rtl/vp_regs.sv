@@ -29,7 +29,8 @@ module vp_regs (
   input  logic [5:0] trimq,
   input  logic [5:0] ctr,
   input  logic [5:0] status,         // ref_lost, trim_fail, cal_fail, loss of lock, lock, ready
-  input  logic       relock_set
+  input  logic       relock_set,
+  input  logic       gap_set         // a reference edge missed while locked
 );
 
   localparam logic [2:0] CTRL   = 3'd0;
@@ -41,6 +42,7 @@ module vp_regs (
   localparam logic [2:0] STATUS = 3'd6;
 
   logic relock;
+  logic ref_gap;
   logic write_ctrl;
 
   assign write_ctrl = reg_write && (reg_addr == CTRL);
@@ -94,6 +96,16 @@ module vp_regs (
     else if (reg_write && reg_addr == STATUS && reg_wdata[6])
       relock <= 1'b0;
 
+  // STICKY REFERENCE GAP
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      ref_gap <= 1'b0;
+    else if (gap_set)
+      ref_gap <= 1'b1;
+    else if (reg_write && reg_addr == STATUS && reg_wdata[7])
+      ref_gap <= 1'b0;
+
   // READ
 
   always_comb
@@ -104,7 +116,7 @@ module vp_regs (
       TRIMI:   reg_rdata = {2'b00, trimi};
       TRIMQ:   reg_rdata = {2'b00, trimq};
       CTR:     reg_rdata = {2'b00, ctr};
-      STATUS:  reg_rdata = {1'b0, relock, status};
+      STATUS:  reg_rdata = {ref_gap, relock, status};
       default: reg_rdata = 8'h00;
     endcase
 

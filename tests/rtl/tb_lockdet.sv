@@ -75,6 +75,7 @@ module tb_lockdet;
     .fb_rst_n    (fb_rst_n),
     .wide        (wide),
     .enable      (enable),
+    .gap         (1'b0),
     .lock        (lock),
     .lost        (lost)
   );

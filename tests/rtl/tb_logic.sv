@@ -286,8 +286,11 @@ module tb_logic;
     clk_running = 1'b1;
     wait_ready(2000, cycles);
     read(3'd6, status);
-    report("reference_back", ready && lock && band == band_before && band_searches == searches && !freeze && status == 8'h03,
+    report("reference_back", ready && lock && band == band_before && band_searches == searches && !freeze && status == 8'h83,
            $sformatf("ready %0d band %0d searches %0d status %h", ready, band, band_searches - searches, status));
+    write(3'd6, 8'h80);
+    read(3'd6, status);
+    report("gap_clear", status == 8'h03, $sformatf("status %h", status));
 
     // Loss of lock reruns the band search
     searches    = band_searches;
@@ -298,8 +301,9 @@ module tb_logic;
     report("loss_of_lock", !ready && !lock && status[2] && status[6], $sformatf("status %h", status));
     wait_ready(2000, cycles);
     read(3'd6, status);
-    report("relock", ready && band_searches == searches + 1 && status == 8'h43, $sformatf("status %h", status));
-    write(3'd6, 8'h40);
+    // The disturbance also raised wide while locked, which STATUS[7] records
+    report("relock", ready && band_searches == searches + 1 && status == 8'hc3, $sformatf("status %h", status));
+    write(3'd6, 8'hc0);
     read(3'd6, status);
     report("relock_clear", status == 8'h03, $sformatf("status %h", status));
 

@@ -51,7 +51,7 @@ Figures from the benches of signoff/volute.toml at the corners of signoff/volute
 
 The logic bench (`signoff sim signoff/volute.toml logic`, RTL and model in Icarus, no corner) runs 18 cases with 0 failures and one listed miss (the drift case, tests/cases/logic_misses.txt), raises cal_fail in the unreachable case, and leaves no output unknown after reset. Every figure above is from the CI run of commit 48912fe (`.ci/run` in a clean clone with an empty HOME, doc/notes/ci-time.md).
 
-The routed logic (`make flow`, RTL of commit 4b328d6) has no routing or antenna violation, and its worst setup and hold slack with a 5 % derate is +0.292 and +0.312 ns at slow and +1.348 and +0.097 ns at fast (doc/notes/flow.md).
+The routed logic (`signoff sim signoff/volute.toml flow --corner tt --out build/runs/flow_v7`, RTL with the missed-edge catcher) has no routing or antenna violation, and its worst setup and hold slack with a 5 % derate is +0.577 and +0.338 ns at slow and +1.446 and +0.110 ns at fast (doc/notes/flow.md).
 
 The loop figures come from the two runs of benches/loop.py (doc/notes/loop-bench.md). Lock, lock time, static phase error and spur are from the settle run, in which the bias, PFD, pump, filter and monitor are transistors and the oscillator and dividers are a model fitted at the same corner, driving fb through a copy of the counter's output stage. The count, the correction sign, the power and the device limits are from the check run, the whole transistor deck from the preset, which holds the reference low until the first feedback edge that the PFD acts on and then runs ten reference cycles with the reference 0.2 ns late. balance_ps is the zero-charge offset of PFD and pump with vctrl held, printed beside the static phase error. The one whole transistor run to lock at tt (`make tt-full`, first loop's netlist) acquired in about 160 ns and stopped at 700 ns with 'timestep too small' (doc/notes/tt-full.md).
 

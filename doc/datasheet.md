@@ -123,18 +123,19 @@ The register port runs on clk. reg_rdata follows reg_addr combinationally, and a
 | 3 | TRIMI | rw | [5:0] I trim in use on read, manual code on write, a higher code raises the duty | 32 |
 | 4 | TRIMQ | rw | [5:0] Q trim, as TRIMI | 32 |
 | 5 | CTR | r | [5:0] centring code in use | 32 |
-| 6 | STATUS | r, bit 6 write-one-to-clear | [0] ready, [1] lock, [2] loss of lock, [3] cal_fail, [4] trim_fail, [5] ref_lost, [6] relock | 0 |
+| 6 | STATUS | r, bits 6 and 7 write-one-to-clear | [0] ready, [1] lock, [2] loss of lock, [3] cal_fail, [4] trim_fail, [5] ref_lost, [6] relock, [7] gap | 0 |
 | 7 | reserved | r | reads 0 | 0 |
 
 | Status bit | Set | Cleared |
 |---|---|---|
 | ready | on entering READY | on leaving READY, and at once by ref_lost |
 | lock | by a good 64-cycle window (count exactly 64, no wide pulse) | after two bad windows in a row, when the loop opens, and at once by ref_lost |
-| loss of lock | when lock is lost in TRIM or READY | when lock returns, or at a restart |
+| loss of lock | when lock is lost in LOCK, TRIM or READY | when lock returns, or at a restart |
 | cal_fail | on entering FAIL (band out of reach, dead ring or lock timeout) | when a restart or a band search begins |
 | trim_fail | when a trim ends with a code at 0 or 63 | when a trim ends inside the range, or at a restart |
 | ref_lost | after 8 feedback edges with no reference edge | once the reference is back and the reference domain has seen the flag |
-| relock | when lock is lost in TRIM or READY | by writing 1 to bit 6 (a new loss in the same cycle wins) |
+| relock | when lock is lost in LOCK, TRIM or READY | by writing 1 to bit 6 (a new loss in the same cycle wins) |
+| gap | when a PFD pulse past the wide threshold while locked froze the pump (a missed reference or feedback edge, or a frequency jump that also drops lock) | by writing 1 to bit 7 (a new event in the same cycle wins) |
 
 A CTRL write that leaves div and manual unchanged does not restart the sequencer. The full description of the logic, its clock domains and its testbenches is in doc/registers.md.
 
@@ -168,7 +169,7 @@ Model figures, model bench in the CI run of commit 4b328d6, parameters fitted to
 Normal operation after READY:
 - The centring steps ctr by one code (0.25 % of frequency) when vctrl leaves 0.45 to 0.70 V, and then waits 160 us, so vctrl follows the die temperature while the band stays.
 - Loss of lock in LOCK, TRIM or READY sets relock and loss of lock and reruns the band search under hold, so ready stays low for about 7 to 10 us while the outputs run off frequency. A second loss before ready comes again ends in FAIL with cal_fail, so a target just beyond the ring's reach, whose loop slips every few microseconds, cannot cycle through band search for ever.
-- A lost reference stops clk. ref_lost is set from the feedback clock after 8 edges, ready and lock drop and freeze is asserted through gates that do not need clk. When the reference returns, the loop recloses in its band after REFLOST (4 cycles) without a band search.
+- A missed reference edge while locked freezes the pump about 1 ns into the PFD's long pulse, and STATUS[7] records the event. A lost reference stops clk. ref_lost is set from the feedback clock after 8 edges, ready and lock drop and freeze is asserted through gates that do not need clk. When the reference returns, the loop recloses in its band after REFLOST (4 cycles) without a band search.
 
 ## Jitter transfer
 
@@ -272,9 +273,9 @@ Every row of signoff/volute.toml and signoff/vp_ring.toml with its figure at eac
 | logic_cases | at least 8 | 18 | | | logic | model and RTL |
 | calibration_failure | at least 1 | 1 | | | logic, unreachable case | model and RTL |
 | reset_unknowns | 0 | 0 | | | logic, reset test | RTL |
-| flow_drc, flow_antenna | 0 | 0, 0 | | | flow, RTL of commit 4b328d6 | routed logic |
-| setup_slow, hold_slow | at least 0 ns | | +0.292, +0.312 ns | | flow, slow Liberty with a 5 % derate | routed logic |
-| setup_fast, hold_fast | at least 0 ns | | | +1.348, +0.097 ns | flow, fast Liberty with a 5 % derate | routed logic |
+| flow_drc, flow_antenna | 0 | 0, 0 | | | flow (run build/runs/flow_v7, RTL with the missed-edge catcher) | routed logic |
+| setup_slow, hold_slow | at least 0 ns | | +0.577, +0.338 ns | | flow, slow Liberty with a 5 % derate | routed logic |
+| setup_fast, hold_fast | at least 0 ns | | | +1.446, +0.110 ns | flow, fast Liberty with a 5 % derate | routed logic |
 | loop_vce_max | at most 1.5 V | 1.39 V | 1.35 V | 1.43 V | loop, check run | extracted ring |
 | loop_lv_max | at most 1.3 V | 1.306 V (missed) | 1.237 V | 1.369 V (missed) | loop, check run | extracted ring |
 | vco_vce_max | at most 1.5 V | 1.33 V | 1.21 V | 1.42 V | vco | extracted ring |
@@ -317,7 +318,6 @@ Every line of signoff/pending, in plain words. The lines named volute:spec:ROW a
 | pump_mismatch | The pump's UP to DN mismatch reaches 9.1 % at the window ends at fast against the plan's 3 %. At the locked vctrl it is 1.0 % at tt, 0.4 % at slow and 2.6 % at fast. |
 | pfd_reset_width | The reset pulse at the pump lasts about 200 ps at tt, 250 to 260 ps at slow and 170 ps at fast, above the plan's 120 to 200 ps at slow. A shorter pulse leaves the pump's internal nodes unsettled and raises the charge gain again. |
 | pump_charge_gain | The PFD was rebuilt, and the model now follows the transistor step response within about 2 % at every corner. CI does not read the held-vctrl charge gain itself. |
-| ref_stop_droop | When the reference stops, DN stays on for the 8 feedback edges before freeze and pulls vctrl down by about 175 mV in the model. The loop still recloses in its band (logic case ref_stop passes). |
 | bias_saturation | The V-to-I's sink device (Vbc +0.46 V at tt, +0.53 V at fast) and the output buffer's tails still sit in saturation, and the output buffer's own benches were not rerun after its trim reference was resized. |
 | pfd_vctrl_slope | The zero-charge offset of PFD and pump moves by about 110 ps/V with vctrl, because the pump's switch thresholds follow vctrl. Over the monitor window (0.45 to 0.70 V) it runs from about −10 to +18 ps at tt, −24 to +6 ps at slow and −1 to +28 ps at fast, so a lock near the window's top at fast would miss the 25 ps static phase error. The loop bench reads the row at the lock point of its band search. |
 | pd_exit_bias_wait | After pd falls the bias settles within 1 % in 1.30 to 1.55 us, but the sequencer waits 1.0 us (BIAS and RING) before the band search counts. No run has checked the band chosen after a power-down exit. |

@@ -52,7 +52,7 @@ reg_rdata is combinational on reg_addr, and a write is taken on the clk edge whe
 | 3 | TRIMI | rw | [5:0] I trim in use on read, manual code on write | 32 |
 | 4 | TRIMQ | rw | [5:0] Q trim in use on read, manual code on write | 32 |
 | 5 | CTR | r | [5:0] centring code in use | 32 |
-| 6 | STATUS | r, bit 6 write-one-to-clear | [0] ready, [1] lock, [2] loss of lock, [3] cal_fail, [4] trim_fail, [5] ref_lost, [6] relock | 0 |
+| 6 | STATUS | r, bits 6 and 7 write-one-to-clear | [0] ready, [1] lock, [2] loss of lock, [3] cal_fail, [4] trim_fail, [5] ref_lost, [6] relock, [7] gap | 0 |
 | 7 | reserved | r | reads 0 | 0 |
 
 Writes act as follows:
@@ -68,11 +68,12 @@ Writes act as follows:
 |---|---|---|
 | ready | on entering READY | on leaving READY, and at once by ref_lost |
 | lock | by a good 64-cycle window | after two bad windows in a row, when the loop opens, and at once by ref_lost |
-| loss of lock | when lock is lost in TRIM or READY | when lock returns, or at a restart |
+| loss of lock | when lock is lost in LOCK, TRIM or READY | when lock returns, or at a restart |
 | cal_fail | on entering FAIL | when a restart or a band search begins |
 | trim_fail | when a trim ends with a code at 0 or 63 | when a trim ends inside the range, or at a restart |
 | ref_lost | after 8 feedback edges with no reference edge | once the reference is back and the reference domain has seen the flag |
-| relock | when lock is lost in TRIM or READY | by writing 1 to bit 6 (a new loss in the same cycle wins) |
+| relock | when lock is lost in LOCK, TRIM or READY | by writing 1 to bit 6 (a new loss in the same cycle wins) |
+| gap | when a PFD pulse past the wide threshold while locked froze the pump (a missed reference or feedback edge, or a frequency jump that also drops lock) | by writing 1 to bit 7 (a new event in the same cycle wins) |
 
 ## Sequencer
 
@@ -85,7 +86,7 @@ The sequencer leaves reset in BIAS with hold asserted and the band at 16. hold a
 | RING | 1 | 0 | off | the ring has started | 10 |
 | BAND | 1 | 0 | off | the band search is done | 424 to 431, about 135 more for each band walked (at most 696), about 290 when it ends at band 31 with no neighbour, 783 for a dead ring, 2 in manual mode |
 | CLOSE | 0 | 0 | on | the loop is released | 2 |
-| LOCK | 0 | 0 | on | lock, or the timeout (FAIL) | loop settling and one window, at most LOCK_TIMEOUT |
+| LOCK | 0 | 0 | on | four good windows in a row, a loss of lock (BAND, or FAIL for a second loss before READY), or the timeout (FAIL) | loop settling and four windows, at most LOCK_TIMEOUT |
 | TRIM | 0 | 0 | on | the trim is done, or byp is set | 98 |
 | READY | 0 | 0 | on | loss of lock, or a trim request | |
 | REFLOST | 0 | 1 | off | the reference is back | 4, entered 3 cycles after the reference returns |
@@ -134,6 +135,8 @@ A wide pulse of about 1 ns sets a catcher flop clocked by wide. The reference do
 
 ## Reference monitor
 
+A missed edge while locked is caught sooner. A PFD pulse that passes the wide threshold (about 1 ns) while lock is set clocks a catcher flop on wide itself, whose output asserts freeze through a gate, so the pump stops about 1 ns into the pulse instead of draining vctrl for the 8 edges that ref_lost needs. The catcher is cleared on a feedback edge once the Gray count shows reference edges again and the reference domain has seen the event, which it records in STATUS[7]. A lock window in which the catcher was set is not judged, unless the window before it was not judged either, so a one-edge or three-edge gap neither drops lock nor reruns the band search, while a loop that keeps raising wide (a frequency jump) still loses lock after a few windows. The logic bench's cases ref_stop (vctrl moves 2.3 mV before freeze, at most 30 mV), gap1_ready, gap3_ready, gap1_trim and gap3_trim (the filter's integrating capacitor moves at most 2.3 mV, no band search, STATUS[7] set and cleared by writing one) cover it; before the change the same cases moved vctrl by 182 mV before freeze and the capacitor by 144 to 153 mV.
+
 The reference domain keeps a 4-bit Gray count on the falling edge of clk, which the feedback domain synchronises. Eight feedback edges with no change of the count set ref_lost. The flag is synchronised back to the reference domain, whose synchronised copy serves as the acknowledge. ref_lost clears only when the feedback domain sees the reference again and the acknowledge is high, so the sequencer sees an outage although clk was stopped during it.
 
 The feedback domain is held in reset while pd is set, so no flag is left behind when the ring stops.
@@ -155,6 +158,8 @@ After lock, the centring code ctr steps by one whenever the vctrl monitor flags 
 | count value | fb | clk | read one clk cycle or more after its last change (quasi-static) |
 | reference Gray count | clk, falling edge | fb | two flops per bit, one bit changes a cycle |
 | ref_lost | fb | clk | two flops, and the copy returns as the acknowledge |
+| gap | wide | fb and clk | two flops each, and the clk copy returns as the acknowledge |
+| lock | clk | fb | two flops, as the catcher's enable |
 | wide | wide pulse | clk | catcher flop cleared from clk, two flops |
 | vlow, vhigh, dutyi, dutyq | analog levels | clk | two flops |
 | rst_n | pad | clk and fb | asynchronous assertion, synchronised release |

@@ -88,6 +88,8 @@ From `python3 benches/flow.py` (run folder build/flow, RTL as in commit 4b328d6)
 
 `signoff sim` on a copy of signoff/volute.toml with the flow bench entry added printed the same six figures from its slow run, with cpu_s 643 and wall_s 714. Without `--corner` it starts a no_corners bench at tt, slow and fast side by side, so the other two runs were stopped to keep the flow on one core. A single run needs `--corner tt`.
 
+After the missed-edge catcher was added to vp_refmon (a flop clocked by wide, with the wide-to-fb and fb-to-wide crossings added to the bounded pairs of flow/vp_logic.sdc), `signoff sim signoff/volute.toml flow --corner tt --out build/runs/flow_v7` gave 0 routing and 0 antenna violations, setup and hold slack +0.577 and +0.338 ns at slow and +1.446 and +0.110 ns at fast, 2000 cells and 54.6 % utilisation, in 280 s of CPU.
+
 The bench is part of signoff/volute.toml and runs in CI. signoff starts a bench without corners once at each of the three corners of its rows, as it does the logic bench, so CI runs three identical flows. Each took 4 min 19 s of wall time and 250 s of CPU in `signoff sim signoff/volute.toml flow --corner tt --out build/runs/flow_tt` on the machine of the CI run of commit d75f793 (doc/notes/ci-time.md), with six simulations beside it, and printed the figures above. On the slower machine of the runs above it took 11 to 12.5 CPU minutes, which is why it stood outside CI for a time. `make flow` runs it once.
 
 The worst setup path at both corners is the bound from ref_lost (fb) through the read multiplexer to reg_rdata[1], with 2.0 ns left after the output delay. Inside the domains the slow corner leaves 1.32 ns in fb (count_fb at 250 MHz) and 4.0 ns in clk (reg_addr through the read multiplexer to reg_rdata). The worst hold path at fast is the wide synchroniser's return to the catcher's clear flop (clk to clk). The flow added 22 hold buffers after the tree and found no setup or hold violation after global routing. The clock tree of clk has 259 sinks under 35 leaf buffers, two to three buffers deep, and that of fb has 48 sinks, two buffers deep.

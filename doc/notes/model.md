@@ -123,7 +123,7 @@ The trim ends at codes 26 and 35 for the +0.9 % and −0.6 % offsets in every st
 | model_fast | 6.73 | 6.72 | 6.68 |
 
 ### Reference stop
-When the reference stops, the last feedback edge sets DN and nothing resets it until freeze is asserted eight feedback edges later. The pump pulls vctrl down by about 175 mV in those 80 ns. The loop recloses in its band when the reference returns, so the case passes, but the loop does not keep vctrl at its locked value as the plan assumes.
+When the reference stops, the last feedback edge sets DN and nothing resets it until the reference returns. Before the missed-edge catcher (doc/registers.md, Reference monitor) the pump pulled vctrl down by about 180 mV in the 80 ns before ref_lost asserted freeze. The catcher is clocked by wide and freezes the pump about 1 ns into the pulse, and the ref_stop case now reads a move of 2.3 mV against its bound of 30 mV.
 
 ### Drift case (listed miss)
 Calibrated in band 7 with vctrl at 0.477 V, the loop must take up 5.02 % of drift, while the window below vctrl gives 0.2337 · 0.177 V = 4.1 %. The centring adds one code (0.25 %) only every 16000 reference cycles (160 us), so it adds one code within the 200 us, and vctrl runs out of the window. Lock drops and band search runs again.
