@@ -36,6 +36,7 @@ START_SPAN = 1e-9
 SLICE = 20e-9
 PUMP_CODE = RESET_CODE   # the ICP register's reset value, which the sequencer applies
 CHECK_CYCLES = 10
+SPUR_TREND = 5        # degree of the settling taken out of the check run's spur fit
 REFERENCE_EDGE = 100e-12
 
 BLOCKS = ["vp_bias", "vp_pfd", "vp_cp", "vp_lpf", "vp_vmon", "vp_vi", "vp_ring",
@@ -716,7 +717,12 @@ def check_run(env, controls, vctrl, complete=True):
     vctrl_start = float(np.interp(ref[0], t, data["v(x1.vctrl)"]))
     vctrl_end = float(np.interp(ref[-1], t, data["v(x1.vctrl)"]))
     corrects = vctrl_end < vctrl_start and abs(offsets[-1]) < abs(offsets[0])
+
+    # Reference spur on the whole transistor deck, over the second half of the run, where the
+    # pump's pulses have shrunk; the settling still left is taken out by the fit's trend
+    tail = output[(output >= ref[-1 - CHECK_CYCLES // 2]) & (output <= ref[-1])]
     return {
+        "spur_check_dbc": measure.spur_dbc(tail, F_REF, trend=SPUR_TREND),
         "vce_max": vce_max,
         "lv_max": lv_max,
         "first_edge_ns": first_edge * 1e9,
@@ -920,6 +926,9 @@ def main():
             settled, two_run_cpu = two_run.result()
         results.update(settled)
         results.update(checked)
+        # The row reads the worse of the settle run's ripple figure and the whole deck's edges
+        results["spur_settle_dbc"] = settled["spur_dbc"]
+        results["spur_dbc"] = max(settled["spur_dbc"], checked["spur_check_dbc"])
         results["locked"] = int(settled["locked"] and checked["check_count_ok"] and checked["check_correction_ok"])
         cpu.update(closed_cpu)
         cpu.update(two_run_cpu)

@@ -14,6 +14,7 @@ from volute import fit, loop, measure, netlist, params  # noqa: E402
 from volute.bench import BenchError, corner  # noqa: E402
 
 PARAMETER_FILE = "volute.params"
+COMMITTED = ROOT / "tests" / "cases"    # the logic bench's parameter set of each corner, model_CORNER.params
 
 
 def commit():
@@ -32,6 +33,21 @@ def own_cpu():
     usage = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
+
+
+# COMMITTED SET
+
+def set_distance_pct(fitted, corner):
+    """Largest distance of a band's mid-window frequency from the committed set of the corner, in percent.
+
+    The logic bench runs on the committed sets, so a change that moves the ring shows here until
+    the sets follow it.
+    """
+    path = COMMITTED / f"model_{corner}.params"
+    if not path.is_file():
+        return None
+    committed = params.read(path)
+    return 100 * max(abs(fitted.f_mid(band) / committed.f_mid(band) - 1) for band in range(params.BANDS))
 
 
 # COLD START
@@ -90,6 +106,12 @@ def main():
     # The pump code that the measured gain asks for at N = 32, against the reset code
     top_band = min((point for point in points if point[0] == 32), key=lambda point: abs(point[2] - fitted.vmid))[1]
     figures["pump_code_fit"] = loop.choose_pump_code(fitted.kvco_over_f(top_band), fitted.f_ref, *fitted.filter)
+    distance = set_distance_pct(fitted, env["name"])
+    if distance is None:
+        print(f"model: no committed parameter set for corner {env['name']}, so set_distance_pct is not printed",
+              file=sys.stderr)
+    else:
+        figures["set_distance_pct"] = distance
     timings["loop model"] = own_cpu() - started
 
     started = own_cpu()

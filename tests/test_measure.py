@@ -116,6 +116,17 @@ def test_spur_of_phase_modulated_clock(beta):
     assert measure.spur_dbc(edges, f_ref) == pytest.approx(expected, abs=0.2)
 
 
+def test_spur_with_a_settling_phase_taken_out():
+    f_out, f_ref, beta = 3.2e9, 100e6, 0.004
+    count = np.arange(int(f_out * 50e-9))
+    ideal = count / f_out
+    settling = 80e-12 * np.exp(-ideal / 40e-9)
+    edges = ideal + settling + beta / (2 * np.pi * f_out) * np.sin(2 * np.pi * f_ref * ideal + 0.3)
+    expected = 20 * np.log10(beta / 2)
+    assert measure.spur_dbc(edges, f_ref, trend=5) == pytest.approx(expected, abs=0.3)
+    assert measure.spur_dbc(edges, f_ref) > expected + 3
+
+
 def test_spur_needs_two_reference_periods():
     edges = np.arange(40) / 3.2e9
     with pytest.raises(WaveformError):

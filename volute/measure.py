@@ -123,29 +123,31 @@ def phase_error(reference, feedback):
 
 # REFERENCE SPUR
 
-def spur_dbc(edges, f_ref):
+def spur_dbc(edges, f_ref, trend=1):
     """Largest reference sideband of a clock, from its edge times.
 
-    The time-interval error against a straight line is fitted with a sinusoid
-    at f_ref, and the phase modulation index beta gives beta/2 in dBc.
+    The time-interval error against a polynomial in the edge count (a straight line by
+    default, of degree trend otherwise, which takes out a settling phase) is fitted with a
+    sinusoid at f_ref, and the phase modulation index beta gives beta/2 in dBc.
     """
     edges = np.asarray(edges, dtype=float)
-    if edges.size < 8:
+    if edges.size < 8 + trend:
         raise WaveformError(f"only {edges.size} edges for a spur")
     span = edges[-1] - edges[0]
     if span * f_ref < 2:
         raise WaveformError("edges span fewer than two reference periods")
 
+    # Legendre terms keep the fit well conditioned at higher degrees
     count = np.arange(edges.size, dtype=float)
+    x = 2 * count / count[-1] - 1
     columns = np.column_stack([
-        np.ones_like(edges),
-        count,
+        *[np.polynomial.legendre.Legendre.basis(degree)(x) for degree in range(trend + 1)],
         np.cos(2 * np.pi * f_ref * edges),
         np.sin(2 * np.pi * f_ref * edges),
     ])
     solution, *_ = np.linalg.lstsq(columns, edges, rcond=None)
-    period = solution[1]
-    amplitude = np.hypot(solution[2], solution[3])
+    period = span / count[-1]
+    amplitude = np.hypot(solution[-2], solution[-1])
     beta = 2 * np.pi * amplitude / period
     if beta <= 0:
         return -300.0
