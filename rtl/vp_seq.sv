@@ -1,6 +1,7 @@
 // Start-up sequencer of the loop.
 module vp_seq #(
-  parameter int BIAS_CYCLES  = 90,
+  parameter int BIAS_CYCLES  = 90,      // after reset, with the bias settled before rst_n rises
+  parameter int WAKE_CYCLES  = 300,     // after power-down, the bias's mirror filter restarting
   parameter int RING_CYCLES  = 10,
   parameter int CLOSE_CYCLES = 2,
   parameter int LOCK_TIMEOUT = 2000
@@ -60,6 +61,7 @@ module vp_seq #(
   logic        trim_wanted;
   logic        calibrated;
   logic        lost_before;       // lock lost once since the loop was last ready
+  logic        waking;            // BIAS entered from power-down
   logic        reband;
   logic        needs_reference;
 
@@ -87,7 +89,7 @@ module vp_seq #(
     end else begin
       case (state)
         OFF:     next = BIAS;
-        BIAS:    if (timer == 12'(BIAS_CYCLES - 1)) next = RING;
+        BIAS:    if (timer == 12'((waking ? WAKE_CYCLES : BIAS_CYCLES) - 1)) next = RING;
         RING:    if (timer == 12'(RING_CYCLES - 1)) next = BAND;
         BAND:
           if (manual ? (timer == 12'd1) : band_done) begin
@@ -162,6 +164,7 @@ module vp_seq #(
       trim_due    <= 1'b1;
       calibrated  <= 1'b0;
       lost_before <= 1'b0;
+      waking      <= 1'b0;
       pd          <= 1'b0;
       hold        <= 1'b1;
       freeze      <= 1'b0;
@@ -183,6 +186,9 @@ module vp_seq #(
       lock_enable <= (next == CLOSE) || (next == LOCK) || (next == TRIM) || (next == READY);
       q_force     <= (next == TRIM) ||
                      (trim_due_next && next != READY && next != FAIL && next != OFF);
+
+      if (next == BIAS && enter)
+        waking <= (state == OFF);
 
       // A second loss before ready ends the calibration, so a target just out of reach
       // cannot cycle through band search for ever
