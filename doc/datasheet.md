@@ -146,7 +146,7 @@ rst_n must stay low until both supplies are in range and the bandgap has settled
 | State | hold | Leaves when | Reference cycles | Time |
 |---|---|---|---|---|
 | reset release | 1 | the reset synchroniser releases | 2 | 0.02 us |
-| BIAS | 1 | its wait ends | 90 | 0.90 us |
+| BIAS | 1 | its wait ends | 90, or 300 after power-down | 0.90 us, or 3.0 us after power-down |
 | RING | 1 | its wait ends | 10 | 0.10 us |
 | BAND | 1 | the band search is done | 424 to 431, about 135 more for each band walked (696 at most) | 4.24 to 6.96 us |
 | CLOSE | 0 | its wait ends | 2 | 0.02 us |
