@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each fault below was shown with a concrete failing case. The table keeps the case, its severity, the fix and the test or run that covers it. Rows R1 to R10 come from the first review, S1 to S4 from a second reading of the fixed plan, and T1 to T7 from the review of the first transistor loop. D1 was found while the band search was designed, E1 and E2 on the extracted ring, J1 by the random-jitter estimate, and V6, V7 and V13 in the review of the drawn ring. Where the covering test belongs to a part that is not built yet, the row says so and the part stands in signoff/pending.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each fault below was shown with a concrete failing case. The table keeps the case, its severity, the fix and the test or run that covers it. Rows R1 to R10 come from the first review, S1 to S4 from a second reading of the fixed plan, and T1 to T7 from the review of the first transistor loop. D1 was found while the band search was designed, E1 and E2 on the extracted ring, J1 by the random-jitter estimate, and V3, V5, V6, V7, V8 and V13 in the review of the drawn ring (its other findings are not yet covered). Where the covering test belongs to a part that is not built yet, the row says so and the part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,18 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - A catcher clocked by wide itself, enabled by lock, asserts freeze about 1 ns into a PFD pulse past the wide threshold and is cleared on a feedback edge once reference edges return. STATUS[7] records the event (write one to clear). A lock window in which it was set is not judged unless the one before was not judged either. ref_lost keeps its 8 edges.
      - The logic bench's cases ref_stop (vctrl moves 2.3 mV before freeze, bound 30 mV), gap1_ready, gap3_ready, gap1_trim and gap3_trim (capacitor within 2.3 mV, no band search, no lock drop, STATUS[7] set and cleared), all of which fail on the logic without the change; tests/rtl/tb_logic.sv (reference_back, gap_clear, relock).
+   * - V3
+     - The reference spur was read only from the settle run, whose oscillator is a fitted model, so paths through vbn and the supplies on the whole transistor deck were not in the figure.
+     - moderate
+     - The check run's output edges give a second figure on the whole deck, over its last five reference cycles, with the step's settling taken out by a fifth-degree trend in the fit (volute/measure.py, spur_dbc with trend). The row reads the worse of the two.
+     - loop bench at tt, slow and fast (spur_check_dbc, spur_settle_dbc and the row ref_spur). tests/test_measure.py holds a known answer with a settling phase, which a straight-line fit misreads by more than 3 dB.
+   * - V5
+     - The logic bench's parameter sets came from the schematic ring and the old PFD, and the extracted ring runs 8 to 10 % away from them in band frequency (model bench on commit cf53a47 against tests/cases/model_CORNER.params).
+     - moderate
+     - The sets are refreshed from the model bench's runs on the extracted ring, each naming its run, and the model bench prints set_distance_pct, the largest band-frequency distance of its fresh fit from the committed set of its corner.
+     - The row model_set_distance (at most 3 %) at tt, slow and fast, so a change that moves the ring fails CI until the sets follow it. The wide threshold, the DAC and duty-detector time constants and vp_vmon's trip points are not yet measured into the parameter files.
+   * - V8
+     - At vcc 2.625 V, vdd 1.14 V and 125 C, which no named corner pairs, the buffer's idle steering devices reached Vce 1.587 V, the divider's follower sinks 1.555 V (their series rppd dropped 0.25 V where the comment said 0.5 V), and the duty detector's cascodes 1.471 V.
+     - serious
+     - The sinks' rppd at 1 kOhm; an Nx=1 cascode at 0.72 vcc between each selector pair of the buffer and its steering device; the duty detector's cascode bases on an rppd divider at 0.55 vcc, and its level-shift followers on a shared collector resistor (doc/notes/supply-split.md).
+     - The rows quad_vce_split and quad_lv_split, the quad bench at the fast corner with temp = 125 and vdd = 1.14.

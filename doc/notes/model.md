@@ -80,14 +80,16 @@ The ring runs 5.02 % faster at 125 C than at −40 C at fixed band and vctrl, so
 
 ## Parameter sets
 
-The committed sets in tests/cases/ are written by model/make_params.py from the tuning table (tuning.csv) of a vco bench run, and each names its run in its first comment lines. The band frequencies at vmid are measured for every band. Kvco/f is measured at bands 0, 16 and 31 and interpolated between them. The pump codes, the filter and ctr_step are design values, pfd_reset (155 ps) comes from the loop settle run at tt and delay_pfd (454 ps) from the held-vctrl PFD and pump bench at tt. delay_div has not been measured by any run, and the sets carry an estimate of 0.5 ns. The fitted sets of the model bench replace these once they exist.
+The committed sets model_tt, model_slow and model_fast in tests/cases/ are the fitted files (volute.params) of the model bench at each corner, copied unchanged, so each names its run in its first comment lines. The bench fits them from the block benches on the extracted ring with the other blocks as schematics (volute/fit.py). The model bench prints set_distance_pct, the largest distance of a band's frequency at vmid in its fresh fit from the committed set of its corner, and the row model_set_distance holds it to 3 %, so a change that moves the ring fails CI until the sets are copied again. Before this refresh the sets came from vco runs on the schematic ring, 8.6 to 9.1 % away from the extracted ring.
 
-| Set | Run (schematic) | f16_mid_ghz | Kvco/f, bands 0, 16, 31 | CPU |
-|---|---|---|---|---|
-| model_tt | `signoff sim signoff/volute.toml vco --corner tt` | 2.4602 | 0.2440, 0.2563, 0.2573 | 446 s |
-| model_slow | `signoff sim signoff/volute.toml vco --corner slow` | 2.0699 | 0.2347, 0.2479, 0.2503 | 480 s |
-| model_fast | `signoff sim signoff/volute.toml vco --corner fast` | 2.8983 | 0.2517, 0.2645, 0.2669 | 559 s |
-| model_drift | the −40 C run above, Kvco/f 0.2337 on every band, drift 0.0502 | 2.3763 | 0.2337 | |
+| Set | Run | f16_mid_ghz | Kvco/f, bands 0, 16, 31 |
+|---|---|---|---|
+| model_tt | `signoff sim signoff/volute.toml model --corner tt --samples 0 --out build/runs/model_refresh_tt` (commit 94a81f8, extracted ring; the local change was benches/loop.py, which the model bench does not read) | 2.5680 | 0.2460, 0.2770, 0.2624 |
+| model_slow | `signoff sim signoff/volute.toml model --corner slow --samples 0 --out build/runs/model_refresh_slow` (commit 94a81f8, extracted ring; the local change was benches/loop.py, which the model bench does not read) | 2.1735 | 0.2421, 0.2727, 0.2657 |
+| model_fast | `signoff sim signoff/volute.toml model --corner fast --samples 0 --out build/runs/model_refresh_fast` (commit 94a81f8, extracted ring; the local change was benches/loop.py, which the model bench does not read) | 3.0147 | 0.2553, 0.2910, 0.2691 |
+| model_drift | the −40 C vco run on the schematic ring, Kvco/f 0.2337 on every band, drift 0.0502 (model/make_params.py) | 2.3763 | 0.2337 |
+
+With the refreshed sets `signoff sim signoff/volute.toml logic --corner tt --out build/runs/logic_refresh` printed `failures = 0`, `listed_misses = 1`, `cases = 25`, `cal_fail_flagged = 1` and `unknown_outputs = 0`.
 
 ## Results
 
@@ -144,8 +146,8 @@ In the CI run of commit 7ead8f9 signoff's fault check caught the patch through l
 ## Regenerating a parameter set
 
 ```
-python3 model/make_params.py --tuning RUN/spec/vco/CORNER/tuning.csv --kvco K0 K16 K31 \
-    --comment "corner ..." --comment "run: ..." > tests/cases/model_CORNER.params
+signoff sim signoff/volute.toml model --corner CORNER --samples 0 --out build/runs/NAME
+cp build/runs/NAME/spec/model/CORNER/volute.params tests/cases/model_CORNER.params
 ```
 
-The drift set takes `--kvco-all 0.2337 --drift 0.05020` in place of `--kvco`.
+The drift set is written by model/make_params.py from a vco run's tuning table, with `--kvco-all 0.2337 --drift 0.05020`.
