@@ -291,7 +291,7 @@ Every loop row keeps its verdict. loop_lv_max (1.306 before, 1.308 after) and pd
 
 ### Recommendation
 
-We keep the change. It lowers the bias term from 4.1 to 8.1 ps to 1.1 to 1.4 ps and rj_ps by 0.9 to 4.0 ps, for 0.2 mW and about 20,000 um² of capacitor, with every DC output at tt within 0.2 %. It does not reach 1 ps. It also lengthens the restart after power-down to 2.0 to 2.9 us, so BIAS_CYCLES in rtl/vp_seq.sv should rise to 300 (3 us), which the pending entry pd_exit_bias_wait already calls for in part. The next steps are a larger filter once the benches' rshunt allows a larger resistor (vco.py already uses 1 TOhm), more degeneration of the ibvi mirror with a higher cascode source, and a quieter window string.
+We keep the change. It lowers the bias term from 4.1 to 8.1 ps to 1.1 to 1.4 ps and rj_ps by 0.9 to 4.0 ps, for 0.2 mW and about 20,000 um² of capacitor, with every DC output at tt within 0.2 %. It does not reach 1 ps. It also lengthens the restart after power-down to 2.0 to 2.9 us, so BIAS_CYCLES in rtl/vp_seq.sv should rise to 300 (3 us), which the pending entry pd_exit_bias_wait already calls for in part. The next steps are a larger filter once the benches' rshunt allows a larger resistor (vco.py already uses 1 TOhm), more degeneration of the ibvi mirror with a higher cascode source, and a quieter window string. The change is kept. The sequencer now waits 300 reference cycles in BIAS after a power-down (WAKE_CYCLES in rtl/vp_seq.sv) and keeps 90 after reset, when the bias has settled before rst_n rises.
 
 ## Attempt 2: V-to-I noise
 
@@ -415,6 +415,10 @@ The figures that doc/notes/vi-fold.md and doc/notes/vi-dac-filter.md give for th
 - Scaling every current by 10 with the pair scaled alike lost 9 % of the split's slope at slow and 2.5 % at tt in the stand-alone deck (the base-current share above). A larger pair at 0.45 µm length fixed the corner spread.
 - Emitter resistors of the fold at 0.2 V instead of 0.1 V raise the pair's drains by 0.1 V, which leaves the pair too little drain voltage at the low end of the window at fast. The split's slope at fast fell by 14 % in the stand-alone deck, so they stay at 0.1 V.
 - With xrdeg 34.3 µm long the jitter bench read Kvco/f +0.8 % to +2.0 % above its old value, but the vco bench read +4.2 % to +5.7 % at mid-window, over the 5 % at slow and fast (runs in build/runs/jv_old_l34). xrdeg at 36 µm centres the two.
+
+### Outcome
+
+The change was taken back out of analog/vp_vi.sp, and the V-to-I stays as it was. Together with the bias filter of Attempt 1 it was not run before this point, and the whole transistor deck then failed its check run at fast (`signoff sim signoff/volute.toml loop --corner fast --samples 0 --out build/runs/sp_after2_loop_fast`, and `build/runs/loop_fast_v2` with the reference moved to the second feedback edge). The counter's first period after the deck starts came out 8 and 24 output cycles long, so the first feedback edge that the PFD acted on (4.51 ns) was not a period boundary, and holding the reference back one more period left DN on for 8 ns and pulled vctrl down by 150 mV before the step. With either change alone the same bench locked at fast (`build/runs/loopfast` in copies of commit 199fb9e with the V-to-I or the bias block of commit 1f9fbe4). A start that waits for a full feedback period with the PFD held in reset, and the V-to-I's 12 mW, were left for a later change, so this attempt stands as measured above.
 
 ## Attempt 3: loop bandwidth
 
