@@ -135,7 +135,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - J1
      - The plan's jitter budget (ring 0.8, resistor 0.5, pump 0.4, divider and PFD 0.3, bias 0.3, total 1.1 ps rms at slow) does not hold. The estimate on the extracted ring is 8.40, 8.73 and 10.01 ps rms at tt, slow and fast. The ring (3.9 to 5.5 ps), the V-to-I, which had no line (4.4 to 5.3 ps), and the bias through vbn (4.1 to 8.1 ps) each exceed the 3 ps limit alone.
      - serious
-     - None yet. The row stands in signoff/pending with the sources' figures.
+     - Three attempts (doc/notes/jitter.md): a 105 kHz filter on the bias block's mirror gate, kept, which lowers the bias term to 1.1 to 1.4 ps and the estimate to 6.7, 7.7 and 6.1 ps; the V-to-I at 14 times its current, which lowers its term to 1.2 to 1.4 ps for 12 mW and was taken back out; and the loop's bandwidth, where pump code 6 or a quarter C2 lowers the estimate by 8 to 18 % within the bandwidth rows. The ring, pump and filter alone leave 3.65 to 5.12 ps, so the row stays open in signoff/pending and asks for a lower-noise ring.
      - jitter bench (benches/jitter.py, volute/jitter.py) at tt, slow and fast, with the figure of each source (doc/notes/jitter.md). tests/test_jitter.py holds the budget's known answers.
    * - V6
      - One 64-cycle window with the right count and no wide pulse set lock, and the sequencer moved on to trim and ready. A loop slipping by less than about 0.12 % passes single windows between its slips. With the pump off, the logic before the change reached ready at 10.54 us with the ring 0.1 % fast and at 13.28 us with it 0.1 % slow (logic bench cases below, model at tt).

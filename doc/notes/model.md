@@ -84,12 +84,12 @@ The committed sets model_tt, model_slow and model_fast in tests/cases/ are the f
 
 | Set | Run | f16_mid_ghz | Kvco/f, bands 0, 16, 31 |
 |---|---|---|---|
-| model_tt | `signoff sim signoff/volute.toml model --corner tt --samples 0 --out build/runs/model_refresh_tt` (commit 94a81f8, extracted ring; the local change was benches/loop.py, which the model bench does not read) | 2.5680 | 0.2460, 0.2770, 0.2624 |
-| model_slow | `signoff sim signoff/volute.toml model --corner slow --samples 0 --out build/runs/model_refresh_slow` (commit 94a81f8, extracted ring; the local change was benches/loop.py, which the model bench does not read) | 2.1735 | 0.2421, 0.2727, 0.2657 |
-| model_fast | `signoff sim signoff/volute.toml model --corner fast --samples 0 --out build/runs/model_refresh_fast` (commit 94a81f8, extracted ring; the local change was benches/loop.py, which the model bench does not read) | 3.0147 | 0.2553, 0.2910, 0.2691 |
+| model_tt | `signoff sim signoff/volute.toml model --corner tt --samples 0 --out build/runs/model_final_tt` (commit b99fc60, extracted ring; the local changes were signoff/pending and doc/design_review.rst, which the model bench does not read) | 2.5681 | 0.2410, 0.2708, 0.2653 |
+| model_slow | `signoff sim signoff/volute.toml model --corner slow --samples 0 --out build/runs/model_final_slow` (commit b99fc60, extracted ring; the local changes were signoff/pending and doc/design_review.rst, which the model bench does not read) | 2.1858 | 0.2361, 0.2709, 0.2688 |
+| model_fast | `signoff sim signoff/volute.toml model --corner fast --samples 0 --out build/runs/model_final_fast` (commit b99fc60, extracted ring; the local changes were signoff/pending and doc/design_review.rst, which the model bench does not read) | 3.0016 | 0.2502, 0.2788, 0.2675 |
 | model_drift | the −40 C vco run on the schematic ring, Kvco/f 0.2337 on every band, drift 0.0502 (model/make_params.py) | 2.3763 | 0.2337 |
 
-With the refreshed sets `signoff sim signoff/volute.toml logic --corner tt --out build/runs/logic_refresh` printed `failures = 0`, `listed_misses = 1`, `cases = 25`, `cal_fail_flagged = 1` and `unknown_outputs = 0`.
+With the refreshed sets `signoff sim signoff/volute.toml logic --corner tt --out build/runs/logic_final` printed `failures = 0`, `listed_misses = 1`, `cases = 25`, `cal_fail_flagged = 1` and `unknown_outputs = 0`.
 
 ## Results
 
