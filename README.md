@@ -71,7 +71,7 @@ The drawn ring core and band bank (signoff/vp_ring.toml, CI run of commit a76c47
 
 | Command | What it runs |
 |---|---|
-| `make start` | a cold start of the real-number model around the logic at tt from the committed parameter set (tests/cases/model_tt.params): each state of the start-up sequence with its time, then lock at 6.70 us and ready at 9.79 us after reset; under a second |
+| `make start` | a cold start of the real-number model around the logic at tt from the committed parameter set (tests/cases/model_tt.params): each state of the start-up sequence with its time, then lock at 6.67 us and ready at 9.76 us after reset; under a second |
 | `make tt` | the transistor loop at the typical corner, printing its figures; about 10 minutes of wall time on two cores (1010 s of CPU on the machine of the CI run of commit d75f793) |
 | `make check` | what CI runs: the layout, the tests, `signoff run` on each configuration in signoff/, then signoff/pending; 19 min 22 s on 8 cores in the CI run of commit d75f793 (doc/notes/ci-time.md) |
 | `make slow`, `make fast` | the loop at the other corners |

@@ -156,7 +156,7 @@ rst_n must stay low until both supplies are in range and the bandgap has settled
 
 The band search runs under hold with vctrl at vmid. A five-step binary search from band 16 counts feedback edges over 16, 16, 32, 64 and 128 reference cycles, the neighbour band is counted over 128 cycles, and up to WALK = 2 further bands are counted when both lie on one side of the target. The trim searches the I and Q codes together from 32, MSB first, with 16 cycles a step. Manual mode takes 2 cycles in BAND and skips TRIM.
 
-Cold start to lock comes from the real-number model (model/tb_cold.sv, the real logic around the loop model) with the parameters that the model bench fitted at each corner, from reset release to the lock status bit. Ready needs four good windows in a row and then the trim, so it follows lock by about 3 us (`make start` at tt, N = 32, committed parameter set: lock at 6.70 us, ready at 9.79 us).
+Cold start to lock comes from the real-number model (model/tb_cold.sv, the real logic around the loop model) with the parameters that the model bench fitted at each corner, from reset release to the lock status bit. Ready needs four good windows in a row and then the trim, so it follows lock by about 3 us (`make start` at tt, N = 32, committed parameter set: lock at 6.67 us, ready at 9.76 us).
 
 | Corner | N = 24 | N = 28 | N = 32 | Limit (stretch) |
 |---|---|---|---|---|
