@@ -25,24 +25,6 @@ xpdiode pgate pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.6
 xpa core_a pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xpb core_b pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
-* OUTPUT MIRROR FILTER
-* Every output mirror takes its gate from mgate, a 105 kHz low-pass of pgate, which keeps the
-* noise of the core and its amplifier out of vbn, vmid and ibvi. The resistor is kept small
-* because the benches' rshunt (1 GOhm on each of the dozen nodes at mgate) draws about 18 nA
-* through it. With 1 MOhm that raised the tail current by 8 % in the benches.
-* The bypass shorts xrfilt in power-down, while the kick is on and for about 3 us after it, so
-* that the outputs restart with pgate.
-xrfilt pgate mgate vss rhigh w=0.5u l=13.5u b=0 ; 40 kOhm, 0.7 mV from rshunt
-xcfilt1 mgate vcc cap_cmim w=70u l=70u ; four 7.35 pF beside about 5.6 pF of mirror gates
-xcfilt2 mgate vcc cap_cmim w=70u l=70u
-xcfilt3 mgate vcc cap_cmim w=70u l=70u
-xcfilt4 mgate vcc cap_cmim w=70u l=70u
-xbypass pgate settle mgate vcc sg13_hv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xptimer settle pgate vcc vcc sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 0.13 uA
-xctimer settle vss cap_cmim w=15u l=15u ; 0.34 pF
-xofftimer settle pd vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xkicktimer settle kick vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
 * CORE
 xq1 core_a core_a vss vss npn13G2 Nx=1
 xq2 core_r core_r vss vss npn13G2 Nx=8 ; 54 mV of delta Vbe
@@ -62,7 +44,7 @@ xpass pgate amp_out vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.6
 xcc amp_out vss cap_cmim w=28u l=28u ; dominant pole of the core loop
 
 * TAIL BIAS
-xpvbn ref_x mgate vcc vcc sg13_hv_pmos w=500u l=2u ng=1 as=170p ad=170p ps=1000.68u pd=1000.68u ; 0.5 mA
+xpvbn ref_x pgate vcc vcc sg13_hv_pmos w=500u l=2u ng=1 as=170p ad=170p ps=1000.68u pd=1000.68u ; 0.5 mA
 * The reference collector sits about 0.15 V above vbn, out of saturation. A reference held in
 * saturation, even at the ring tails' own Vbc, stopped whole-deck runs with 'timestep too small'.
 xrshift ref_x ref_y vss rppd w=2u l=10.6u b=0 ; 1.45 kOhm drops about 0.73 V of the follower's 0.88 V Vgs
@@ -73,7 +55,7 @@ xrbleed vbn vss vss rppd w=1u l=35u b=0 ; about 100 uA of follower bias
 xcx ref_x vss cap_cmim w=58u l=58u ; dominant pole of the vbn loop
 
 * WINDOW LEVELS
-xpstring vbg mgate vcc vcc sg13_hv_pmos w=80u l=2u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u ; 80 uA
+xpstring vbg pgate vcc vcc sg13_hv_pmos w=80u l=2u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u ; 80 uA
 xrtop vbg vhi vss rppd w=1u l=15.7u b=0
 xra vhi vmid vss rppd w=1u l=5.73u b=0
 xrb vmid vlo vss rppd w=1u l=5.73u b=0
@@ -81,7 +63,7 @@ xrc vlo vss vss rppd w=1u l=21.35u b=0
 xcmid vmid vss cap_cmim w=50u l=50u ; supplies the hold switch's first charge
 
 * SINKS
-xpsink sink_base mgate vcc vcc sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xpsink sink_base pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xqs1 sink_base sink_base sink_e1 vss npn13G2 Nx=1
 xrs1 sink_e1 vss vss rppd w=1u l=38u b=0 ; 50 mV at 5 uA
 xqs2 sink_base sink_base sink_e2 vss npn13G2 Nx=1
@@ -100,15 +82,13 @@ xqdt ibdt sink_base dt_e vss npn13G2 Nx=1
 xrdt dt_e vss vss rppd w=1u l=38u b=0
 
 * V-TO-I SINK
-* The mirror runs 1:1 at 100 uA. At 1:5 the noise of its input side, five times amplified, led
-* the block's share of the jitter once the gate filter was in.
-xpvi vi_base mgate vcc vcc sg13_hv_pmos w=100u l=2u ng=1 as=34p ad=34p ps=200.68u pd=200.68u ; 100 uA, five units
-xqvr vi_base vi_base vi_re vss npn13G2 Nx=5
-xrvr vi_re vss vss rppd w=5u l=9.22u b=0 ; 50 mV at 100 uA, 1 % short for the diode's higher Vce
+xpvi vi_base pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 20 uA
+xqvr vi_base vi_base vi_re vss npn13G2 Nx=1
+xrvr vi_re vss vss rppd w=1u l=9.3u b=0 ; 50 mV at 20 uA
 xqvi vi_col vi_base vi_e vss npn13G2 Nx=5
 xrvi vi_e vss vss rppd w=5u l=9.3u b=0
 xcasc ibvi casc_gate vi_col vss sg13_hv_nmos w=100u l=1u ng=1 as=34p ad=34p ps=200.68u pd=200.68u
-xpcasc casc_gate mgate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA
+xpcasc casc_gate pgate vcc vcc sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA
 xcrep casc_gate casc_gate casc_src vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xrcrep casc_src vss vss rppd w=1u l=130u b=0 ; cascode source near 0.33 V
 

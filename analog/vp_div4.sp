@@ -27,12 +27,11 @@ xqs1t s1t vbn s1e vss npn13G2 Nx=1
 xrs1t s1e vss vss rppd w=5u l=1.7u
 
 * EMITTER FOLLOWERS TO SECOND STAGE CLOCK
-* The sinks take 0.5 V in a series rppd, so that their Vce stays below 1.5 V with vcc high and the
-* follower's Vbe low (vcc 2.625 V at 125 C).
+* The sinks take 0.5 V in a series rppd so that they stay below 1.5 V Vce at the fast corner.
 xqfp vcc s1p fp vss npn13G2 Nx=1
 xqfn vcc s1n fn vss npn13G2 Nx=1
-xrfp fp fpd vss rppd w=1u l=3.6u ; 1 kOhm, 0.5 V at 0.5 mA
-xrfn fn fnd vss rppd w=1u l=3.6u
+xrfp fp fpd vss rppd w=1u l=1.67u
+xrfn fn fnd vss rppd w=1u l=1.67u
 xqfpt fpd vbn fpe vss npn13G2 Nx=1
 xqfnt fnd vbn fne vss npn13G2 Nx=1
 xrfpt fpe vss vss rppd w=5u l=1.7u

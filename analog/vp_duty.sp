@@ -1,8 +1,6 @@
 .subckt vp_duty vcc vdd vss vbn ibdt ip in qp qn dutyi dutyq
 
 * BIAS
-xrcb vcc vcb vss rppd w=0.5u l=194.4u ; preamplifier cascode bases at 0.55 vcc, so that their Vce follows vcc alone
-xrcc vcb vss vss rppd w=0.5u l=237.6u
 xmb0 ibdt ibdt vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmb1 nb ibdt vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmb2 nb nb vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -49,16 +47,15 @@ xq1in14 cip ain ei vss npn13G2 Nx=1
 xq1in15 cip ain ei vss npn13G2 Nx=1
 xrlip vcc cip vss rppd w=0.5u l=33.8u ; 0.35 V at balance
 xrlin vcc cin vss rppd w=0.5u l=33.8u
-xqci ei vcb ti vss npn13G2 Nx=1 ; holds the tail drain a Vbe below 0.55 vcc, in the 1.2 V range
+xqci ei vdd ti vss npn13G2 Nx=1 ; drops vcc - vdd so the tail stays in the 1.2 V range
 xmti ti nb vss vss sg13_lv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
 
 * I LEVEL SHIFT
-xrki vcc ki vss rppd w=0.5u l=21.1u ; 11 kOhm shared by both followers, whose summed current stays the same when the preamplifier switches
-xqfip ki cip fip vss npn13G2 Nx=2 ; after the preamplifier's gain, so one device a stage is enough
+xqfip vcc cip fip vss npn13G2 Nx=2 ; after the preamplifier's gain, so one device a stage is enough
 xqdip fip fip eip vss npn13G2 Nx=2
 xrhip eip gip vss rppd w=0.5u l=97u
 xrgip gip vss vss rppd w=0.5u l=48.4u ; a third of the shifted level, inside the range of the PMOS pair at every corner
-xqfin ki cin fin vss npn13G2 Nx=2
+xqfin vcc cin fin vss npn13G2 Nx=2
 xqdin fin fin ein vss npn13G2 Nx=2
 xrhin ein gin vss rppd w=0.5u l=97u
 xrgin gin vss vss rppd w=0.5u l=48.4u
@@ -116,16 +113,15 @@ xq1qn14 cqp aqn eq vss npn13G2 Nx=1
 xq1qn15 cqp aqn eq vss npn13G2 Nx=1
 xrlqp vcc cqp vss rppd w=0.5u l=33.8u ; 0.35 V at balance
 xrlqn vcc cqn vss rppd w=0.5u l=33.8u
-xqcq eq vcb tq vss npn13G2 Nx=1 ; holds the tail drain a Vbe below 0.55 vcc, in the 1.2 V range
+xqcq eq vdd tq vss npn13G2 Nx=1 ; drops vcc - vdd so the tail stays in the 1.2 V range
 xmtq tq nb vss vss sg13_lv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
 
 * Q LEVEL SHIFT
-xrkq vcc kq vss rppd w=0.5u l=21.1u
-xqfqp kq cqp fqp vss npn13G2 Nx=2
+xqfqp vcc cqp fqp vss npn13G2 Nx=2
 xqdqp fqp fqp eqp vss npn13G2 Nx=2
 xrhqp eqp gqp vss rppd w=0.5u l=97u
 xrgqp gqp vss vss rppd w=0.5u l=48.4u ; a third of the shifted level, inside the range of the PMOS pair at every corner
-xqfqn kq cqn fqn vss npn13G2 Nx=2
+xqfqn vcc cqn fqn vss npn13G2 Nx=2
 xqdqn fqn fqn eqn vss npn13G2 Nx=2
 xrhqn eqn gqn vss rppd w=0.5u l=97u
 xrgqn gqn vss vss rppd w=0.5u l=48.4u

@@ -57,8 +57,7 @@ xtgrd tbr bypn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 
 * CASCODE AND TRIM BIAS
 xrca vcc vcas vss rppd w=0.5u l=38.65u ; converter cascode bases at 0.8 vcc
-xrcb vcas vcs vss rppd w=0.5u l=15.44u ; selector cascode bases at 0.72 vcc
-xrcd vcs vcg vss rppd w=0.5u l=15.43u
+xrcb vcas vcg vss rppd w=0.5u l=30.87u
 xrcc vcg vss vss rppd w=0.5u l=124.3u ; trim cascode gates at 0.64 vcc
 xccg vcg vss cap_cmim w=6u l=6u
 xqdr pdr vbn edr vss npn13G2 Nx=1
@@ -74,12 +73,10 @@ xqaip min cip eai vss npn13G2 Nx=1
 xqain mip cin eai vss npn13G2 Nx=1
 xqbip min rp ebi vss npn13G2 Nx=1
 xqbin mip rn ebi vss npn13G2 Nx=1
-xqcia eai vcs cai vss npn13G2 Nx=1 ; takes 0.28 vcc, so the steering device sees 0.72 vcc less vdd
-xqcib ebi vcs cbi vss npn13G2 Nx=1
-xqsia cai sa esi vss npn13G2 Nx=2 ; more headroom for the tail
-xqsib cbi sb esi vss npn13G2 Nx=2
-xrsia cai esi vss rppd w=0.5u l=97u ; 20 uA through the idle side, so that its nodes stay defined
-xrsib cbi esi vss rppd w=0.5u l=97u
+xqsia eai sa esi vss npn13G2 Nx=2 ; more headroom for the tail
+xqsib ebi sb esi vss npn13G2 Nx=2
+xrsia eai esi vss rppd w=0.5u l=97u ; keeps the idle pair under 1.5 V
+xrsib ebi esi vss rppd w=0.5u l=97u
 xqti esi vbn eti vss npn13G2 Nx=1
 xrti eti vss vss rppd w=2u l=0.5u
 
@@ -162,12 +159,10 @@ xqaqp mqn cqp eaq vss npn13G2 Nx=1
 xqaqn mqp cqn eaq vss npn13G2 Nx=1
 xqbqp mqn rp ebq vss npn13G2 Nx=1
 xqbqn mqp rn ebq vss npn13G2 Nx=1
-xqcqa eaq vcs caq vss npn13G2 Nx=1 ; takes 0.28 vcc, so the steering device sees 0.72 vcc less vdd
-xqcqb ebq vcs cbq vss npn13G2 Nx=1
-xqsqa caq sa esq vss npn13G2 Nx=2 ; more headroom for the tail
-xqsqb cbq sb esq vss npn13G2 Nx=2
-xrsqa caq esq vss rppd w=0.5u l=97u ; 20 uA through the idle side, so that its nodes stay defined
-xrsqb cbq esq vss rppd w=0.5u l=97u
+xqsqa eaq sa esq vss npn13G2 Nx=2 ; more headroom for the tail
+xqsqb ebq sb esq vss npn13G2 Nx=2
+xrsqa eaq esq vss rppd w=0.5u l=97u ; keeps the idle pair under 1.5 V
+xrsqb ebq esq vss rppd w=0.5u l=97u
 xqtq esq vbn etq vss npn13G2 Nx=1
 xrtq etq vss vss rppd w=2u l=0.5u
 

@@ -83,15 +83,15 @@ while k < 9
   end
 
   * DEVICE LIMITS
-  foreach x v(xdut.cin)-v(xdut.ei) v(xdut.cip)-v(xdut.ei) v(xdut.ei)-v(xdut.ti) v(xdut.ki)-v(xdut.fip) v(xdut.fip)-v(xdut.eip) v(xdut.ki)-v(xdut.fin)
+  foreach x v(xdut.cin)-v(xdut.ei) v(xdut.cip)-v(xdut.ei) v(xdut.ei)-v(xdut.ti) v(vccd)-v(xdut.fip) v(xdut.fip)-v(xdut.eip) v(vccd)-v(xdut.fin)
     let y = vecmax($x)
     let vce_max = (vce_max+y+abs(vce_max-y))/2
   end
-  foreach x v(xdut.fin)-v(xdut.ein) v(xdut.cqn)-v(xdut.eq) v(xdut.cqp)-v(xdut.eq) v(xdut.eq)-v(xdut.tq) v(xdut.kq)-v(xdut.fqp) v(xdut.fqp)-v(xdut.eqp)
+  foreach x v(xdut.fin)-v(xdut.ein) v(xdut.cqn)-v(xdut.eq) v(xdut.cqp)-v(xdut.eq) v(xdut.eq)-v(xdut.tq) v(vccd)-v(xdut.fqp) v(xdut.fqp)-v(xdut.eqp)
     let y = vecmax($x)
     let vce_max = (vce_max+y+abs(vce_max-y))/2
   end
-  foreach x v(xdut.kq)-v(xdut.fqn) v(xdut.fqn)-v(xdut.eqn)
+  foreach x v(vccd)-v(xdut.fqn) v(xdut.fqn)-v(xdut.eqn)
     let y = vecmax($x)
     let vce_max = (vce_max+y+abs(vce_max-y))/2
   end

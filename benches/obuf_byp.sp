@@ -121,7 +121,7 @@ foreach run 1 0
     let y = vecmax($x)
     let vce_max = (vce_max+y+abs(vce_max-y))/2
   end
-  foreach x v(xdut.min)-v(xdut.eai) v(xdut.mip)-v(xdut.eai) v(xdut.min)-v(xdut.ebi) v(xdut.mip)-v(xdut.ebi) v(xdut.eai)-v(xdut.cai) v(xdut.ebi)-v(xdut.cbi) v(xdut.cai)-v(xdut.esi) v(xdut.cbi)-v(xdut.esi)
+  foreach x v(xdut.min)-v(xdut.eai) v(xdut.mip)-v(xdut.eai) v(xdut.min)-v(xdut.ebi) v(xdut.mip)-v(xdut.ebi) v(xdut.eai)-v(xdut.esi) v(xdut.ebi)-v(xdut.esi)
     let y = vecmax($x)
     let vce_max = (vce_max+y+abs(vce_max-y))/2
   end
@@ -129,7 +129,7 @@ foreach run 1 0
     let y = vecmax($x)
     let vce_max = (vce_max+y+abs(vce_max-y))/2
   end
-  foreach x v(xdut.mqp)-v(xdut.eaq) v(xdut.mqn)-v(xdut.ebq) v(xdut.mqp)-v(xdut.ebq) v(xdut.eaq)-v(xdut.caq) v(xdut.ebq)-v(xdut.cbq) v(xdut.caq)-v(xdut.esq) v(xdut.cbq)-v(xdut.esq) v(xdut.esq)-v(xdut.etq)
+  foreach x v(xdut.mqp)-v(xdut.eaq) v(xdut.mqn)-v(xdut.ebq) v(xdut.mqp)-v(xdut.ebq) v(xdut.eaq)-v(xdut.esq) v(xdut.ebq)-v(xdut.esq) v(xdut.esq)-v(xdut.etq)
     let y = vecmax($x)
     let vce_max = (vce_max+y+abs(vce_max-y))/2
   end

@@ -135,7 +135,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - J1
      - The plan's jitter budget (ring 0.8, resistor 0.5, pump 0.4, divider and PFD 0.3, bias 0.3, total 1.1 ps rms at slow) does not hold. The estimate on the extracted ring is 8.40, 8.73 and 10.01 ps rms at tt, slow and fast. The ring (3.9 to 5.5 ps), the V-to-I, which had no line (4.4 to 5.3 ps), and the bias through vbn (4.1 to 8.1 ps) each exceed the 3 ps limit alone.
      - serious
-     - Three attempts (doc/notes/jitter.md): a 105 kHz filter on the bias block's mirror gate, kept, which lowers the bias term to 1.1 to 1.4 ps and the estimate to 6.7, 7.7 and 6.1 ps; the V-to-I at 14 times its current, which lowers its term to 1.2 to 1.4 ps for 12 mW and was taken back out; and the loop's bandwidth, where pump code 6 or a quarter C2 lowers the estimate by 8 to 18 % within the bandwidth rows. The ring, pump and filter alone leave 3.65 to 5.12 ps, so the row stays open in signoff/pending and asks for a lower-noise ring.
+     - Three attempts (doc/notes/jitter.md): a 105 kHz filter on the bias block's mirror gate, which lowers the bias term to 1.1 to 1.4 ps and the estimate to 6.7, 7.7 and 6.1 ps; the V-to-I at 14 times its current, which lowers its term to 1.2 to 1.4 ps for 12 mW; and the loop's bandwidth, where pump code 6 or a quarter C2 lowers the estimate by 8 to 18 % within the bandwidth rows. The first two were taken back out after the whole deck failed to start at slow and fast with them, and stand as measured. The ring, pump and filter alone leave 3.65 to 5.12 ps, so the row stays open in signoff/pending and asks for a lower-noise ring.
      - jitter bench (benches/jitter.py, volute/jitter.py) at tt, slow and fast, with the figure of each source (doc/notes/jitter.md). tests/test_jitter.py holds the budget's known answers.
    * - V6
      - One 64-cycle window with the right count and no wide pulse set lock, and the sequencer moved on to trim and ready. A loop slipping by less than about 0.12 % passes single windows between its slips. With the pump off, the logic before the change reached ready at 10.54 us with the ring 0.1 % fast and at 13.28 us with it 0.1 % slow (logic bench cases below, model at tt).
@@ -165,5 +165,5 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - V8
      - At vcc 2.625 V, vdd 1.14 V and 125 C, which no named corner pairs, the buffer's idle steering devices reached Vce 1.587 V, the divider's follower sinks 1.555 V (their series rppd dropped 0.25 V where the comment said 0.5 V), and the duty detector's cascodes 1.471 V.
      - serious
-     - The sinks' rppd at 1 kOhm; an Nx=1 cascode at 0.72 vcc between each selector pair of the buffer and its steering device; the duty detector's cascode bases on an rppd divider at 0.55 vcc, and its level-shift followers on a shared collector resistor (doc/notes/supply-split.md).
-     - The rows quad_vce_split and quad_lv_split, the quad bench at the fast corner with temp = 125 and vdd = 1.14.
+     - Prepared, not in the product: the sinks' rppd at 1 kOhm; an Nx=1 cascode at 0.72 vcc between each selector pair of the buffer and its steering device; the duty detector's cascode bases on an rppd divider at 0.55 vcc, and its level-shift followers on a shared collector resistor (doc/notes/supply-split.md).
+     - The fix was measured on the quad bench at that split (worst device of the three blocks 1.35 V, build/runs/sp_after2_split) and taken back out, because the whole deck with it was not shown to lock at fast; the case stands in signoff/pending (supply_split), and the rows quad_vce_split and quad_lv_split come with the fix.

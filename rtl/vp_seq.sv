@@ -1,7 +1,7 @@
 // Start-up sequencer of the loop.
 module vp_seq #(
   parameter int BIAS_CYCLES  = 90,      // after reset, with the bias settled before rst_n rises
-  parameter int WAKE_CYCLES  = 300,     // after power-down, the bias's mirror filter restarting
+  parameter int WAKE_CYCLES  = 300,     // after power-down, the bias restarting (1.3 to 1.6 us)
   parameter int RING_CYCLES  = 10,
   parameter int CLOSE_CYCLES = 2,
   parameter int LOCK_TIMEOUT = 2000

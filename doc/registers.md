@@ -82,7 +82,7 @@ The sequencer leaves reset in BIAS with hold asserted and the band at 16. hold a
 | State | hold | freeze | Lock detector | Leaves when | Reference cycles |
 |---|---|---|---|---|---|
 | OFF | 1 | 0 | off | pd is cleared | as long as pd is set |
-| BIAS | 1 | 0 | off | the bias has settled | 90 after reset (BIAS_CYCLES), 300 after power-down (WAKE_CYCLES), because the bias's mirror filter restarts in 2.0 to 2.9 us |
+| BIAS | 1 | 0 | off | the bias has settled | 90 after reset (BIAS_CYCLES), 300 after power-down (WAKE_CYCLES), because the bias restarts in 1.30 to 1.55 us |
 | RING | 1 | 0 | off | the ring has started | 10 |
 | BAND | 1 | 0 | off | the band search is done | 424 to 431, about 135 more for each band walked (at most 696), about 290 when it ends at band 31 with no neighbour, 783 for a dead ring, 2 in manual mode |
 | CLOSE | 0 | 0 | on | the loop is released | 2 |

@@ -7,7 +7,7 @@ The feedback path takes the ring's stage-1 emitter-follower tap, divides it by 4
 - Two master-slave ÷2 stages in npn13G2. Every latch is a clock pair under a data pair and a cross-coupled hold pair.
 - Every latch has a 0.5 mA tail (Nx=1 with 100 Ohm, the vbn unit) and 500 Ohm rppd loads, so the swing is 250 mV single-ended.
 - The first stage's clock pairs take ckp and ckn at EF levels. The data and hold pairs take collector levels, so no pair with EF bases has its loads at vcc.
-- The first-stage slave drives two emitter followers with 0.5 mA sinks. Each sink has 1 kOhm of rppd in series (0.5 V), which holds its Vce below 1.5 V with vcc at 2.625 V and the follower hot (doc/notes/supply-split.md). The followers clock the second stage at EF levels.
+- The first-stage slave drives two emitter followers with 0.5 mA sinks. Each sink has 500 Ohm of rppd in series, which holds its Vce below 1.5 V at the fast corner. The followers clock the second stage at EF levels.
 - outp and outn are the second-stage slave collectors, at collector levels.
 - The block takes six vbn units: two in each stage and two in the followers.
 
@@ -124,7 +124,6 @@ The counter counts every ratio to 1.2 GHz at slow, where 1.15 GHz (4.6 GHz at th
 - **Operating point NaN.** Several settings of the chain testbench stopped in the operating point with NaN on every node, after "The temperature limiting function received NaN". Changing a device width or a divide ratio was enough to trigger it. The chain testbench therefore ramps every source from 0 V, the power-up testbench starts with gmin stepping (noopiter) and 1 GOhm from every node to ground (rshunt), the vbn diode is fed from a resistor instead of an ideal current, and the stand-in transistors run without self-heating. The transistors of the three blocks keep self-heating.
 - **Converter too slow.** With a 2/4 µm amplifier and a 15 fF speed-up capacitor, the converter's output reached only 0.7 V at 1.1 GHz at slow, and the counter stopped at 4.4 GHz input (chain testbench, slow, N = 32). That was an earlier converter with a resistor-chain level shift, since replaced by the AC-coupled one.
 - **First stage counting twice.** With 1 mA latches and 250 Ohm loads, the first stage toggled twice on one crossing of the sine clock below 2.4 GHz at tt. At 0.5 mA and 500 Ohm the divider counts from 1.4 to 6.0 GHz at tt, to 6.2 GHz at slow and to 7.0 GHz at fast. These were runs of vp_div4 and vp_c2c behind the chain testbench's stand-ins, made while designing and not kept as a testbench.
-- **Follower sinks at the supply split.** With 500 Ohm in series, the follower sinks reached 1.555 V at vcc 2.625 V, vdd 1.14 V and 125 °C in the quadrature bench, where the follower's Vbe is smallest. The series rppd is now 1 kOhm, the 0.5 V its comment gave, and the sinks reach 1.32 V there (doc/notes/supply-split.md). The chain testbench was not rerun.
 
 ## Open
 

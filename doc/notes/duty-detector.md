@@ -6,8 +6,8 @@ Each output pair is averaged by a series rppd of 40 kOhm and a 486 fF cap_cmim t
 
 The comparator has three stages:
 
-- A preamplifier of npn13G2 on 17.5 kOhm rppd loads to vcc, with 40 uA of tail and 0.35 V across each load at balance (gain about 13). Each side is 16 separate Nx=1 devices, because the kit gives every device an independent 10% area error regardless of Nx, and 16 devices cut the Vbe mismatch by four. An npn13G2 cascode sits between the pair and its lv NMOS tail. Its base is at 0.55 vcc, from an rppd divider of 100 and 122 kOhm, so the tail drain stays a Vbe below that and under 1.3 V, and the cascode's Vce follows vcc and not vcc − vdd.
-- A level shift of two Vbe (an emitter follower and a diode, one Nx=2 device each) into a 50 kOhm over 25 kOhm divider to vss. The two followers of a pair draw their collector current through one shared 11 kOhm rppd from vcc, which keeps them under 1.5 V when the preamplifier is fully switched and cold. The divider puts the comparator inputs between 0.15 V (slow and cold) and 0.30 V (fast, hot and low supply), where a PMOS pair with its tail at vdd keeps at least 0.3 V on every device. With the preamplifier off and vcc up, the same chain holds the lv gates below 0.5 V, so no bias is needed for protection at power-up.
+- A preamplifier of npn13G2 on 17.5 kOhm rppd loads to vcc, with 40 uA of tail and 0.35 V across each load at balance (gain about 13). Each side is 16 separate Nx=1 devices, because the kit gives every device an independent 10% area error regardless of Nx, and 16 devices cut the Vbe mismatch by four. An npn13G2 with its base at vdd sits between the pair and its lv NMOS tail, so that the tail stays below 1.3 V.
+- A level shift of two Vbe (an emitter follower and a diode, one Nx=2 device each) into a 50 kOhm over 25 kOhm divider to vss. The divider puts the comparator inputs between 0.15 V (slow and cold) and 0.30 V (fast, hot and low supply), where a PMOS pair with its tail at vdd keeps at least 0.3 V on every device. With the preamplifier off and vcc up, the same chain holds the lv gates below 0.5 V, so no bias is needed for protection at power-up.
 - An lv PMOS five-transistor OTA with an NMOS mirror, an NMOS common-source stage with twice the mirror width, and an inverter to dutyi. The divider costs a factor of three in gain ahead of the OTA, which still leaves its offset under 0.1 mV at the input. The stages after the preamplifier add about 0.1 mV of systematic input offset.
 
 Currents come from ibdt through an lv PMOS diode (5 uA unit): PMOS mirrors give 10 uA to each OTA tail and each second stage, and an NMOS mirror gives 40 uA to each preamplifier tail. The level shifts draw 5 to 11 uA a side from vcc.
@@ -48,4 +48,3 @@ These runs carry no mismatch, so the offset above is systematic. Eight mismatch 
 
 - The first level shift was two Vbe with no divider into an NMOS OTA, which put the OTA inputs at 0.82 V at slow. With vdd at 1.14 V and the PMOS load diode at 0.72 V, the input pair ran at 64 mV of Vds, its gain fell below one, and duty_sweep at slow flipped at 48.78%, an error of 1.2%. A three-quarter divider and wider loads mended slow, but in duty_sweep at slow and -40 C the inputs fell to 0.34 V, because two Vbe rise by 0.36 V from 125 to -40 C while vcc stays at 2.375 V. The flip error there was still 0.035%, yet the vdd current fell from 46 to 18 uA with the OTA tail in triode. The one-third divider into a PMOS pair covers both ends.
 - The first bisection started each run from an operating point with the averaging nodes forced by .ic near their final values, and the operating point failed to converge close to balance at tt. The stand-in now starts each source at its own average, so no .ic is needed.
-- The preamplifier cascodes had their bases at vdd and reached 1.47 V at vcc 2.625 V, vdd 1.14 V and 125 °C, and the level-shift followers reached 1.52 V at fast with the preamplifier fully switched, as it is at the start of each run of the quadrature bench. The cascode bases now come from 0.55 vcc, and each pair of followers has an 11 kOhm collector rppd (doc/notes/supply-split.md). duty_sweep was not rerun, and its limit lines now read the followers' Vce from their own collector node.

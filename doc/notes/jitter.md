@@ -291,7 +291,11 @@ Every loop row keeps its verdict. loop_lv_max (1.306 before, 1.308 after) and pd
 
 ### Recommendation
 
-We keep the change. It lowers the bias term from 4.1 to 8.1 ps to 1.1 to 1.4 ps and rj_ps by 0.9 to 4.0 ps, for 0.2 mW and about 20,000 um² of capacitor, with every DC output at tt within 0.2 %. It does not reach 1 ps. It also lengthens the restart after power-down to 2.0 to 2.9 us, so BIAS_CYCLES in rtl/vp_seq.sv should rise to 300 (3 us), which the pending entry pd_exit_bias_wait already calls for in part. The next steps are a larger filter once the benches' rshunt allows a larger resistor (vco.py already uses 1 TOhm), more degeneration of the ibvi mirror with a higher cascode source, and a quieter window string. The change is kept. The sequencer now waits 300 reference cycles in BIAS after a power-down (WAKE_CYCLES in rtl/vp_seq.sv) and keeps 90 after reset, when the bias has settled before rst_n rises.
+We keep the change. It lowers the bias term from 4.1 to 8.1 ps to 1.1 to 1.4 ps and rj_ps by 0.9 to 4.0 ps, for 0.2 mW and about 20,000 um² of capacitor, with every DC output at tt within 0.2 %. It does not reach 1 ps. It also lengthens the restart after power-down to 2.0 to 2.9 us, so BIAS_CYCLES in rtl/vp_seq.sv should rise to 300 (3 us), which the pending entry pd_exit_bias_wait already calls for in part. The next steps are a larger filter once the benches' rshunt allows a larger resistor (vco.py already uses 1 TOhm), more degeneration of the ibvi mirror with a higher cascode source, and a quieter window string.
+
+### Outcome
+
+The filter was taken back out of analog/vp_bias.sp, and the bias block stays as it was. With it and the supply-split changes of vp_div4, vp_obuf and vp_duty (doc/notes/supply-split.md), the loop bench at slow stopped in the operating point of its oscillator part with 'Timestep too small; initial timepoint: trouble with x1.xbias.xq1' (`signoff sim signoff/volute.toml loop --corner slow --samples 0 --out build/runs/fin_loop_slow`), the failure that the design review reports for the detector part at the supply split, and the check run at fast acted on a short first counter period (build/runs/fin_loop_fast). The bias helper's own loop run at tt, without the split changes, had locked. The cause was not found in the time left, so this attempt stands as measured above. The sequencer's longer wait after a power-down (300 reference cycles in BIAS, WAKE_CYCLES in rtl/vp_seq.sv) is kept, because the unfiltered bias also needs 1.30 to 1.55 us there, more than the 0.9 us of BIAS_CYCLES.
 
 ## Attempt 2: V-to-I noise
 

@@ -84,12 +84,12 @@ The committed sets model_tt, model_slow and model_fast in tests/cases/ are the f
 
 | Set | Run | f16_mid_ghz | Kvco/f, bands 0, 16, 31 |
 |---|---|---|---|
-| model_tt | `signoff sim signoff/volute.toml model --corner tt --samples 0 --out build/runs/model_final_tt` (commit b99fc60, extracted ring; the local changes were signoff/pending and doc/design_review.rst, which the model bench does not read) | 2.5681 | 0.2410, 0.2708, 0.2653 |
-| model_slow | `signoff sim signoff/volute.toml model --corner slow --samples 0 --out build/runs/model_final_slow` (commit b99fc60, extracted ring; the local changes were signoff/pending and doc/design_review.rst, which the model bench does not read) | 2.1858 | 0.2361, 0.2709, 0.2688 |
-| model_fast | `signoff sim signoff/volute.toml model --corner fast --samples 0 --out build/runs/model_final_fast` (commit b99fc60, extracted ring; the local changes were signoff/pending and doc/design_review.rst, which the model bench does not read) | 3.0016 | 0.2502, 0.2788, 0.2675 |
+| model_tt | `signoff sim signoff/volute.toml model --corner tt --samples 0 --out build/runs/r_model_tt` (commit 9b99332 with local changes that return analog/ to its state of commit d75f793, extracted ring) | 2.5685 | 0.2411, 0.2708, 0.2652 |
+| model_slow | `signoff sim signoff/volute.toml model --corner slow --samples 0 --out build/runs/r_model_slow` (commit 9b99332 with local changes that return analog/ to its state of commit d75f793, extracted ring) | 2.1861 | 0.2360, 0.2709, 0.2689 |
+| model_fast | `signoff sim signoff/volute.toml model --corner fast --samples 0 --out build/runs/r_model_fast` (commit 9b99332 with local changes that return analog/ to its state of commit d75f793, extracted ring) | 3.0024 | 0.2503, 0.2789, 0.2676 |
 | model_drift | the −40 C vco run on the schematic ring, Kvco/f 0.2337 on every band, drift 0.0502 (model/make_params.py) | 2.3763 | 0.2337 |
 
-With the refreshed sets `signoff sim signoff/volute.toml logic --corner tt --out build/runs/logic_final` printed `failures = 0`, `listed_misses = 1`, `cases = 25`, `cal_fail_flagged = 1` and `unknown_outputs = 0`.
+With the refreshed sets `signoff sim signoff/volute.toml logic --corner tt --out build/runs/logic_r` printed `failures = 0`, `listed_misses = 1`, `cases = 25`, `cal_fail_flagged = 1` and `unknown_outputs = 0`.
 
 ## Results
 

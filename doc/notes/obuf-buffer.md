@@ -4,9 +4,9 @@
 
 I and Q each pass through an input selector and a driver, both npn13G2 CML stages from vcc. The two paths are the same netlist, so the ring sees the same load on stage 0 and stage 2, and the outputs see the same source.
 
-- The selector has two pairs on shared 500 Ohm loads. Pair A takes the ring collectors (cip, cin or cqp, cqn) and pair B takes the converted reference (rp, rn). One unit tail (0.5 mA) is steered to A or B by an npn pair whose bases are CMOS levels (bypn, bypd through 2 kOhm). The steering emitters sit one Vbe below vdd, which leaves the tail about 0.3 V, because a collector-level pair directly on a tail would see 1.6 V on the tail. Each pair reaches its steering device through an Nx=1 cascode with its base at 0.72 vcc (vcs), so the steering device sees 0.72 vcc less vdd and the cascode the rest, and neither takes the whole vcc to vdd difference. A 50 kOhm bleed across each steering device carries about 20 uA through the idle pair and its cascode and holds their nodes.
+- The selector has two pairs on shared 500 Ohm loads. Pair A takes the ring collectors (cip, cin or cqp, cqn) and pair B takes the converted reference (rp, rn). One unit tail (0.5 mA) is steered to A or B by an npn pair whose bases are CMOS levels (bypn, bypd through 2 kOhm). The steering emitters sit one Vbe below vdd, which leaves the tail about 0.3 V and lets the steering device take the vcc to vdd difference, because a collector-level pair directly on a tail would see 1.6 V on the tail. A 50 kOhm bleed across each steering device holds the emitters of the idle pair, whose Vce would otherwise float above 1.5 V.
 - The driver is an Nx=2 pair on 89 Ohm loads (250 mV single-ended swing) with an Nx=6 tail of 3 mA nominal. An Nx=6 common-base device with its base at vdd sits between the pair and the tail for the same headroom reason. The tail base reaches vbn through a transmission gate and is grounded when the path is disabled. qen drives the gate of Q, and the gate of I is tied on so that both tails see the same drop from their base current. The PMOS of each such gate sits in a well tied to vbn.
-- The reference converter turns the 1.2 V CMOS ref into collector levels. A pass gate and an inverter of equal delay split ref into two phases, NAND gates with bypd force both phases high outside bypass, and two inverters drive the bases of an npn pair with npn cascodes (bases at 0.8 vcc, vcas) and 500 Ohm loads. Its unit tail is switched by byp through the same kind of transmission gate. Both bases cross low for a few picoseconds at each ref edge, so 100 fF on the common emitter carries the tail through that gap. Every node of this 100 MHz path carries 10 fF of cap_cmim, to avoid gate overshoot past 1.3 V at the fast corner.
+- The reference converter turns the 1.2 V CMOS ref into collector levels. A pass gate and an inverter of equal delay split ref into two phases, NAND gates with bypd force both phases high outside bypass, and two inverters drive the bases of an npn pair with npn cascodes (bases at 0.8 vcc) and 500 Ohm loads. Its unit tail is switched by byp through the same kind of transmission gate. Both bases cross low for a few picoseconds at each ref edge, so 100 fF on the common emitter carries the tail through that gap. Every node of this 100 MHz path carries 10 fF of cap_cmim, to avoid gate overshoot past 1.3 V at the fast corner.
 
 ## Duty trim
 
@@ -75,4 +75,3 @@ The I-to-Q difference is exactly zero in these runs because both paths are the s
 - In obuf_tran the duty drifted by 0.45% over the first 15 ns, since the thermal time constant of the npn13G2 is about 5 ns and the stand-in started from a static state with one device of each pair fully on. The stand-in now starts at the common mode, so that every device begins near its mean temperature.
 - An operating-point check with vcc at 2.625 V and vdd held at 0 V, run once outside the benches, showed 0.26 mA at tt (0.46 mA at fast and 125 C) flowing from vbn into the vdd rail, through the wells of the transmission-gate PMOS, which were tied to vdd. Their wells now sit on vbn, and the same check gives 0.2 nA. In that state the trim sink drains stay at 0.90 V (fast, -40 C) and 1.04 V (fast, 125 C), under the lv limit.
 - Whole-deck operating points at tt, slow and fast: the unit-current copy sat at 0.1 to 0.3 V Vce (Vbc +0.60 to +0.68 V), because its diode (W/L 28 at 1 um) needed about 1 V of Vsg from the 1.2 V supply. A deep-saturated copy makes the trim step follow saturation charge, and devices held in saturation were the ones that stopped whole-deck runs (doc/notes/corner-start.md). With W/L 280 at 0.5 um, and the mirror output scaled to keep 14:1, an operating point of the copy alone with vbn from vp_bias gives Vbc of 0.26, 0.25 and 0.22 V at tt, slow and fast. The obuf benches were not rerun after this change.
-- At vcc 2.625 V, vdd 1.14 V and 125 °C the idle steering device of pair B reached 1.59 V in the quadrature bench, and the active one 1.44 V, because a steering device with its emitter a Vbe below vdd takes vcc − vdd. The selector cascodes at 0.72 vcc now take part of it, and the steering devices sit at 0.70 and 0.83 V there (doc/notes/supply-split.md). In obuf_tran at fast the cascodes moved the trim from 43.68 to 56.0 % (codes 0 and 63, step 0.195 %) to 43.16 to 56.47 % (step 0.211 %), the output edges from 14.0 to 14.5 ps and vce_max from 1.476 to 1.333 V, with lv_max (1.282 V), the largest DNL (0.016 LSB), the swing (262 mV) and the vcc current (8.19 mA) unchanged (`signoff sim benches/dev/obuf.toml obuf_tran --corner fast`, schematic, run in build/runs/sp_base_obuf_tran_fast from the committed blocks and in sp_a4nocap_obuf_tran_fast from a copy of the mended ones). The other columns of the table above were not rerun.

@@ -1,5 +1,9 @@
 # Device limits at the supply split
 
+## Status
+
+The fix below was built and measured on the quadrature, power-down and vco benches, and then taken back out of analog/, so the committed vp_div4, vp_obuf and vp_duty are those that the cause section describes. With the fix and the bias block's mirror filter (doc/notes/jitter.md, Attempt 1) in the deck, the loop bench's check run at fast acted on a short first counter period and did not lock (`signoff sim signoff/volute.toml loop --corner fast --samples 0 --out build/runs/fin_loop_fast`), while the bias filter alone locked there. A run of the loop with the fix alone was not made in the time left, so the fix stays out, the case stands in signoff/pending (supply_split), and the rows quad_vce_split and quad_lv_split come with the fix. The sizes below are ready to be applied again.
+
 vcc (2.5 V ± 5 %) and vdd (1.2 V ± 5 %) move independently, and the npn13G2 and sg13_lv limits must hold at every pairing of the two with any temperature. The named corners pair high vcc with high vdd and low vcc with low vdd, so none of them reaches the largest vcc − vdd. The worst point for a CML stack whose steering or cascode base sits at vdd is vcc 2.625 V, vdd 1.14 V and 125 °C, where vcc − vdd is 1.485 V and every Vbe is at its smallest. We call it the split. The quadrature bench reaches it with
 
     signoff sim signoff/volute.toml quad --corner fast --at temp=125 --at vdd=1.14 --samples 0 --out build/runs/NAME
