@@ -27,13 +27,14 @@ Figures from the benches of signoff/volute.toml at the corners of signoff/volute
 | Worst sg13_lv terminal voltage, supply ramp from 0 V | at most 1.3 V | | | 1.26 V | ramp, extracted ring |
 | Jitter-transfer bandwidth, least and greatest over N and bands, pump code 4 | 3 to 6 MHz | 4.28, 4.57 MHz | 4.26, 4.53 MHz | 4.45, 4.74 MHz | model, model fitted to the extracted ring |
 | Phase margin with the sampling delay, least | at least 55 deg | 63.3 deg | 63.1 deg | 62.7 deg | model, model fitted to the extracted ring |
-| Random jitter, 10 kHz to 50 MHz at 3.2 GHz (estimate) | at most 3 ps rms (2.5 stretch) | 8.44 ps (missed) | 8.65 ps (missed) | 10.02 ps (missed) | jitter, extracted ring, .noise and impulse sensitivity |
+| Random jitter, 10 kHz to 50 MHz at 3.2 GHz (estimate) | at most 3 ps rms (2.5 stretch) | 8.45 ps (missed) | 8.67 ps (missed) | 10.01 ps (missed) | jitter, extracted ring, .noise and impulse sensitivity (CI run of commit a2e081d) |
 | Cold start to lock, band search included, worst N (stretch) | at most 10 us | 6.75 us | 6.74 us | 8.07 us | model, model fitted to the extracted ring |
 | Locked, from preset codes and a 0.2 ns reference step | 1 | 1 | 1 | 1 | loop, settle and check runs, extracted ring |
 | Lock time | | 570 ns | 660 ns | 570 ns | loop, settle run, model oscillator fitted to the extracted ring |
 | Static phase error | at most 25 ps | 12.9 ps | 1.7 ps | 10.9 ps | loop, settle run, model oscillator fitted to the extracted ring |
 | Held-vctrl balance of PFD and pump (fb later is positive) | | +15.1 ps | −4.3 ps | +16.6 ps | loop, balance run, schematic |
-| Reference spur | at most −35 dBc | −66.1 dBc | −64.6 dBc | −67.0 dBc | loop, settle run, model oscillator fitted to the extracted ring |
+| Reference spur, worse of two readings | at most −35 dBc | −54.2 dBc | −50.9 dBc | −44.6 dBc | loop, check run's output edges over its last five cycles, extracted ring (CI run of commit a2e081d) |
+| Reference spur from the vctrl ripple | | −66.1 dBc | −64.6 dBc | −67.0 dBc | loop, settle run, model oscillator fitted to the extracted ring |
 | Model step response against the transistors | at most 20 % | 1.5 % | 1.7 % | 2.0 % | loop, settle run and model |
 | 32 output cycles in every feedback period, correction of the right sign | | both | both | both | loop, check run, extracted ring |
 | Power, both supplies | at most 90 mW at tt | 67.0 mW | 57.7 mW (not bound) | 77.1 mW (not bound) | loop, check run, extracted ring |

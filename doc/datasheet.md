@@ -256,11 +256,11 @@ Every row of signoff/volute.toml and signoff/vp_ring.toml with its figure at eac
 | bandwidth_low | at least 3 MHz | 4.28 MHz | 4.26 MHz | 4.45 MHz | model, pump code 4 | model |
 | bandwidth_high | at most 6 MHz | 4.57 MHz | 4.53 MHz | 4.74 MHz | model, pump code 4 | model |
 | phase_margin | at least 55 deg | 63.3 deg | 63.1 deg | 62.7 deg | model, sampling delay included | model |
-| jitter | at most 3 ps rms | 8.44 ps (missed) | 8.65 ps (missed) | 10.02 ps (missed) | jitter bench (doc/notes/jitter.md) | estimate: .noise and the extracted ring's impulse sensitivity, loop model |
-| jitter_stretch | at most 2.5 ps rms (stretch) | 8.44 ps | 8.65 ps | 10.02 ps | jitter | estimate |
+| jitter | at most 3 ps rms | 8.45 ps (missed) | 8.67 ps (missed) | 10.01 ps (missed) | jitter bench, CI run of commit a2e081d (doc/notes/jitter.md) | estimate: .noise and the extracted ring's impulse sensitivity, loop model |
+| jitter_stretch | at most 2.5 ps rms (stretch) | 8.45 ps | 8.67 ps | 10.01 ps | jitter | estimate |
 | lock_typical | 1 at tt | 1 | | | loop, settle and check runs | extracted ring and model oscillator |
 | lock | 1 | 1 | 1 | 1 | loop, settle and check runs | extracted ring and model oscillator |
-| ref_spur | at most −35 dBc | −66.1 dBc | −64.6 dBc | −67.0 dBc | loop, settle run | model oscillator fitted to the extracted ring |
+| ref_spur | at most −35 dBc | −54.2 dBc | −50.9 dBc | −44.6 dBc | loop, worse of the check run's output edges and the settle run's ripple (−66.1, −64.6, −67.0 dBc), CI run of commit a2e081d | extracted ring |
 | static_phase_error | at most 25 ps | 12.9 ps | 1.7 ps | 10.9 ps | loop, settle run | model oscillator fitted to the extracted ring |
 | model_agreement | at most 20 % | 1.5 % | 1.7 % | 2.0 % | loop, settle run and model/tb_step.sv | model oscillator and model |
 | power | at most 90 mW at tt | 66.95 mW | 57.7 mW (not bound) | 77.1 mW (not bound) | loop, check run | extracted ring |
@@ -309,9 +309,10 @@ Every line of signoff/pending, in plain words. The lines named volute:spec:ROW a
 |---|---|
 | loop_lv_max | The PFD's ref and fb receivers overshoot vdd by 0.06 to 0.11 V on a sharp input edge, through the gate-drain capacitance of their 6 um first-stage NMOS. An sg13_lv device then sees 1.306 V at tt and 1.369 V at fast against 1.3 V (1.237 V at slow). Every load or cascode tried on those nodes moved the PFD's balance over fb drivers, and three attempts are recorded in doc/notes/pfd-inputs.md. |
 | pd_vce_max | With pd high every CML tail is off with its base held low while its collector rises towards vcc, so an npn13G2 sees 1.95 to 2.00 V from collector to emitter at every corner against the 1.5 V that the project holds to. The PDK rates only the open-base breakdown (1.6 V target), so the tails need a power-down path for their collectors, which is not built. |
-| jitter | The random-jitter estimate (benches/jitter.py, CI run of commit 48912fe) is 8.44, 8.65 and 10.02 ps rms at tt, slow and fast against 3 ps. The ring, the V-to-I and the bias through vbn each exceed the limit alone (doc/notes/jitter.md), and no design change has been tried yet. |
+| jitter | The random-jitter estimate (benches/jitter.py, CI run of commit a2e081d) is 8.45, 8.67 and 10.01 ps rms at tt, slow and fast against 3 ps. The ring, the V-to-I and the bias each come near or above the limit alone. Three design attempts are recorded in doc/notes/jitter.md: a filter on the bias block's mirror gate (6.7 to 7.7 ps) and the V-to-I at 14 times its current were measured and taken back out, and a wider loop lowers the estimate by 8 to 18 % within the bandwidth rows. The ring, pump and filter alone leave 3.65 to 5.12 ps. |
 | quadrature_mismatch | Over the 30 mismatch samples at slow the I-to-Q spacing error misses 3 degrees in 20 samples, worst 6.60 degrees, median 3.80 degrees. The duty trim leaves an I-to-Q skew with a standard deviation of 2.84 degrees, from the mismatch of ring stages 0 and 2 and of the two buffer paths (Nx=1 npn13G2), against 1.5 degrees at three standard deviations in the plan. An I-to-Q detector and a skew trim are not built. |
 | crossings | Every block's shortest bench has run at the four crossings (doc/notes/crossings.md). Nine of the twelve blocks work at all four. At slow and −40 °C the counter counts ÷6 and ÷7 one clock long above 4.2 GHz (the loop needs up to 4.13 GHz) and a PFD reset-stack device reaches 1.365 V. With ff transistors and wcs passives the PFD receiver reaches 1.385 V, as at fast. With the passives against the transistors Kvco/f moves 16 to 18 % from 0.25/V, while bandwidth and phase margin hold. |
+| supply_split | At vcc 2.625 V, vdd 1.14 V and 125 °C the buffer's idle steering devices reach Vce 1.587 V, the divider's follower sinks 1.555 V and the duty detector's cascodes 1.471 V. A fix brought those blocks to 1.35 V on the quad bench but is not in the product, because the whole deck with it was not shown to lock at fast (doc/notes/supply-split.md). |
 | drift_125c | The logic bench's drift case fails and stays in as a listed miss. A loop calibrated at −40 °C with vctrl at 0.477 V must take up +5.02 % of drift on the way to 125 °C (200 us in the case), which needs 0.21 V of vctrl below it where the window gives 4.1 %, and the centring steps only one code per 160 us behind its 51 to 78 us filter. The loop then loses lock once and relocks through a band search. |
 | tt_full | The one whole transistor run to lock at tt acquired in about 160 ns and then stopped at 700 ns of 1.32 us with 'Timestep too small', so it printed no figure. |
 | vco_band_step | The vco bench and the fit read each band 0.6 ns after its step. The period still drifts by about 0.2 % over the next 4 ns (self-heating and the band plates' bleed), and the range, overlap and Kvco/f figures carry that error. |

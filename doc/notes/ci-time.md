@@ -2,6 +2,23 @@
 
 ## Latest run
 
+The run below is `.ci/run` in a clean clone of commit a2e081d, with an empty HOME and nothing else on the machine, timed by `/usr/bin/time -v`. It passed (rc 0) in 15 min 43 s of wall time and 6191 s of CPU (6123 s user, 68 s system), that is 103 CPU minutes against the budget of 200 and 15.7 minutes against the aim of 30. Against the run of commit d75f793 below it adds the logic's flow (three identical runs), the check run's spur reading, the model bench's committed-set row and the logic bench's new cases, and its analog circuits are the same. Its verdicts were SIGNOFF OPEN for volute (34 of 38 rows passed, every failed row in signoff/pending, all three faults caught) and SIGNOFF PASS for vp_ring (with the layout fault caught).
+
+| Bench | CPU, s | Share | Notes |
+|---|---|---|---|
+| loop | 2630 | 42 % | 858, 783 and 988 at tt, slow and fast; check runs 426, 373 and 505; settle 240, 233 and 256 |
+| quad | 1230 | 20 % | 33 runs, the 30 samples at slow among them |
+| flow | 753 | 12 % | 251, 249 and 253; signoff starts the bench without corners once at each corner of its rows |
+| vco | about 524 | 8 % | run folders' wall time, 155, 165 and 204 s |
+| jitter | 246 | 4 % | 56, 101 and 89 |
+| model | about 187 | 3 % | run folders' wall time |
+| faults, pd, logic, ramp | about 124, 103, 126 and 68 | 7 % | run folders' wall time and signoff's fault time |
+| vp_ring (DRC, LVS, extraction, ring bench, layout fault), layout, tests | the rest | | pytest ran 297 tests in 5 s |
+
+The spec group of volute took 798 s of the wall time. A 2-core machine of this speed would need about 52 minutes for the same work.
+
+## Run of commit d75f793
+
 The run below is `.ci/run` in a clean clone of commit d75f793, with an empty HOME and nothing else on the machine, timed by `/usr/bin/time -v`. It passed (rc 0) in 19 min 22 s of wall time and 6827 s of CPU (6771 s user, 56 s system), that is 114 CPU minutes against the budget of 200 and 19.4 minutes against the aim of 30. Its verdicts were the same as in the seventh run below: SIGNOFF OPEN for volute (27 of 37 rows passed, every failed row in signoff/pending, all three faults caught) and SIGNOFF PASS for vp_ring (with the layout fault caught).
 
 The decks, corners and samples are those of the seventh run (commit 87e38bd, 17960 s of CPU, also alone on its machine), which differs from d75f793 only in this note, so the whole difference of 2.6 times is the machine. Each session runs on a machine of its own, and the same bench moves with it: the loop bench at tt took 1066 s of CPU in this run against 2753 s in the seventh. On this machine the cost of running side by side is small. One copy of the quadrature bench at tt took 26.6 s of CPU alone, and 31.4, 34.3, 35.4 and 39.2 s on average with 4, 8, 12 and 16 copies at once.
@@ -19,7 +36,7 @@ The decks, corners and samples are those of the seventh run (commit 87e38bd, 179
 
 The spec group of volute took 990 s of the wall time, and the loop bench at fast (890 s from its first file to its last) set its end. A 2-core machine of this speed would need about 57 minutes for the same work, within CI's 120.
 
-The budget holds on this machine with 86 CPU minutes to spare. On the machines of the fifth to seventh runs it did not (296 to 325 CPU minutes), and the figures below show how far the same work moves with the machine.
+The budget held on this machine with 86 CPU minutes to spare in that run. On the machines of the fifth to seventh runs it did not (296 to 325 CPU minutes), and the figures below show how far the same work moves with the machine.
 
 ## Earlier runs
 

@@ -12,6 +12,8 @@ benches/loop.py runs the loop of vp_top at one corner with N = 32, pump code 4 (
 | model | model/tb_step.sv in Icarus from the same preset and step | step_error_pct |
 | check | the whole transistor deck from the preset, reference held low until the first feedback edge that the PFD acts on and then 0.2 ns late for ten reference cycles | 32 output cycles in every feedback period, vctrl falling and the offset shrinking, supply power, worst npn13G2 Vce and sg13_lv terminal voltage over the run |
 
+The reference spur has two readings. The settle run gives spur_settle_dbc from the vctrl ripple through the fitted oscillator gain, over its lock window. The check run gives spur_check_dbc from the output edges of the whole transistor deck, so paths through vbn and the supplies are in it. Its ten cycles end before lock, so it takes the last five reference periods and fits the time-interval error with a fifth-degree trend, which takes out the step's settling, beside the 100 MHz tone (volute/measure.py, spur_dbc). The pump's pulses are still larger there than in lock, so this reading is the pessimistic one: −54 dBc at tt against −66 dBc from the settle run (build/runs/loop_tt_base). The CI run of commit a2e081d read −54.2, −50.9 and −44.6 dBc from the check run at tt, slow and fast against −66.1, −64.6 and −67.0 dBc from the settle run. Over the trend degrees 3 to 9 the tt figure moved by 0.9 dB. spur_dbc, which the row ref_spur reads, is the worse of the two.
+
 The bench takes the port list of volute_pll from the .subckt line of analog/vp_top.sp and puts a source on every input port. A port it does not know stops the bench.
 
 ## Starting the loop
