@@ -131,7 +131,7 @@ def spur_dbc(edges, f_ref, trend=1):
     sinusoid at f_ref, and the phase modulation index beta gives beta/2 in dBc.
     """
     edges = np.asarray(edges, dtype=float)
-    if edges.size < 8 + trend:
+    if edges.size < 7 + trend:
         raise WaveformError(f"only {edges.size} edges for a spur")
     span = edges[-1] - edges[0]
     if span * f_ref < 2:
