@@ -137,6 +137,8 @@ A wide pulse of about 1 ns sets a catcher flop clocked by wide. The reference do
 
 A missed edge while locked is caught sooner. A PFD pulse that passes the wide threshold (about 1 ns) while lock is set clocks a catcher flop on wide itself, whose output asserts freeze through a gate, so the pump stops about 1 ns into the pulse instead of draining vctrl for the 8 edges that ref_lost needs. The catcher is cleared on a feedback edge once the Gray count shows reference edges again and the reference domain has seen the event, which it records in STATUS[7]. A lock window in which the catcher was set is not judged, unless the window before it was not judged either, so a one-edge or three-edge gap neither drops lock nor reruns the band search, while a loop that keeps raising wide (a frequency jump) still loses lock after a few windows. The logic bench's cases ref_stop (vctrl moves 2.3 mV before freeze, at most 30 mV), gap1_ready, gap3_ready, gap1_trim and gap3_trim (the filter's integrating capacitor moves at most 2.3 mV, no band search, STATUS[7] set and cleared by writing one) cover it; before the change the same cases moved vctrl by 182 mV before freeze and the capacitor by 144 to 153 mV.
 
+The first form of the catcher sampled wide at the next feedback edge. That edge comes with the returning reference edge after a one-edge gap, so the sample missed the pulse, DN stayed on for a whole period and vctrl fell by 0.4 V through the filter resistor, which slowed the ring and started a slip (logic bench, gap1_ready). Clocking the catcher by wide itself fixed it. A window that was never judged after a gap also hid a real loss (the byp_relock case did not relock after a 12 % ring jump), so two unjudged windows in a row now count.
+
 The reference domain keeps a 4-bit Gray count on the falling edge of clk, which the feedback domain synchronises. Eight feedback edges with no change of the count set ref_lost. The flag is synchronised back to the reference domain, whose synchronised copy serves as the acknowledge. ref_lost clears only when the feedback domain sees the reference again and the acknowledge is high, so the sequencer sees an outage although clk was stopped during it.
 
 The feedback domain is held in reset while pd is set, so no flag is left behind when the ring stops.

@@ -122,6 +122,7 @@ The static phase error fell from 30.8 ps to 18.4 ps once fb came from the counte
 - **Step size at the ring's start.** At fast the whole deck and the oscillator part stopped 0.14 to 0.24 ns into their transients while the ring first reached full swing, at 6 ps steps (see Slow and fast corners). Every deck with the ring now has breakpoints every 6 ps over its first ns, which keep the step near 1 ps there.
 - **Pump ratio error.** A first pump with binary-weighted mirrors of unequal finger width gave up to 5% error between UP and DN at the window ends. Every pump mirror is now built from one unit finger.
 - **Stand-in ring time step.** The behavioural stand-in ring stopped with "timestep too small" at its sharp tanh edges. Its edges were softened to a 20 ps transition, which is outside the product.
+- **Short first counter period.** With the bias block's mirror filter and the supply-split changes in the deck, the counter's first period after the deck started was 8 and then 24 output cycles at fast, so the first feedback edge after the loop closed (4.50 ns) was no period boundary, and the check run read 33 cycles and an offset running away (build/runs/fin_loop_fast). Placing the reference after the second edge left DN on for 8 ns with the reference held low and pulled vctrl down by 150 mV (build/runs/loop_fast_v2), and releasing freeze at 5 ns instead of 2 ns left the settle run's first-edge window without an edge at every corner (build/runs/m_loop_C). Both changes were taken out together with the circuit changes, and the committed circuits start cleanly. The fix still to make is a start that waits for a full feedback period with the PFD held in reset.
 
 ## Slow and fast corners
 
