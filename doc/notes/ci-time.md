@@ -2,6 +2,22 @@
 
 ## Latest run
 
+The last run is `.ci/run` in a clean clone of commit 7d267f1 (commit a2e081d below, with the spur fit's minimum edge count for a straight line kept at eight and notes changed), with an empty HOME and nothing else on the machine. It passed (rc 0) in 19 min 37 s of wall time and 7571 s of CPU (7492 s user, 79 s system), 126 CPU minutes against the budget of 200, with the same verdicts and figures as the run of a2e081d. The same decks took 22 % more CPU than 40 minutes before, which is the machine's own variation.
+
+| Bench | CPU, s | Share | Notes |
+|---|---|---|---|
+| loop | 3249 | 43 % | 1052, 968 and 1229 at tt, slow and fast; check runs 520, 469 and 640; settle 300, 275 and 313 |
+| quad | 1531 | 20 % | 33 runs |
+| flow | 901 | 12 % | 303, 301 and 297 |
+| vco | about 603 | 8 % | run folders' wall time, 229, 190 and 184 s |
+| jitter | 281 | 4 % | 59, 114 and 108 at tt, slow and fast |
+| model | about 202 | 3 % | run folders' wall time |
+| faults, pd, logic, ramp | about 166, 128, 136 and 83 | 7 % | signoff's fault time and run folders' wall time |
+
+The spec group of volute took 989 s of the wall time.
+
+## Run of commit a2e081d
+
 The run below is `.ci/run` in a clean clone of commit a2e081d, with an empty HOME and nothing else on the machine, timed by `/usr/bin/time -v`. It passed (rc 0) in 15 min 43 s of wall time and 6191 s of CPU (6123 s user, 68 s system), that is 103 CPU minutes against the budget of 200 and 15.7 minutes against the aim of 30. Against the run of commit d75f793 below it adds the logic's flow (three identical runs), the check run's spur reading, the model bench's committed-set row and the logic bench's new cases, and its analog circuits are the same. Its verdicts were SIGNOFF OPEN for volute (34 of 38 rows passed, every failed row in signoff/pending, all three faults caught) and SIGNOFF PASS for vp_ring (with the layout fault caught).
 
 | Bench | CPU, s | Share | Notes |
