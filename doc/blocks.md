@@ -13,7 +13,7 @@ Every analog block is one subcircuit in analog/, named as its file. The top leve
 - Digital controls are 1.2 V CMOS levels, one port a bit, bit 0 first (band0 to band4).
 - CML collector levels swing from vcc down by 250 mV single-ended, so their common mode is vcc minus 125 mV.
 - EF levels are one Vbe below collector levels.
-- No npn13G2 sees more than 1.5 V from collector to emitter in steady state, and no sg13_lv device more than 1.3 V between any two terminals, during power-up too.
+- No npn13G2 should see more than 1.5 V from collector to emitter in steady state, and no sg13_lv device more than 1.3 V between any two terminals, during power-up too. These are design targets. They are missed with pd high, in the PFD's receivers, and with vcc at 2.625 V at 125 °C (doc/datasheet.md, What stays open).
 
 ## Bias distribution
 

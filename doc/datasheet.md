@@ -105,7 +105,7 @@ byp high selects the reference on both I and Q through identical selectors, so b
 
 Setting CTRL.pd enters OFF, where pd turns off the bias and with it every tail and sink. The feedback domain of the logic is held in reset while pd is set. Clearing pd restarts the sequencer from BIAS. The bias alone draws 3 to 7.3 uA from vcc with pd high (bias_pd bench, schematic). The whole deck's current with pd high has not been measured, and power-down still breaks a device limit (see What stays open).
 
-Note that after pd falls the bias needs 1.30 to 1.55 us to settle within 1 % (bias_pd bench), while BIAS and RING together wait 1.0 us, so the first count windows of the band search see a ring whose tails are still settling. The real-number model does not carry the bias, and no run has checked the band that the search chooses after a power-down exit.
+After pd falls the bias needs 1.30 to 1.55 us to settle within 1 % (bias_pd bench, schematic), and the sequencer waits 3.0 us in BIAS (WAKE_CYCLES, 300 reference cycles) and 0.1 us in RING before the band search counts. The real-number model does not carry the bias, and no run has checked the band that the search chooses after a power-down exit.
 
 ### Manual band and trim
 
@@ -167,7 +167,7 @@ Cold start to lock comes from the real-number model (model/tb_cold.sv, the real 
 Model figures, model bench in the CI run of commit 4b328d6, parameters fitted to the extracted ring with the other blocks as schematics. The 1.32 us more at fast and N = 24 is the time of one walk step of the band search (about 135 cycles). The model does not carry the bandgap's settling, so these figures assume that it has settled before rst_n rises.
 
 Normal operation after READY:
-- The centring steps ctr by one code (0.25 % of frequency) when vctrl leaves 0.45 to 0.70 V, and then waits 160 us, so vctrl follows the die temperature while the band stays.
+- The centring steps ctr by one code (0.32 to 0.34 % of frequency, 0.50 % at the carry into code 32, model bench on the extracted ring and ring_dac bench on the schematic) when vctrl leaves 0.45 to 0.70 V, and then waits 160 us, so vctrl follows the die temperature while the band stays.
 - Loss of lock in LOCK, TRIM or READY sets relock and loss of lock and reruns the band search under hold, so ready stays low for about 7 to 10 us while the outputs run off frequency. A second loss before ready comes again ends in FAIL with cal_fail, so a target just beyond the ring's reach, whose loop slips every few microseconds, cannot cycle through band search for ever.
 - A missed reference edge while locked freezes the pump about 1 ns into the PFD's long pulse, and STATUS[7] records the event. A lost reference stops clk. ref_lost is set from the feedback clock after 8 edges, ready and lock drop and freeze is asserted through gates that do not need clk. When the reference returns, the loop recloses in its band after REFLOST (4 cycles) without a band search.
 
@@ -310,9 +310,9 @@ Every line of signoff/pending, in plain words. The lines named volute:spec:ROW a
 | loop_lv_max | The PFD's ref and fb receivers overshoot vdd by 0.06 to 0.11 V on a sharp input edge, through the gate-drain capacitance of their 6 um first-stage NMOS. An sg13_lv device then sees 1.306 V at tt and 1.369 V at fast against 1.3 V (1.237 V at slow). Every load or cascode tried on those nodes moved the PFD's balance over fb drivers, and three attempts are recorded in doc/notes/pfd-inputs.md. |
 | pd_vce_max | With pd high every CML tail is off with its base held low while its collector rises towards vcc, so an npn13G2 sees 1.95 to 2.00 V from collector to emitter at every corner against the 1.5 V that the project holds to. The PDK rates only the open-base breakdown (1.6 V target), so the tails need a power-down path for their collectors, which is not built. |
 | jitter | The random-jitter estimate (benches/jitter.py, CI run of commit a2e081d) is 8.45, 8.67 and 10.01 ps rms at tt, slow and fast against 3 ps. The ring, the V-to-I and the bias each come near or above the limit alone. Three design attempts are recorded in doc/notes/jitter.md: a filter on the bias block's mirror gate (6.7 to 7.7 ps) and the V-to-I at 14 times its current were measured and taken back out, and a wider loop lowers the estimate by 8 to 18 % within the bandwidth rows. The ring, pump and filter alone leave 3.65 to 5.12 ps. |
-| quadrature_mismatch | Over the 30 mismatch samples at slow the I-to-Q spacing error misses 3 degrees in 20 samples, worst 6.60 degrees, median 3.80 degrees. The duty trim leaves an I-to-Q skew with a standard deviation of 2.84 degrees, from the mismatch of ring stages 0 and 2 and of the two buffer paths (Nx=1 npn13G2), against 1.5 degrees at three standard deviations in the plan. An I-to-Q detector and a skew trim are not built. |
+| quadrature_mismatch | Over the 30 mismatch samples at slow the I-to-Q spacing error misses 3 degrees in 21 samples, worst 6.60 degrees, median 3.69 degrees. The duty trim leaves an I-to-Q skew with a standard deviation of 2.84 degrees, from the mismatch of ring stages 0 and 2 and of the two buffer paths (Nx=1 npn13G2), against 1.5 degrees at three standard deviations in the plan. An I-to-Q detector and a skew trim are not built. |
 | crossings | Every block's shortest bench has run at the four crossings (doc/notes/crossings.md). Nine of the twelve blocks work at all four. At slow and −40 °C the counter counts ÷6 and ÷7 one clock long above 4.2 GHz (the loop needs up to 4.13 GHz) and a PFD reset-stack device reaches 1.365 V. With ff transistors and wcs passives the PFD receiver reaches 1.385 V, as at fast. With the passives against the transistors Kvco/f moves 16 to 18 % from 0.25/V, while bandwidth and phase margin hold. |
-| supply_split | At vcc 2.625 V, vdd 1.14 V and 125 °C the buffer's idle steering devices reach Vce 1.587 V, the divider's follower sinks 1.555 V and the duty detector's cascodes 1.471 V. A fix brought those blocks to 1.35 V on the quad bench but is not in the product, because the whole deck with it was not shown to lock at fast (doc/notes/supply-split.md). |
+| supply_split | At vcc 2.625 V, vdd 1.14 V and 125 °C the buffer's idle steering devices reach Vce 1.587 V, the divider's follower sinks 1.555 V and the duty detector's cascodes 1.471 V. The follower sinks take their Vce from vcc and not from vdd, so their miss holds with vdd at 1.26 V as well, a pairing that no bench has run. A fix brought those blocks to 1.35 V on the quad bench but is not in the product, because the whole deck with it was not shown to lock at fast (doc/notes/supply-split.md). |
 | drift_125c | The logic bench's drift case fails and stays in as a listed miss. A loop calibrated at −40 °C with vctrl at 0.477 V must take up +5.02 % of drift on the way to 125 °C (200 us in the case), which needs 0.21 V of vctrl below it where the window gives 4.1 %, and the centring steps only one code per 160 us behind its 51 to 78 us filter. The loop then loses lock once and relocks through a band search. |
 | tt_full | The one whole transistor run to lock at tt acquired in about 160 ns and then stopped at 700 ns of 1.32 us with 'Timestep too small', so it printed no figure. |
 | vco_band_step | The vco bench and the fit read each band 0.6 ns after its step. The period still drifts by about 0.2 % over the next 4 ns (self-heating and the band plates' bleed), and the range, overlap and Kvco/f figures carry that error. |
@@ -321,6 +321,6 @@ Every line of signoff/pending, in plain words. The lines named volute:spec:ROW a
 | pump_charge_gain | The PFD was rebuilt, and the model now follows the transistor step response within about 2 % at every corner. CI does not read the held-vctrl charge gain itself. |
 | bias_saturation | The V-to-I's sink device (Vbc +0.46 V at tt, +0.53 V at fast) and the output buffer's tails still sit in saturation, and the output buffer's own benches were not rerun after its trim reference was resized. |
 | pfd_vctrl_slope | The zero-charge offset of PFD and pump moves by about 110 ps/V with vctrl, because the pump's switch thresholds follow vctrl. Over the monitor window (0.45 to 0.70 V) it runs from about −10 to +18 ps at tt, −24 to +6 ps at slow and −1 to +28 ps at fast, so a lock near the window's top at fast would miss the 25 ps static phase error. The loop bench reads the row at the lock point of its band search. |
-| pd_exit_bias_wait | After pd falls the bias settles within 1 % in 1.30 to 1.55 us, but the sequencer waits 1.0 us (BIAS and RING) before the band search counts. No run has checked the band chosen after a power-down exit. |
+| pd_exit_bias_wait | After pd falls the bias settles within 1 % in 1.30 to 1.55 us, and the sequencer waits 3.0 us in BIAS (WAKE_CYCLES) and 0.1 us in RING before the band search counts. No run has checked the band chosen after a power-down exit. |
 
 No run has measured the whole deck's current with pd high.
