@@ -167,7 +167,7 @@ Cold start to lock comes from the real-number model (model/tb_cold.sv, the real 
 Model figures, model bench in the CI run of commit 4b328d6, parameters fitted to the extracted ring with the other blocks as schematics. The 1.32 us more at fast and N = 24 is the time of one walk step of the band search (about 135 cycles). The model does not carry the bandgap's settling, so these figures assume that it has settled before rst_n rises.
 
 Normal operation after READY:
-- The centring steps ctr by one code (0.32 to 0.34 % of frequency, 0.50 % at the carry into code 32, model bench on the extracted ring and ring_dac bench on the schematic) when vctrl leaves 0.45 to 0.70 V, and then waits 160 us, so vctrl follows the die temperature while the band stays.
+- The centring steps ctr by one code when vctrl leaves 0.45 to 0.70 V, and then waits 160 us, so vctrl follows the die temperature while the band stays. One code moves the frequency by 0.32 to 0.34 % (model bench on the extracted ring, the committed parameter sets tests/cases/model_tt.params, model_slow.params and model_fast.params) and by 0.50 % at the carry into code 32 (ring_dac bench at tt, schematic, doc/notes/vi-dac-filter.md).
 - Loss of lock in LOCK, TRIM or READY sets relock and loss of lock and reruns the band search under hold, so ready stays low for about 7 to 10 us while the outputs run off frequency. A second loss before ready comes again ends in FAIL with cal_fail, so a target just beyond the ring's reach, whose loop slips every few microseconds, cannot cycle through band search for ever.
 - A missed reference edge while locked freezes the pump about 1 ns into the PFD's long pulse, and STATUS[7] records the event. A lost reference stops clk. ref_lost is set from the feedback clock after 8 edges, ready and lock drop and freeze is asserted through gates that do not need clk. When the reference returns, the loop recloses in its band after REFLOST (4 cycles) without a band search.
 
