@@ -2,7 +2,24 @@
 
 ## Latest run
 
-The last run is `.ci/run` in a clean clone of commit 7d267f1 (commit a2e081d below, with the spur fit's minimum edge count for a straight line kept at eight and notes changed), with an empty HOME and nothing else on the machine. It passed (rc 0) in 19 min 37 s of wall time and 7571 s of CPU (7492 s user, 79 s system), 126 CPU minutes against the budget of 200, with the same verdicts and figures as the run of a2e081d. The same decks took 22 % more CPU than 40 minutes before, which is the machine's own variation.
+The last run is `.ci/run` in a clean clone of commit 0c75a15, which changes only documents against 7d267f1, with an empty HOME and nothing else on the machine, timed by `/usr/bin/time -v`. It passed (rc 0) in 16 min 59 s of wall time and 6694 s of CPU (6624 s user, 70 s system), 112 CPU minutes against the budget of 200, with the same verdicts as the run of 7d267f1. The run of commit 9bb4c4c earlier the same day on the same machine, timed by the shell, took 19 min 41 s and 126 CPU minutes, and printed the same four missed figures.
+
+| Bench | CPU, s | Share | Notes |
+|---|---|---|---|
+| loop | 2819 | 42 % | 917, 844 and 1058 at tt, slow and fast; check runs with their detector, oscillator and pump parts 443, 384 and 529; settle 244, 237 and 258 |
+| quad | 1220 | 18 % | 33 runs |
+| flow | 778 | 12 % | 261, 259 and 258 |
+| vco | about 649 | 10 % | run folders' wall time, 186, 215 and 248 s |
+| model | 406 | 6 % | 133, 124 and 149 |
+| jitter | 306 | 5 % | 62, 130 and 114 at tt, slow and fast |
+| faults, pd, logic, ramp | about 123, 74, 125 and 46 | 5 % | signoff's fault time, the ngspice CPU of pd and ramp, and the logic's run folders' wall time |
+| vp_ring, layout, tests, installs | the rest, about 148 | 2 % | |
+
+The bench figures are the CPU lines of each run folder's command.log, except where the table says wall time. The spec group of volute took 874 s of the wall time.
+
+## Run of commit 7d267f1
+
+The run is `.ci/run` in a clean clone of commit 7d267f1 (commit a2e081d below, with the spur fit's minimum edge count for a straight line kept at eight and notes changed), with an empty HOME and nothing else on the machine. It passed (rc 0) in 19 min 37 s of wall time and 7571 s of CPU (7492 s user, 79 s system), 126 CPU minutes against the budget of 200, with the same verdicts and figures as the run of a2e081d. The same decks took 22 % more CPU than 40 minutes before, which is the machine's own variation.
 
 | Bench | CPU, s | Share | Notes |
 |---|---|---|---|
